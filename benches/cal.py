@@ -1,0 +1,278 @@
+#!/usr/bin/env python3
+"""Trim search at one corner: the controller calibrates the replica slice, and
+the calibrated I_ref is compared with a data column's programmed leakage."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from wave import WaveError, crossings, first_crossing, read_table, value_at  # noqa: E402
+
+RESET_RELEASE = 2.5e-6
+CAL_STOP = 162e-6
+HOLD_TIME = 7.96e-6
+LSB_CODE = 1
+LIM_SHARE = 0.7
+NGSPICE = os.environ.get("NGSPICE", "ngspice")
+
+
+class CalError(Exception):
+    pass
+
+
+def includes(header, netlist, extra=()):
+    lines = [f".include {header}", f".include {netlist}",
+             f".include {ROOT}/cells/vicra_sa.spice",
+             f".include {ROOT}/benches/fgcell.spice"]
+    lines += [f".include {path}" for path in extra]
+    return "\n".join(lines)
+
+
+def controller():
+    """The controller's co-simulation block with the project root filled in."""
+    text = (ROOT / "benches" / "ctrl.spice").read_text()
+    return text.replace("$ROOT", str(ROOT))
+
+
+def clock_source(stop, period=1e-6):
+    """A 1 MHz clock through a source impedance, low until the first rise at 1 us."""
+    return (f"vclk clks 0 pulse(0 {{vdd}} {period} 1n 1n {period / 2 - 1e-9} {period})\n"
+            "rclk clks CLK 100")
+
+
+def calibration_deck(header, netlist, replica_file=None, dvt=1.2, stop=CAL_STOP):
+    extra = [replica_file] if replica_file else []
+    return f"""calibration of the replica slice
+{includes(header, netlist, extra)}
+{controller()}
+
+* supplies and references, up before reset is released
+vsupply VDD 0 pwl(0 0 0.5u {{vdd}})
+vcg VCG 0 pwl(0 0 0.5u 1.2)
+vcgp VCGP 0 {1.2 - dvt}
+iref IREF 0 pwl(0 0 0.5u 80n)
+
+{clock_source(stop)}
+vrstn rstns 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 1e-9} {{vdd}})
+rrstn rstns RST_N 1k
+vrd RD 0 0
+vq Q0 0 0
+rq1 Q0 Q1 1
+rq2 Q0 Q2 1
+rq3 Q0 Q3 1
+rq4 Q0 Q4 1
+rq5 Q0 Q5 1
+rq6 Q0 Q6 1
+rq7 Q0 Q7 1
+
+xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
++ INITD RPD END ENBD INITR RPR ENR ENBR WLE WLP TB0 TB1 TB2 TB3 VDD 0 vicra_timing
+xbias IREF VDD vicra_bias
+xsar BLR RPR INITR ENR ENBR IREF TB0 TB1 TB2 TB3 QR VDD 0 vicra_sa
+xreplica BLR WLE WLP VCG VCGP 0 vicra_replica
+
+* idle data channel: eight slices and the wire
+cinitd INITD 0 60f
+crpd RPD 0 50f
+cend END 0 60f
+cenbd ENBD 0 60f
+cpbias IREF 0 30f
+ctb0 TB0 0 40f
+ctb1 TB1 0 40f
+ctb2 TB2 0 40f
+ctb3 TB3 0 40f
+
+.save v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3) v(blr) v(rpr)
+.tran 5n {stop}
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata calibration.txt v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3) v(blr) v(rpr)
+rusage cputime
+.endc
+.end
+"""
+
+
+def dc_deck(header, netlist, code):
+    """DAC currents at code 1 and the calibrated code, a data column's leakage,
+    C_R and the sensing inverter's trip, all at one corner."""
+    def switches(value):
+        return " ".join(("0" if (value >> bit) & 1 else "VDD") for bit in range(4))
+    rows = "\n".join(f"xcell{r} COL {'WLSEL' if r == 0 else 'WLOFF'} "
+                     f"{'VCGP' if r == 0 else 'VCG'} 0 fgcell" for r in range(16))
+    return f"""dac, leakage, reading capacitor and trip
+{includes(header, netlist)}
+vsupply VDD 0 {{vdd}}
+vcg VCG 0 1.2
+vcgp VCGP 0 0
+iref IREF 0 80n
+xbias IREF VDD vicra_bias
+
+* dac at the lsb and at the calibrated code, lim near v_start
+xdaclsb LIMLSB IREF {switches(LSB_CODE)} VDD vicra_dac
+vlimlsb LIMLSB 0 {{{LIM_SHARE}*vdd}}
+xdaccode LIMCODE IREF {switches(code)} VDD vicra_dac
+vlimcode LIMCODE 0 {{{LIM_SHARE}*vdd}}
+
+* data column with its selected cell programmed, bit line at vdd
+{rows}
+vcol COL 0 {{vdd}}
+vwlsel WLSEL 0 {{vdd}}
+vwloff WLOFF 0 0
+
+* reading capacitor, top plate held at ground while its driver rises
+xrp BLCR RPI INITCR VDD 0 vicra_rp
+vblcr BLCR 0 0
+vinitcr INITCR 0 0
+vrpi RPI 0 pwl(0 0 10n 0 1u {{vdd}})
+
+* sensing inverter, enabled, input swept in time
+xout BLOUT ENOUT ENBOUT QOUT VDD 0 vicra_out
+venout ENOUT 0 {{vdd}}
+venbout ENBOUT 0 0
+vblout BLOUT 0 pwl(0 0 10n 0 3u 0 23u {{vdd}})
+
+.tran 10n 23u
+.control
+set num_threads=1
+op
+let ilsb = i(vlimlsb)
+let icode = i(vlimcode)
+let ileak = -i(vcol)
+echo "dc ilsb $&ilsb"
+echo "dc icode $&icode"
+echo "dc ileak $&ileak"
+run
+meas tran qcr integ i(vblcr) from=5n to=2u
+echo "dc qcr $&qcr"
+set wr_singlescale
+set wr_vecnames
+wrdata trip.txt v(blout) v(qout)
+.endc
+.end
+"""
+
+
+def run_deck(text, folder, name):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    log = Path(folder) / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run([NGSPICE, "-b", path.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
+        bad = [line for line in text.splitlines() if "error" in line.lower()]
+        raise CalError(f"{name}.sp failed (exit {result.returncode}): {' | '.join(bad[:3])}")
+    return text
+
+
+def read_dc(log):
+    values = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "dc":
+            try:
+                values[fields[1]] = float(fields[2])
+            except ValueError:
+                raise CalError(f"unreadable line '{line}'") from None
+    missing = {"ilsb", "icode", "ileak", "qcr"} - set(values)
+    if missing:
+        raise CalError(f"no value for {', '.join(sorted(missing))}")
+    return values
+
+
+def calibration_result(path):
+    """Cycles from reset release to cal_done, the code, cal_fail and V_start on BLR."""
+    needed = ["v(vdd)", "v(clk)", "v(rst_n)", "v(cal_done)", "v(cal_fail)",
+              "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)", "v(blr)", "v(rpr)"]
+    columns, time_name = read_table(path, needed)
+    time = columns[time_name]
+    vdd = max(columns["v(vdd)"])
+    half = vdd / 2
+    release = first_crossing(time, columns["v(rst_n)"], half, True)
+    if release is None:
+        raise CalError("reset is never released")
+    rises = crossings(time, columns["v(clk)"], half, True)
+    done = first_crossing(time, columns["v(cal_done)"], half, True)
+    if done is None:
+        raise CalError("cal_done never rises")
+    cycles = len([t for t in rises if release < t < done])
+    after = done + 100e-9
+    code = sum(1 << i for i in range(4) if value_at(time, columns[f"v(trim{i})"], after) > half)
+    failed = int(value_at(time, columns["v(cal_fail)"], after) > half)
+    first_rp = first_crossing(time, columns["v(rpr)"], half, True, release)
+    if first_rp is None:
+        raise CalError("RP never rises on the replica line")
+    v_start = value_at(time, columns["v(blr)"], first_rp + 10e-9)
+    return {"cycles": cycles, "code": code, "cal_fail": failed, "v_start_blr_v": v_start,
+            "vdd": vdd}
+
+
+def sense_trip(path):
+    columns, time_name = read_table(path, ["v(blout)", "v(qout)"])
+    time = columns[time_name]
+    vdd = max(columns["v(qout)"])
+    when = first_crossing(time, columns["v(qout)"], vdd / 2, True)
+    if when is None:
+        raise CalError("the sensing inverter never switches")
+    return value_at(time, columns["v(blout)"], when)
+
+
+def figures(cal, dc, trip):
+    """Row figures from the measured quantities."""
+    vdd = cal["vdd"]
+    i_lsb, i_ref, i_leak = dc["ilsb"], dc["icode"], dc["ileak"]
+    if i_lsb <= 0 or i_ref <= 0 or i_leak <= 0:
+        raise CalError(f"a current is not positive: lsb {i_lsb}, ref {i_ref}, leak {i_leak}")
+    c_r = dc["qcr"] / vdd
+    v_start = cal["v_start_blr_v"]
+    c_sr = c_r * (vdd - v_start) / v_start
+    resolution = (v_start - trip) * (c_r + c_sr) / HOLD_TIME
+    bound = max(6 * i_leak, 3 * i_lsb)
+    return {
+        "cycles": cal["cycles"],
+        "code": cal["code"],
+        "cal_fail": cal["cal_fail"],
+        "iref_na": i_ref * 1e9,
+        "leak_na": i_leak * 1e9,
+        "iref_over_leak": i_ref / i_leak,
+        "iref_over_bound": i_ref / bound,
+        "lsb_na": i_lsb * 1e9,
+        "resolution_na": resolution * 1e9,
+        "c_r_ff": c_r * 1e15,
+        "c_sr_ff": c_sr * 1e15,
+        "v_start_blr_v": v_start,
+        "v_start_blr_share": v_start / vdd,
+        "v_trip_v": trip,
+    }
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not (header and netlist and folder):
+        print("cal: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set", file=sys.stderr)
+        return 2
+    try:
+        run_deck(calibration_deck(header, netlist), folder, "calibration")
+        cal = calibration_result(Path(folder) / "calibration.txt")
+        log = run_deck(dc_deck(header, netlist, cal["code"]), folder, "dc")
+        result = figures(cal, read_dc(log), sense_trip(Path(folder) / "trip.txt"))
+    except (CalError, WaveError) as error:
+        print(f"cal: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

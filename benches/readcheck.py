@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""Figures of the byte bench from its waveform table: read errors, the worst
+'0' sensing time, the lowest bit line and the calibration result."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import schedule  # noqa: E402
+from wave import WaveError, crossings, first_crossing, read_table, value_at  # noqa: E402
+
+BITS = 8
+SENSE_LEVEL = 0.35
+TABLE = "byte.txt"
+
+
+def column_names():
+    names = ["v(vdd)", "v(clk)", "v(rst_n)", "v(cal_done)", "v(cal_fail)", "v(xbyte.rpd)"]
+    names += [f"v(trim{i})" for i in range(4)]
+    names += [f"v(dout{b})" for b in range(BITS)]
+    names += [f"v(bl{b})" for b in range(BITS)]
+    return names
+
+
+def evaluate(path):
+    columns, time_name = read_table(path, column_names())
+    time = columns[time_name]
+    col = {name: columns[name] for name in column_names()}
+    vdd = max(col["v(vdd)"])
+    if vdd < 0.5:
+        raise WaveError("supply never came up")
+    half = vdd / 2
+
+    rises = crossings(time, col["v(clk)"], half, True)
+    expected = schedule.rise_times()
+    if len(rises) != len(expected):
+        raise WaveError(f"{len(rises)} clock rises, the schedule has {len(expected)}")
+    for seen, planned in zip(rises, expected):
+        if abs(seen - planned) > 5e-9:
+            raise WaveError(f"clock rise at {seen:.9g} s, planned at {planned:.9g} s")
+
+    release = first_crossing(time, col["v(rst_n)"], half, True)
+    if release is None:
+        raise WaveError("reset is never released")
+    done = first_crossing(time, col["v(cal_done)"], half, True)
+    if done is None:
+        cal_cycles = len([t for t in rises if t > release])
+    else:
+        cal_cycles = len([t for t in rises if release < t < done])
+
+    errors = {"1mhz": 0, "125khz": 0}
+    worst_sense = None
+    for index, row, rate in schedule.reads():
+        request = rises[index]
+        if value_at(time, col["v(cal_done)"], request - 10e-9) < half:
+            errors[rate] += BITS
+            continue
+        sample = rises[index + 2] + schedule.DOUT_SAMPLE_DELAY
+        word = 0
+        for b in range(BITS):
+            if value_at(time, col[f"v(dout{b})"], sample) > half:
+                word |= 1 << b
+        errors[rate] += bin(word ^ schedule.ROWS[row]).count("1")
+
+        start, end = rises[index + 1], rises[index + 2]
+        rp_rise = first_crossing(time, col["v(xbyte.rpd)"], half, True, start, end)
+        if rp_rise is None:
+            raise WaveError(f"RP never rises in the read cycle at {start:.9g} s")
+        for b in range(BITS):
+            if (schedule.ROWS[row] >> b) & 1:
+                continue
+            fall = first_crossing(time, col[f"v(bl{b})"], SENSE_LEVEL * vdd, False, rp_rise, end)
+            sense = (fall if fall is not None else end) - rp_rise
+            worst_sense = sense if worst_sense is None else max(worst_sense, sense)
+
+    settled = schedule.POWER_UP + 0.5e-6
+    lowest = min(v for b in range(BITS)
+                 for t, v in zip(time, col[f"v(bl{b})"]) if t >= settled)
+    code = sum(1 << i for i in range(4) if col[f"v(trim{i})"][-1] > half)
+
+    figures = {
+        "read_errors": errors["1mhz"] + errors["125khz"],
+        "read_errors_1mhz": errors["1mhz"],
+        "read_errors_125khz": errors["125khz"],
+        "bl_min_v": lowest,
+        "cal_cycles": cal_cycles,
+        "trim_code": code,
+        "cal_fail": int(col["v(cal_fail)"][-1] > half),
+    }
+    # no '0' was sensed after calibration: the sensing time stays unmeasured
+    if worst_sense is not None:
+        figures["t_sense_ns"] = worst_sense * 1e9
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = evaluate(folder / TABLE)
+    except WaveError as error:
+        print(f"readcheck: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,43 @@
+"""Read schedule shared by the stimulus generator and the byte checker.
+
+Times are in seconds. Rise n of the read clock is at n us up to LAST_FAST_RISE,
+then every 8 us (125 kHz).
+"""
+
+ROWS = {0: 0xA5, 1: 0x5A, 2: 0xFF, 3: 0x00}
+
+RESET_RELEASE = 2.5e-6
+POWER_UP = 0.5e-6
+FIRST_READ_CYCLE = 40
+LAST_FAST_RISE = 53
+SLOW_PERIOD = 8e-6
+SLOW_RISES = 6
+
+# request rise and row: a burst ending in 00, then single-cycle requests
+FAST_READS = [(40, 0), (41, 1), (42, 2), (43, 3),
+              (45, 2), (47, 3), (49, 1), (50, 0), (51, 3)]
+
+# 125 kHz: indices into the slow rises, a burst of all four rows
+SLOW_READS = [(0, 0), (1, 1), (2, 2), (3, 3)]
+
+EDGE = 1e-9
+COMMAND_DELAY = 5e-9
+DOUT_SAMPLE_DELAY = 100e-9
+
+
+def rise_times():
+    """Times of every clock rise, in order."""
+    fast = [n * 1e-6 for n in range(1, LAST_FAST_RISE + 1)]
+    slow = [LAST_FAST_RISE * 1e-6 + m * SLOW_PERIOD for m in range(1, SLOW_RISES + 1)]
+    return fast + slow
+
+
+def reads():
+    """Every read as (request rise index into rise_times(), row, rate label)."""
+    out = [(k - 1, row, "1mhz") for k, row in FAST_READS]
+    out += [(LAST_FAST_RISE + m, row, "125khz") for m, row in SLOW_READS]
+    return out
+
+
+def stop_time():
+    return rise_times()[-1] + 2 * DOUT_SAMPLE_DELAY

@@ -1,0 +1,40 @@
+.subckt vicra_byte CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3 IREF
++ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BLR WLE WLP VCG VCGP
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QR VDD VSS
+
+xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
++ INITD RPD END ENBD INITR RPR ENR ENBR WLE WLP TB0 TB1 TB2 TB3 VDD VSS vicra_timing
+
+xbias IREF VDD vicra_bias
+
+* data slices
+xsa0 BL0 RPD INITD END ENBD IREF TB0 TB1 TB2 TB3 Q0 VDD VSS vicra_sa
+xsa1 BL1 RPD INITD END ENBD IREF TB0 TB1 TB2 TB3 Q1 VDD VSS vicra_sa
+xsa2 BL2 RPD INITD END ENBD IREF TB0 TB1 TB2 TB3 Q2 VDD VSS vicra_sa
+xsa3 BL3 RPD INITD END ENBD IREF TB0 TB1 TB2 TB3 Q3 VDD VSS vicra_sa
+xsa4 BL4 RPD INITD END ENBD IREF TB0 TB1 TB2 TB3 Q4 VDD VSS vicra_sa
+xsa5 BL5 RPD INITD END ENBD IREF TB0 TB1 TB2 TB3 Q5 VDD VSS vicra_sa
+xsa6 BL6 RPD INITD END ENBD IREF TB0 TB1 TB2 TB3 Q6 VDD VSS vicra_sa
+xsa7 BL7 RPD INITD END ENBD IREF TB0 TB1 TB2 TB3 Q7 VDD VSS vicra_sa
+
+* replica slice and column
+xsar BLR RPR INITR ENR ENBR IREF TB0 TB1 TB2 TB3 QR VDD VSS vicra_sa
+xreplica BLR WLE WLP VCG VCGP VSS vicra_replica
+
+* wire loads, about 150 um of metal across nine slices at 0.2 fF/um
+cinitd INITD VSS 30f
+crpd RPD VSS 30f
+cend END VSS 30f
+cenbd ENBD VSS 30f
+cpbias IREF VSS 30f
+ctb0 TB0 VSS 30f
+ctb1 TB1 VSS 30f
+ctb2 TB2 VSS 30f
+ctb3 TB3 VSS 30f
+
+* replica channel lines stay within one slice
+cinitr INITR VSS 5f
+crpr RPR VSS 5f
+cenr ENR VSS 5f
+cenbr ENBR VSS 5f
+.ends vicra_byte

@@ -1,0 +1,273 @@
+#!/usr/bin/env python3
+"""Known-answer tests of the byte checker on synthetic waveform tables."""
+
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import readcheck  # noqa: E402
+import schedule  # noqa: E402
+from wave import WaveError  # noqa: E402
+
+VDD = 1.8
+EDGE = 1e-9
+RP_DELAY = 45e-9
+V_START = 0.75 * VDD
+
+
+def ramp(t, start, low, high, width=EDGE):
+    if t <= start:
+        return low
+    if t >= start + width:
+        return high
+    return low + (high - low) * (t - start) / width
+
+
+class Synthetic:
+    """A byte run with planted faults; every figure is known."""
+
+    def __init__(self):
+        self.rises = schedule.rise_times()
+        self.done_rise = 14
+        self.sense = {}
+        self.wrong_bits = {}
+        self.dip = None
+        self.drop_rise = False
+
+    def fall_time(self, read, bit):
+        return self.sense.get((read, bit), 20e-9)
+
+    def times(self):
+        points = set()
+        stop = schedule.stop_time()
+        t = 0.0
+        while t < stop:
+            points.add(round(t, 12))
+            t += 50e-9
+        for r in self.rises:
+            for dt in (0, EDGE, 2 * EDGE, RP_DELAY, RP_DELAY + EDGE, schedule.DOUT_SAMPLE_DELAY):
+                points.add(round(r + dt, 12))
+        for index, _, _ in schedule.reads():
+            start = self.rises[index + 1] + RP_DELAY + EDGE
+            for dt in (0, 10e-9, 20e-9, 40e-9, 60e-9, 80e-9, 120e-9, 160e-9):
+                points.add(round(start + dt, 12))
+        if self.dip is not None:
+            points.update({round(self.dip[0] + d, 12) for d in (0, 5e-9, 10e-9)})
+        return sorted(p for p in points if p <= stop)
+
+    def clock(self, t):
+        level = 0.0
+        for i, r in enumerate(self.rises):
+            if self.drop_rise and i == 20:
+                continue
+            period = self.rises[i + 1] - r if i + 1 < len(self.rises) else schedule.SLOW_PERIOD
+            if r <= t < r + period:
+                up = ramp(t, r, 0, VDD)
+                return up if t < r + period / 2 else ramp(t, r + period / 2, VDD, 0)
+        return level
+
+    def row_of_cycle(self, t):
+        """Read (number, row) whose sensing cycle holds time t."""
+        for number, (index, row, _) in enumerate(schedule.reads()):
+            if self.rises[index + 1] <= t < self.rises[index + 2]:
+                return number, row
+        return None
+
+    def dout(self, t, bit):
+        word = 0
+        for number, (index, row, _) in enumerate(schedule.reads()):
+            if t >= self.rises[index + 2] + EDGE:
+                word = schedule.ROWS[row] ^ self.wrong_bits.get(number, 0)
+        return VDD if (word >> bit) & 1 else 0.0
+
+    def rpd(self, t):
+        if self.row_of_cycle(t) is None:
+            return 0.0
+        start = max(r for r in self.rises if r <= t)
+        return ramp(t, start + RP_DELAY, 0, VDD)
+
+    def bitline(self, t, bit):
+        if self.dip is not None and bit == 3 and abs(t - self.dip[0] - 5e-9) <= 5e-9:
+            return self.dip[1] * (1 - abs(t - self.dip[0] - 5e-9) / 5e-9)
+        found = self.row_of_cycle(t)
+        if found is None:
+            return 0.0
+        number, row = found
+        start = max(r for r in self.rises if r <= t) + RP_DELAY + EDGE
+        if t < start:
+            return 0.0
+        if (schedule.ROWS[row] >> bit) & 1:
+            return V_START
+        # a linear fall that passes 0.35 vdd exactly at the planted time
+        fall = self.fall_time(number, bit)
+        slope = (V_START - 0.35 * VDD) / fall
+        return max(0.0, V_START - slope * (t - start))
+
+    def write(self, path):
+        names = readcheck.column_names()
+        done = self.rises[self.done_rise - 1] + 2 * EDGE
+        with open(path, "w") as handle:
+            handle.write("time " + " ".join(names) + "\n")
+            for t in self.times():
+                row = {
+                    "v(vdd)": VDD,
+                    "v(clk)": self.clock(t),
+                    "v(rst_n)": ramp(t, schedule.RESET_RELEASE, 0, VDD),
+                    "v(cal_done)": ramp(t, done, 0, VDD),
+                    "v(cal_fail)": 0.0,
+                    "v(xbyte.rpd)": self.rpd(t),
+                    "v(trim0)": VDD, "v(trim1)": 0.0, "v(trim2)": 0.0, "v(trim3)": 0.0,
+                }
+                for b in range(8):
+                    row[f"v(dout{b})"] = self.dout(t, b)
+                    row[f"v(bl{b})"] = self.bitline(t, b)
+                handle.write(f"{t:.12e} " + " ".join(f"{row[n]:.6e}" for n in names) + "\n")
+
+
+def run(synthetic):
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "byte.txt"
+        synthetic.write(path)
+        return readcheck.evaluate(path)
+
+
+def near(value, target, tolerance):
+    return abs(value - target) <= tolerance
+
+
+CASES = []
+
+
+def case(function):
+    CASES.append(function)
+    return function
+
+
+@case
+def clean_run():
+    figures = run(Synthetic())
+    assert figures["read_errors"] == 0, figures
+    # rp passes vdd/2 half an edge before the bit line starts to fall
+    assert near(figures["t_sense_ns"], 20.5, 0.2), figures
+    # rises 3 to 14 lie between the reset release at 2.5 us and cal_done after rise 14
+    assert figures["cal_cycles"] == 12, figures
+    assert figures["trim_code"] == 1 and figures["cal_fail"] == 0, figures
+    assert near(figures["bl_min_v"], 0.0, 1e-6), figures
+
+
+@case
+def one_wrong_bit_at_1mhz():
+    synthetic = Synthetic()
+    synthetic.wrong_bits = {2: 0x10}
+    figures = run(synthetic)
+    assert figures["read_errors"] == 1 and figures["read_errors_1mhz"] == 1, figures
+
+
+@case
+def three_wrong_bits_at_125khz():
+    synthetic = Synthetic()
+    last = len(schedule.reads()) - 1
+    synthetic.wrong_bits = {last: 0x83}
+    figures = run(synthetic)
+    assert figures["read_errors_125khz"] == 3 and figures["read_errors"] == 3, figures
+
+
+@case
+def slow_bit_first_then_fast():
+    synthetic = Synthetic()
+    synthetic.sense = {(3, 0): 40e-9, (8, 6): 10e-9}
+    figures = run(synthetic)
+    assert near(figures["t_sense_ns"], 40.5, 0.2), figures
+
+
+@case
+def fast_bit_first_then_slow():
+    synthetic = Synthetic()
+    synthetic.sense = {(3, 0): 10e-9, (8, 6): 40e-9}
+    figures = run(synthetic)
+    assert near(figures["t_sense_ns"], 40.5, 0.2), figures
+
+
+@case
+def read_before_calibration_counts_eight():
+    synthetic = Synthetic()
+    synthetic.done_rise = 40
+    figures = run(synthetic)
+    # cal_done rises just after rise 40, so only the request at rise 40 is early
+    assert figures["read_errors"] == 8, figures
+
+
+@case
+def bit_line_dip():
+    synthetic = Synthetic()
+    synthetic.dip = (30e-6, -0.2)
+    figures = run(synthetic)
+    assert near(figures["bl_min_v"], -0.2, 0.01), figures
+
+
+@case
+def missing_table_fails():
+    try:
+        readcheck.evaluate(Path("/nonexistent/byte.txt"))
+    except WaveError:
+        return
+    raise AssertionError("a missing table passed")
+
+
+@case
+def garbled_line_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "byte.txt"
+        Synthetic().write(path)
+        text = path.read_text().splitlines()
+        text[500] = text[500].replace("e", "x", 3)
+        path.write_text("\n".join(text) + "\n")
+        try:
+            readcheck.evaluate(path)
+        except WaveError:
+            return
+    raise AssertionError("a garbled table passed")
+
+
+@case
+def missing_column_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "byte.txt"
+        Synthetic().write(path)
+        text = path.read_text().replace("v(bl5)", "v(blx)", 1)
+        path.write_text(text)
+        try:
+            readcheck.evaluate(path)
+        except WaveError:
+            return
+    raise AssertionError("a table without v(bl5) passed")
+
+
+@case
+def lost_clock_rise_fails():
+    synthetic = Synthetic()
+    synthetic.drop_rise = True
+    try:
+        run(synthetic)
+    except WaveError:
+        return
+    raise AssertionError("a clock with a missing rise passed")
+
+
+def main():
+    passed = failed = 0
+    for test in CASES:
+        try:
+            test()
+            passed += 1
+        except AssertionError as error:
+            failed += 1
+            print(f"FAIL {test.__name__}: {error}")
+    print(f"readcheck: {passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
