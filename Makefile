@@ -30,6 +30,7 @@ cal: build
 	$(PYTHON) tests/run_cases.py cal
 
 unit-test:
+	$(PYTHON) tests/test_cal.py
 	$(PYTHON) tests/test_readcheck.py
 
 test: build unit-test ctrl-test

@@ -126,9 +126,13 @@ vcol COL 0 {{vdd}}
 vwlsel WLSEL 0 {{vdd}}
 vwloff WLOFF 0 0
 
-* reading capacitor, top plate held at ground while its driver rises
+* reading capacitor, top plate held at ground while its driver rises; the
+* charge is integrated by the simulator, because a spike between output points is lost
 xrp BLCR RPI INITCR VDD 0 vicra_rp
 vblcr BLCR 0 0
+fcharge 0 QCR vblcr 1
+ccharge QCR 0 1
+rcharge QCR 0 1e15
 vinitcr INITCR 0 0
 vrpi RPI 0 pwl(0 0 10n 0 1u {{vdd}})
 
@@ -149,7 +153,7 @@ echo "dc ilsb $&ilsb"
 echo "dc icode $&icode"
 echo "dc ileak $&ileak"
 run
-meas tran qcr integ i(vblcr) from=5n to=2u
+let qcr = v(qcr)[length(time)-1]
 echo "dc qcr $&qcr"
 set wr_singlescale
 set wr_vecnames

@@ -19,13 +19,26 @@ xbyte CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3 IREF
 xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VCG VCGP 0 vicra_array
 
-.save v(vdd) i(vsupply)
+* charge meter on the supply, integrated by the simulator itself
+fcharge 0 QSUPPLY vsupply 1
+ccharge QSUPPLY 0 1
+rcharge QSUPPLY 0 1e15
+
+.save v(vdd) v(qsupply) v(tfrom) v(tto)
 .tran 10n {tstop}
-.meas tran iavg avg i(vsupply) from={tfrom} to={tto}
+
+* the window's ends carried into the control section as node voltages
+vtfrom TFROM 0 {tfrom}
+vtto TTO 0 {tto}
+
 .control
 set num_threads=1
 run
-let i_bit_ua = -iavg / 8 * 1e6
+let from = v(tfrom)[0]
+let to = v(tto)[0]
+meas tran qfrom find v(qsupply) at=$&from
+meas tran qto find v(qsupply) at=$&to
+let i_bit_ua = (qfrom - qto) / (to - from) / 8 * 1e6
 echo "i_bit_ua = $&i_bit_ua"
 rusage cputime
 .endc

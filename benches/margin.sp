@@ -1,0 +1,106 @@
+vicra margin: '1' level at the strobe against the sensing inverter's own trip
+.include cells/vicra_sa.spice
+.include cells/vicra_byte.spice
+.include benches/fgcell.spice
+.include benches/array.spice
+.include benches/ctrl.spice
+
+* supplies and references, up before reset is released
+vsupply VDD 0 pwl(0 0 0.5u {vdd})
+vcg VCG 0 pwl(0 0 0.5u 1.2)
+vcgp VCGP 0 0
+iref IREF 0 pwl(0 0 0.5u 80n)
+
+* clock, reset, and two reads of the FF row requested at rises 15 and 16
+vclk clks 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
+rclk clks CLK 100
+vrstn rstns 0 pwl(0 0 2.5u 0 2.501u {vdd})
+rrstn rstns RST_N 1k
+vrd rds 0 pwl(0 0 14.005u 0 14.006u {vdd} 16.005u {vdd} 16.006u 0)
+rrd rds RD 1k
+vwl2 wls2 0 pwl(0 0 16.006u 0 16.007u {vdd} 18.005u {vdd} 18.006u 0)
+rwl2 wls2 WL2 200
+vwloff WLOFF 0 0
+rwl0 WLOFF WL0 200
+rwl1 WLOFF WL1 200
+rwl3 WLOFF WL3 200
+rwl4 WLOFF WL4 200
+rwl5 WLOFF WL5 200
+rwl6 WLOFF WL6 200
+rwl7 WLOFF WL7 200
+rwl8 WLOFF WL8 200
+rwl9 WLOFF WL9 200
+rwl10 WLOFF WL10 200
+rwl11 WLOFF WL11 200
+rwl12 WLOFF WL12 200
+rwl13 WLOFF WL13 200
+rwl14 WLOFF WL14 200
+rwl15 WLOFF WL15 200
+
+xbyte CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3 IREF
++ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BLR WLE WLP VCG VCGP
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QR VDD 0 vicra_byte
+xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
++ WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VCG VCGP 0 vicra_array
+
+* Bench probe for the trip: in the second read each bit line is forced from
+* 0.2 vdd up to 0.6 vdd while EN is high, and the level at which the latch
+* node falls is the trip of that slice's own sensing inverter. The inverter's
+* delay makes the rising ramp read the trip high, so the margin errs low.
+vforce FORCES 0 pwl(0 {0.2*vdd} 17.55u {0.2*vdd} 17.95u {0.6*vdd})
+rforce FORCES FORCE 1k
+vfe FE 0 pwl(0 0 17.1u 0 17.101u {vdd} 18u {vdd} 18.001u 0)
+vfeb FEB 0 pwl(0 {vdd} 17.1u {vdd} 17.101u 0 18u 0 18.001u {vdd})
+xfn0 FORCE FE BL0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp0 FORCE FEB BL0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfn1 FORCE FE BL1 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp1 FORCE FEB BL1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfn2 FORCE FE BL2 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp2 FORCE FEB BL2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfn3 FORCE FE BL3 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp3 FORCE FEB BL3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfn4 FORCE FE BL4 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp4 FORCE FEB BL4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfn5 FORCE FE BL5 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp5 FORCE FEB BL5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfn6 FORCE FE BL6 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp6 FORCE FEB BL6 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfn7 FORCE FE BL7 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp7 FORCE FEB BL7 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.save v(vdd) v(xbyte.end) v(bl0) v(xbyte.xsa0.xout.x) v(bl1) v(xbyte.xsa1.xout.x) v(bl2) v(xbyte.xsa2.xout.x) v(bl3) v(xbyte.xsa3.xout.x) v(bl4) v(xbyte.xsa4.xout.x) v(bl5) v(xbyte.xsa5.xout.x) v(bl6) v(xbyte.xsa6.xout.x) v(bl7) v(xbyte.xsa7.xout.x)
+.tran 10n 18.2u
+.control
+set num_threads=1
+run
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran one0 find v(bl0) when v(xbyte.end)=$&half rise=1 td=16.2u
+meas tran trip0 find v(bl0) when v(xbyte.xsa0.xout.x)=$&half fall=1 td=17.55u
+meas tran one1 find v(bl1) when v(xbyte.end)=$&half rise=1 td=16.2u
+meas tran trip1 find v(bl1) when v(xbyte.xsa1.xout.x)=$&half fall=1 td=17.55u
+meas tran one2 find v(bl2) when v(xbyte.end)=$&half rise=1 td=16.2u
+meas tran trip2 find v(bl2) when v(xbyte.xsa2.xout.x)=$&half fall=1 td=17.55u
+meas tran one3 find v(bl3) when v(xbyte.end)=$&half rise=1 td=16.2u
+meas tran trip3 find v(bl3) when v(xbyte.xsa3.xout.x)=$&half fall=1 td=17.55u
+meas tran one4 find v(bl4) when v(xbyte.end)=$&half rise=1 td=16.2u
+meas tran trip4 find v(bl4) when v(xbyte.xsa4.xout.x)=$&half fall=1 td=17.55u
+meas tran one5 find v(bl5) when v(xbyte.end)=$&half rise=1 td=16.2u
+meas tran trip5 find v(bl5) when v(xbyte.xsa5.xout.x)=$&half fall=1 td=17.55u
+meas tran one6 find v(bl6) when v(xbyte.end)=$&half rise=1 td=16.2u
+meas tran trip6 find v(bl6) when v(xbyte.xsa6.xout.x)=$&half fall=1 td=17.55u
+meas tran one7 find v(bl7) when v(xbyte.end)=$&half rise=1 td=16.2u
+meas tran trip7 find v(bl7) when v(xbyte.xsa7.xout.x)=$&half fall=1 td=17.55u
+let margin = vector(8)
+let margin[0] = one0 - trip0
+let margin[1] = one1 - trip1
+let margin[2] = one2 - trip2
+let margin[3] = one3 - trip3
+let margin[4] = one4 - trip4
+let margin[5] = one5 - trip5
+let margin[6] = one6 - trip6
+let margin[7] = one7 - trip7
+let margin_mv = 1000 * minimum(margin)
+echo "margin_mv = $&margin_mv"
+rusage cputime
+.endc
+.end

@@ -1,0 +1,63 @@
+Design failures
+===============
+
+Each entry is a failure met while building vicra, with its cause and the fix.
+
+Reading capacitor measured 15% low
+----------------------------------
+The cal bench first read C_R as 106.7 fF at tt, against 124.8 fF from the kit's
+model. The charge was integrated from the bit-line current at the output points,
+and with a 10 ns output step the coupling spike of the RP edge fell between
+points. The charge is now integrated by the simulator itself (a current-controlled
+source into a 1 F capacitor), which gives 124.8 fF. The current bench measures
+the supply charge the same way.
+
+Measures evaluated twice
+------------------------
+``.meas ... param=`` lines in the current and margin decks printed their value and
+then ``failed`` on a second evaluation, so the figure was void. Every measure that a
+figure rests on now runs in the control section after the transient.
+
+Trip read on a falling ramp
+---------------------------
+The margin bench first forced the bit line down through the sensing inverter's trip.
+The inverter's delay at ss_cold made the latch node flip about 80 mV below the DC
+trip, so the margin read high. The ramp now rises, so the delay reads the trip high
+and the margin errs low.
+
+Logic pfets leaking at ff_hot
+-----------------------------
+A 0.84/0.15 um pfet_01v8 leaked 21 nA at ff_hot, so the timing block drew 0.7 to
+0.8 uA of static current. The logic pfets of vicra_timing are drawn at L = 0.2 um,
+where the same device leaks 0.07 nA.
+
+INIT pulse of 2 ns
+------------------
+The first pulse generator used a stack of long-channel tail devices. The charge of
+the inner channels discharged the timed node at once and the pulse was 2 ns long.
+One long tail (0.42/18 um) into the gate of a long-channel inverter gives 25 to
+55 ns over the corners.
+
+RP fall against the reset device
+--------------------------------
+A fast RP fall couples the bit line below ground before MN can hold it. The RP
+driver's pull-down is 0.42/1 um, which gives a fall of several ns. MN stays at
+1 um, so its leakage onto the bit line stays small. The lowest bit line in the
+slice runs was -0.05 V.
+
+Co-simulation library built from a failed compile
+--------------------------------------------------
+ngspice's vlnggen script exits with 0 when Verilator fails, and an old library
+stayed in place. The make rule deletes the library first and checks that a new one
+exists.
+
+Controller vectors reversed
+---------------------------
+d_cosim connects each vector most significant bit first. The decks list the
+controller's inputs as ``[qr q7 ... q0 rd rst_n clk]`` and its outputs from
+``dout7`` down to ``act_d``.
+
+Replica column without its cell model
+-------------------------------------
+signoff refused the replica column's schematic because ``fgcell`` was defined only
+in the benches. The replica column includes the bench's cell model.

@@ -1,0 +1,350 @@
+#!/usr/bin/env python3
+"""Calibration cases at the typical corner: a known answer with real leakage,
+and a replica column whose erased cell is missing.
+
+A case that fails and is listed in signoff/pending under cases:NAME is printed
+as a listed miss and does not fail the run."""
+
+import os
+import re
+import shutil
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import cal  # noqa: E402
+from wave import WaveError, crossings, first_crossing, read_table, value_at  # noqa: E402
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+LEAF_CELLS = ["vicra_rp", "vicra_dac", "vicra_bias", "vicra_keeper", "vicra_out",
+              "vicra_replica", "vicra_timing"]
+TARGET_REPLICA_LEAK = 100e-9
+FAST_RISES = 100
+SLOW_PERIOD = 8e-6
+
+
+def typical_header(folder):
+    path = Path(folder) / "header.spice"
+    path.write_text(f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                    ".temp 27\n.param vdd=1.8\n")
+    return path
+
+
+def leaf_netlist(folder, replica_text=None):
+    """The leaf cells as one file; replica_text replaces the replica column."""
+    parts = []
+    for name in LEAF_CELLS:
+        text = (ROOT / "cells" / f"{name}.spice").read_text()
+        if name == "vicra_replica" and replica_text is not None:
+            text = replica_text
+        parts.append(text.replace(".include ../benches/", f".include {ROOT}/benches/"))
+    path = Path(folder) / "cells.spice"
+    path.write_text("\n".join(parts))
+    return path
+
+
+def sweep_gate(folder, header, rows, name):
+    """Gate voltage of the programmed cells that makes a column leak the target.
+
+    rows is the column text with the gate node VSWEEP; the line is held at 0.7 VDD."""
+    deck = f"""gate sweep of a leaking column
+.include {header}
+.include {ROOT}/benches/fgcell.spice
+vsupply VDD 0 {{vdd}}
+vcg VCG 0 1.2
+vwl WLON 0 {{vdd}}
+vwloff WLOFF 0 0
+vsweep VSWEEP 0 0
+vline LINE 0 {{0.7*vdd}}
+{rows}
+.control
+set num_threads=1
+dc vsweep 0 1.2 0.005
+let leak = -i(vline)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt leak
+.endc
+.end
+"""
+    cal.run_deck(deck, folder, name)
+    columns, first = read_table(Path(folder) / f"{name}.txt", ["leak"])
+    return columns[first], columns["leak"]
+
+
+def gate_for(gates, leaks, target):
+    for i in range(1, len(gates)):
+        if leaks[i - 1] < target <= leaks[i]:
+            share = (target - leaks[i - 1]) / (leaks[i] - leaks[i - 1])
+            return gates[i - 1] + share * (gates[i] - gates[i - 1])
+    raise cal.CalError(f"no gate voltage in 0 to 1.2 V gives {target * 1e9:.1f} nA")
+
+
+def predicted_code(leak, resolution, lsb):
+    """The lowest code whose I_ref the hold test accepts, plus one, saturated."""
+    for code in range(16):
+        if code * lsb >= leak - resolution:
+            return min(code + 1, 15)
+    return 15
+
+
+def replica_rows():
+    rows = ["xerased LINE WLOFF VCG 0 fgcell"]
+    rows += [f"xprog{i} LINE WLON VSWEEP 0 fgcell" for i in range(24)]
+    return "\n".join(rows)
+
+
+def column_rows():
+    rows = ["xselected LINE WLON VSWEEP 0 fgcell"]
+    rows += [f"xoff{i} LINE WLOFF VCG 0 fgcell" for i in range(15)]
+    return "\n".join(rows)
+
+
+def known_answer_deck(header, netlist, vcgp, vcgd, forced_zero):
+    """Calibration with leaking cells, then a read of a '1' on a data slice at 125 kHz."""
+    rises = [n * 1e-6 for n in range(1, FAST_RISES + 1)]
+    rises += [FAST_RISES * 1e-6 + m * SLOW_PERIOD for m in range(1, 4)]
+    clock = ["0 0"]
+    for i, t in enumerate(rises):
+        half = (rises[i + 1] - t) / 2 if i + 1 < len(rises) else SLOW_PERIOD / 2
+        clock += [f"{t} 0", f"{t + 1e-9} {{vdd}}", f"{t + half} {{vdd}}", f"{t + half + 1e-9} 0"]
+    request, read, result = rises[FAST_RISES], rises[FAST_RISES + 1], rises[FAST_RISES + 2]
+    tb = ("rtbd0 VDD TBD0 1\nrtbd1 VDD TBD1 1\nrtbd2 VDD TBD2 1\nrtbd3 VDD TBD3 1" if forced_zero
+          else "rtbd0 TB0 TBD0 1\nrtbd1 TB1 TBD1 1\nrtbd2 TB2 TBD2 1\nrtbd3 TB3 TBD3 1")
+    offs = "\n".join(f"xoff{i} BLD WLOFF VCG 0 fgcell" for i in range(15))
+    return f"""known-answer calibration and a held '1'
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/vicra_sa.spice
+.include {ROOT}/benches/fgcell.spice
+{cal.controller()}
+vsupply VDD 0 pwl(0 0 0.5u {{vdd}})
+vcg VCG 0 pwl(0 0 0.5u 1.2)
+vcgp VCGP 0 {vcgp:.4f}
+vcgd VCGD 0 {vcgd:.4f}
+iref IREF 0 pwl(0 0 0.5u 80n)
+vclk clks 0 pwl({' '.join(clock)})
+rclk clks CLK 100
+vrstn rstns 0 pwl(0 0 2.5u 0 2.501u {{vdd}})
+rrstn rstns RST_N 1k
+vrd rds 0 pwl(0 0 {rises[FAST_RISES - 1] + 5e-9} 0 {rises[FAST_RISES - 1] + 6e-9} {{vdd}} {request + 5e-9} {{vdd}} {request + 6e-9} 0)
+rrd rds RD 1k
+vwl wls 0 pwl(0 0 {read + 6e-9} 0 {read + 7e-9} {{vdd}} {result + 5e-9} {{vdd}} {result + 6e-9} 0)
+rwl wls WLD 200
+vwloff WLOFF 0 0
+vq Q1 0 0
+rq2 Q1 Q2 1
+rq3 Q1 Q3 1
+rq4 Q1 Q4 1
+rq5 Q1 Q5 1
+rq6 Q1 Q6 1
+rq7 Q1 Q7 1
+
+xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
++ INITD RPD END ENBD INITR RPR ENR ENBR WLE WLP TB0 TB1 TB2 TB3 VDD 0 vicra_timing
+xbias IREF VDD vicra_bias
+xsar BLR RPR INITR ENR ENBR IREF TB0 TB1 TB2 TB3 QR VDD 0 vicra_sa
+xreplica BLR WLE WLP VCG VCGP 0 vicra_replica
+
+* one data slice whose selected cell leaks
+xsad BLD RPD INITD END ENBD IREF TBD0 TBD1 TBD2 TBD3 Q0 VDD 0 vicra_sa
+{tb}
+xselected BLD WLD VCGD 0 fgcell
+{offs}
+cwire BLD 0 10f
+
+* the seven other data slices and the wire
+cinitd INITD 0 60f
+crpd RPD 0 50f
+cend END 0 60f
+cenbd ENBD 0 60f
+cpbias IREF 0 30f
+
+.save v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3) v(dout0) v(bld) v(blr)
+.tran 10n {result + 0.5e-6}
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata known.txt v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3) v(dout0)
+.endc
+.end
+""", result
+
+
+def known_answer(folder):
+    header = typical_header(folder)
+    netlist = leaf_netlist(folder)
+    gates, leaks = sweep_gate(folder, header, replica_rows(), "replica_sweep")
+    vcgp = gate_for(gates, leaks, TARGET_REPLICA_LEAK)
+    replica_leak = value_at(gates, leaks, vcgp)
+    gates, leaks = sweep_gate(folder, header, column_rows(), "column_sweep")
+    vcgd = gate_for(gates, leaks, replica_leak / 1.5)
+
+    # resolution, lsb and trip at this corner, from the cal bench's own decks
+    cal.run_deck(cal.calibration_deck(header, netlist), folder, "calibration")
+    base = cal.calibration_result(Path(folder) / "calibration.txt")
+    log = cal.run_deck(cal.dc_deck(header, netlist, 1), folder, "dc")
+    figures = cal.figures(base, cal.read_dc(log), cal.sense_trip(Path(folder) / "trip.txt"))
+    expected = predicted_code(replica_leak * 1e9, figures["resolution_na"], figures["lsb_na"])
+
+    outcome = {}
+    for forced in (False, True):
+        name = "forced" if forced else "calibrated"
+        sub = Path(folder) / name
+        sub.mkdir()
+        deck, result = known_answer_deck(header, netlist, vcgp, vcgd, forced)
+        cal.run_deck(deck, sub, "known")
+        columns, first = read_table(sub / "known.txt", ["v(vdd)", "v(cal_done)", "v(dout0)",
+                                                        "v(trim0)", "v(trim1)", "v(trim2)",
+                                                        "v(trim3)", "v(cal_fail)"])
+        time = columns[first]
+        half = max(columns["v(vdd)"]) / 2
+        code = sum(1 << i for i in range(4) if columns[f"v(trim{i})"][-1] > half)
+        bit = int(value_at(time, columns["v(dout0)"], result + 100e-9) > half)
+        outcome[name] = (code, bit, columns["v(cal_fail)"][-1] > half)
+
+    code, bit, failed = outcome["calibrated"]
+    _, forced_bit, _ = outcome["forced"]
+    lines = [f"replica leakage {replica_leak * 1e9:.1f} nA at VCGP {vcgp:.3f} V, data column "
+             f"{replica_leak / 1.5 * 1e9:.1f} nA at {vcgd:.3f} V",
+             f"resolution {figures['resolution_na']:.1f} nA, lsb {figures['lsb_na']:.1f} nA, "
+             f"predicted code {expected}, calibrated code {code}, cal_fail {int(failed)}",
+             f"data '1' at 125 kHz read as {bit}, with its trim forced to 0 read as {forced_bit}"]
+    ok = abs(code - expected) <= 1 and not failed and bit == 1 and forced_bit == 0
+    return ok, lines
+
+
+def no_pass_deck(header, netlist):
+    request = 152e-6
+    return f"""calibration with no pass, then an A5 read
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/vicra_sa.spice
+.include {ROOT}/cells/vicra_byte.spice
+.include {ROOT}/benches/fgcell.spice
+.include {ROOT}/benches/array.spice
+{cal.controller()}
+vsupply VDD 0 pwl(0 0 0.5u {{vdd}})
+vcg VCG 0 pwl(0 0 0.5u 1.2)
+vcgp VCGP 0 0
+iref IREF 0 pwl(0 0 0.5u 80n)
+vclk clks 0 pulse(0 {{vdd}} 1u 1n 1n 499n 1u)
+rclk clks CLK 100
+vrstn rstns 0 pwl(0 0 2.5u 0 2.501u {{vdd}})
+rrstn rstns RST_N 1k
+vrd rds 0 pwl(0 0 {request - 0.995e-6} 0 {request - 0.994e-6} {{vdd}} {request + 5e-9} {{vdd}} {request + 6e-9} 0)
+rrd rds RD 1k
+vwl wls 0 pwl(0 0 {request + 1.006e-6} 0 {request + 1.007e-6} {{vdd}} {request + 2.005e-6} {{vdd}} {request + 2.006e-6} 0)
+rwl0 wls WL0 200
+vwloff WLOFF 0 0
+{chr(10).join(f"rwl{r} WLOFF WL{r} 200" for r in range(1, 16))}
+
+xbyte CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3 IREF
++ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BLR WLE WLP VCG VCGP
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QR VDD 0 vicra_byte
+xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
++ WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VCG VCGP 0 vicra_array
+
+.save v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+.tran 10n {request + 2.3e-6}
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata nopass.txt v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+.endc
+.end
+""", request + 2e-6
+
+
+def no_pass(folder):
+    header = typical_header(folder)
+    text = (ROOT / "cells" / "vicra_replica.spice").read_text()
+    patched, count = re.subn(r"(?m)^XE .*$", "", text)
+    if count != 1:
+        raise cal.CalError("the erased replica cell was not found in the replica column")
+    replica = ("* test copy of the replica column with its erased cell removed, a deliberate\n"
+               "* defect: no code can pass the '0' test\n" + patched)
+    netlist = leaf_netlist(folder, replica)
+    deck, result = no_pass_deck(header, netlist)
+    cal.run_deck(deck, folder, "nopass")
+    names = ["v(vdd)", "v(clk)", "v(rst_n)", "v(cal_done)", "v(cal_fail)"]
+    names += [f"v(trim{i})" for i in range(4)] + [f"v(dout{b})" for b in range(8)]
+    columns, first = read_table(Path(folder) / "nopass.txt", names)
+    time = columns[first]
+    half = max(columns["v(vdd)"]) / 2
+    release = first_crossing(time, columns["v(rst_n)"], half, True)
+    done = first_crossing(time, columns["v(cal_done)"], half, True)
+    if release is None or done is None:
+        return False, ["cal_done never rises"]
+    rises = crossings(time, columns["v(clk)"], half, True)
+    cycles = len([t for t in rises if release < t < done])
+    failed = value_at(time, columns["v(cal_fail)"], done + 100e-9) > half
+    code = sum(1 << i for i in range(4) if columns[f"v(trim{i})"][-1] > half)
+    word = sum(1 << b for b in range(8)
+               if value_at(time, columns[f"v(dout{b})"], result + 100e-9) > half)
+    lines = [f"cal_done after {cycles} cycles, cal_fail {int(failed)}, code {code}, "
+             f"read 0x{word:02X} from the A5 row"]
+    return failed and cycles <= 148 and code == 15 and word == 0xA5, lines
+
+
+CASES = {"known_answer": known_answer, "no_pass": no_pass}
+
+
+def listed_misses():
+    path = ROOT / "signoff" / "pending"
+    keys = set()
+    if path.exists():
+        for line in path.read_text().splitlines():
+            fields = line.split()
+            if fields and fields[0].startswith("cases:"):
+                keys.add(fields[0][len("cases:"):])
+    return keys
+
+
+def run_case(item):
+    name, function = item
+    folder = tempfile.mkdtemp(prefix=f"vicra_{name}_")
+    try:
+        ok, lines = function(folder)
+    except (cal.CalError, WaveError) as error:
+        ok, lines = False, [f"could not run: {error}"]
+    if ok:
+        shutil.rmtree(folder)
+    return name, ok, lines, folder
+
+
+def main():
+    listed = listed_misses()
+    passed = failed = 0
+    broken = False
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(run_case, CASES.items()))
+    for name, ok, lines, folder in results:
+        for line in lines:
+            print(f"{name}: {line}")
+        if ok:
+            passed += 1
+            print(f"{name}: pass")
+            if name in listed:
+                print(f"{name}: passes but is listed as a miss in signoff/pending")
+                broken = True
+        else:
+            failed += 1
+            state = "listed miss" if name in listed else "FAIL"
+            print(f"{name}: {state} (runs in {folder})")
+            broken = broken or name not in listed
+    print(f"cases: {passed} passed, {failed} failed")
+    return 1 if broken else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
