@@ -3,7 +3,7 @@ CONFIG := signoff/vicra.toml
 CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 PYTHON ?= python3
 
-.PHONY: all build typ cal test signoff stimulus check-stimulus unit-test clean
+.PHONY: all build typ corners cal test signoff stimulus check-stimulus unit-test clean
 
 all: build
 
@@ -24,6 +24,10 @@ check-stimulus:
 # the byte at the typical corner
 typ: build
 	$(SIGNOFF) sim $(CONFIG) byte --corner tt
+
+# the byte at every corner of the specification
+corners: build
+	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) byte --corner $$corner || exit 1; done
 
 cal: build
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) cal --corner $$corner || exit 1; done

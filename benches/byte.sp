@@ -31,6 +31,6 @@ set wr_vecnames
 wrdata byte.txt v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(xbyte.rpd) v(trim0) v(trim1) v(trim2) v(trim3)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7)
-rusage cputime
+rusage time
 .endc
 .end

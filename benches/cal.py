@@ -93,7 +93,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata calibration.txt v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3) v(blr) v(rpr)
-rusage cputime
+rusage time
 .endc
 .end
 """

@@ -40,6 +40,6 @@ meas tran qfrom find v(qsupply) at=$&from
 meas tran qto find v(qsupply) at=$&to
 let i_bit_ua = (qfrom - qto) / (to - from) / 8 * 1e6
 echo "i_bit_ua = $&i_bit_ua"
-rusage cputime
+rusage time
 .endc
 .end

@@ -11,14 +11,14 @@ vcg VCG 0 pwl(0 0 0.5u 1.2)
 vcgp VCGP 0 0
 iref IREF 0 pwl(0 0 0.5u 80n)
 
-* clock, reset, and two reads of the FF row requested at rises 15 and 16
+* clock, reset, and two reads of the FF row requested at rises 17 and 18, after calibration ends at rise 15
 vclk clks 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
 rclk clks CLK 100
 vrstn rstns 0 pwl(0 0 2.5u 0 2.501u {vdd})
 rrstn rstns RST_N 1k
-vrd rds 0 pwl(0 0 14.005u 0 14.006u {vdd} 16.005u {vdd} 16.006u 0)
+vrd rds 0 pwl(0 0 16.005u 0 16.006u {vdd} 18.005u {vdd} 18.006u 0)
 rrd rds RD 1k
-vwl2 wls2 0 pwl(0 0 16.006u 0 16.007u {vdd} 18.005u {vdd} 18.006u 0)
+vwl2 wls2 0 pwl(0 0 18.006u 0 18.007u {vdd} 20.005u {vdd} 20.006u 0)
 rwl2 wls2 WL2 200
 vwloff WLOFF 0 0
 rwl0 WLOFF WL0 200
@@ -47,10 +47,10 @@ xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 * 0.2 vdd up to 0.6 vdd while EN is high, and the level at which the latch
 * node falls is the trip of that slice's own sensing inverter. The inverter's
 * delay makes the rising ramp read the trip high, so the margin errs low.
-vforce FORCES 0 pwl(0 {0.2*vdd} 17.55u {0.2*vdd} 17.95u {0.6*vdd})
+vforce FORCES 0 pwl(0 {0.2*vdd} 19.55u {0.2*vdd} 19.95u {0.6*vdd})
 rforce FORCES FORCE 1k
-vfe FE 0 pwl(0 0 17.1u 0 17.101u {vdd} 18u {vdd} 18.001u 0)
-vfeb FEB 0 pwl(0 {vdd} 17.1u {vdd} 17.101u 0 18u 0 18.001u {vdd})
+vfe FE 0 pwl(0 0 19.1u 0 19.101u {vdd} 20u {vdd} 20.001u 0)
+vfeb FEB 0 pwl(0 {vdd} 19.1u {vdd} 19.101u 0 20u 0 20.001u {vdd})
 xfn0 FORCE FE BL0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp0 FORCE FEB BL0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfn1 FORCE FE BL1 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -69,38 +69,44 @@ xfn7 FORCE FE BL7 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xfp7 FORCE FEB BL7 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .save v(vdd) v(xbyte.end) v(bl0) v(xbyte.xsa0.xout.x) v(bl1) v(xbyte.xsa1.xout.x) v(bl2) v(xbyte.xsa2.xout.x) v(bl3) v(xbyte.xsa3.xout.x) v(bl4) v(xbyte.xsa4.xout.x) v(bl5) v(xbyte.xsa5.xout.x) v(bl6) v(xbyte.xsa6.xout.x) v(bl7) v(xbyte.xsa7.xout.x)
-.tran 10n 18.2u
+.tran 10n 20.2u
 .control
 set num_threads=1
 run
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-meas tran one0 find v(bl0) when v(xbyte.end)=$&half rise=1 td=16.2u
-meas tran trip0 find v(bl0) when v(xbyte.xsa0.xout.x)=$&half fall=1 td=17.55u
-meas tran one1 find v(bl1) when v(xbyte.end)=$&half rise=1 td=16.2u
-meas tran trip1 find v(bl1) when v(xbyte.xsa1.xout.x)=$&half fall=1 td=17.55u
-meas tran one2 find v(bl2) when v(xbyte.end)=$&half rise=1 td=16.2u
-meas tran trip2 find v(bl2) when v(xbyte.xsa2.xout.x)=$&half fall=1 td=17.55u
-meas tran one3 find v(bl3) when v(xbyte.end)=$&half rise=1 td=16.2u
-meas tran trip3 find v(bl3) when v(xbyte.xsa3.xout.x)=$&half fall=1 td=17.55u
-meas tran one4 find v(bl4) when v(xbyte.end)=$&half rise=1 td=16.2u
-meas tran trip4 find v(bl4) when v(xbyte.xsa4.xout.x)=$&half fall=1 td=17.55u
-meas tran one5 find v(bl5) when v(xbyte.end)=$&half rise=1 td=16.2u
-meas tran trip5 find v(bl5) when v(xbyte.xsa5.xout.x)=$&half fall=1 td=17.55u
-meas tran one6 find v(bl6) when v(xbyte.end)=$&half rise=1 td=16.2u
-meas tran trip6 find v(bl6) when v(xbyte.xsa6.xout.x)=$&half fall=1 td=17.55u
-meas tran one7 find v(bl7) when v(xbyte.end)=$&half rise=1 td=16.2u
-meas tran trip7 find v(bl7) when v(xbyte.xsa7.xout.x)=$&half fall=1 td=17.55u
-let margin = vector(8)
-let margin[0] = one0 - trip0
-let margin[1] = one1 - trip1
-let margin[2] = one2 - trip2
-let margin[3] = one3 - trip3
-let margin[4] = one4 - trip4
-let margin[5] = one5 - trip5
-let margin[6] = one6 - trip6
-let margin[7] = one7 - trip7
-let margin_mv = 1000 * minimum(margin)
-echo "margin_mv = $&margin_mv"
-rusage cputime
+meas tran tstrobe when v(xbyte.end)=$&half rise=1 td=18.2u
+meas tran one0 find v(bl0) at=$&tstrobe
+meas tran trip0 find v(bl0) when v(xbyte.xsa0.xout.x)=$&half fall=1 td=19.55u
+meas tran one1 find v(bl1) at=$&tstrobe
+meas tran trip1 find v(bl1) when v(xbyte.xsa1.xout.x)=$&half fall=1 td=19.55u
+meas tran one2 find v(bl2) at=$&tstrobe
+meas tran trip2 find v(bl2) when v(xbyte.xsa2.xout.x)=$&half fall=1 td=19.55u
+meas tran one3 find v(bl3) at=$&tstrobe
+meas tran trip3 find v(bl3) when v(xbyte.xsa3.xout.x)=$&half fall=1 td=19.55u
+meas tran one4 find v(bl4) at=$&tstrobe
+meas tran trip4 find v(bl4) when v(xbyte.xsa4.xout.x)=$&half fall=1 td=19.55u
+meas tran one5 find v(bl5) at=$&tstrobe
+meas tran trip5 find v(bl5) when v(xbyte.xsa5.xout.x)=$&half fall=1 td=19.55u
+meas tran one6 find v(bl6) at=$&tstrobe
+meas tran trip6 find v(bl6) when v(xbyte.xsa6.xout.x)=$&half fall=1 td=19.55u
+meas tran one7 find v(bl7) at=$&tstrobe
+meas tran trip7 find v(bl7) when v(xbyte.xsa7.xout.x)=$&half fall=1 td=19.55u
+* a strobe later than the first read means that read was refused
+if tstrobe < 18.9e-6
+  let margin = vector(8)
+  let margin[0] = one0 - trip0
+  let margin[1] = one1 - trip1
+  let margin[2] = one2 - trip2
+  let margin[3] = one3 - trip3
+  let margin[4] = one4 - trip4
+  let margin[5] = one5 - trip5
+  let margin[6] = one6 - trip6
+  let margin[7] = one7 - trip7
+  let margin_mv = 1000 * minimum(margin)
+  echo "margin_mv = $&margin_mv"
+else
+  echo "margin: the first read was not strobed"
+end
+rusage time
 .endc
 .end
