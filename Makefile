@@ -3,7 +3,7 @@ CONFIG := signoff/vicra.toml
 CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 PYTHON ?= python3
 
-.PHONY: all build typ corners cal test signoff stimulus check-stimulus unit-test clean
+.PHONY: all build typ corners cal blocks test signoff stimulus check-stimulus unit-test clean
 
 all: build
 
@@ -32,6 +32,12 @@ corners: build
 cal: build
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) cal --corner $$corner || exit 1; done
 	$(PYTHON) tests/run_cases.py cal
+
+# block decks at the typical corner, read by eye while designing
+blocks: ctrl
+	ngspice -b tests/cases/slice_read.sp | grep ' = '
+	ngspice -b tests/cases/timing_cycle.sp | grep ' = '
+	$(MAKE) ctrl-smoke | grep ' = '
 
 unit-test:
 	$(PYTHON) tests/test_cal.py
