@@ -19,6 +19,21 @@ LIM_SHARE = 0.7
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
 
 
+REPLICA_CHANNEL = """xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
++ INITD RPD END ENBD INITR RPR ENR ENBR WLE WLP TB0 TB1 TB2 TB3 VDD 0 vicra_timing
+xbias IREF VDD vicra_bias
+xsar BLR RPR INITR ENR ENBR IREF TB0 TB1 TB2 TB3 QR VDD 0 vicra_sa
+xreplica BLR WLE WLP VCG VCGP 0 vicra_replica
+
+* data channel lines: eight slices and the wire
+cinitd INITD 0 60f
+crpd RPD 0 50f
+cend END 0 60f
+cenbd ENBD 0 60f
+cpbias IREF 0 30f
+"""
+
+
 class CalError(Exception):
     pass
 
@@ -68,19 +83,7 @@ rq5 Q0 Q5 1
 rq6 Q0 Q6 1
 rq7 Q0 Q7 1
 
-xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
-+ INITD RPD END ENBD INITR RPR ENR ENBR WLE WLP TB0 TB1 TB2 TB3 VDD 0 vicra_timing
-xbias IREF VDD vicra_bias
-xsar BLR RPR INITR ENR ENBR IREF TB0 TB1 TB2 TB3 QR VDD 0 vicra_sa
-xreplica BLR WLE WLP VCG VCGP 0 vicra_replica
-
-* idle data channel: eight slices and the wire
-cinitd INITD 0 60f
-crpd RPD 0 50f
-cend END 0 60f
-cenbd ENBD 0 60f
-cpbias IREF 0 30f
-ctb0 TB0 0 40f
+{REPLICA_CHANNEL}ctb0 TB0 0 40f
 ctb1 TB1 0 40f
 ctb2 TB2 0 40f
 ctb3 TB3 0 40f

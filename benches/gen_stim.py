@@ -78,16 +78,7 @@ def byte_stimulus():
         word[row].append((edge_at(rises[index + 1] + s.COMMAND_DELAY + s.EDGE), 1))
         word[row].append((edge_at(rises[index + 2] + s.COMMAND_DELAY), 0))
 
-    out = [HEADER]
-    out.append("vclk clks 0")
-    out.append(pwl(square(clock)))
-    out.append("rclk clks CLK 100")
-    out.append("vrstn rstns 0")
-    out.append(pwl(square([(edge_at(s.RESET_RELEASE), 1)])))
-    out.append("rrstn rstns RST_N 1k")
-    out.append("vrd rds 0")
-    out.append(pwl(square(merge(request))))
-    out.append("rrd rds RD 1k")
+    out = controls(clock, merge(request))
     for row in sorted(word):
         out.append(f"vwl{row} wls{row} 0")
         out.append(pwl(square(merge(word[row]))))
@@ -97,6 +88,21 @@ def byte_stimulus():
     out.append("vwloff WLOFF 0 0")
     out.append(f".param tstop={fmt(s.stop_time())}")
     return "\n".join(out) + "\n"
+
+
+def controls(clock, request):
+    """Clock, reset and read request of the microcontroller, each through its source impedance."""
+    out = [HEADER]
+    out.append("vclk clks 0")
+    out.append(pwl(square(clock)))
+    out.append("rclk clks CLK 100")
+    out.append("vrstn rstns 0")
+    out.append(pwl(square([(edge_at(s.RESET_RELEASE), 1)])))
+    out.append("rrstn rstns RST_N 1k")
+    out.append("vrd rds 0")
+    out.append(pwl(square(request)))
+    out.append("rrd rds RD 1k")
+    return out
 
 
 def merge(edges):
@@ -123,16 +129,7 @@ def current_stimulus():
         base = f"{first - 1}u+{m}*tread"
         clock.append(((f"{{{base}}}", f"{{{base}+1n}}"), 1))
         clock.append(((f"{{{base}+tread/2}}", f"{{{base}+tread/2+1n}}"), 0))
-    out = [HEADER]
-    out.append("vclk clks 0")
-    out.append(pwl(square(clock)))
-    out.append("rclk clks CLK 100")
-    out.append("vrstn rstns 0")
-    out.append(pwl(square([(edge_at(s.RESET_RELEASE), 1)])))
-    out.append("rrstn rstns RST_N 1k")
-    out.append("vrd rds 0")
-    out.append(pwl(square([((f"{first - 1}.005u", f"{first - 1}.006u"), 1)])))
-    out.append("rrd rds RD 1k")
+    out = controls(clock, [((f"{first - 1}.005u", f"{first - 1}.006u"), 1)])
     out.append("vwl3 wls3 0")
     out.append(pwl(square([((f"{{{first - 1}u+tread+6n}}", f"{{{first - 1}u+tread+7n}}"), 1)])))
     out.append("rwl3 wls3 WL3 200")

@@ -143,25 +143,13 @@ rq5 Q1 Q5 1
 rq6 Q1 Q6 1
 rq7 Q1 Q7 1
 
-xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
-+ INITD RPD END ENBD INITR RPR ENR ENBR WLE WLP TB0 TB1 TB2 TB3 VDD 0 vicra_timing
-xbias IREF VDD vicra_bias
-xsar BLR RPR INITR ENR ENBR IREF TB0 TB1 TB2 TB3 QR VDD 0 vicra_sa
-xreplica BLR WLE WLP VCG VCGP 0 vicra_replica
-
+{cal.REPLICA_CHANNEL}
 * one data slice whose selected cell leaks
 xsad BLD RPD INITD END ENBD IREF TBD0 TBD1 TBD2 TBD3 Q0 VDD 0 vicra_sa
 {tb}
 xselected BLD WLD VCGD 0 fgcell
 {offs}
 cwire BLD 0 10f
-
-* the seven other data slices and the wire
-cinitd INITD 0 60f
-crpd RPD 0 50f
-cend END 0 60f
-cenbd ENBD 0 60f
-cpbias IREF 0 30f
 
 .save v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3) v(dout0) v(bld) v(blr)
 .tran 10n {result + 0.5e-6}

@@ -10,6 +10,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import cal  # noqa: E402
 from wave import WaveError  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tests"))
+from cases_runner import case, main  # noqa: E402
+
 VDD = 1.8
 NAMES = ["v(vdd)", "v(clk)", "v(rst_n)", "v(cal_done)", "v(cal_fail)",
          "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)", "v(blr)", "v(rpr)"]
@@ -41,14 +44,6 @@ def write_calibration(path, done_rise=13, code=1, failed=False, v_start=1.2, rp_
             row += [step(t, done) if (code >> i) & 1 else 0.0 for i in range(4)]
             row += [step(t, rp_at, 0, v_start), step(t, rp_at)]
             handle.write(f"{t:.12e} " + " ".join(f"{v:.6e}" for v in row) + "\n")
-
-
-CASES = []
-
-
-def case(function):
-    CASES.append(function)
-    return function
 
 
 def near(value, target, tolerance):
@@ -167,18 +162,5 @@ def missing_trip_table_fails():
     raise AssertionError("a missing trip table passed")
 
 
-def main():
-    passed = failed = 0
-    for test in CASES:
-        try:
-            test()
-            passed += 1
-        except AssertionError as error:
-            failed += 1
-            print(f"FAIL {test.__name__}: {error}")
-    print(f"cal measurements: {passed} passed, {failed} failed")
-    return 1 if failed else 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main("cal measurements"))

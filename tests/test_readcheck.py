@@ -11,6 +11,9 @@ import readcheck  # noqa: E402
 import schedule  # noqa: E402
 from wave import WaveError  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tests"))
+from cases_runner import case, main  # noqa: E402
+
 VDD = 1.8
 EDGE = 1e-9
 RP_DELAY = 45e-9
@@ -137,14 +140,6 @@ def near(value, target, tolerance):
     return abs(value - target) <= tolerance
 
 
-CASES = []
-
-
-def case(function):
-    CASES.append(function)
-    return function
-
-
 @case
 def clean_run():
     figures = run(Synthetic())
@@ -256,18 +251,5 @@ def lost_clock_rise_fails():
     raise AssertionError("a clock with a missing rise passed")
 
 
-def main():
-    passed = failed = 0
-    for test in CASES:
-        try:
-            test()
-            passed += 1
-        except AssertionError as error:
-            failed += 1
-            print(f"FAIL {test.__name__}: {error}")
-    print(f"readcheck: {passed} passed, {failed} failed")
-    return 1 if failed else 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main("readcheck"))
