@@ -43,21 +43,39 @@ SystemVerilog and runs inside ngspice through d_cosim and Verilator.
 
 ## Results
 
-Schematic figures from `signoff run signoff/vicra.toml`, with estimated wire
-loads; the core is not drawn yet, so no figure is extracted.
+Figures from `signoff run signoff/vicra.toml` in CI (.ci/run on a fresh clone), on
+the schematic with estimated wire loads. The core is not drawn yet, so no figure
+is extracted. Current is the supply current of the macro.
 
-| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Source |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| Read errors, A5 5A FF 00 at 1 MHz and 125 kHz | 0 | RESULT | RESULT | RESULT | RESULT | RESULT | signoff run, schematic |
-| Average read current per bit, 00 at 1.8 V, 1 MHz | 2 uA | RESULT | | | | | signoff run, schematic |
-| Sensing time, worst '0' | 200 ns | RESULT | RESULT | RESULT | RESULT | RESULT | signoff run, schematic |
-| '1' margin above the trip, 30 mismatch samples | 200 mV | | RESULT | | | | signoff run, schematic |
-| Calibration cycles after reset release | 160 | RESULT | RESULT | RESULT | RESULT | RESULT | signoff run, schematic |
-| Calibrated I_ref over a column's leakage | >= 1.5 | RESULT | RESULT | RESULT | RESULT | RESULT | signoff run, schematic |
-| I_ref over max(6 x leakage, 3 LSB) | <= 1 | RESULT | RESULT | RESULT | RESULT | RESULT | signoff run, schematic |
-| Model current against the transistors | 10% | not built | | | | | |
-| Stretch: reads at 1.2 V | 0 errors | RESULT | | | | | signoff run, schematic |
-| Stretch: current at 1.5 V, 640 kHz | 1 uA | RESULT | | | | | signoff run, schematic |
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+| --- | --- | --- | --- | --- | --- | --- |
+| Read errors, A5 5A FF 00 at 1 MHz and 125 kHz | 0 | 0 | 0 | 0 | 0 | 0 |
+| Average read current per bit, 00 at 1.8 V, 1 MHz | 2 uA | 0.339 uA | | | | |
+| Sensing time, worst '0' | 200 ns | 2.4 ns | 4.0 ns | 1.6 ns | 1.2 ns | 3.9 ns |
+| '1' margin above the trip, worst of 30 mismatch samples | 200 mV | | 644 mV | | | |
+| Calibration cycles after reset release | 160 | 13 | 13 | 13 | 13 | 13 |
+| Calibrated I_ref over a column's leakage | >= 1.5 | 620 | 764 | 159 | 144 | 767 |
+| I_ref over max(6 x leakage, 3 LSB) | <= 1 | 0.33 | 0.33 | 0.33 | 0.33 | 0.33 |
+| Model current against the transistors | 10% | not built | | | | |
+| Stretch: read errors at 1.2 V | 0 | 0 | | | | |
+| Stretch: current per bit at 1.5 V, 640 kHz | 1 uA | 0.183 uA | | | | |
+
+Other figures of the same run:
+
+| Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+| --- | --- | --- | --- | --- | --- |
+| Calibrated code | 1 | 1 | 1 | 1 | 1 |
+| Lowest bit line over the byte run | -49 mV | -50 mV | -46 mV | -50 mV | -42 mV |
+| I_ref at the calibrated code | 19.9 nA | 19.8 nA | 21.3 nA | 19.9 nA | 19.9 nA |
+| Programmed leakage of a data column at BL = VDD | 32 pA | 26 pA | 134 pA | 138 pA | 26 pA |
+| Hold-test resolution | 11.9 nA | 11.9 nA | 10.9 nA | 9.3 nA | 8.7 nA |
+| C_R | 124.8 fF | 142.5 fF | 108.4 fF | 108.4 fF | 124.8 fF |
+| C_SR, from V_start on BLR | 57 fF | 52 fF | 57 fF | 54 fF | 54 fF |
+| V_start on BLR over VDD | 0.69 | 0.73 | 0.66 | 0.67 | 0.70 |
+
+The margin's trip is that of each slice's own sensing inverter, read in a second
+read while a bench probe ramps the bit line up through it. The inverter's delay
+makes the ramp read the trip high, so the margin errs low.
 
 Rows that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
@@ -77,8 +95,10 @@ cases at tt):
 make test
 ```
 
-`make cal` runs the cal bench at every corner and the calibration cases.
-`make signoff` runs the whole sign-off.
+`make cal` runs the cal bench at every corner and the calibration cases,
+`make corners` runs the byte at every corner, `make blocks` runs the slice, timing
+and controller decks of tests/cases at tt, and `make signoff` runs the whole
+sign-off.
 
 ## Sign-off
 
@@ -92,7 +112,7 @@ means that everything that failed is listed in `signoff/pending`.
 
 A read requested by RD high at CLK rise k runs in the cycle from rise k+1 to rise
 k+2, and DOUT takes the result at rise k+2. The word line must be settled before
-RP rises in the read cycle (50 ns after rise k+1 at the slowest corner) and held
+RP rises in the read cycle (about 65 ns after rise k+1 at ss_cold) and held
 until rise k+2. RD is ignored until CAL_DONE. V_CG must be settled before RST_N is
 released.
 
