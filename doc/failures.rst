@@ -61,3 +61,20 @@ Replica column without its cell model
 -------------------------------------
 signoff refused the replica column's schematic because ``fgcell`` was defined only
 in the benches. The replica column includes the bench's cell model.
+
+Margin measured on a refused read
+---------------------------------
+The first mismatch run of the margin bench gave -366 mV on every sample. Its
+reads were requested at rises 15 and 16, but calibration ends at rise 15, so the
+first request was refused and the strobe that the bench took was that of the
+probe's own read, with the bit line forced to 0.2 VDD. The reads now come at rises
+17 and 18, and the bench prints no margin unless the strobe falls in the first
+read. The worst of 30 samples is now 644 mV.
+
+Trip spread under mismatch
+--------------------------
+In 30-sample DC runs of the sensing inverter and INV1, the trip reached 0.346 VDD
+at sf_hot and 0.458 VDD at fs_cold, just outside the 0.35 to 0.45 VDD that the
+plan aims at. M3 and M6 are 0.42/0.6 and 0.42/0.5 um. No fix is made yet,
+because the '1' margin row holds with 444 mV to spare over its 30 samples; a
+larger M3/M6 would cut the spread at the cost of load on the bit line.
