@@ -5,11 +5,11 @@ Each entry is a failure met while building vicra, with its cause and the fix.
 
 Reading capacitor measured 15% low
 ----------------------------------
-The cal bench first read C_R as 106.7 fF at tt, against 124.8 fF from the kit's
-model. The charge was integrated from the bit-line current at the output points,
+The cal bench first read C_R as 106.7 fF at tt (signoff sim, schematic), against
+124.8 fF from the kit's model. The charge was integrated from the bit-line current at the output points,
 and with a 10 ns output step the coupling spike of the RP edge fell between
 points. The charge is now integrated by the simulator itself (a current-controlled
-source into a 1 F capacitor), which gives 124.8 fF. The current bench measures
+source into a 1 F capacitor), which gives 124.8 fF in the same run. The current bench measures
 the supply charge the same way.
 
 Measures evaluated twice
@@ -27,8 +27,8 @@ and the margin errs low.
 
 Logic pfets leaking at ff_hot
 -----------------------------
-A 0.84/0.15 um pfet_01v8 leaked 21 nA at ff_hot, so the timing block drew 0.7 to
-0.8 uA of static current. The logic pfets of vicra_timing are drawn at L = 0.2 um,
+In block runs of the timing block (schematic), a 0.84/0.15 um pfet_01v8 leaked
+21 nA at ff_hot, so the block drew 0.7 to 0.8 uA of static current. The logic pfets of vicra_timing are drawn at L = 0.2 um,
 where the same device leaks 0.07 nA.
 
 INIT pulse of 2 ns
@@ -36,14 +36,14 @@ INIT pulse of 2 ns
 The first pulse generator used a stack of long-channel tail devices. The charge of
 the inner channels discharged the timed node at once and the pulse was 2 ns long.
 One long tail (0.42/18 um) into the gate of a long-channel inverter gives 25 to
-55 ns over the corners.
+55 ns over the corners (block runs of the timing block, schematic).
 
 RP fall against the reset device
 --------------------------------
 A fast RP fall couples the bit line below ground before MN can hold it. The RP
 driver's pull-down is 0.42/1 um, which gives a fall of several ns. MN stays at
-1 um, so its leakage onto the bit line stays small. The lowest bit line in the
-slice runs was -0.05 V.
+1 um, so its leakage onto the bit line stays small. The lowest bit line in CI's
+byte runs (schematic) was -0.05 V.
 
 Co-simulation library built from a failed compile
 --------------------------------------------------
@@ -64,16 +64,18 @@ in the benches. The replica column includes the bench's cell model.
 
 Margin measured on a refused read
 ---------------------------------
-The first mismatch run of the margin bench gave -366 mV on every sample. Its
+The first mismatch run of the margin bench (signoff run, ss_cold, schematic) gave
+about -366 to -389 mV on every sample. Its
 reads were requested at rises 15 and 16, but calibration ends at rise 15, so the
 first request was refused and the strobe that the bench took was that of the
 probe's own read, with the bit line forced to 0.2 VDD. The reads now come at rises
 17 and 18, and the bench prints no margin unless the strobe falls in the first
-read. The worst of 30 samples is now 644 mV.
+read. The worst of 30 samples is now 644 mV (CI's signoff run, schematic).
 
 Trip spread under mismatch
 --------------------------
-In 30-sample DC runs of the sensing inverter and INV1, the trip reached 0.346 VDD
+In 30-sample DC runs of copies of the sensing inverter and INV1 (block decks,
+schematic), the trip reached 0.346 VDD
 at sf_hot and 0.458 VDD at fs_cold, just outside the 0.35 to 0.45 VDD that the
 plan aims at. M3 and M6 are 0.42/0.6 and 0.42/0.5 um. No fix is made yet,
 because the '1' margin row holds with 444 mV to spare over its 30 samples; a
