@@ -65,7 +65,7 @@ in the benches. The replica column includes the bench's cell model.
 Margin measured on a refused read
 ---------------------------------
 The first mismatch run of the margin bench (signoff run, ss_cold, schematic) gave
-about -366 to -389 mV on every sample. Its
+-362 to -389 mV over its 30 samples. Its
 reads were requested at rises 15 and 16, but calibration ends at rise 15, so the
 first request was refused and the strobe that the bench took was that of the
 probe's own read, with the bit line forced to 0.2 VDD. The reads now come at rises
