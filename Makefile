@@ -3,11 +3,12 @@ CONFIG := signoff/vicra.toml
 CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 PYTHON ?= python3
 
-.PHONY: all build typ corners cal blocks test signoff stimulus check-stimulus unit-test clean
+.PHONY: all build typ corners mc crossings cal blocks test signoff stimulus check-stimulus unit-test clean
 
 all: build
 
 include mk/ctrl.mk
+include mk/layout.mk
 
 build: ctrl check-stimulus
 
@@ -29,9 +30,17 @@ typ: build
 corners: build
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) byte --corner $$corner || exit 1; done
 
+# fixed-seed mismatch reads of the byte at tt and ss_cold, written to doc/mc.rst
+mc: build
+	$(PYTHON) benches/mc.py --samples 10 -j 4
+
+# block benches at the crossings beyond the five corners, written to doc/crossings.rst
+crossings: ctrl
+	$(PYTHON) tests/crossings.py
+
 cal: build
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) cal --corner $$corner || exit 1; done
-	$(PYTHON) tests/run_cases.py cal
+	$(PYTHON) tests/run_cases.py
 
 # block decks at the typical corner, read by eye while designing
 blocks: ctrl
@@ -44,7 +53,7 @@ unit-test:
 	$(PYTHON) tests/test_readcheck.py
 
 test: build unit-test ctrl-test
-	$(PYTHON) tests/run_cases.py cal
+	$(PYTHON) tests/run_cases.py
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)

@@ -13,6 +13,7 @@ from wave import WaveError, crossings, first_crossing, read_table, value_at  # n
 
 RESET_RELEASE = 2.5e-6
 CAL_STOP = 162e-6
+DONE_MARGIN_US = 2
 HOLD_TIME = 7.96e-6
 LSB_CODE = 1
 LIM_SHARE = 0.7
@@ -88,10 +89,17 @@ ctb1 TB1 0 40f
 ctb2 TB2 0 40f
 ctb3 TB3 0 40f
 
+* bench timer, 1 V a microsecond from cal_done, so the run ends two cycles after it
+bdone 0 DONETIME i=v(CAL_DONE) > {{vdd/2}} ? 1u : 0
+cdone DONETIME 0 1p
+rdone DONETIME 0 1e15
+
 .save v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3) v(blr) v(rpr)
++ v(donetime)
 .tran 5n {stop}
 .control
 set num_threads=1
+stop when v(donetime) > {DONE_MARGIN_US}
 run
 set wr_singlescale
 set wr_vecnames
@@ -161,9 +169,18 @@ echo "dc qcr $&qcr"
 set wr_singlescale
 set wr_vecnames
 wrdata trip.txt v(blout) v(qout)
+rusage time
 .endc
 .end
 """
+
+
+def analysis_time(log):
+    """ngspice's own total analysis time of a run, in seconds, or None."""
+    for line in log.splitlines():
+        if line.startswith("Total analysis time (seconds) ="):
+            return float(line.split("=")[1])
+    return None
 
 
 def run_deck(text, folder, name):
@@ -269,13 +286,17 @@ def main():
         print("cal: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set", file=sys.stderr)
         return 2
     try:
-        run_deck(calibration_deck(header, netlist), folder, "calibration")
+        cal_log = run_deck(calibration_deck(header, netlist), folder, "calibration")
         cal = calibration_result(Path(folder) / "calibration.txt")
-        log = run_deck(dc_deck(header, netlist, cal["code"]), folder, "dc")
-        result = figures(cal, read_dc(log), sense_trip(Path(folder) / "trip.txt"))
+        dc_log = run_deck(dc_deck(header, netlist, cal["code"]), folder, "dc")
+        result = figures(cal, read_dc(dc_log), sense_trip(Path(folder) / "trip.txt"))
     except (CalError, WaveError) as error:
         print(f"cal: {error}", file=sys.stderr)
         return 1
+    for name, log in (("calibration", cal_log), ("dc", dc_log)):
+        seconds = analysis_time(log)
+        print(f"ngspice analysis time of {name}.sp: "
+              + ("not printed" if seconds is None else f"{seconds:.1f} s"))
     for name, value in result.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")
     return 0

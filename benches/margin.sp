@@ -1,15 +1,7 @@
 vicra margin: '1' level at the strobe against the sensing inverter's own trip
 .include cells/vicra_sa.spice
-.include cells/vicra_byte.spice
-.include benches/fgcell.spice
-.include benches/array.spice
-.include benches/ctrl.spice
 
-* supplies and references, up before reset is released
-vsupply VDD 0 pwl(0 0 0.5u {vdd})
-vcg VCG 0 pwl(0 0 0.5u 1.2)
-vcgp VCGP 0 0
-iref IREF 0 pwl(0 0 0.5u 80n)
+.include benches/macro.spice
 
 * clock, reset, and two reads of the FF row requested at rises 17 and 18, after calibration ends at rise 15
 vclk clks 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
@@ -36,12 +28,6 @@ rwl12 WLOFF WL12 200
 rwl13 WLOFF WL13 200
 rwl14 WLOFF WL14 200
 rwl15 WLOFF WL15 200
-
-xbyte CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3 IREF
-+ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BLR WLE WLP VCG VCGP
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QR VDD 0 vicra_byte
-xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
-+ WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VCG VCGP 0 vicra_array
 
 * Bench probe for the trip: in the second read each bit line is forced from
 * 0.2 vdd up to 0.6 vdd while EN is high, and the level at which the latch

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the byte bench from its waveform table: read errors, the worst
-'0' sensing time, the lowest bit line and the calibration result."""
+'0' sensing time, the highest '0' overshoot, the lowest '1' at the strobe, the
+lowest bit line and the calibration result."""
 
 import os
 import sys
@@ -21,6 +22,20 @@ def column_names():
     names += [f"v(dout{b})" for b in range(BITS)]
     names += [f"v(bl{b})" for b in range(BITS)]
     return names
+
+
+def sensing_time(time, line, level, rp_rise, end):
+    """Time from RP's rise to the '0' line's last fall through the sensing level.
+
+    A line whose cell discharges it while RP is still rising never reaches the
+    level, and is sensed at once. One still above the level at the cycle's end
+    is charged the whole cycle."""
+    falls = crossings(time, line, level, False, rp_rise, end)
+    if falls:
+        return falls[-1] - rp_rise
+    if value_at(time, line, end) < level:
+        return 0.0
+    return end - rp_rise
 
 
 def evaluate(path):
@@ -51,6 +66,8 @@ def evaluate(path):
 
     errors = {"1mhz": 0, "125khz": 0}
     worst_sense = None
+    lowest_one = None
+    highest_zero = None
     for index, row, rate in schedule.reads():
         request = rises[index]
         if value_at(time, col["v(cal_done)"], request - 10e-9) < half:
@@ -67,11 +84,17 @@ def evaluate(path):
         rp_rise = first_crossing(time, col["v(xbyte.rpd)"], half, True, start, end)
         if rp_rise is None:
             raise WaveError(f"RP never rises in the read cycle at {start:.9g} s")
+        strobe = first_crossing(time, col["v(clk)"], half, False, start, end)
+        if strobe is None:
+            raise WaveError(f"no clock fall in the read cycle at {start:.9g} s")
         for b in range(BITS):
             if (schedule.ROWS[row] >> b) & 1:
+                level = value_at(time, col[f"v(bl{b})"], strobe)
+                lowest_one = level if lowest_one is None else min(lowest_one, level)
                 continue
-            fall = first_crossing(time, col[f"v(bl{b})"], SENSE_LEVEL * vdd, False, rp_rise, end)
-            sense = (fall if fall is not None else end) - rp_rise
+            sense = sensing_time(time, col[f"v(bl{b})"], SENSE_LEVEL * vdd, rp_rise, end)
+            peak = max(v for t, v in zip(time, col[f"v(bl{b})"]) if rp_rise <= t <= strobe)
+            highest_zero = peak if highest_zero is None else max(highest_zero, peak)
             worst_sense = sense if worst_sense is None else max(worst_sense, sense)
 
     settled = schedule.POWER_UP + 0.5e-6
@@ -91,6 +114,12 @@ def evaluate(path):
     # no '0' was sensed after calibration: the sensing time stays unmeasured
     if worst_sense is not None:
         figures["t_sense_ns"] = worst_sense * 1e9
+    if highest_zero is not None:
+        figures["zero_peak_v"] = highest_zero
+        figures["zero_peak_share"] = highest_zero / vdd
+    if lowest_one is not None:
+        figures["one_strobe_min_v"] = lowest_one
+        figures["one_strobe_min_share"] = lowest_one / vdd
     return figures
 
 

@@ -1,23 +1,25 @@
 """Read schedule shared by the stimulus generator and the byte checker.
 
 Times are in seconds. Rise n of the read clock is at n us up to LAST_FAST_RISE,
-then every 8 us (125 kHz).
+then every 8 us (125 kHz). Calibration ends at rise 15 at every corner, so the
+first read is requested for rise 17, and the first 125 kHz read is requested at
+rise LAST_FAST_RISE - 1 so that it runs in the first slow cycle.
 """
 
 ROWS = {0: 0xA5, 1: 0x5A, 2: 0xFF, 3: 0x00}
 
 RESET_RELEASE = 2.5e-6
 POWER_UP = 0.5e-6
-FIRST_READ_CYCLE = 40
-LAST_FAST_RISE = 53
+FIRST_READ_CYCLE = 17
+LAST_FAST_RISE = FIRST_READ_CYCLE + 13
 SLOW_PERIOD = 8e-6
-SLOW_RISES = 6
+SLOW_RISES = 4
 
 # request rise and row: a burst ending in 00, then single-cycle requests
-FAST_READS = [(40, 0), (41, 1), (42, 2), (43, 3),
-              (45, 2), (47, 3), (49, 1), (50, 0), (51, 3)]
+FAST_READS = [(FIRST_READ_CYCLE + k, row) for k, row in
+              [(0, 0), (1, 1), (2, 2), (3, 3), (5, 2), (7, 3), (9, 1), (10, 0), (11, 3)]]
 
-# 125 kHz: indices into the slow rises, a burst of all four rows
+# 125 kHz: a burst of all four rows, the first read in the first slow cycle
 SLOW_READS = [(0, 0), (1, 1), (2, 2), (3, 3)]
 
 EDGE = 1e-9
@@ -35,7 +37,7 @@ def rise_times():
 def reads():
     """Every read as (request rise index into rise_times(), row, rate label)."""
     out = [(k - 1, row, "1mhz") for k, row in FAST_READS]
-    out += [(LAST_FAST_RISE + m, row, "125khz") for m, row in SLOW_READS]
+    out += [(LAST_FAST_RISE - 2 + m, row, "125khz") for m, row in SLOW_READS]
     return out
 
 

@@ -310,12 +310,17 @@ def run_case(item):
     return name, ok, lines, folder
 
 
-def main():
+def main(names):
+    unknown = [name for name in names if name not in CASES]
+    if unknown:
+        print(f"cases: no case named {', '.join(unknown)}")
+        return 2
+    chosen = {name: CASES[name] for name in (names or CASES)}
     listed = listed_misses()
     passed = failed = 0
     broken = False
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(run_case, CASES.items()))
+        results = list(pool.map(run_case, chosen.items()))
     for name, ok, lines, folder in results:
         for line in lines:
             print(f"{name}: {line}")
@@ -335,4 +340,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

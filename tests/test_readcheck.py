@@ -38,6 +38,8 @@ class Synthetic:
         self.wrong_bits = {}
         self.dip = None
         self.drop_rise = False
+        self.ones = {}
+        self.zero_peak = {}
 
     def fall_time(self, read, bit):
         return self.sense.get((read, bit), 20e-9)
@@ -102,7 +104,10 @@ class Synthetic:
         if t < start:
             return 0.0
         if (schedule.ROWS[row] >> bit) & 1:
-            return V_START
+            return self.ones.get((number, bit), V_START)
+        if (number, bit) in self.zero_peak:
+            peak = self.zero_peak[(number, bit)]
+            return V_START if peak is None else max(0.0, peak - peak * (t - start) / 10e-9)
         # a linear fall that passes 0.35 vdd exactly at the planted time
         fall = self.fall_time(number, bit)
         slope = (V_START - 0.35 * VDD) / fall
@@ -150,6 +155,9 @@ def clean_run():
     assert figures["cal_cycles"] == 12, figures
     assert figures["trim_code"] == 1 and figures["cal_fail"] == 0, figures
     assert near(figures["bl_min_v"], 0.0, 1e-6), figures
+    assert near(figures["one_strobe_min_v"], V_START, 1e-6), figures
+    # every '0' starts to fall from v_start
+    assert near(figures["zero_peak_v"], V_START, 1e-6), figures
 
 
 @case
@@ -188,16 +196,64 @@ def fast_bit_first_then_slow():
 @case
 def read_before_calibration_counts_eight():
     synthetic = Synthetic()
-    synthetic.done_rise = 40
+    synthetic.done_rise = schedule.FIRST_READ_CYCLE
     figures = run(synthetic)
-    # cal_done rises just after rise 40, so only the request at rise 40 is early
+    # cal_done rises just after the first read's request rise, so only that request is early
     assert figures["read_errors"] == 8, figures
+
+
+@case
+def zero_that_never_reaches_the_level():
+    synthetic = Synthetic()
+    # read 3 is 00 and bit 0 falls at 20 ns in every other read
+    synthetic.zero_peak = {(3, 0): 0.2 * VDD}
+    figures = run(synthetic)
+    assert near(figures["t_sense_ns"], 20.5, 0.2), figures
+    assert near(figures["zero_peak_v"], V_START, 1e-6), figures
+
+
+@case
+def low_zero_peaks_everywhere():
+    synthetic = Synthetic()
+    synthetic.zero_peak = {(n, b): 0.3 * VDD - 0.01 * n for n in range(13) for b in range(8)}
+    figures = run(synthetic)
+    # read 0 is the highest of the planted peaks
+    assert near(figures["zero_peak_v"], 0.3 * VDD, 0.005), figures
+
+
+@case
+def zero_that_stays_high_is_charged_the_cycle():
+    synthetic = Synthetic()
+    synthetic.zero_peak = {(3, 0): None}
+    figures = run(synthetic)
+    # the read cycle is 1 us and rp rises 45 ns into it; the synthetic line
+    # drops between its last 50 ns points, so the crossing lies up to 50 ns early
+    assert 900 < figures["t_sense_ns"] < 955, figures
+    assert figures["read_errors"] == 0, figures
+
+
+@case
+def low_one_first_then_higher():
+    synthetic = Synthetic()
+    # read 0 is A5, bit 0 is a '1'; read 9 is A5 at 125 kHz
+    synthetic.ones = {(0, 0): 0.9, (9, 2): 1.1}
+    figures = run(synthetic)
+    assert near(figures["one_strobe_min_v"], 0.9, 1e-6), figures
+    assert near(figures["one_strobe_min_share"], 0.5, 1e-6), figures
+
+
+@case
+def higher_one_first_then_low():
+    synthetic = Synthetic()
+    synthetic.ones = {(0, 0): 1.1, (9, 2): 0.9}
+    figures = run(synthetic)
+    assert near(figures["one_strobe_min_v"], 0.9, 1e-6), figures
 
 
 @case
 def bit_line_dip():
     synthetic = Synthetic()
-    synthetic.dip = (30e-6, -0.2)
+    synthetic.dip = (22.5e-6, -0.2)
     figures = run(synthetic)
     assert near(figures["bl_min_v"], -0.2, 0.01), figures
 

@@ -1,0 +1,29 @@
+SIGNOFF      ?= signoff
+PYTHON_EXE   ?= python3
+LAYOUT_BUILD := build/layout
+LAYOUT_GDS   := $(LAYOUT_BUILD)/vicra_sa.gds
+LAYOUT_RC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+EXTRACTED    := build/extracted/vicra_sa.spice
+
+.PHONY: layout lvs pex layout-png
+
+layout: $(LAYOUT_GDS)
+
+# Magic exits with 0 after a failed script, so the old GDS goes first and the new one
+# is checked for. Its stdin is closed so that an error can't leave it waiting at a prompt.
+$(LAYOUT_GDS): layout/vicra_sa.tcl mk/layout.mk
+	rm -f $@
+	mkdir -p $(LAYOUT_BUILD)
+	magic -dnull -noconsole -rcfile $(LAYOUT_RC) layout/vicra_sa.tcl < /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1
+	test -s $@ || { cat $(LAYOUT_BUILD)/magic.log; false; }
+
+lvs: layout
+	$(SIGNOFF) extract signoff/vicra_sa.toml vicra_sa
+
+# signoff extract writes the flat netlist with wiring capacitance only
+pex: lvs
+	test -s $(EXTRACTED)
+	! grep -qi '^r' $(EXTRACTED)
+
+layout-png: layout
+	$(PYTHON_EXE) doc/plot_layout.py $(LAYOUT_GDS) doc/vicra_sa_layout.png
