@@ -10,7 +10,7 @@ all: build
 include mk/ctrl.mk
 include mk/layout.mk
 
-build: ctrl check-stimulus
+build: ctrl check-stimulus layout
 
 # generated bench files
 stimulus:
@@ -57,6 +57,7 @@ test: build unit-test ctrl-test
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/vicra_sa.toml
 
 clean:
 	rm -rf build spec

@@ -1,5 +1,4 @@
 vicra byte: calibration, then A5 5A FF 00 at 1 MHz and 125 kHz
-.include cells/vicra_sa.spice
 .include benches/byte_stim.spice
 
 .include benches/macro.spice
@@ -7,7 +6,9 @@ vicra byte: calibration, then A5 5A FF 00 at 1 MHz and 125 kHz
 .save v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7) v(xbyte.rpd)
-.tran 10n {tstop}
+* 50 ns caps the step in quiet stretches only, where a 10 ns cap doubled the
+* run time and moved no figure; edges and breakpoints set their own steps
+.tran 50n {tstop}
 .control
 set num_threads=1
 run

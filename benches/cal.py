@@ -3,6 +3,7 @@
 the calibrated I_ref is compared with a data column's programmed leakage."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -40,9 +41,12 @@ class CalError(Exception):
 
 
 def includes(header, netlist, extra=()):
-    lines = [f".include {header}", f".include {netlist}",
-             f".include {ROOT}/cells/vicra_sa.spice",
-             f".include {ROOT}/benches/fgcell.spice"]
+    """Model and cell lines; the slice's schematic joins the leaf cells only
+    where the netlist does not already hold the drawn slice."""
+    lines = [f".include {header}", f".include {netlist}"]
+    if not re.search(r"(?im)^\.subckt\s+vicra_sa\s", Path(netlist).read_text()):
+        lines.append(f".include {ROOT}/cells/vicra_sa.spice")
+    lines.append(f".include {ROOT}/benches/fgcell.spice")
     lines += [f".include {path}" for path in extra]
     return "\n".join(lines)
 
@@ -112,11 +116,14 @@ rusage time
 
 def dc_deck(header, netlist, code):
     """DAC currents at code 1 and the calibrated code, a data column's leakage,
-    C_R and the sensing inverter's trip, all at one corner."""
+    C_R alone and with the slice, C_S from a data line's V_start, and the
+    sensing inverter's trip, all at one corner."""
     def switches(value):
         return " ".join(("0" if (value >> bit) & 1 else "VDD") for bit in range(4))
     rows = "\n".join(f"xcell{r} COL {'WLSEL' if r == 0 else 'WLOFF'} "
                      f"{'VCGP' if r == 0 else 'VCG'} 0 fgcell" for r in range(16))
+    column_rows = "\n".join(f"xcs{r} BLCS {'WLSEL' if r == 0 else 'WLOFF'} "
+                            f"{'VCGP' if r == 0 else 'VCG'} 0 fgcell" for r in range(16))
     return f"""dac, leakage, reading capacitor and trip
 {includes(header, netlist)}
 vsupply VDD 0 {{vdd}}
@@ -147,6 +154,29 @@ rcharge QCR 0 1e15
 vinitcr INITCR 0 0
 vrpi RPI 0 pwl(0 0 10n 0 1u {{vdd}})
 
+* coupling of a whole slice, its line held at ground, so the slice's own
+* wiring between BL and RP counts with C_R. The line's leakage would charge the
+* integrator to kilovolts at the operating point, where a 0.2 pC step is lost,
+* so it starts from zero and the charge is taken across RP's rise alone.
+xsacr BLSCR RPISL INITOFF ENOFF ENBOFF IREF VDD VDD VDD VDD QSCR VDD 0 vicra_sa
+vblscr BLSCR 0 0
+fslice 0 QSL vblscr 1
+cslice QSL 0 1
+rslice QSL 0 1e15
+.ic v(QSL)=0
+
+* the same slice on a data column, keeper off, for V_start and C_S
+xsacs BLCS RPISL INITCS ENOFF ENBOFF IREF VDD VDD VDD VDD QSCS VDD 0 vicra_sa
+{column_rows}
+cwire BLCS 0 10f
+vinitoff INITOFF 0 0
+venoff ENOFF 0 0
+venboff ENBOFF 0 {{vdd}}
+vinitcs INITSRC 0 pwl(0 {{vdd}} 1u {{vdd}} 1.0005u 0)
+rinitcs INITSRC INITCS 1k
+vrpisl RPISRC 0 pwl(0 0 1.005u 0 1.0055u {{vdd}})
+rrpisl RPISRC RPISL 1k
+
 * sensing inverter, enabled, input swept in time
 xout BLOUT ENOUT ENBOUT QOUT VDD 0 vicra_out
 venout ENOUT 0 {{vdd}}
@@ -166,6 +196,12 @@ echo "dc ileak $&ileak"
 run
 let qcr = v(qcr)[length(time)-1]
 echo "dc qcr $&qcr"
+meas tran qslbefore find v(qsl) at=1u
+meas tran qslafter find v(qsl) at=1.2u
+let qslice = qslafter - qslbefore
+echo "dc qslice $&qslice"
+meas tran vstartd find v(blcs) at=1.1u
+echo "dc vstartd $&vstartd"
 set wr_singlescale
 set wr_vecnames
 wrdata trip.txt v(blout) v(qout)
@@ -206,7 +242,7 @@ def read_dc(log):
                 values[fields[1]] = float(fields[2])
             except ValueError:
                 raise CalError(f"unreadable line '{line}'") from None
-    missing = {"ilsb", "icode", "ileak", "qcr"} - set(values)
+    missing = {"ilsb", "icode", "ileak", "qcr", "qslice", "vstartd"} - set(values)
     if missing:
         raise CalError(f"no value for {', '.join(sorted(missing))}")
     return values
@@ -256,6 +292,11 @@ def figures(cal, dc, trip):
     if i_lsb <= 0 or i_ref <= 0 or i_leak <= 0:
         raise CalError(f"a current is not positive: lsb {i_lsb}, ref {i_ref}, leak {i_leak}")
     c_r = dc["qcr"] / vdd
+    c_r_slice = dc["qslice"] / vdd
+    v_start_data = dc["vstartd"]
+    if not 0 < v_start_data < vdd:
+        raise CalError(f"V_start of the data line is {v_start_data} V")
+    c_s = c_r_slice * (vdd - v_start_data) / v_start_data
     v_start = cal["v_start_blr_v"]
     c_sr = c_r * (vdd - v_start) / v_start
     resolution = (v_start - trip) * (c_r + c_sr) / HOLD_TIME
@@ -272,6 +313,10 @@ def figures(cal, dc, trip):
         "resolution_na": resolution * 1e9,
         "c_r_ff": c_r * 1e15,
         "c_sr_ff": c_sr * 1e15,
+        "c_r_slice_ff": c_r_slice * 1e15,
+        "c_s_ff": c_s * 1e15,
+        "c_r_over_c_s": c_r_slice / c_s,
+        "v_start_data_share": v_start_data / vdd,
         "v_start_blr_v": v_start,
         "v_start_blr_share": v_start / vdd,
         "v_trip_v": trip,

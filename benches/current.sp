@@ -1,6 +1,5 @@
 vicra current: calibration, then 00 read back to back at the period tread
 .param tread=1u
-.include cells/vicra_sa.spice
 .include benches/current_stim.spice
 
 .include benches/macro.spice
@@ -11,7 +10,9 @@ ccharge QSUPPLY 0 1
 rcharge QSUPPLY 0 1e15
 
 .save v(vdd) v(qsupply) v(tfrom) v(tto)
-.tran 10n {tstop}
+* 50 ns caps the step in quiet stretches only, where a 10 ns cap doubled the
+* run time and moved no figure; edges and breakpoints set their own steps
+.tran 50n {tstop}
 
 * the window's ends carried into the control section as node voltages
 vtfrom TFROM 0 {tfrom}

@@ -1,5 +1,4 @@
 vicra margin: '1' level at the strobe against the sensing inverter's own trip
-.include cells/vicra_sa.spice
 
 .include benches/macro.spice
 
@@ -30,9 +29,9 @@ rwl14 WLOFF WL14 200
 rwl15 WLOFF WL15 200
 
 * Bench probe for the trip: in the second read each bit line is forced from
-* 0.2 vdd up to 0.6 vdd while EN is high, and the level at which the latch
-* node falls is the trip of that slice's own sensing inverter. The inverter's
-* delay makes the rising ramp read the trip high, so the margin errs low.
+* 0.2 vdd up to 0.6 vdd while EN is high, and the level at which the slice's
+* output Q rises is the trip of its own sensing inverter. The delay of the
+* inverter and INV2 makes the rising ramp read the trip high, so the margin errs low.
 vforce FORCES 0 pwl(0 {0.2*vdd} 19.55u {0.2*vdd} 19.95u {0.6*vdd})
 rforce FORCES FORCE 1k
 vfe FE 0 pwl(0 0 19.1u 0 19.101u {vdd} 20u {vdd} 20.001u 0)
@@ -54,29 +53,31 @@ xfp6 FORCE FEB BL6 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xfn7 FORCE FE BL7 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp7 FORCE FEB BL7 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-.save v(vdd) v(xbyte.end) v(bl0) v(xbyte.xsa0.xout.x) v(bl1) v(xbyte.xsa1.xout.x) v(bl2) v(xbyte.xsa2.xout.x) v(bl3) v(xbyte.xsa3.xout.x) v(bl4) v(xbyte.xsa4.xout.x) v(bl5) v(xbyte.xsa5.xout.x) v(bl6) v(xbyte.xsa6.xout.x) v(bl7) v(xbyte.xsa7.xout.x)
-.tran 10n 20.2u
+.save v(vdd) v(xbyte.end) v(bl0) v(q0) v(bl1) v(q1) v(bl2) v(q2) v(bl3) v(q3) v(bl4) v(q4) v(bl5) v(q5) v(bl6) v(q6) v(bl7) v(q7)
+* 50 ns caps the step in quiet stretches only, where a 10 ns cap doubled the
+* run time and moved no figure; edges and breakpoints set their own steps
+.tran 50n 20.2u
 .control
 set num_threads=1
 run
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran tstrobe when v(xbyte.end)=$&half rise=1 td=18.2u
 meas tran one0 find v(bl0) at=$&tstrobe
-meas tran trip0 find v(bl0) when v(xbyte.xsa0.xout.x)=$&half fall=1 td=19.55u
+meas tran trip0 find v(bl0) when v(q0)=$&half rise=1 td=19.55u
 meas tran one1 find v(bl1) at=$&tstrobe
-meas tran trip1 find v(bl1) when v(xbyte.xsa1.xout.x)=$&half fall=1 td=19.55u
+meas tran trip1 find v(bl1) when v(q1)=$&half rise=1 td=19.55u
 meas tran one2 find v(bl2) at=$&tstrobe
-meas tran trip2 find v(bl2) when v(xbyte.xsa2.xout.x)=$&half fall=1 td=19.55u
+meas tran trip2 find v(bl2) when v(q2)=$&half rise=1 td=19.55u
 meas tran one3 find v(bl3) at=$&tstrobe
-meas tran trip3 find v(bl3) when v(xbyte.xsa3.xout.x)=$&half fall=1 td=19.55u
+meas tran trip3 find v(bl3) when v(q3)=$&half rise=1 td=19.55u
 meas tran one4 find v(bl4) at=$&tstrobe
-meas tran trip4 find v(bl4) when v(xbyte.xsa4.xout.x)=$&half fall=1 td=19.55u
+meas tran trip4 find v(bl4) when v(q4)=$&half rise=1 td=19.55u
 meas tran one5 find v(bl5) at=$&tstrobe
-meas tran trip5 find v(bl5) when v(xbyte.xsa5.xout.x)=$&half fall=1 td=19.55u
+meas tran trip5 find v(bl5) when v(q5)=$&half rise=1 td=19.55u
 meas tran one6 find v(bl6) at=$&tstrobe
-meas tran trip6 find v(bl6) when v(xbyte.xsa6.xout.x)=$&half fall=1 td=19.55u
+meas tran trip6 find v(bl6) when v(q6)=$&half rise=1 td=19.55u
 meas tran one7 find v(bl7) at=$&tstrobe
-meas tran trip7 find v(bl7) when v(xbyte.xsa7.xout.x)=$&half fall=1 td=19.55u
+meas tran trip7 find v(bl7) when v(q7)=$&half rise=1 td=19.55u
 * a strobe later than the first read means that read was refused
 if tstrobe < 18.9e-6
   let margin = vector(8)

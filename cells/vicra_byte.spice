@@ -21,20 +21,6 @@ xsa7 BL7 RPD INITD END ENBD IREF TB0 TB1 TB2 TB3 Q7 VDD VSS vicra_sa
 xsar BLR RPR INITR ENR ENBR IREF TB0 TB1 TB2 TB3 QR VDD VSS vicra_sa
 xreplica BLR WLE WLP VCG VCGP VSS vicra_replica
 
-* wire loads, about 150 um of metal across nine slices at 0.2 fF/um
-cinitd INITD VSS 30f
-crpd RPD VSS 30f
-cend END VSS 30f
-cenbd ENBD VSS 30f
-cpbias IREF VSS 30f
-ctb0 TB0 VSS 30f
-ctb1 TB1 VSS 30f
-ctb2 TB2 VSS 30f
-ctb3 TB3 VSS 30f
-
-* replica channel lines stay within one slice
-cinitr INITR VSS 5f
-crpr RPR VSS 5f
-cenr ENR VSS 5f
-cenbr ENBR VSS 5f
+* The shared lines run across the drawn slices, whose extraction carries their
+* wire, so no estimated load is added here.
 .ends vicra_byte

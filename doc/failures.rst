@@ -80,3 +80,42 @@ at sf_hot and 0.458 VDD at fs_cold, just outside the 0.35 to 0.45 VDD that the
 plan aims at. M3 and M6 are 0.42/0.6 and 0.42/0.5 um. No fix is made yet,
 because the '1' margin row holds with 444 mV to spare over its 30 samples; a
 larger M3/M6 would cut the spread at the cost of load on the bit line.
+
+Slice pfets leaking at ff_hot
+-----------------------------
+An idle slice (INIT high, RP low, EN low) drew 26.8 nA at ff_hot in a transient of
+the slice's schematic, with either latch state. Its 0.15 um pfets (the RP driver,
+M2, M4, the gate S pfet, INV2 to INV4 and the DAC switches) leak where they are
+off. They are drawn at 0.2 um now, and the same run gives 0.42 nA. The slice
+bench prints the idle current of the extracted slice at every corner
+(slice.i_idle_na), 0.43 nA at ff_hot in its first run.
+
+Sensing time of a '0' that never rises
+--------------------------------------
+On the extracted slice at sf_hot, and in the byte at 1.2 V, the erased cell
+discharged the line while RP was still rising, so a '0' peaked at 0.16 to
+0.22 VDD and never crossed the sensing level. The byte checker then charged the
+whole cycle (7869 ns at 1.2 V) and the slice bench's crossing measure failed. Both
+now time a '0' from RP's rise to the line's last fall through the level, and a
+line that never reaches it is sensed at once.
+
+Comparisons in the control section
+----------------------------------
+The first slice bench wrote ``<`` and ``>`` in ``let`` lines, which ngspice's
+control language reads as redirections, so two figures were void. The bench uses
+``lt``, ``gt``, ``minimum`` and ``maximum``.
+
+Charge integrator starting at kilovolts
+---------------------------------------
+The cal bench's first C_S run read 0 fF of coupling on a whole slice. The slice's
+line is held at ground by a source whose current is integrated into 1 F, and the
+line's few pA of leakage at the operating point set the integrator's node to
+5 kV through its 1e15 ohm bleed, where a 0.2 pC step is below double precision.
+The node now starts from zero (``.ic``) and the charge is taken across RP's rise.
+
+Keeper fault that kept
+----------------------
+The first planted keeper fault put M2's gate on BL. The known-answer case still
+passed with code 5 and read its leaking '1' at 125 kHz, because M2 with its gate
+on the line turns on as the line droops and holds it by itself. The planted slip
+is now M2's gate on its well net VDD, which keeps M2 off.

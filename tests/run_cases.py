@@ -21,6 +21,8 @@ from wave import WaveError, crossings, first_crossing, read_table, value_at  # n
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LEAF_CELLS = ["vicra_rp", "vicra_dac", "vicra_bias", "vicra_keeper", "vicra_out",
               "vicra_replica", "vicra_timing"]
+SHARED_LINES = ["RPI", "INIT", "EN", "ENB", "PBIAS", "TB0", "TB1", "TB2", "TB3"]
+SLICE_WIRE = "3.3f"
 TARGET_REPLICA_LEAK = 100e-9
 FAST_RISES = 100
 SLOW_PERIOD = 8e-6
@@ -33,14 +35,23 @@ def typical_header(folder):
     return path
 
 
+def schematic_slice():
+    """The slice's schematic with an estimate of the shared lines' wire across
+    one slice, which the drawn slice's extraction carries in the benches."""
+    text = (ROOT / "cells" / "vicra_sa.spice").read_text()
+    wire = "\n".join(f"cwire{line.lower()} {line} VSS {SLICE_WIRE}" for line in SHARED_LINES)
+    return text.replace(".ends vicra_sa", f"* estimated wire\n{wire}\n.ends vicra_sa")
+
+
 def leaf_netlist(folder, replica_text=None):
-    """The leaf cells as one file; replica_text replaces the replica column."""
+    """The leaf cells and the slice as one file; replica_text replaces the replica column."""
     parts = []
     for name in LEAF_CELLS:
         text = (ROOT / "cells" / f"{name}.spice").read_text()
         if name == "vicra_replica" and replica_text is not None:
             text = replica_text
         parts.append(text.replace(".include ../benches/", f".include {ROOT}/benches/"))
+    parts.append(schematic_slice())
     path = Path(folder) / "cells.spice"
     path.write_text("\n".join(parts))
     return path
@@ -118,7 +129,6 @@ def known_answer_deck(header, netlist, vcgp, vcgd, forced_zero):
     return f"""known-answer calibration and a held '1'
 .include {header}
 .include {netlist}
-.include {ROOT}/cells/vicra_sa.spice
 .include {ROOT}/benches/fgcell.spice
 {cal.controller()}
 vsupply VDD 0 pwl(0 0 0.5u {{vdd}})
@@ -212,7 +222,6 @@ def no_pass_deck(header, netlist):
     return f"""calibration with no pass, then an A5 read
 .include {header}
 .include {netlist}
-.include {ROOT}/cells/vicra_sa.spice
 .include {ROOT}/cells/vicra_byte.spice
 .include {ROOT}/benches/fgcell.spice
 .include {ROOT}/benches/array.spice

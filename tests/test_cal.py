@@ -86,11 +86,14 @@ def calibration_without_done_fails():
 @case
 def figures_known_answer():
     base = {"cycles": 13, "code": 1, "cal_fail": 0, "v_start_blr_v": 1.2, "vdd": VDD}
-    dc = {"ilsb": 20e-9, "icode": 40e-9, "ileak": 2e-9, "qcr": 120e-15 * VDD}
+    dc = {"ilsb": 20e-9, "icode": 40e-9, "ileak": 2e-9, "qcr": 120e-15 * VDD, "qslice": 125e-15 * VDD, "vstartd": 1.5}
     result = cal.figures(base, dc, 0.72)
     assert near(result["c_r_ff"], 120, 1e-6), result
     # c_sr = c_r (vdd - v_start) / v_start = 60 fF
     assert near(result["c_sr_ff"], 60, 1e-6), result
+    # c_s = 125 fF x (1.8 - 1.5) / 1.5 = 25 fF, from the slice's own coupling
+    assert near(result["c_s_ff"], 25, 1e-6), result
+    assert near(result["c_r_over_c_s"], 5, 1e-9), result
     assert near(result["iref_over_leak"], 20, 1e-9), result
     # bound is max(6 x 2 nA, 3 x 20 nA) = 60 nA
     assert near(result["iref_over_bound"], 40 / 60, 1e-9), result
@@ -101,18 +104,30 @@ def figures_known_answer():
 @case
 def bound_picks_leakage_when_larger():
     base = {"cycles": 13, "code": 1, "cal_fail": 0, "v_start_blr_v": 1.2, "vdd": VDD}
-    dc = {"ilsb": 20e-9, "icode": 200e-9, "ileak": 50e-9, "qcr": 120e-15 * VDD}
+    dc = {"ilsb": 20e-9, "icode": 200e-9, "ileak": 50e-9, "qcr": 120e-15 * VDD, "qslice": 125e-15 * VDD, "vstartd": 1.5}
     result = cal.figures(base, dc, 0.72)
     assert near(result["iref_over_bound"], 200 / 300, 1e-9), result
-    dc = {"ilsb": 50e-9, "icode": 200e-9, "ileak": 20e-9, "qcr": 120e-15 * VDD}
+    dc = {"ilsb": 50e-9, "icode": 200e-9, "ileak": 20e-9, "qcr": 120e-15 * VDD, "qslice": 125e-15 * VDD, "vstartd": 1.5}
     result = cal.figures(base, dc, 0.72)
     assert near(result["iref_over_bound"], 200 / 150, 1e-9), result
 
 
 @case
+def data_line_above_supply_fails():
+    base = {"cycles": 13, "code": 1, "cal_fail": 0, "v_start_blr_v": 1.2, "vdd": VDD}
+    dc = {"ilsb": 20e-9, "icode": 40e-9, "ileak": 2e-9, "qcr": 120e-15 * VDD,
+          "qslice": 125e-15 * VDD, "vstartd": 1.9}
+    try:
+        cal.figures(base, dc, 0.72)
+    except cal.CalError:
+        return
+    raise AssertionError("a data line above the supply passed")
+
+
+@case
 def negative_current_fails():
     base = {"cycles": 13, "code": 1, "cal_fail": 0, "v_start_blr_v": 1.2, "vdd": VDD}
-    dc = {"ilsb": 20e-9, "icode": -20e-9, "ileak": 2e-9, "qcr": 120e-15 * VDD}
+    dc = {"ilsb": 20e-9, "icode": -20e-9, "ileak": 2e-9, "qcr": 120e-15 * VDD, "qslice": 125e-15 * VDD, "vstartd": 1.5}
     try:
         cal.figures(base, dc, 0.72)
     except cal.CalError:
