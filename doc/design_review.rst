@@ -40,9 +40,10 @@ First review of the plan
      - The CI budget left out three benches, and every data bench simulated the
        worst-case calibration.
      - serious
-     - Data benches read on a fixed schedule from cycle 40, a read before
-       CAL_DONE counts as eight errors, and only the cal bench runs 160 cycles, on
-       the replica netlist alone.
+     - Data benches read on a fixed schedule, from cycle 17 since the review of
+       the first landing, a read before CAL_DONE counts as eight errors, and only
+       the cal bench calibrates on the replica netlist alone, ending two cycles
+       after CAL_DONE or at the 160-cycle limit.
      - Covered now: the byte and current schedules, and each bench logs its CPU
        time.
    * - R4
@@ -51,8 +52,8 @@ First review of the plan
      - serious
      - A known-answer case with a smaller dV_T (about 100 nA of replica leakage
        at tt) must stop within one code of the predicted code.
-     - Covered now: the known-answer case in tests/cases. The planted fault that
-       disables the keeper is later.
+     - Covered now: the known-answer case in tests/cases, and the planted fault
+       keeper_gate_on_vdd, which that case catches.
    * - R5
      - A calibration that never passed locked out every read.
      - minor

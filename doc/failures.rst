@@ -99,6 +99,12 @@ whole cycle (7869 ns at 1.2 V) and the slice bench's crossing measure failed. Bo
 now time a '0' from RP's rise to the line's last fall through the level, and a
 line that never reaches it is sensed at once.
 
+The first crossing runs (``python3 tests/crossings.py``, schematic) gave no
+sensing time at sf, 1.5 V, 0 C and at tt, 1.5 V, 0 C, where the slice
+read deck's '0' peaked at 0.235 V and 0.506 V, below its fixed 0.63 V level. The
+deck now takes its levels from the supply and times a '0' in the same way, and
+the rerun met every limit at every crossing.
+
 Comparisons in the control section
 ----------------------------------
 The first slice bench wrote ``<`` and ``>`` in ``let`` lines, which ngspice's
@@ -118,4 +124,8 @@ Keeper fault that kept
 The first planted keeper fault put M2's gate on BL. The known-answer case still
 passed with code 5 and read its leaking '1' at 125 kHz, because M2 with its gate
 on the line turns on as the line droops and holds it by itself. The planted slip
-is now M2's gate on its well net VDD, which keeps M2 off.
+is now M2's gate on its well net VDD, which keeps M2 off. In a run of the
+known-answer case on a patched copy (schematic, tt), LIM stayed at VDD, the
+replica's '1' fell to ground within 5 us at every code, calibration had reached
+only code 10 when the run ended at 124 us, and the leaking data '1' read as 0. The
+case now also fails on a calibration that has not ended.

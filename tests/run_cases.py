@@ -204,16 +204,18 @@ def known_answer(folder):
         half = max(columns["v(vdd)"]) / 2
         code = sum(1 << i for i in range(4) if columns[f"v(trim{i})"][-1] > half)
         bit = int(value_at(time, columns["v(dout0)"], result + 100e-9) > half)
-        outcome[name] = (code, bit, columns["v(cal_fail)"][-1] > half)
+        outcome[name] = (code, bit, columns["v(cal_fail)"][-1] > half,
+                         columns["v(cal_done)"][-1] > half)
 
-    code, bit, failed = outcome["calibrated"]
-    _, forced_bit, _ = outcome["forced"]
+    code, bit, failed, done = outcome["calibrated"]
+    _, forced_bit, _, _ = outcome["forced"]
     lines = [f"replica leakage {replica_leak * 1e9:.1f} nA at VCGP {vcgp:.3f} V, data column "
              f"{replica_leak / 1.5 * 1e9:.1f} nA at {vcgd:.3f} V",
              f"resolution {figures['resolution_na']:.1f} nA, lsb {figures['lsb_na']:.1f} nA, "
-             f"predicted code {expected}, calibrated code {code}, cal_fail {int(failed)}",
+             f"predicted code {expected}, code at the end {code}, cal_done {int(done)}, "
+             f"cal_fail {int(failed)}",
              f"data '1' at 125 kHz read as {bit}, with its trim forced to 0 read as {forced_bit}"]
-    ok = abs(code - expected) <= 1 and not failed and bit == 1 and forced_bit == 0
+    ok = done and abs(code - expected) <= 1 and not failed and bit == 1 and forced_bit == 0
     return ok, lines
 
 

@@ -99,18 +99,28 @@ cq q 0 5f
 
 .control
 set num_threads=1
-save v(bl) v(q) v(xsa.xrp.rp) i(vdd)
+save v(vdd) v(bl) v(q) v(xsa.xrp.rp) i(vdd)
 tran 0.2n 6.06u
+
+let supply = maximum(v(vdd))
+let half = supply/2
+let level = 0.35*supply
 
 * start level and strobe level of a '1'
 meas tran bl_start find v(bl) at=77n
 meas tran bl_strobe find v(bl) at=1.5u
-let v_start_ratio = bl_start/1.8
+let v_start_ratio = bl_start/supply
 
-* sensing time of a '0'
-meas tran t_rp when v(xsa.xrp.rp)=0.9 rise=1 from=4.04u to=4.1u
-meas tran t_bl when v(bl)=0.63 fall=1 from=4.047u to=4.5u
-let t_sense_ns = (t_bl - t_rp)*1e9
+* sensing time of a '0', from rp to the line's last sample above the level;
+* a line that the cell discharges while rp still rises is sensed at once
+meas tran t_rp when v(xsa.xrp.rp)=$&half rise=1 from=4.04u to=4.1u
+meas tran bl_zero_peak max v(bl) from=4.047u to=4.5u
+let above = v(bl) gt level
+let last = maximum(time * above * (time gt t_rp) * (time lt 4.5e-6))
+let sense = vector(2)
+let sense[0] = last - t_rp
+let sense[1] = 0
+let t_sense_ns = 1e9 * maximum(sense)
 
 * undershoot
 meas tran bl_min min v(bl) from=0 to=6.06u
@@ -126,9 +136,9 @@ meas tran q2 find v(q) at=3.03u
 meas tran q3 find v(q) at=4.03u
 meas tran q4 find v(q) at=5.03u
 meas tran q5 find v(q) at=6.03u
-let read_errors = (q0 lt 0.9) + (q1 lt 0.9) + (q2 gt 0.9) + (q3 lt 0.9) + (q4 gt 0.9) + (q5 gt 0.9)
+let read_errors = (q0 lt half) + (q1 lt half) + (q2 gt half) + (q3 lt half) + (q4 gt half) + (q5 gt half)
 
-print v_start_ratio bl_strobe t_sense_ns bl_min i_read0_ua read_errors
+print bl_zero_peak v_start_ratio bl_strobe t_sense_ns bl_min i_read0_ua read_errors
 .endc
 
 .end
