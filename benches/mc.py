@@ -28,12 +28,14 @@ class McError(Exception):
     pass
 
 
-def nominal(corner, out):
+def nominal(corner, out, reuse=False):
     """Runs the byte at one corner through signoff sim and returns its run folder."""
+    folder = out / "spec" / "byte" / corner
+    if reuse and (folder / "byte.txt").exists():
+        return folder
     result = subprocess.run([SIGNOFF, "sim", CONFIG, "byte", "--corner", corner, "-j", "1",
                              "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     (out.parent / f"{corner}.sim.log").write_text(result.stdout + result.stderr)
-    folder = out / "spec" / "byte" / corner
     if result.returncode != 0 or not (folder / "run.sp").exists():
         raise McError(f"signoff sim of the byte at {corner} failed (see {out.parent}/{corner}.sim.log)")
     return folder
@@ -43,8 +45,9 @@ def sample_deck(text, seed):
     """The nominal deck with mismatch on and its own seed."""
     text, switched = re.subn(r"(?m)^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text)
     text, seeded = re.subn(r"(?m)^\.option seed=\d+\s*$", f".option seed={seed}", text)
-    if switched != 1 or seeded != 1:
-        raise McError("the deck has no single mismatch switch and seed line")
+    # signoff sets the kit's switches twice, at the top and after the control section
+    if switched < 1 or seeded != 1:
+        raise McError("the deck has no mismatch switch or no single seed line")
     return text
 
 
@@ -131,11 +134,14 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--source", default="extracted from the drawn slice")
     parser.add_argument("--doc", default=str(ROOT / "doc" / "mc.rst"))
+    parser.add_argument("--reuse-nominal", action="store_true",
+                        help="keep the nominal runs already in build/mc")
     args = parser.parse_args()
     work = ROOT / "build" / "mc"
     try:
         with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
-            bases = dict(zip(CORNERS, pool.map(lambda c: nominal(c, work / f"{c}_nominal"),
+            bases = dict(zip(CORNERS, pool.map(lambda c: nominal(c, work / f"{c}_nominal",
+                                                                       args.reuse_nominal),
                                                CORNERS)))
         results = [(c, 0, judge(bases[c]), None) for c in CORNERS]
     except McError as error:

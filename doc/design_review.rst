@@ -129,3 +129,59 @@ Second review of the plan
      - The model is to bound the keeper's charge per read and compare 00 and FF
        at both rates.
      - Later: the model is not built.
+
+Review of the first landing
+---------------------------
+
+Read from CI's byte, current, cal and margin runs of the first landing (schematic)
+and from the cells' netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A third of every byte and current run simulated nothing. Calibration ends
+       at rise 15, reads started at rise 40, the first 8 us of the 125 kHz section
+       carried no read, and the cal deck ran to 162 us. With the drawn slice, the
+       model's transistor runs and four faults still to come, a 2-core machine
+       would not finish CI inside its limit.
+     - serious
+     - Reads are requested from rise 17, the first 125 kHz read runs in the first
+       slow cycle, and the cal deck stops two cycles after CAL_DONE or at the
+       160-cycle limit. The byte now simulates 62 us against 101 us, the cal deck
+       17 us against 162 us. A 50 ns cap on the time step in place of 10 ns halved
+       a byte run again with no figure moved. Each deck prints ngspice's analysis
+       time, and CI prints the sum by bench.
+     - CI's ngspice time by bench (tests/cpu_report.py): TBD_CPU
+   * - L2
+     - A '0' line overshoots toward INV1's trip before its erased cell discharges
+       it, because RP's edge is faster than the cell.
+     - minor
+     - None needed. In copies of the slice bench's extracted decks
+       (signoff sim, 1 MHz) with the keeper's gate and LIM probed, the '0' peaked at 0.33 V (0.22 VDD) at sf_hot, where
+       INV1 stayed high (1.49 V) and the keeper stayed off. At fs_cold it peaked at
+       0.83 V (0.56 VDD), INV1's output dipped to 0.65 V, and M2 shared LIM's charge
+       with BL, so LIM fell from 1.5 V to 1.06 V. At tt it peaked at 0.88 V (0.49 VDD)
+       and INV1 switched fully. The cell's current is a hundred times I_ref, so the
+       line still falls below the sensing level within 3.7 ns at every corner,
+       and the charge that LIM gives up is drawn back from VDD through the DAC
+       at I_ref.
+     - The byte bench prints the highest '0' after RP (byte.zero_peak_v) at every
+       corner: TBD_PEAK.
+   * - L3
+     - C_R is about five times C_S, where twice is asked, and its charge is most of
+       the read current.
+     - minor
+     - None in this release. The cal bench now measures C_S on the extracted
+       slice and its column from a data line's V_start: 29.0 fF at tt against
+       130.9 fF of coupling on the slice (C_R and the BL to RP wiring), a ratio of
+       4.5, and V_start of 0.82 VDD. A C_R near 75 fF would keep V_start above
+       0.7 VDD and cut the read current by about 0.1 uA a bit, which the current
+       row does not need (TBD_CURRENT).
+     - cal.c_s_ff and cal.c_r_over_c_s at every corner: TBD_CS.

@@ -162,7 +162,7 @@ xselected BLD WLD VCGD 0 fgcell
 cwire BLD 0 10f
 
 .save v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3) v(dout0) v(bld) v(blr)
-.tran 10n {result + 0.5e-6}
+.tran 50n {result + 0.5e-6}
 .control
 set num_threads=1
 run
@@ -220,13 +220,20 @@ def known_answer(folder):
 
 
 def no_pass_deck(header, netlist):
+    """Calibration that cannot pass on the replica channel, then a read of A5's two
+    low bits by two data slices; the other six bits are tied low."""
     request = 152e-6
-    return f"""calibration with no pass, then an A5 read
+    columns = []
+    for bit in (0, 1):
+        programmed = (0xA5 >> bit) & 1
+        columns.append(f"xsad{bit} BLD{bit} RPD INITD END ENBD IREF TB0 TB1 TB2 TB3 Q{bit} VDD 0 vicra_sa")
+        columns.append(f"xsel{bit} BLD{bit} WLD {'VCGP' if programmed else 'VCG'} 0 fgcell")
+        columns += [f"xoff{bit}_{i} BLD{bit} WLOFF VCG 0 fgcell" for i in range(15)]
+        columns.append(f"cwire{bit} BLD{bit} 0 10f")
+    return f"""calibration with no pass, then a read of the A5 row
 .include {header}
 .include {netlist}
-.include {ROOT}/cells/vicra_byte.spice
 .include {ROOT}/benches/fgcell.spice
-.include {ROOT}/benches/array.spice
 {cal.controller()}
 vsupply VDD 0 pwl(0 0 0.5u {{vdd}})
 vcg VCG 0 pwl(0 0 0.5u 1.2)
@@ -239,26 +246,29 @@ rrstn rstns RST_N 1k
 vrd rds 0 pwl(0 0 {request - 0.995e-6} 0 {request - 0.994e-6} {{vdd}} {request + 5e-9} {{vdd}} {request + 6e-9} 0)
 rrd rds RD 1k
 vwl wls 0 pwl(0 0 {request + 1.006e-6} 0 {request + 1.007e-6} {{vdd}} {request + 2.005e-6} {{vdd}} {request + 2.006e-6} 0)
-rwl0 wls WL0 200
+rwl wls WLD 200
 vwloff WLOFF 0 0
-{chr(10).join(f"rwl{r} WLOFF WL{r} 200" for r in range(1, 16))}
+vq Q2 0 0
+rq3 Q2 Q3 1
+rq4 Q2 Q4 1
+rq5 Q2 Q5 1
+rq6 Q2 Q6 1
+rq7 Q2 Q7 1
 
-xbyte CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3 IREF
-+ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BLR WLE WLP VCG VCGP
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QR VDD 0 vicra_byte
-xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
-+ WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VCG VCGP 0 vicra_array
+{cal.REPLICA_CHANNEL}
+* two data slices on their columns, selected cell as in row A5
+{chr(10).join(columns)}
 
 .save v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3)
-+ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-.tran 10n {request + 2.3e-6}
++ v(dout0) v(dout1)
+.tran 50n {request + 2.3e-6}
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
 wrdata nopass.txt v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3)
-+ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout0) v(dout1)
 .endc
 .end
 """, request + 2e-6
@@ -276,7 +286,7 @@ def no_pass(folder):
     deck, result = no_pass_deck(header, netlist)
     cal.run_deck(deck, folder, "nopass")
     names = ["v(vdd)", "v(clk)", "v(rst_n)", "v(cal_done)", "v(cal_fail)"]
-    names += [f"v(trim{i})" for i in range(4)] + [f"v(dout{b})" for b in range(8)]
+    names += [f"v(trim{i})" for i in range(4)] + ["v(dout0)", "v(dout1)"]
     columns, first = read_table(Path(folder) / "nopass.txt", names)
     time = columns[first]
     half = max(columns["v(vdd)"]) / 2
@@ -288,11 +298,10 @@ def no_pass(folder):
     cycles = len([t for t in rises if release < t < done])
     failed = value_at(time, columns["v(cal_fail)"], done + 100e-9) > half
     code = sum(1 << i for i in range(4) if columns[f"v(trim{i})"][-1] > half)
-    word = sum(1 << b for b in range(8)
-               if value_at(time, columns[f"v(dout{b})"], result + 100e-9) > half)
+    bits = [int(value_at(time, columns[f"v(dout{b})"], result + 100e-9) > half) for b in (0, 1)]
     lines = [f"cal_done after {cycles} cycles, cal_fail {int(failed)}, code {code}, "
-             f"read 0x{word:02X} from the A5 row"]
-    return failed and cycles <= 148 and code == 15 and word == 0xA5, lines
+             f"read bits 1 and 0 of the A5 row as {bits[1]}{bits[0]}"]
+    return failed and cycles <= 148 and code == 15 and bits == [1, 0], lines
 
 
 CASES = {"known_answer": known_answer, "no_pass": no_pass}
