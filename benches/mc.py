@@ -12,6 +12,7 @@ import re
 import shutil
 import subprocess
 import sys
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -111,16 +112,24 @@ def document(results, samples, source):
     summary = ("Every sample read the four patterns without error." if not failed else
                "Samples with read errors or a failed run: "
                + ", ".join(f"{c} seed {s}" for c, s in failed) + ".")
+    for corner in CORNERS:
+        runs = [f for c, s, f, e in results if c == corner and s > 0 and f is not None]
+        if runs:
+            slowest = max(f["t_sense_ns"] for f in runs)
+            lowest = min(f["one_strobe_min_share"] for f in runs)
+            summary += (f" Over the seeds at {corner}, the slowest '0' took {slowest:.2f} ns and "
+                        f"the lowest '1' at its strobe was {lowest:.3f} VDD.")
+    summary = textwrap.fill(summary, 80)
+    opening = textwrap.fill(" ".join(f"""This page is written by ``make mc`` (benches/mc.py), which runs the byte bench at
+tt and at ss_cold with the kit's mismatch on, {samples} fixed seeds at each corner
+(seeds 1 to {samples}), beside the nominal run of each corner. {source} Each run
+reads A5, 5A, FF and 00 at 1 MHz and 125 kHz after calibration, and is judged by
+the byte bench's own checker. The sensing time is that of the slowest '0' of the
+run, and the lowest '1' is the lowest bit line of any '1' at its strobe.""".split()), 80)
     return f"""Mismatch reads of the byte
 ==========================
 
-This page is written by ``make mc`` (benches/mc.py), which runs the byte bench at
-tt and at ss_cold with the kit's mismatch on, {samples} fixed seeds at each corner
-(seeds 1 to {samples}), beside the nominal run of each corner. The slices are
-{source}. Each run reads A5, 5A, FF and 00 at 1 MHz and 125 kHz after calibration,
-and is judged by the byte bench's own checker. The sensing time is that of the
-slowest '0' of the run, and the lowest '1' is the lowest bit line of any '1' at
-its strobe.
+{opening}
 
 {summary}
 
@@ -132,7 +141,9 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--samples", type=int, default=10)
     parser.add_argument("-j", "--jobs", type=int, default=4)
-    parser.add_argument("--source", default="extracted from the drawn slice")
+    parser.add_argument("--source", default="The nine slices are the drawn slice's extraction "
+                        "(capacitance only), and the timing block, bias and replica column are "
+                        "schematic.")
     parser.add_argument("--doc", default=str(ROOT / "doc" / "mc.rst"))
     parser.add_argument("--reuse-nominal", action="store_true",
                         help="keep the nominal runs already in build/mc")
