@@ -51,6 +51,7 @@ blocks: ctrl
 unit-test:
 	$(PYTHON) tests/test_cal.py
 	$(PYTHON) tests/test_readcheck.py
+	$(PYTHON) tests/test_cpu_report.py
 
 test: build unit-test ctrl-test
 	$(PYTHON) tests/run_cases.py

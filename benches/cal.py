@@ -219,6 +219,16 @@ def analysis_time(log):
     return None
 
 
+# (deck, seconds) of every run, for the caller's report
+RUN_TIMES = []
+
+
+def report_times():
+    for name, seconds in RUN_TIMES:
+        print(f"ngspice analysis time of {name}.sp: "
+              + ("not printed" if seconds is None else f"{seconds:.1f} s"))
+
+
 def run_deck(text, folder, name):
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
@@ -227,6 +237,7 @@ def run_deck(text, folder, name):
         result = subprocess.run([NGSPICE, "-b", path.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
     text = log.read_text()
+    RUN_TIMES.append((name, analysis_time(text)))
     if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
         bad = [line for line in text.splitlines() if "error" in line.lower()]
         raise CalError(f"{name}.sp failed (exit {result.returncode}): {' | '.join(bad[:3])}")
@@ -331,17 +342,14 @@ def main():
         print("cal: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set", file=sys.stderr)
         return 2
     try:
-        cal_log = run_deck(calibration_deck(header, netlist), folder, "calibration")
+        run_deck(calibration_deck(header, netlist), folder, "calibration")
         cal = calibration_result(Path(folder) / "calibration.txt")
         dc_log = run_deck(dc_deck(header, netlist, cal["code"]), folder, "dc")
         result = figures(cal, read_dc(dc_log), sense_trip(Path(folder) / "trip.txt"))
     except (CalError, WaveError) as error:
         print(f"cal: {error}", file=sys.stderr)
         return 1
-    for name, log in (("calibration", cal_log), ("dc", dc_log)):
-        seconds = analysis_time(log)
-        print(f"ngspice analysis time of {name}.sp: "
-              + ("not printed" if seconds is None else f"{seconds:.1f} s"))
+    report_times()
     for name, value in result.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")
     return 0

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """ngspice's analysis time of every run of a signoff run, by bench, from the logs
-that signoff leaves under build/signoff/NAME/."""
+that signoff leaves under build/signoff/NAME/. A folder with no ngspice log, such
+as a fault's, is counted from the summary lines of the command that ran there."""
 
 import re
 import sys
@@ -8,14 +9,18 @@ from collections import defaultdict
 from pathlib import Path
 
 PATTERN = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+# a command's own summary of the decks it ran, used where ngspice's logs are elsewhere
+SUMMARY = re.compile(r"^ngspice analysis time of \S+: ([0-9.]+) s$", re.M)
 
 
 def collect(folder):
     """Seconds and run count for each bench (or fault) folder under one signoff run."""
     totals = defaultdict(lambda: [0.0, 0])
-    for log in sorted(Path(folder).rglob("*.log")):
+    logs = sorted(Path(folder).rglob("*.log"))
+    with_ngspice = {log.parent for log in logs if PATTERN.search(log.read_text(errors="replace"))}
+    for log in logs:
         text = log.read_text(errors="replace")
-        found = PATTERN.findall(text)
+        found = PATTERN.findall(text) if log.parent in with_ngspice else SUMMARY.findall(text)
         if not found:
             continue
         parts = log.relative_to(folder).parts

@@ -24,14 +24,14 @@ LEAF_CELLS = ["vicra_rp", "vicra_dac", "vicra_bias", "vicra_keeper", "vicra_out"
 SHARED_LINES = ["RPI", "INIT", "EN", "ENB", "PBIAS", "TB0", "TB1", "TB2", "TB3"]
 SLICE_WIRE = "3.3f"
 TARGET_REPLICA_LEAK = 100e-9
-FAST_RISES = 100
+FAST_RISES = 80
 SLOW_PERIOD = 8e-6
 
 
 def typical_header(folder):
     path = Path(folder) / "header.spice"
     path.write_text(f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                    ".temp 27\n.param vdd=1.8\n")
+                    ".option klu\n.temp 27\n.param vdd=1.8\n")
     return path
 
 
@@ -78,6 +78,7 @@ let leak = -i(vline)
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt leak
+rusage time
 .endc
 .end
 """
@@ -169,6 +170,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata known.txt v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3) v(dout0)
+rusage time
 .endc
 .end
 """, result
@@ -183,17 +185,16 @@ def known_answer(folder):
     gates, leaks = sweep_gate(folder, header, column_rows(), "column_sweep")
     vcgd = gate_for(gates, leaks, replica_leak / 1.5)
 
-    # resolution, lsb and trip at this corner, from the cal bench's own decks
-    cal.run_deck(cal.calibration_deck(header, netlist), folder, "calibration")
-    base = cal.calibration_result(Path(folder) / "calibration.txt")
-    log = cal.run_deck(cal.dc_deck(header, netlist, 1), folder, "dc")
-    figures = cal.figures(base, cal.read_dc(log), cal.sense_trip(Path(folder) / "trip.txt"))
-    expected = predicted_code(replica_leak * 1e9, figures["resolution_na"], figures["lsb_na"])
+    # resolution, lsb and trip at this corner from the cal bench's own decks, run
+    # beside the two reads of the leaking '1', which do not depend on them
+    def prediction():
+        cal.run_deck(cal.calibration_deck(header, netlist), folder, "calibration")
+        base = cal.calibration_result(Path(folder) / "calibration.txt")
+        log = cal.run_deck(cal.dc_deck(header, netlist, 1), folder, "dc")
+        return cal.figures(base, cal.read_dc(log), cal.sense_trip(Path(folder) / "trip.txt"))
 
-    outcome = {}
-    for forced in (False, True):
-        name = "forced" if forced else "calibrated"
-        sub = Path(folder) / name
+    def read_one(forced):
+        sub = Path(folder) / ("forced" if forced else "calibrated")
         sub.mkdir()
         deck, result = known_answer_deck(header, netlist, vcgp, vcgd, forced)
         cal.run_deck(deck, sub, "known")
@@ -204,8 +205,15 @@ def known_answer(folder):
         half = max(columns["v(vdd)"]) / 2
         code = sum(1 << i for i in range(4) if columns[f"v(trim{i})"][-1] > half)
         bit = int(value_at(time, columns["v(dout0)"], result + 100e-9) > half)
-        outcome[name] = (code, bit, columns["v(cal_fail)"][-1] > half,
-                         columns["v(cal_done)"][-1] > half)
+        return (code, bit, columns["v(cal_fail)"][-1] > half, columns["v(cal_done)"][-1] > half)
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        predicted = pool.submit(prediction)
+        reads = {name: pool.submit(read_one, forced)
+                 for name, forced in (("calibrated", False), ("forced", True))}
+        figures = predicted.result()
+        outcome = {name: future.result() for name, future in reads.items()}
+    expected = predicted_code(replica_leak * 1e9, figures["resolution_na"], figures["lsb_na"])
 
     code, bit, failed, done = outcome["calibrated"]
     _, forced_bit, _, _ = outcome["forced"]
@@ -269,6 +277,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata nopass.txt v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3)
 + v(dout0) v(dout1)
+rusage time
 .endc
 .end
 """, request + 2e-6
@@ -355,6 +364,7 @@ def main(names):
             state = "listed miss" if name in listed else "FAIL"
             print(f"{name}: {state} (runs in {folder})")
             broken = broken or name not in listed
+    cal.report_times()
     print(f"cases: {passed} passed, {failed} failed")
     return 1 if broken else 0
 

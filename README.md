@@ -41,44 +41,75 @@ SystemVerilog and runs inside ngspice through d_cosim and Verilator.
    16-cell columns   vicra_replica: 1 erased cell (WLE), 24 programmed cells (WLP)
 ```
 
+## Layout
+
+The slice vicra_sa is drawn by layout/vicra_sa.tcl, a Magic script that places the
+kit's own device generators and wires them with plain boxes. It is 26.90 x 17.10 um
+(459.99 um2) and carries 122.3 fF of extracted wiring capacitance (`signoff run
+signoff/vicra_sa.toml`, CI). Its transistors are turned by 90 degrees in one row of
+pfet and nfet columns in the lower half, with C_R beside the keeper so that BL stays
+short, and RP runs on C_R's bottom plate at the side away from the next slice's BL.
+The fifteen DAC units sit in one row above them in the order D 3 2 3 1 3 2 3 0 3 2 3
+1 3 2 3 D, mirrored about the group 0 unit, with a shorted dummy (D) at each end. VDD,
+VSS and the shared lines run straight across the cell, so nine slices placed side by
+side share them. BL leaves at the bottom edge and Q at the top.
+
+![vicra_sa layout](doc/vicra_sa_layout.png)
+
+| Shared line | Metal | Height (um) |
+| --- | --- | --- |
+| VSS | met1 | 0 to 0.48 |
+| RPI | met2 | 3.75 |
+| INIT | met2 | 4.2 |
+| ENB | met2 | 4.65 |
+| EN | met2 | 6.0 |
+| VDD | met1 | 8.96 to 9.44 |
+| PBIAS | met2 | 10.95 |
+| TB0 to TB3 | met2 | 15.6, 16.0, 16.4, 16.8 |
+
+`make layout` writes build/layout/vicra_sa.gds, `make lvs` extracts it and matches it
+against cells/vicra_sa.spice (signoff extract, which runs Magic and netgen), and `make
+pex` checks the capacitance-only netlist that every bench simulates. `make layout-png`
+redraws the picture from the GDS with KLayout.
+
 ## Results
 
-Figures from `signoff run signoff/vicra.toml` in CI (.ci/run on a fresh clone), on
-the schematic with estimated wire loads. The core is not drawn yet, so no figure
-is extracted. Current is the supply current of the macro.
+Figures from the CI run of .ci/run on a fresh clone (TBD_RUN). The byte, current,
+cal and margin benches of `signoff run signoff/vicra.toml` simulate nine slices
+extracted from the drawn layout (capacitance only), with the timing block, bias and
+replica column as schematics and the columns' estimated wire loads. The schematic
+column of each corner comes from `signoff sim signoff/vicra.toml byte --schematic`
+(all corners, this release's cells), in which the shared lines carry no wire load
+because the wire now comes with the extraction. Current is the supply current of
+the macro.
 
-| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
-| --- | --- | --- | --- | --- | --- | --- |
-| Read errors, A5 5A FF 00 at 1 MHz and 125 kHz | 0 | 0 | 0 | 0 | 0 | 0 |
-| Average read current per bit, 00 at 1.8 V, 1 MHz | 2 uA | 0.339 uA | | | | |
-| Sensing time, worst '0' | 200 ns | 2.4 ns | 4.0 ns | 1.6 ns | 1.2 ns | 3.9 ns |
-| '1' margin above the trip, worst of 30 mismatch samples | 200 mV | | 644 mV | | | |
-| Calibration cycles after reset release | 160 | 13 | 13 | 13 | 13 | 13 |
-| Calibrated I_ref over a column's leakage | >= 1.5 | 620 | 764 | 159 | 144 | 767 |
-| I_ref over max(6 x leakage, 3 LSB) | <= 1 | 0.33 | 0.33 | 0.33 | 0.33 | 0.33 |
-| Model current against the transistors | 10% | not built | | | | |
-| Stretch: read errors at 1.2 V | 0 | 0 | | | | |
-| Stretch: current per bit at 1.5 V, 640 kHz | 1 uA | 0.183 uA | | | | |
+TBD_TABLE
 
-Other figures of the same run:
+A '0' that its erased cell discharges while RP is still rising never reaches the
+sensing level of 0.35 VDD, and is counted as sensed at once (0 ns). This happens at
+sf_hot and at 1.2 V.
 
-| Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
-| --- | --- | --- | --- | --- | --- |
-| Calibrated code | 1 | 1 | 1 | 1 | 1 |
-| Lowest bit line over the byte run | -49 mV | -50 mV | -46 mV | -50 mV | -42 mV |
-| I_ref at the calibrated code | 19.9 nA | 19.8 nA | 21.3 nA | 19.9 nA | 19.9 nA |
-| Programmed leakage of a data column at BL = VDD | 32 pA | 26 pA | 134 pA | 138 pA | 26 pA |
-| Hold-test resolution | 11.9 nA | 11.9 nA | 10.9 nA | 9.3 nA | 8.7 nA |
-| C_R | 124.8 fF | 142.5 fF | 108.4 fF | 108.4 fF | 124.8 fF |
-| C_SR, from V_start on BLR | 57 fF | 52 fF | 57 fF | 54 fF | 54 fF |
-| V_start on BLR over VDD | 0.69 | 0.73 | 0.66 | 0.67 | 0.70 |
+The margin's trip is that of each slice's own sensing inverter, read after the '1'
+has been taken at the strobe, while a bench probe ramps the bit line up through it
+and Q is watched. The delay of the inverter and INV2 makes the ramp read the trip
+high, so the margin errs low.
 
-The margin's trip is that of each slice's own sensing inverter, read in a second
-read while a bench probe ramps the bit line up through it. The inverter's delay
-makes the ramp read the trip high, so the margin errs low.
+Over fixed-seed mismatch (`make mc`, ten seeds each at tt and ss_cold, extracted
+slices), every sample read the four patterns without error. The slowest '0' took
+4.34 ns at tt and 8.28 ns at ss_cold, and the lowest '1' at its strobe was
+0.833 VDD at tt and 0.855 VDD at ss_cold (doc/mc.rst). The block benches also ran
+at the twelve crossings of process, supply, temperature and passives beyond the
+five corners, and met every limit there (doc/crossings.rst, schematic).
 
 Rows that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
+
+### Run time
+
+Every deck prints ngspice's analysis time in its log, and CI sums them by bench
+(tests/cpu_report.py).
+
+TBD_CPU
 
 ## Use
 
