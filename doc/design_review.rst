@@ -156,24 +156,30 @@ and from the cells' netlists.
        slow cycle, and the cal deck stops two cycles after CAL_DONE or at the
        160-cycle limit. The byte now simulates 62 us against 101 us, the cal deck
        17 us against 162 us. A 50 ns cap on the time step in place of 10 ns halved
-       a byte run again with no figure moved. Each deck prints ngspice's analysis
+       a byte run again with no figure moved, the KLU solver cut about a fifth
+       more, and the margin bench takes its trip in the same read as its '1'
+       (19 us against 20.2 us). Each deck prints ngspice's analysis
        time, and CI prints the sum by bench.
-     - CI's ngspice time by bench (tests/cpu_report.py): TBD_CPU
+     - CI's ngspice time by bench (tests/cpu_report.py). In the CI run of commit
+       78ce09d the whole run took 7488 s of ngspice time, and CI 1315 s of wall
+       time on 8 cores.
    * - L2
      - A '0' line overshoots toward INV1's trip before its erased cell discharges
        it, because RP's edge is faster than the cell.
      - minor
-     - None needed. In copies of the slice bench's extracted decks
-       (signoff sim, 1 MHz) with the keeper's gate and LIM probed, the '0' peaked at 0.33 V (0.22 VDD) at sf_hot, where
-       INV1 stayed high (1.49 V) and the keeper stayed off. At fs_cold it peaked at
-       0.83 V (0.56 VDD), INV1's output dipped to 0.65 V, and M2 shared LIM's charge
-       with BL, so LIM fell from 1.5 V to 1.06 V. At tt it peaked at 0.88 V (0.49 VDD)
-       and INV1 switched fully. The cell's current is a hundred times I_ref, so the
-       line still falls below the sensing level within 3.7 ns at every corner,
-       and the charge that LIM gives up is drawn back from VDD through the DAC
-       at I_ref.
+     - None needed. In copies of the slice bench's extracted decks (signoff sim,
+       1 MHz) with the keeper's gate and LIM probed, the '0' peaked at 0.33 V
+       (0.22 VDD) at sf_hot, where INV1 stayed high (1.49 V) and the keeper
+       stayed off. At fs_cold it peaked at 0.83 V (0.56 VDD), INV1's output
+       dipped to 0.65 V, and M2 shared LIM's charge with BL, so LIM fell from
+       1.5 V to 1.06 V. At tt it peaked at 0.88 V (0.49 VDD) and INV1 switched
+       fully. The erased cell's current is far above I_ref, so the line still
+       falls below the sensing level within 3.7 ns at every corner, and the
+       charge that LIM gives up is drawn back from VDD through the DAC at I_ref.
      - The byte bench prints the highest '0' after RP (byte.zero_peak_v) at every
-       corner: TBD_PEAK.
+       corner. In the CI run of commit 78ce09d, on the extracted slices, it was
+       0.50, 0.40, 0.50, 0.22 and 0.56 VDD at tt, ss_cold, ff_hot, sf_hot and
+       fs_cold.
    * - L3
      - C_R is about five times C_S, where twice is asked, and its charge is most of
        the read current.
@@ -183,5 +189,6 @@ and from the cells' netlists.
        130.9 fF of coupling on the slice (C_R and the BL to RP wiring), a ratio of
        4.5, and V_start of 0.82 VDD. A C_R near 75 fF would keep V_start above
        0.7 VDD and cut the read current by about 0.1 uA a bit, which the current
-       row does not need (TBD_CURRENT).
-     - cal.c_s_ff and cal.c_r_over_c_s at every corner: TBD_CS.
+       row does not need (0.410 uA a bit against 2 uA).
+     - cal.c_s_ff and cal.c_r_over_c_s at every corner. In the CI run of commit
+       78ce09d, C_S was 27.5 to 29.4 fF and the ratio 4.0 to 5.2.

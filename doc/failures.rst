@@ -129,3 +129,15 @@ known-answer case on a patched copy (schematic, tt), LIM stayed at VDD, the
 replica's '1' fell to ground within 5 us at every code, calibration had reached
 only code 10 when the run ended at 124 us, and the leaking data '1' read as 0. The
 case now also fails on a calibration that has not ended.
+
+Run time over budget with the extracted slice
+---------------------------------------------
+The first CI run on the extracted slices (commit b743ef5, .ci/run on a fresh
+clone) took 10,653 s of ngspice time and 2573 s of wall time, against 10,000 s and
+30 minutes. The margin bench alone took 6915 s, 165 to 286 s a sample, and the
+keeper fault ran the known-answer case's two 124 us decks one after the other,
+twice. ngspice now solves with KLU, the margin bench takes its trip in the read
+that takes its '1', the known-answer case stops its 1 MHz clock at rise 80 in place
+of 100 and runs its decks side by side, and the no-pass case calibrates the
+replica channel with two data slices in place of the whole byte. The next CI run
+(commit 78ce09d) took 7488 s and 1315 s, with no byte figure moved.

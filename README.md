@@ -9,8 +9,9 @@ current DAC. A ninth slice on a replica column trims I_ref at power-up. vicra
 reads at 1 MHz, and at 125 kHz in low-power mode, from a 1.5 to 1.98 V supply over
 0 to 70 C.
 
-The analog macro is hand-written SPICE on sky130A. The controller `vicra_ctrl` is
-SystemVerilog and runs inside ngspice through d_cosim and Verilator.
+The analog macro is hand-written SPICE on sky130A, and its sense-amplifier slice
+is drawn in Magic and simulated from its extraction. The controller `vicra_ctrl`
+is SystemVerilog and runs inside ngspice through d_cosim and Verilator.
 
 ## Block diagram
 
@@ -74,7 +75,7 @@ redraws the picture from the GDS with KLayout.
 
 ## Results
 
-Figures from the CI run of .ci/run on a fresh clone (TBD_RUN). The byte, current,
+Figures from the CI run of commit 78ce09d, .ci/run on a fresh clone with an empty HOME; SIGNOFF OPEN for vicra.toml with only the next release's rows open, SIGNOFF PASS for vicra_sa.toml. The byte, current,
 cal and margin benches of `signoff run signoff/vicra.toml` simulate nine slices
 extracted from the drawn layout (capacitance only), with the timing block, bias and
 replica column as schematics and the columns' estimated wire loads. The schematic
@@ -83,7 +84,44 @@ column of each corner comes from `signoff sim signoff/vicra.toml byte --schemati
 because the wire now comes with the extraction. Current is the supply current of
 the macro.
 
-TBD_TABLE
+Each cell gives the extracted figure, then the schematic one where both were run.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+| --- | --- | --- | --- | --- | --- | --- |
+| Read errors, A5 5A FF 00 at 1 MHz and 125 kHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Sensing time, worst '0' of the byte | 200 ns | 2.60 / 2.25 ns | 4.06 / 3.47 ns | 1.77 / 1.53 ns | 0 / 0 ns | 4.12 / 3.68 ns |
+| Sensing time, drawn slice alone (vicra_sa.toml) | 200 ns | 2.28 ns | 3.55 ns | 1.58 ns | 0 ns | 3.70 ns |
+| Lowest '1' at the strobe, over VDD | | 0.839 / 0.872 | 0.860 / 0.893 | 0.817 / 0.853 | 0.834 / 0.872 | 0.841 / 0.877 |
+| Average read current per bit, 00 at 1.8 V, 1 MHz | 2 uA | 0.410 uA | | | | |
+| '1' margin above the trip, worst of 30 mismatch samples | 200 mV | | 569 mV | | | |
+| Calibration cycles after reset release | 160 | 13 | 13 | 13 | 13 | 13 |
+| Calibrated I_ref over a column's leakage | >= 1.5 | 619 | 764 | 149 | 144 | 765 |
+| I_ref over max(6 x leakage, 3 LSB) | <= 1 | 0.33 | 0.33 | 0.33 | 0.33 | 0.33 |
+| Model current against the transistors | 10% | not built | | | | |
+| Stretch: read errors at 1.2 V | 0 | 0 / 0 | | | | |
+| Stretch: current per bit at 1.5 V, 640 kHz | 1 uA | 0.214 uA | | | | |
+
+Other figures of the same run, all with the extracted slices:
+
+| Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+| --- | --- | --- | --- | --- | --- |
+| Calibrated code | 1 | 1 | 1 | 1 | 1 |
+| Highest '0' after RP rises, over VDD | 0.50 | 0.40 | 0.50 | 0.22 | 0.56 |
+| Lowest bit line over the byte run | -38 mV | -42 mV | -43 mV | -43 mV | -34 mV |
+| I_ref at the calibrated code | 19.9 nA | 19.8 nA | 20.0 nA | 19.9 nA | 19.8 nA |
+| Programmed leakage of a data column at BL = VDD | 32 pA | 26 pA | 134 pA | 138 pA | 26 pA |
+| Hold-test resolution | 11.5 nA | 11.6 nA | 10.6 nA | 9.1 nA | 8.5 nA |
+| C_R, the kit's MIM alone | 124.8 fF | 142.5 fF | 108.4 fF | 108.4 fF | 124.8 fF |
+| BL to RP coupling of the drawn slice | 130.9 fF | 148.8 fF | 114.5 fF | 114.5 fF | 131.1 fF |
+| C_S, from V_start on a data line | 29.0 fF | 28.8 fF | 28.8 fF | 27.5 fF | 29.4 fF |
+| V_start on a data line over VDD | 0.82 | 0.84 | 0.80 | 0.81 | 0.82 |
+| C_SR, from V_start on BLR | 61 fF | 56 fF | 61 fF | 56 fF | 57 fF |
+| V_start on BLR over VDD | 0.67 | 0.72 | 0.64 | 0.66 | 0.69 |
+| Idle current of the drawn slice (slice bench) | 0.03 nA | 0.02 nA | 0.43 nA | 0.00 nA | 0.02 nA |
+
+The schematic figures come from `signoff sim signoff/vicra.toml byte --schematic`
+at all corners, run on this release's cells before the solver was changed to KLU
+(which moved no byte figure in the CI runs before and after it).
 
 A '0' that its erased cell discharges while RP is still rising never reaches the
 sensing level of 0.35 VDD, and is counted as sensed at once (0 ns). This happens at
@@ -109,7 +147,19 @@ Rows that are not met or not built yet are listed, with their reasons, in
 Every deck prints ngspice's analysis time in its log, and CI sums them by bench
 (tests/cpu_report.py).
 
-TBD_CPU
+| Bench | Runs | ngspice time |
+| --- | --- | --- |
+| byte | 5 corners and 1.2 V | 328 to 379 s a corner, 166 s at 1.2 V, 1942 s in all |
+| current | tt, and 1.5 V at 640 kHz | 317 s and 157 s |
+| cal | 5 corners | 42 to 66 s a corner, 243 s in all |
+| margin | 30 samples at ss_cold | 106 to 179 s a sample, 4262 s in all |
+| keeper fault, clean and patched | 2 runs of the known-answer case | 252 s and 243 s |
+| slice (vicra_sa.toml) | 5 corners | 13 to 17 s a corner, 71 s in all |
+| all | | 7488 s, against a budget of 10,000 s |
+
+The whole CI run took 1315 s on an 8-core machine, with the tests running beside
+the sign-off. The byte simulates 62 us and the margin bench 19 us, each with the
+calibration from reset release.
 
 ## Use
 
@@ -129,15 +179,25 @@ make test
 `make cal` runs the cal bench at every corner and the calibration cases,
 `make corners` runs the byte at every corner, `make blocks` runs the slice, timing
 and controller decks of tests/cases at tt, and `make signoff` runs the whole
-sign-off.
+sign-off of both configurations. `make layout`, `make lvs`, `make pex` and `make
+layout-png` draw, check, extract and picture the slice. Two targets run outside
+CI and write their records: `make mc` reads the byte over ten fixed-seed mismatch
+samples at tt and at ss_cold (doc/mc.rst), and `make crossings` runs the block
+benches at the crossings beyond the five corners (doc/crossings.rst).
 
 ## Sign-off
 
 The project is judged by `signoff`, a tool installed on the machine that the
 project needs (`signoff help`). `signoff run signoff/vicra.toml` runs every bench
 at every corner that the specification's rows name and holds each figure to its
-limit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in `signoff/pending`.
+limit, with the drawn slice simulated from its extraction. `signoff run
+signoff/vicra_sa.toml` checks the drawn slice alone: DRC in KLayout and Magic, LVS
+against cells/vicra_sa.spice, and its sensing time at the five corners. Each
+configuration plants its own fault: a DAC unit's drain left off its group line in
+the layout, which LVS catches, and the keeper's M2 with its gate on VDD, which the
+known-answer calibration case catches. Only a run whose last line is SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`.
 
 ## Read timing
 
@@ -154,7 +214,9 @@ released.
 | ngspice 45 with d_cosim | every bench |
 | Verilator | builds the controller for d_cosim (through ngspice's vlnggen) |
 | Icarus Verilog | controller testbench |
-| sky130A PDK (sky130_fd_pr) | device models |
+| sky130A PDK (sky130_fd_pr) | device models, and Magic's device generators and rules |
+| Magic, netgen | layout, extraction and LVS (through signoff extract) |
+| KLayout | DRC (through signoff) and the layout picture ($PYTHON_EXE) |
 | signoff | sign-off |
 | Python 3 (standard library only) | stimulus generator and measurement scripts |
 | make, g++ | build |
