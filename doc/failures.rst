@@ -138,6 +138,5 @@ clone) took 10,653 s of ngspice time and 2573 s of wall time, against 10,000 s a
 keeper fault ran the known-answer case's two 124 us decks one after the other,
 twice. ngspice now solves with KLU, the margin bench takes its trip in the read
 that takes its '1', the known-answer case stops its 1 MHz clock at rise 80 in place
-of 100 and runs its decks side by side, and the no-pass case calibrates the
-replica channel with two data slices in place of the whole byte. The next CI run
+of 100 and runs its decks side by side. The next CI run
 (commit 78ce09d) took 7488 s and 1315 s, with no byte figure moved.
