@@ -133,7 +133,7 @@ case now also fails on a calibration that has not ended.
 Run time over budget with the extracted slice
 ---------------------------------------------
 The first CI run on the extracted slices (commit b743ef5, .ci/run on a fresh
-clone) took 10,653 s of ngspice time and 2573 s of wall time, against 10,000 s and
+clone) printed 10,653 s of ngspice time for its benches and took 2573 s of wall time, against 10,000 s and
 30 minutes. The margin bench alone took 6915 s, 165 to 286 s a sample, and the
 keeper fault ran the known-answer case's two 124 us decks one after the other,
 twice. ngspice now solves with KLU, the margin bench takes its trip in the read
