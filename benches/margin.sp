@@ -31,8 +31,8 @@ rwl15 WLOFF WL15 200
 * Bench probe for the trip: once the '1' has been taken at the strobe, each bit
 * line is forced to 0.2 vdd and ramped up to 0.6 vdd while EN is still high, and
 * the level at which the slice's output Q rises is the trip of its own sensing
-* inverter. The delay of the
-* inverter and INV2 makes the rising ramp read the trip high, so the margin errs low.
+* inverter. The delay of the inverter and INV2 makes the rising ramp read the
+* trip high, so the margin errs low.
 vforce FORCES 0 pwl(0 {0.2*vdd} 18.6u {0.2*vdd} 18.95u {0.6*vdd})
 rforce FORCES FORCE 1k
 vfe FE 0 pwl(0 0 18.55u 0 18.551u {vdd} 18.98u {vdd} 18.981u 0)
