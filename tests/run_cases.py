@@ -169,7 +169,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata known.txt v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3) v(dout0)
+wrdata known.txt v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3) v(dout0) v(blr)
 rusage time
 .endc
 .end
@@ -327,19 +327,24 @@ def listed_misses():
     return keys
 
 
-def run_case(item):
+def run_case(item, keep=None):
     name, function = item
-    folder = tempfile.mkdtemp(prefix=f"vicra_{name}_")
+    if keep:
+        folder = Path(keep) / name
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
+    else:
+        folder = tempfile.mkdtemp(prefix=f"vicra_{name}_")
     try:
         ok, lines = function(folder)
     except (cal.CalError, WaveError) as error:
         ok, lines = False, [f"could not run: {error}"]
-    if ok:
+    if ok and not keep:
         shutil.rmtree(folder)
     return name, ok, lines, folder
 
 
-def main(names):
+def main(names, keep=None):
     unknown = [name for name in names if name not in CASES]
     if unknown:
         print(f"cases: no case named {', '.join(unknown)}")
@@ -349,7 +354,7 @@ def main(names):
     passed = failed = 0
     broken = False
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(run_case, chosen.items()))
+        results = list(pool.map(lambda item: run_case(item, keep), chosen.items()))
     for name, ok, lines, folder in results:
         for line in lines:
             print(f"{name}: {line}")
@@ -370,4 +375,14 @@ def main(names):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    arguments = sys.argv[1:]
+    # --keep DIR leaves each case's run folder in DIR/NAME, for the datasheet's plots
+    keep = None
+    if "--keep" in arguments:
+        at = arguments.index("--keep")
+        if at + 1 >= len(arguments):
+            print("cases: --keep needs a folder")
+            sys.exit(2)
+        keep = arguments[at + 1]
+        del arguments[at:at + 2]
+    sys.exit(main(arguments, keep))
