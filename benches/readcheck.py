@@ -73,20 +73,22 @@ def evaluate(path):
         if value_at(time, col["v(cal_done)"], request - 10e-9) < half:
             errors[rate] += BITS
             continue
+        start, end = rises[index + 1], rises[index + 2]
+        strobe = first_crossing(time, col["v(clk)"], half, False, start, end)
+        if strobe is None:
+            raise WaveError(f"no clock fall in the read cycle at {start:.9g} s")
+        # a line coupled up after the strobe, or never, was not read, whatever DOUT shows
+        rp_rise = first_crossing(time, col["v(xbyte.rpd)"], half, True, start, end)
+        if rp_rise is None or rp_rise >= strobe:
+            errors[rate] += BITS
+            continue
+
         sample = rises[index + 2] + schedule.DOUT_SAMPLE_DELAY
         word = 0
         for b in range(BITS):
             if value_at(time, col[f"v(dout{b})"], sample) > half:
                 word |= 1 << b
         errors[rate] += bin(word ^ schedule.ROWS[row]).count("1")
-
-        start, end = rises[index + 1], rises[index + 2]
-        rp_rise = first_crossing(time, col["v(xbyte.rpd)"], half, True, start, end)
-        if rp_rise is None:
-            raise WaveError(f"RP never rises in the read cycle at {start:.9g} s")
-        strobe = first_crossing(time, col["v(clk)"], half, False, start, end)
-        if strobe is None:
-            raise WaveError(f"no clock fall in the read cycle at {start:.9g} s")
         for b in range(BITS):
             if (schedule.ROWS[row] >> b) & 1:
                 level = value_at(time, col[f"v(bl{b})"], strobe)

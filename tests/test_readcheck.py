@@ -40,6 +40,7 @@ class Synthetic:
         self.drop_rise = False
         self.ones = {}
         self.zero_peak = {}
+        self.rp_delay = RP_DELAY
 
     def fall_time(self, read, bit):
         return self.sense.get((read, bit), 20e-9)
@@ -91,7 +92,7 @@ class Synthetic:
         if self.row_of_cycle(t) is None:
             return 0.0
         start = max(r for r in self.rises if r <= t)
-        return ramp(t, start + RP_DELAY, 0, VDD)
+        return ramp(t, start + self.rp_delay, 0, VDD)
 
     def bitline(self, t, bit):
         if self.dip is not None and bit == 3 and abs(t - self.dip[0] - 5e-9) <= 5e-9:
@@ -305,6 +306,25 @@ def lost_clock_rise_fails():
     except WaveError:
         return
     raise AssertionError("a clock with a missing rise passed")
+
+
+@case
+def read_pulse_after_the_strobe_counts_eight():
+    synthetic = Synthetic()
+    synthetic.rp_delay = 600e-9
+    figures = run(synthetic)
+    fast = sum(1 for _, _, rate in schedule.reads() if rate == "1mhz")
+    assert figures["read_errors_1mhz"] == 8 * fast, figures
+    assert figures["read_errors_125khz"] == 0, figures
+
+@case
+def read_pulse_outside_the_cycle_counts_eight():
+    synthetic = Synthetic()
+    synthetic.rp_delay = 1.5e-6
+    figures = run(synthetic)
+    fast = sum(1 for _, _, rate in schedule.reads() if rate == "1mhz")
+    assert figures["read_errors_1mhz"] == 8 * fast, figures
+    assert figures["read_errors_125khz"] == 0, figures
 
 
 if __name__ == "__main__":
