@@ -26,7 +26,7 @@ CURRENT_PERIODS_US = [1.0, 1.5625, 2.0, 4.0, 8.0]
 NOMINAL_VDD = 1.8
 PATTERNS = ["00", "ff"]
 COLUMNS = ["sweep", "vdd", "period_us", "pattern", "transistor_ua", "model_ua", "equation_ua",
-           "read_errors_1mhz", "read_errors_125khz", "status"]
+           "read_errors_1mhz", "read_errors_125khz", "status", "run"]
 
 
 def simulate(bench, at, folder):
@@ -67,11 +67,11 @@ def fails(row, rate):
     return value == "" or value > 0
 
 
-def byte_sweep(work, jobs):
+def byte_sweep(work, jobs, start=BYTE_START, rows=()):
     """Down from 1.5 V in 0.05 V steps until two points fail at each rate,
     a batch of points at a time."""
-    rows = []
-    vdd = BYTE_START
+    rows = list(rows)
+    vdd = start
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         while vdd > BYTE_FLOOR:
             batch = [round(vdd - k * BYTE_STEP, 2) for k in range(jobs)]
@@ -143,10 +143,11 @@ def table(header, body):
 def write_rst(rows, path, run, seconds):
     byte = sorted((r for r in rows if r["sweep"] == "byte"), key=lambda r: -float(r["vdd"]))
     text = ["Supply and read-period sweeps", "=============================", "",
-            f"Made by ``make sweep-vdd`` ({run}) at tt on the extracted slice, "
-            f"in {seconds / 60:.0f} minutes of wall time. "
+            "Made by ``make sweep-vdd`` (benches/sweep_vdd.py) at tt on the extracted slice. "
             "Each point is one ``signoff sim signoff/vicra.toml BENCH --corner tt --at ...`` run, "
-            "and its log is in build/sweep. The data are in doc/sweep_vdd.csv.", "",
+            "and its log is in build/sweep. The data are in doc/sweep_vdd.csv, whose last column "
+            f"names the run of each point ({', '.join(sorted({r['run'] for r in rows}))}). "
+            f"The last invocation took {seconds / 60:.0f} minutes of wall time.", "",
             "First failing supply", "--------------------", "",
             "The byte bench reads A5, 5A, FF and 00 after calibration, at 1 MHz and at 125 kHz, "
             "from 1.5 V down in 0.05 V steps until two points fail at each rate.", ""]
@@ -179,22 +180,34 @@ def main():
     parser.add_argument("--run", required=True, help="names the run in the record, e.g. the commit")
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--only", choices=["byte", "current"])
+    parser.add_argument("--byte-from", type=float, help="resume the supply sweep at this supply")
     args = parser.parse_args()
     work = ROOT / "build" / "sweep"
     work.mkdir(parents=True, exist_ok=True)
     start = time.time()
     rows = []
+    # a partial run keeps the other points of the last record
+    old = []
+    kept = ROOT / "doc" / "sweep_vdd.csv"
+    if (args.only or args.byte_from) and kept.exists():
+        with open(kept) as handle:
+            old = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+        for row in old:
+            if row["sweep"] == "byte":
+                for rate in ("1mhz", "125khz"):
+                    value = row[f"read_errors_{rate}"]
+                    row[f"read_errors_{rate}"] = int(value) if value != "" else ""
     if args.only in (None, "byte"):
-        rows += byte_sweep(work, args.jobs)
+        start = args.byte_from or BYTE_START
+        above = [row for row in old if row["sweep"] == "byte" and float(row["vdd"]) > start + 1e-6]
+        rows += byte_sweep(work, args.jobs, start, above)
     if args.only in (None, "current"):
         rows += current_sweeps(work, args.jobs)
-    if args.only:
-        kept = ROOT / "doc" / "sweep_vdd.csv"
-        if kept.exists():
-            with open(kept) as handle:
-                old = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
-            sweeps = {"byte"} if args.only == "byte" else {"vdd", "period"}
-            rows = [row for row in old if row["sweep"] not in sweeps] + rows
+    for row in rows:
+        row.setdefault("run", args.run)
+    done = {(row["sweep"], row["vdd"], str(row["period_us"]), row["pattern"]) for row in rows}
+    rows = [row for row in old
+            if (row["sweep"], row["vdd"], str(row["period_us"]), row["pattern"]) not in done] + rows
     write_csv(rows, ROOT / "doc" / "sweep_vdd.csv")
     write_rst(rows, ROOT / "doc" / "sweep_vdd.rst", args.run, time.time() - start)
     broken = [row for row in rows if row["status"] != "ok" and row["sweep"] != "byte"]
