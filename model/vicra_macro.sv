@@ -24,6 +24,7 @@ module vicra_macro (
     real c_s;         // data bit line
     real c_sr;        // replica bit line with its programmed cells selected
     real c_p;         // RP driver and shared lines, switched each read, per bit
+    real c_init;      // recharged from VDD, per volt of a '1', while INIT empties it
     real i_lsb;       // DAC unit
     real i_static;    // whole macro between edges, IREF included
     real i_leak;      // a data column, selected cell programmed
@@ -46,6 +47,7 @@ module vicra_macro (
         c_s      = parameter_value("c_s");
         c_sr     = parameter_value("c_sr");
         c_p      = parameter_value("c_p");
+        c_init   = parameter_value("c_init");
         i_lsb    = parameter_value("i_lsb");
         i_static = parameter_value("i_static");
         i_leak   = parameter_value("i_leak");
@@ -72,16 +74,10 @@ module vicra_macro (
         return (v < 0.0) ? 0.0 : (v > vdd) ? vdd : v;
     endfunction
 
-    // The keeper draws I_ref only while a '1' is below VDD, and never more than
-    // the charge that lifts C_R + C_S from V_start to VDD.
-    function automatic real keeper_charge(input real start, input real c_line,
-                                          input real leak, input real since);
-        real lift, t_below;
-        lift = (c_r + c_line) * (vdd - start);
-        t_below = ($realtime - since) * 1e-9;
-        if (i_ref() > leak)
-            t_below = (t_below < lift / (i_ref() - leak)) ? t_below : lift / (i_ref() - leak);
-        return (i_ref() * t_below < lift) ? i_ref() * t_below : lift;
+    // The keeper lifts C_R + C_S from V_start with I_ref less the leakage, and
+    // never by more than (C_R + C_S)(VDD - V_start).
+    function automatic real keeper_charge(input real start, input real slope, input real since);
+        return (c_r + c_s) * (level(start, slope, since) - start);
     endfunction
 
     // supply charge, events plus the static current
@@ -106,11 +102,14 @@ module vicra_macro (
     bit  one[8];
 
     always @(posedge clk) begin
-        // INIT ends the last read and takes the keeper's charge of each '1'
+        // INIT ends the last read. The keeper's charge into C_R flows back through
+        // the RP driver while RP is high, so the supply keeps only the C_S share.
+        // RP is still high for part of INIT's edge, which recharges c_init.
         if (reading)
             foreach (one[b])
                 if (one[b])
-                    q_events += keeper_charge(start_d[b], c_s, i_leak, since_d);
+                    q_events += keeper_charge(start_d[b], slope_d[b], since_d) * c_s / (c_r + c_s)
+                                + c_init * level(start_d[b], slope_d[b], since_d);
         reading = 1'b0;
         foreach (start_d[b])
             start_d[b] = 0.0;
@@ -122,10 +121,13 @@ module vicra_macro (
             #(t_rp);
             since_d = $realtime;
             reading = 1'b1;
-            q_events += 8 * vdd * (c_r + c_p);
+            q_events += 8 * vdd * c_p;
             foreach (one[b]) begin
                 one[b] = !erased[b];
                 start_d[b] = v_start(c_s);
+
+                // RP's rise lifts C_R's bottom plate, and a '0' then falls with RP high
+                q_events += one[b] ? c_r * (vdd - start_d[b]) : c_r * vdd;
                 slope_d[b] = one[b] ? (i_ref() - i_leak) / (c_r + c_s)
                                     : -(i_cell - i_ref()) / (c_r + c_s);
             end
