@@ -30,24 +30,32 @@ COLUMNS = ["sweep", "vdd", "period_us", "pattern", "transistor_ua", "model_ua", 
 
 
 def simulate(bench, at, folder):
-    """One signoff sim run; returns (figures, failure text or None, command)."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--at", at, "--out", str(folder)]
+    """One signoff sim run; returns (figures, failure text or None). The figures
+    are read from the bench's own output in the run folder, because signoff's
+    summary line shortens long lists."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--out", str(folder)]
+    for item in at:
+        command += ["--at", item]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (Path(folder) / "sweep.log").write_text(result.stdout + result.stderr)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "sweep.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    outputs = sorted(Path(folder).glob(f"spec/{bench}/*/post.log")) \
+        + sorted(Path(folder).glob(f"spec/{bench}/*/command.log"))
     figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(rf"^{bench} {CORNER}[^:]*: (.*)$", line)
-        if match:
-            for name, value in re.findall(r"(\w+)=([-+0-9.eE]+|nan|inf)", match.group(1)):
-                figures[name] = float(value)
-    if not figures:
-        tail = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()][-3:]
-        return figures, "no figures: " + " | ".join(tail), " ".join(command)
-    return figures, None, " ".join(command)
+    for path in outputs:
+        for line in path.read_text(errors="replace").splitlines():
+            match = re.fullmatch(r"(\w+) = ([-+0-9.eE]+|nan|inf)", line.strip())
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    summary = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} {CORNER}")]
+    if not figures or not summary or ": " not in summary[0] or "exited" in summary[0]:
+        tail = summary or [line for line in (result.stdout + result.stderr).splitlines() if line.strip()][-3:]
+        return {}, "no figures: " + " | ".join(tail)
+    return figures, None
 
 
 def byte_point(vdd, work):
-    figures, failure, _ = simulate("byte", f"vdd={vdd:.2f}", work / f"byte_{vdd:.2f}")
+    figures, failure = simulate("byte", [f"vdd={vdd:.2f}"], work / f"byte_{vdd:.2f}")
     row = {"sweep": "byte", "vdd": f"{vdd:.2f}", "period_us": "", "pattern": "",
            "transistor_ua": "", "model_ua": "", "equation_ua": ""}
     if failure:
@@ -85,8 +93,8 @@ def byte_sweep(work, jobs, start=BYTE_START, rows=()):
 
 def current_point(sweep, vdd, period_us, work):
     """Model bench at one supply and slow read period: 00 and FF at 1 MHz and at the slow period."""
-    at = f"vdd={vdd:.2f},tslow={period_us}u"
-    figures, failure, _ = simulate("model", at, work / f"model_{vdd:.2f}_{period_us}")
+    figures, failure = simulate("model", [f"vdd={vdd:.2f}", f"tslow={period_us}u"],
+                                work / f"model_{vdd:.2f}_{period_us}")
     rows = []
     rates = [("1mhz", 1.0), ("slow", period_us)] if sweep == "vdd" else [("slow", period_us)]
     for rate, period in rates:
