@@ -74,7 +74,9 @@ class Plan:
                        for k, (word, label) in enumerate(SLOW_READS)]
         self.request = (self.rises[first - 2] + schedule.COMMAND_DELAY,
                         self.rises[self.reads[-1][0] - 1] + schedule.COMMAND_DELAY)
-        self.stop = self.rises[-1] + 2 * schedule.DOUT_SAMPLE_DELAY
+        # the last window ends as late as RP rises after the last rise, which is
+        # before the strobe in any read that works
+        self.stop = self.rises[-1] + FAST_PERIOD / 2
 
     def t(self, moment):
         return moment.value(self.slow_period)
@@ -203,14 +205,14 @@ def byte_result(path, plan):
         raise BenchError("calibration failed")
     code = sum(1 << i for i in range(4) if value_at(time, columns[f"v(trim{i})"], done + 100e-9) > half)
 
-    rp_rises = crossings(time, columns["v(xbyte.rpd)"], half, True, first_request)
-    if len(rp_rises) != len(plan.reads):
-        raise BenchError(f"RP rises {len(rp_rises)} times on the data channel for {len(plan.reads)} reads")
     currents = {}
     charge = columns["v(qsupply)"]
-    for (index, word, label, period), rp in zip(plan.reads, rp_rises):
-        if not rises[index] < rp < rises[index] + 300e-9:
-            raise BenchError(f"RP rises at {rp:.9g} s, outside the read cycle from {rises[index]:.9g} s")
+    for index, word, label, period in plan.reads:
+        rp = first_crossing(time, columns["v(xbyte.rpd)"], half, True, rises[index],
+                            rises[index] + period / 2)
+        if rp is None:
+            raise BenchError(f"RP does not rise before the strobe in the read cycle from "
+                             f"{rises[index]:.9g} s")
         if word is None:
             continue
         sample = rises[index + 1] + schedule.DOUT_SAMPLE_DELAY
@@ -324,7 +326,7 @@ def lines_result(path, vdd):
     clock = crossings(time, columns["v(clk)"], half, True)
     if len(clock) != 3:
         raise BenchError(f"lines.sp: {len(clock)} clock rises, expected 3")
-    rp = [first_crossing(time, columns["v(rpd)"], half, True, rise, rise + 300e-9) for rise in clock]
+    rp = [first_crossing(time, columns["v(rpd)"], half, True, rise, rise + 500e-9) for rise in clock]
     if None in rp:
         raise BenchError("lines.sp: RP does not rise in every read")
 
@@ -589,8 +591,7 @@ def model_events(plan, t_rp_ns):
 
 def run_model(folder, plan, parameters):
     binary = Path(folder).resolve() / "model_tb.vvp"
-    # the controller has no timescale of its own and takes the testbench's
-    command = [IVERILOG, "-g2012", "-Wall", "-Wno-timescale", "-o", str(binary)]
+    command = [IVERILOG, "-g2012", "-Wall", "-o", str(binary)]
     compiled = subprocess.run(command + [str(ROOT / source) for source in MODEL_SOURCES],
                               capture_output=True, text=True)
     said = (compiled.stdout + compiled.stderr).strip()

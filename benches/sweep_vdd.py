@@ -114,11 +114,12 @@ def current_point(sweep, vdd, period_us, work):
 
 def current_sweeps(work, jobs):
     points = [("vdd", vdd, 8.0) for vdd in CURRENT_VDDS]
-    points += [("period", NOMINAL_VDD, period) for period in CURRENT_PERIODS_US if period != 8.0]
+    # 1 us and 8 us come from the nominal point of the supply sweep, whose 1 MHz
+    # window follows a read of the same word
+    points += [("period", NOMINAL_VDD, period) for period in CURRENT_PERIODS_US if period not in (1.0, 8.0)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda point: current_point(*point, work), points))
     rows = [row for group in results for row in group]
-    # the 8 us point of the period sweep is the 1.8 V point of the supply sweep
     rows += [dict(row, sweep="period") for row in rows
              if row["sweep"] == "vdd" and row["vdd"] == f"{NOMINAL_VDD:.2f}"]
     return rows

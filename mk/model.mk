@@ -5,11 +5,9 @@ MODEL_SOURCES := model/model_tb.sv rtl/vicra_ctrl.sv model/vicra_macro.sv
 
 .PHONY: model
 
-# The controller has no timescale of its own and takes the testbench's, which
-# comes first for that reason.
 $(MODEL_TB): $(MODEL_SOURCES) mk/model.mk
 	mkdir -p $(MODEL_BUILD)
-	iverilog -g2012 -Wall -Wno-timescale -o $@ $(MODEL_SOURCES)
+	iverilog -g2012 -Wall -o $@ $(MODEL_SOURCES)
 
 # the model bench compiles its own copy in its run folder
 model: $(MODEL_TB) ctrl layout
