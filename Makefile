@@ -3,12 +3,16 @@ CONFIG := signoff/vicra.toml
 CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 PYTHON ?= python3
 
-.PHONY: all build typ corners mc crossings cal blocks test signoff stimulus check-stimulus unit-test clean
+.PHONY: all build typ corners mc crossings cal blocks test signoff stimulus check-stimulus unit-test sweep-vdd clean
 
 all: build
 
 include mk/ctrl.mk
 include mk/layout.mk
+include mk/logic.mk
+include mk/model.mk
+include mk/flow.mk
+include mk/datasheet.mk
 
 build: ctrl check-stimulus layout
 
@@ -37,6 +41,10 @@ mc: build
 # block benches at the crossings beyond the five corners, written to doc/crossings.rst
 crossings: ctrl
 	$(PYTHON) tests/crossings.py
+
+# first failing supply and current against supply and read period, written to doc/sweep_vdd.rst
+sweep-vdd: build
+	$(PYTHON) benches/sweep_vdd.py --run "commit $$(git describe --always --dirty)"
 
 cal: build
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) cal --corner $$corner || exit 1; done

@@ -330,7 +330,7 @@ def listed_misses():
 def run_case(item, keep=None):
     name, function = item
     if keep:
-        folder = Path(keep) / name
+        folder = Path(keep).resolve() / name
         shutil.rmtree(folder, ignore_errors=True)
         folder.mkdir(parents=True)
     else:

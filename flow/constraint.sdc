@@ -1,0 +1,44 @@
+# clock
+set clk_period 1000.0
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 0.25 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# on-chip variation
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# port groups and their drive
+set from_macro [get_ports {q[*] qr}]
+set from_mcu [get_ports rd]
+set to_macro [get_ports {act_d stb_d act_r hold_r stb_r wle wlp trim[*]}]
+set to_mcu [get_ports {dout[*] cal_done cal_fail}]
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [concat $from_macro $from_mcu [get_ports rst_n]]
+set_load 0.02 [concat $to_macro $to_mcu]
+
+# ports of the analog macro
+# Q and QR are latched at the clock fall that strobes the read, so they settle by
+# mid-cycle (500 ns) plus 100 ns for the latch and output inverter. They change
+# only after a register of the macro has switched on the rise, hence 1 ns least.
+# The macro registers the controls on the next rise behind its input inverters and
+# clock buffer, which 50 ns covers at ss.
+set_input_delay -clock clk -max 600.0 $from_macro
+set_input_delay -clock clk -min 1.0 $from_macro
+set_output_delay -clock clk -max 50.0 $to_macro
+set_output_delay -clock clk -min 0.0 $to_macro
+
+# ports of the microcontroller
+# RD comes from a register of the microcontroller on the same clock, and DOUT,
+# CAL_DONE and CAL_FAIL are read by it on the next rise. Its bus logic is given
+# 300 ns on either side.
+set_input_delay -clock clk -max 300.0 $from_mcu
+set_input_delay -clock clk -min 1.0 $from_mcu
+set_output_delay -clock clk -max 300.0 $to_mcu
+set_output_delay -clock clk -min 0.0 $to_mcu
+
+# rst_n clears the synchroniser asynchronously and is released through its two
+# stages, so no path from the port is timed. The recovery and removal checks of
+# the registers behind the synchroniser are kept.
+set_input_delay -clock clk 0.0 [get_ports rst_n]
+set_false_path -from [get_ports rst_n]

@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+import json
+import math
+import os
+import shutil
+import signal
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "flow" / "config.mk"
+DESIGN = "vicra_ctrl"
+PLATFORM = "sky130hd"
+VARIANT = "base"
+TIMEOUT_S = 1800
+THREADS = 2
+
+
+class FlowError(Exception):
+    pass
+
+
+def stage_dirs(work):
+    return {kind: work / kind / PLATFORM / DESIGN / VARIANT
+            for kind in ("logs", "objects", "reports", "results")}
+
+
+def run_flow(flow_home, work, log_path):
+    # A stale result would let make skip the stages, so the design's own
+    # folders are emptied before every run.
+    for folder in stage_dirs(work).values():
+        shutil.rmtree(folder, ignore_errors=True)
+
+    # the top make's flags and variables must not reach the flow's make
+    env = {key: value for key, value in os.environ.items()
+           if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    command = ["make", "-C", str(flow_home),
+               f"DESIGN_CONFIG={CONFIG}", f"FLOW_HOME={flow_home}",
+               f"WORK_HOME={work}", f"NUM_CORES={THREADS}", "finish"]
+
+    with open(log_path, "w") as log:
+        log.write(" ".join(command) + "\n")
+        log.flush()
+        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT,
+                                   env=env, start_new_session=True)
+        try:
+            code = process.wait(timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            raise FlowError(f"flow timed out after {TIMEOUT_S} s, see {log_path}")
+    if code != 0:
+        tail = log_path.read_text(errors="replace").splitlines()[-20:]
+        print("\n".join(tail), file=sys.stderr)
+        raise FlowError(f"flow exited with {code}, see {log_path}")
+
+
+def read_metrics(path):
+    if not path.is_file():
+        raise FlowError(f"missing metrics {path}")
+    with open(path) as handle:
+        return json.load(handle)
+
+
+def number(metrics, key, source, kind):
+    # OpenSTA reports a slack with no path behind it as about 1e30
+    value = metrics.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise FlowError(f"{key} missing or not a number in {source}")
+    if not math.isfinite(value) or abs(value) >= 1e29:
+        raise FlowError(f"{key} has no finite value in {source}")
+    return kind(value)
+
+
+def check_corners(log_path):
+    # The flow's worst slack spans every corner of the session, so both
+    # Liberty corners must have been read by the final report.
+    if not log_path.is_file():
+        raise FlowError(f"missing log {log_path}")
+    text = log_path.read_text()
+    for corner in ("slow", "fast"):
+        if f"read_liberty -corner {corner} " not in text:
+            raise FlowError(f"corner {corner} not read in {log_path}")
+
+
+def figures(work):
+    dirs = stage_dirs(work)
+    route_json = dirs["logs"] / "5_2_route.json"
+    final_json = dirs["logs"] / "6_report.json"
+    route = read_metrics(route_json)
+    final = read_metrics(final_json)
+
+    # routing violations left by the detailed router, plus nets that break
+    # the antenna rule after its last check
+    drc = number(route, "detailedroute__route__drc_errors", route_json, int)
+    antenna = number(route, "detailedroute__antenna__violating__nets", route_json, int)
+
+    check_corners(dirs["logs"] / "6_report.log")
+    setup = number(final, "finish__timing__setup__ws", final_json, float)
+    hold = number(final, "finish__timing__hold__ws", final_json, float)
+    return drc + antenna, setup, hold
+
+
+def main():
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not (Path(flow_home) / "Makefile").is_file():
+        raise FlowError("FLOW_HOME is not set to an OpenROAD-flow-scripts flow folder")
+    if not os.environ.get("PDK_ROOT"):
+        raise FlowError("PDK_ROOT is not set")
+    for tool in ("make", "yosys", "openroad", "klayout"):
+        if shutil.which(tool) is None:
+            raise FlowError(f"{tool} not found")
+
+    signoff_dir = os.environ.get("SIGNOFF_DIR")
+    work = Path(signoff_dir).resolve() if signoff_dir else ROOT / "build" / "flow"
+    log_path = work / "flow.log"
+    work.mkdir(parents=True, exist_ok=True)
+
+    run_flow(Path(flow_home).resolve(), work, log_path)
+    violations, setup, hold = figures(work)
+
+    print(f"violations = {violations}")
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FlowError, OSError, ValueError) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        sys.exit(1)

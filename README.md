@@ -42,6 +42,26 @@ is SystemVerilog and runs inside ngspice through d_cosim and Verilator.
    16-cell columns   vicra_replica: 1 erased cell (WLE), 24 programmed cells (WLP)
 ```
 
+## Ports
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| VDD, VSS | supply | 1.5 to 1.98 V |
+| CLK | input | Read clock, 1 MHz, or 125 kHz in low-power mode. Calibration runs at 1 MHz |
+| RST_N | input | Asynchronous reset, active low. Calibration starts at its release |
+| RD | input | Read request, one read a CLK cycle while high, after CAL_DONE |
+| IREF | input | Reference current sunk from vicra_bias, 80 nA (4 x I_LSB) |
+| BL[7:0] | inout | Data bit lines, one column of 16 cells each |
+| BLR | inout | Replica bit line |
+| WLE, WLP | output | Select lines of the replica's erased cell and of its 24 programmed cells |
+| DOUT[7:0] | output | Read data, updated on the CLK rise that ends a read |
+| CAL_DONE | output | Calibration finished |
+| CAL_FAIL | output | Calibration finished at full scale without a pass |
+| TRIM[3:0] | output | Calibrated code |
+
+The word lines WL[15:0] and the control-gate level V_CG come from the
+microcontroller. V_CG must be settled before RST_N is released.
+
 ## Layout
 
 The slice vicra_sa is drawn by layout/vicra_sa.tcl, a Magic script that places the
