@@ -306,7 +306,8 @@ xreplica BLRH WLE WLP VCG VCGP 0 vicra_replica
 * trtol as in the byte, where the controller's devices set it
 .options trtol=1
 .save {vectors}
-.tran 50n 2.3u
+* the third read's RP closes the INIT window, and may rise as late as the strobe
+.tran 50n 2.7u
 .control
 set num_threads=1
 run
