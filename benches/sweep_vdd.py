@@ -9,7 +9,6 @@ import csv
 import re
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -149,14 +148,13 @@ def table(header, body):
     return "\n".join(lines + [rule])
 
 
-def write_rst(rows, path, run, seconds):
+def write_rst(rows, path):
     byte = sorted((r for r in rows if r["sweep"] == "byte"), key=lambda r: -float(r["vdd"]))
     text = ["Supply and read-period sweeps", "=============================", "",
             "Made by ``make sweep-vdd`` (benches/sweep_vdd.py) at tt on the extracted slice. "
             "Each point is one ``signoff sim signoff/vicra.toml BENCH --corner tt --at ...`` run, "
             "and its log is in build/sweep. The data are in doc/sweep_vdd.csv, whose last column "
-            f"names the run of each point ({', '.join(sorted({r['run'] for r in rows}))}). "
-            f"The last invocation took {seconds / 60:.0f} minutes of wall time.", "",
+            f"names the run of each point ({', '.join(sorted({r['run'] for r in rows}))}).", "",
             "First failing supply", "--------------------", "",
             "The byte bench reads A5, 5A, FF and 00 after calibration, at 1 MHz and at 125 kHz, "
             "from 1.5 V down in 0.05 V steps until two points fail at each rate.", ""]
@@ -164,7 +162,7 @@ def write_rst(rows, path, run, seconds):
         vdd = first_failing(byte, rate)
         text.append(f"- {label}: " + (f"first failing supply {vdd} V." if vdd else
                                       "no failing supply down to the last point run."))
-    text += ["", table(["VDD (V)", "errors at 1 MHz", "errors at 125 kHz", "status"],
+    text += ["", table(["VDD (V)", "errors at 1 MHz", "errors at 125 kHz", "run"],
                        [[r["vdd"], r["read_errors_1mhz"], r["read_errors_125khz"], r["status"]]
                         for r in byte]), ""]
     for sweep, title, lead in (
@@ -173,14 +171,15 @@ def write_rst(rows, path, run, seconds):
              "specification's I_R = I_ref + VDD·C_R/T with I_ref at the calibrated code."),
             ("period", "Current against read period",
              "Current per bit at 1.8 V reading 00 and FF at each read period, taken in the model "
-             "bench's slow window.")):
+             "bench's slow window, and at 1 us in its 1 MHz window, where each word follows a read "
+             "of the same word. In the slow window FF follows a read of 00.")):
         body = [[r["vdd"], r["period_us"], r["pattern"].upper(), r["transistor_ua"], r["model_ua"],
                  r["equation_ua"], r["status"]]
                 for r in rows if r["sweep"] == sweep]
         body.sort(key=lambda line: (float(line[0]), float(line[1]), line[2]))
         text += [title, "-" * len(title), "", lead, "",
                  table(["VDD (V)", "period (us)", "word", "transistors (uA)", "model (uA)",
-                        "equation (uA)", "status"], body), ""]
+                        "equation (uA)", "run"], body), ""]
     path.write_text("\n".join(text))
 
 
@@ -188,16 +187,19 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, help="names the run in the record, e.g. the commit")
     parser.add_argument("-j", "--jobs", type=int, default=4)
-    parser.add_argument("--only", choices=["byte", "current"])
+    parser.add_argument("--only", choices=["byte", "current", "record"],
+                        help="one sweep, or only the record rewritten from doc/sweep_vdd.csv")
     parser.add_argument("--byte-from", type=float, help="resume the supply sweep at this supply")
     args = parser.parse_args()
     work = ROOT / "build" / "sweep"
     work.mkdir(parents=True, exist_ok=True)
-    start = time.time()
     rows = []
     # a partial run keeps the other points of the last record
     old = []
     kept = ROOT / "doc" / "sweep_vdd.csv"
+    if args.only == "record" and not kept.exists():
+        print("sweep: no doc/sweep_vdd.csv to rewrite the record from")
+        return 1
     if (args.only or args.byte_from) and kept.exists():
         with open(kept) as handle:
             old = list(csv.DictReader(line for line in handle if not line.startswith("#")))
@@ -218,7 +220,7 @@ def main():
     rows = [row for row in old
             if (row["sweep"], row["vdd"], str(row["period_us"]), row["pattern"]) not in done] + rows
     write_csv(rows, ROOT / "doc" / "sweep_vdd.csv")
-    write_rst(rows, ROOT / "doc" / "sweep_vdd.rst", args.run, time.time() - start)
+    write_rst(rows, ROOT / "doc" / "sweep_vdd.rst")
     broken = [row for row in rows if row["status"] != "ok" and row["sweep"] != "byte"]
     for row in broken:
         print(f"sweep: {row['sweep']} {row['vdd']} V {row['period_us']} us: {row['status']}")

@@ -25,8 +25,10 @@ First review of the plan
        the IREF share, and I_ref flows only while a '1' is held below VDD.
      - serious
      - The model is to use VDD·(C_R + C_P)/T + I_IREF/8 + I_ref·n_1/8, with C_R
-       and C_P from block runs at each corner.
-     - Later: the model and its bench are not built.
+       and C_P from block runs at each corner. Case M1 below changed the charge
+       of a '1'.
+     - Covered now: the model bench at every corner, which compares the model
+       with its own transistor run of the byte on 00 and FF at both rates.
    * - R2
      - ACT changed on the clock fall that strobes the read, so INIT reset BL
        before the latch flipped and a single read of 00 after FF repeated FF.
@@ -126,9 +128,10 @@ Second review of the plan
      - The current model is high for '1' bits at 125 kHz, because the keeper's
        charge per read is bounded by (C_R + C_S)(VDD - V_start).
      - minor
-     - The model is to bound the keeper's charge per read and compare 00 and FF
-       at both rates.
-     - Later: the model is not built.
+     - The model bounds the keeper's charge per read by (C_R + C_S)(VDD -
+       V_start), and the supply sees only its C_S share (case M1).
+     - Covered now: the model bench at every corner, whose FF window at 125 kHz
+       is the case.
 
 Review of the first landing
 ---------------------------
@@ -192,3 +195,51 @@ and from the cells' netlists.
        row does not need (0.410 uA a bit against 2 uA).
      - cal.c_s_ff and cal.c_r_over_c_s at every corner. In the CI run of commit
        78ce09d, C_S was 27.5 to 29.4 fF and the ratio 4.0 to 5.2.
+
+Review of the model, the logic and the flow
+-------------------------------------------
+
+Read from the model bench's block and byte runs (signoff sim, extracted slice),
+the logic bench and the flow's reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Reading FF costs less than reading 00, so a model that charges every
+       read VDD·(C_R + C_P) and adds the keeper's charge for a '1' reads FF 63%
+       high at 1 MHz and 45% high at 125 kHz at tt. RP's driver holds C_R's
+       bottom plate at VDD while the keeper lifts the line, so the keeper's
+       charge into C_R returns to VDD, and at INIT the line is emptied while RP
+       falls, so only about 0.24 C_R is recharged.
+     - serious
+     - A '1' is charged C_R(VDD - V_start) at RP's rise, the C_S share of the
+       keeper's charge, and c_init·V_end at INIT, with c_init from the timing
+       block's run with four slices reading '1'.
+     - model.current_error_pct at every corner.
+   * - M2
+     - PBIAS, on the gates of 135 DAC units, is still at 1.53 V at reset release
+       in the idle block run at tt (0.91 V settled) and takes about 12 us to
+       come down, so the DAC is nearly off early in calibration.
+     - minor
+     - None needed. Code 0 switches every unit off, and code 1 is first applied
+       near 13.5 us, 13 us after the supply ramp, as PBIAS settles. A leaky
+       replica that fails an early code only ends calibration higher, which
+       iref_high bounds.
+     - cal.cycles and cal.code at every corner, and the known-answer case.
+   * - M3
+     - A planted fault reruns its row at every corner. A slip on the replica's
+       read pulse was caught only through a 148-cycle calibration, 270 s of
+       ngspice time a corner, which with the model bench's five transistor runs
+       would have passed the 10,000 s budget.
+     - minor
+     - The circuit fault that moves the model's figures is planted in the data
+       channel's read-pulse gate and is caught by the read-current row, which
+       runs at tt alone.
+     - The sign-off run's fault rp_gate_onto_init, and its ngspice time.

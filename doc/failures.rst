@@ -140,3 +140,26 @@ twice. ngspice now solves with KLU, the margin bench takes its trip in the read
 that takes its '1', the known-answer case stops its 1 MHz clock at rise 80 in place
 of 100 and runs its decks side by side. The next CI run
 (commit 78ce09d) took 7488 s and 1315 s, with no byte figure moved.
+
+A '1' charged as a '0' in the model
+-----------------------------------
+The first model charged every read VDD·(C_R + C_P) and added the keeper's charge
+for a '1'. The model bench (signoff sim, extracted slice) then read FF 63% high at
+1 MHz and 45% high at 125 kHz at tt, 78% and 53% at ss_cold, while 00 agreed
+within 4%. The transistors draw less for a '1' than for a '0'. RP's driver holds
+C_R's bottom plate at VDD while the keeper lifts the line, so the keeper's charge
+into C_R flows back into VDD through the driver's pfet. At the next INIT the reset
+device empties the line while RP falls slowly, and only part of C_R, about 0.24
+C_R, is recharged from VDD. The model now charges a '1' C_R(VDD - V_start) at RP's
+rise, the C_S share of the keeper's charge, and c_init·V_end at INIT, with c_init
+taken from the timing block's run with four slices reading '1'. The same run at tt
+then gave a worst error of 4.9%.
+
+Late read pulse stopped the byte check
+--------------------------------------
+The supply sweep's byte run at 0.95 V ended without figures, because RP rose
+after the clock fall that strobes a 1 MHz read and the check took the '0' peak over
+an empty stretch. At 0.90 V RP did not rise within the 1 MHz cycle at all, and the
+check stopped there too. Such a read was never sensed, so it now counts as eight
+errors, and the check's tests cover both cases. The two points then gave 72
+errors at 1 MHz and none at 125 kHz.

@@ -200,10 +200,15 @@ make test
 `make corners` runs the byte at every corner, `make blocks` runs the slice, timing
 and controller decks of tests/cases at tt, and `make signoff` runs the whole
 sign-off of both configurations. `make layout`, `make lvs`, `make pex` and `make
-layout-png` draw, check, extract and picture the slice. Two targets run outside
-CI and write their records: `make mc` reads the byte over ten fixed-seed mismatch
-samples at tt and at ss_cold (doc/mc.rst), and `make crossings` runs the block
-benches at the crossings beyond the five corners (doc/crossings.rst).
+layout-png` draw, check, extract and picture the slice. `make model` runs the model
+bench at tt, `make logic` the logic testbench, and `make flow` takes the
+controller through the stock OpenROAD flow. Four targets run outside CI and write
+their records: `make mc` reads the byte over ten fixed-seed mismatch samples at tt
+and at ss_cold (doc/mc.rst), `make crossings` runs the block benches at the
+crossings beyond the five corners (doc/crossings.rst), `make sweep-vdd` finds the
+first failing supply and plots the current against supply and read period
+(doc/sweep_vdd.rst), and `make datasheet RUN='...'` writes
+[doc/datasheet.md](doc/datasheet.md) from a sign-off run and the sweeps.
 
 ## Sign-off
 
@@ -212,10 +217,19 @@ project needs (`signoff help`). `signoff run signoff/vicra.toml` runs every benc
 at every corner that the specification's rows name and holds each figure to its
 limit, with the drawn slice simulated from its extraction. `signoff run
 signoff/vicra_sa.toml` checks the drawn slice alone: DRC in KLayout and Magic, LVS
-against cells/vicra_sa.spice, and its sensing time at the five corners. Each
-configuration plants its own fault: a DAC unit's drain left off its group line in
-the layout, which LVS catches, and the keeper's M2 with its gate on VDD, which the
-known-answer calibration case catches. Only a run whose last line is SIGNOFF PASS
+against cells/vicra_sa.spice, and its sensing time at the five corners. The model,
+logic and flow benches are rows of vicra.toml. Four faults are planted, each as a
+patch to a copy of the tree:
+
+| Fault | Slip | Caught by |
+| --- | --- | --- |
+| dac_unit_drain_open (vicra_sa.toml) | a DAC unit's drain left off its group line in the layout | LVS |
+| keeper_gate_on_vdd | the keeper's M2 with its gate on VDD | the known-answer calibration case |
+| rp_gate_onto_init | the data read-pulse gate's output written as INITD, so it fights the INIT driver and RPD floats | the read-current row at tt |
+| trim_step_on_pass_dropped | the controller keeps the passing code instead of the next one | the logic bench |
+
+The timing fault also moves the model's figures, since its C_P and static current
+come from the timing block's own run. Only a run whose last line is SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
@@ -233,10 +247,13 @@ released.
 | --- | --- |
 | ngspice 45 with d_cosim | every bench |
 | Verilator | builds the controller for d_cosim (through ngspice's vlnggen) |
-| Icarus Verilog | controller testbench |
+| Icarus Verilog | controller testbenches and the real-number model |
+| Yosys, OpenROAD and OpenROAD-flow-scripts ($FLOW_HOME, sky130hd) | the controller's synthesis, place and route |
+| sky130_fd_sc_hd | the controller's cells, slow and fast Liberty |
 | sky130A PDK (sky130_fd_pr) | device models, and Magic's device generators and rules |
 | Magic, netgen | layout, extraction and LVS (through signoff extract) |
 | KLayout | DRC (through signoff) and the layout picture ($PYTHON_EXE) |
 | signoff | sign-off |
 | Python 3 (standard library only) | stimulus generator and measurement scripts |
+| matplotlib (PyPI, installed by `make datasheet`) | the datasheet's plots |
 | make, g++ | build |
