@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import cal  # noqa: E402
+import gen_stim  # noqa: E402
 import schedule  # noqa: E402
 from cal import CalError, run_deck  # noqa: E402
 from wave import WaveError, crossings, first_crossing, read_table, value_at  # noqa: E402
@@ -96,17 +97,25 @@ class Plan:
         return out
 
 
+def transient(step, stop, table, vectors):
+    """The deck's analysis and its table of saved vectors."""
+    return f""".save {vectors}
+.tran {step} {stop}
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {table} {vectors}
+rusage time
+.endc
+.end
+"""
+
+
 # transistor deck of the byte
 def pwl(points):
-    text, line = [], "+ pwl("
-    for moment, level in points:
-        item = f"{moment.spice()} {'{vdd}' if level else '0'}"
-        if len(line) + len(item) > 100:
-            text.append(line)
-            line = "+ "
-        line += item + " "
-    text.append(line.rstrip() + ")")
-    return "\n".join(text)
+    return gen_stim.pwl([(moment.spice(), level) for moment, level in points])
 
 
 def step(at, rising):
@@ -170,18 +179,7 @@ fcharge 0 QSUPPLY vsupply 1
 ccharge QSUPPLY 0 1
 rcharge QSUPPLY 0 1e15
 
-.save {vectors}
-.tran 50n {plan.stop.spice()}
-.control
-set num_threads=1
-run
-set wr_singlescale
-set wr_vecnames
-wrdata byte.txt {vectors}
-rusage time
-.endc
-.end
-"""
+{transient('50n', plan.stop.spice(), 'byte.txt', vectors)}"""
 
 
 def byte_result(path, plan):
@@ -305,19 +303,8 @@ xreplica BLRH WLE WLP VCG VCGP 0 vicra_replica
 
 * trtol as in the byte, where the controller's devices set it
 .options trtol=1
-.save {vectors}
 * the third read's RP closes the INIT window, and may rise as late as the strobe
-.tran 50n 2.7u
-.control
-set num_threads=1
-run
-set wr_singlescale
-set wr_vecnames
-wrdata lines.txt {vectors}
-rusage time
-.endc
-.end
-"""
+{transient('50n', '2.7u', 'lines.txt', vectors)}"""
 
 
 def lines_result(path, vdd):
@@ -406,18 +393,7 @@ rinit INITSRC INITS 1k
 vrpi RPISRC 0 pwl(0 0 {RP_STEP} 0 {RP_STEP + 1e-9} {{vdd}})
 rrpi RPISRC RPIS 1k
 
-.save {vectors}
-.tran 5n {AVERAGE[1]}
-.control
-set num_threads=1
-run
-set wr_singlescale
-set wr_vecnames
-wrdata blocks.txt {vectors}
-rusage time
-.endc
-.end
-"""
+{transient('5n', AVERAGE[1], 'blocks.txt', vectors)}"""
 
 
 def trip_deck(header, netlist):
@@ -429,18 +405,7 @@ venout ENOUT 0 {{vdd}}
 venbout ENBOUT 0 0
 vblout BLOUT 0 pwl(0 0 10n 0 3u 0 23u {{vdd}})
 
-.save v(blout) v(qout)
-.tran 10n 23u
-.control
-set num_threads=1
-run
-set wr_singlescale
-set wr_vecnames
-wrdata trip.txt v(blout) v(qout)
-rusage time
-.endc
-.end
-"""
+{transient('10n', '23u', 'trip.txt', 'v(blout) v(qout)')}"""
 
 
 def average(time, values, start, stop):
@@ -523,18 +488,7 @@ rwlei LOWS WLEI 2k
 rwlpi LOWS WLPI 2k
 {trim_inputs(code)}
 
-.save v(vdd) v(qsupply)
-.tran 50n {QUIET_LOW[1] + 0.1e-6}
-.control
-set num_threads=1
-run
-set wr_singlescale
-set wr_vecnames
-wrdata idle.txt v(vdd) v(qsupply)
-rusage time
-.endc
-.end
-"""
+{transient('50n', QUIET_LOW[1] + 0.1e-6, 'idle.txt', 'v(vdd) v(qsupply)')}"""
 
 
 def idle_result(path):
