@@ -644,7 +644,7 @@ def build(args):
     supply = supply_sweep(sweep_rows, args.sweep)
     known, known_trace = known_answer(args.cases)
     slow_period = main.figure("model", "tt", "slow_period_us")
-    slow_label = (f"a {slow_period:g} us period" if slow_period is not None
+    slow_label = (f"the slow period ({slow_period:g} us)" if slow_period is not None
                   else "the slow period")
     margins = main.samples("one_margin")
 

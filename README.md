@@ -11,7 +11,10 @@ reads at 1 MHz, and at 125 kHz in low-power mode, from a 1.5 to 1.98 V supply ov
 
 The analog macro is hand-written SPICE on sky130A, and its sense-amplifier slice
 is drawn in Magic and simulated from its extraction. The controller `vicra_ctrl`
-is SystemVerilog and runs inside ngspice through d_cosim and Verilator.
+is SystemVerilog, runs inside ngspice through d_cosim and Verilator, and is placed
+and routed on sky130_fd_sc_hd by the stock OpenROAD flow. A real-number model of
+the macro in SystemVerilog carries the logic testbench and is held to the
+transistors' read current.
 
 ## Block diagram
 
@@ -93,16 +96,41 @@ against cells/vicra_sa.spice (signoff extract, which runs Magic and netgen), and
 pex` checks the capacitance-only netlist that every bench simulates. `make layout-png`
 redraws the picture from the GDS with KLayout.
 
+## Real-number model
+
+model/vicra_macro.sv models the nine slices, their timing and bias, and the
+replica column in SystemVerilog reals, driven by vicra_ctrl. A read starts t_rp
+after the CLK rise, where every active line starts at V_start = VDD·C_R/(C_R +
+C_S) and moves at the net current over C_R + C_S: an erased cell's current less
+I_ref for a '0', I_ref less the column's leakage for a '1', clipped to the rails.
+The latch takes the level against the sensing inverter's trip on the CLK fall. The
+replica channel runs the same equations on C_SR, with HOLD_R skipping its resets.
+
+The supply charge per bit of a read is VDD·(C_R + C_P) for a '0'. A '1' costs
+C_R(VDD - V_start) at RP's rise, the C_S share of the keeper's charge, and
+c_init·V_end when INIT empties it, where the keeper's charge is I_ref times the
+time below VDD and never more than (C_R + C_S)(VDD - V_start). The static current
+of the macro, IREF's 80 nA included, flows all the time. Every parameter comes
+from block runs that the model bench makes at the same corner through the
+sign-off's netlist (benches/model.py): C_R, C_P and c_init from the timing block
+driving eight extracted slices on its own supply, C_S and C_SR from V_start, the
+DAC unit, leakages and cell currents from DC decks, the trip from a ramp, and the
+static current from an idle run of the whole macro. A '1' costs less than a '0'
+in this circuit, because the RP driver returns the keeper's charge into C_R to VDD
+(doc/failures.rst).
+
 ## Results
 
-Figures from the CI run of commit 78ce09d, .ci/run on a fresh clone with an empty HOME; SIGNOFF OPEN for vicra.toml with only the next release's rows open, SIGNOFF PASS for vicra_sa.toml. The byte, current,
-cal and margin benches of `signoff run signoff/vicra.toml` simulate nine slices
+Figures from the CI run of commit bae25d9, .ci/run on a fresh clone with an empty
+HOME: SIGNOFF PASS for both vicra.toml and vicra_sa.toml. The byte, current, cal,
+margin and model benches of `signoff run signoff/vicra.toml` simulate nine slices
 extracted from the drawn layout (capacitance only), with the timing block, bias and
 replica column as schematics and the columns' estimated wire loads. The schematic
-column of each corner comes from `signoff sim signoff/vicra.toml byte --schematic`
-(all corners, this release's cells), in which the shared lines carry no wire load
-because the wire now comes with the extraction. Current is the supply current of
-the macro.
+figures of the byte come from `signoff sim signoff/vicra.toml byte --schematic`
+(all corners, run on the cells of commit 78ce09d, which this release has not
+changed), in which the shared lines carry no wire load because the wire comes with
+the extraction. Current is the supply current of the macro. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), is written from the same run.
 
 Each cell gives the extracted figure, then the schematic one where both were run.
 
@@ -117,9 +145,30 @@ Each cell gives the extracted figure, then the schematic one where both were run
 | Calibration cycles after reset release | 160 | 13 | 13 | 13 | 13 | 13 |
 | Calibrated I_ref over a column's leakage | >= 1.5 | 619 | 764 | 149 | 144 | 765 |
 | I_ref over max(6 x leakage, 3 LSB) | <= 1 | 0.33 | 0.33 | 0.33 | 0.33 | 0.33 |
-| Model current against the transistors | 10% | not built | | | | |
+| Model current against the transistors, worst of four | 10% | 4.85% | 5.27% | 4.42% | 5.26% | 4.58% |
 | Stretch: read errors at 1.2 V | 0 | 0 / 0 | | | | |
 | Stretch: current per bit at 1.5 V, 640 kHz | 1 uA | 0.214 uA | | | | |
+
+The logic and flow rows are taken once:
+
+| Row | Limit | Figure |
+| --- | --- | --- |
+| Logic testbench failures (four runs, 257 checks) | 0 | 0 |
+| Unknown controller outputs after reset release | 0 | 0 |
+| Routing violations of the controller (DRC and antenna) | 0 | 0 |
+| Worst setup slack, slow and fast corners, 5% derate | >= 0 | 398.1 ns |
+| Worst hold slack, slow and fast corners, 5% derate | >= 0 | 0.17 ns |
+
+The model bench's currents per bit (transistors with the extracted slices, then
+the model), at 1 MHz and at 125 kHz:
+
+| Read | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+| --- | --- | --- | --- | --- | --- |
+| 00 at 1 MHz | 0.410 / 0.396 uA | 0.354 / 0.354 uA | 0.432 / 0.413 uA | 0.305 / 0.305 uA | 0.332 / 0.328 uA |
+| FF at 1 MHz | 0.254 / 0.257 uA | 0.209 / 0.210 uA | 0.288 / 0.292 uA | 0.205 / 0.208 uA | 0.216 / 0.218 uA |
+| 00 at 125 kHz | 60.1 / 58.3 nA | 53.0 / 53.0 nA | 63.4 / 61.0 nA | 46.9 / 47.0 nA | 50.4 / 49.8 nA |
+| FF at 125 kHz | 44.6 / 42.4 nA | 38.1 / 36.1 nA | 50.0 / 47.8 nA | 37.9 / 35.9 nA | 39.0 / 37.2 nA |
+| I_ref + VDD·C_R/T at 1 MHz (the specification's equation) | 0.256 uA | 0.243 uA | 0.247 uA | 0.192 uA | 0.216 uA |
 
 Other figures of the same run, all with the extracted slices:
 
@@ -162,6 +211,18 @@ five corners, and met every limit there (doc/crossings.rst, schematic).
 Rows that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
 
+### Supply and read period
+
+`make sweep-vdd` (doc/sweep_vdd.rst, tt, extracted slices) read the byte without
+error down to 1.00 V. The first failing supply is 0.95 V at 1 MHz, where RP rises
+after the strobe, and 0.85 V at 125 kHz. Against the supply and the read period
+the model stays within 7% of the transistors from 1.2 to 1.98 V and from 1 to 8
+us. At 1.0 V, below the supply range, RP rises 445 ns after the clock rise and
+the model reads FF at 1 MHz 34% low. The specification's equation I_R = I_ref +
+VDD·C_R/T lies 34 to 39% below the transistors for 00 at 1 MHz and 1.5 to 1.98 V,
+because it leaves out C_P. It comes within 4% of FF there only because C_P, C_S
+and c_init, which a '1' costs, add up to about C_R.
+
 ### Run time
 
 Every deck prints ngspice's analysis time in its log, and CI sums them by bench
@@ -169,17 +230,21 @@ Every deck prints ngspice's analysis time in its log, and CI sums them by bench
 
 | Bench | Runs | ngspice time |
 | --- | --- | --- |
-| byte | 5 corners and 1.2 V | 328 to 379 s a corner, 166 s at 1.2 V, 1942 s in all |
-| current | tt, and 1.5 V at 640 kHz | 317 s and 157 s |
-| cal | 5 corners | 42 to 66 s a corner, 243 s in all |
-| margin | 30 samples at ss_cold | 106 to 179 s a sample, 4262 s in all |
-| keeper fault, clean and patched | 2 runs of the known-answer case | 252 s and 243 s |
-| slice (vicra_sa.toml) | 5 corners | 13 to 17 s a corner, 71 s in all |
-| all | | 7488 s, against a budget of 10,000 s |
+| byte | 5 corners and 1.2 V | 354 to 404 s a corner, 236 s at 1.2 V, 2153 s in all |
+| current | tt, and 1.5 V at 640 kHz | 345 s and 211 s |
+| cal | 5 corners | 47 to 65 s a corner, 270 s in all |
+| margin | 30 samples at ss_cold | 115 to 216 s a sample, 4267 s in all |
+| model | 5 corners, four block decks and one byte deck each | 197 to 219 s a corner, 1033 s in all |
+| logic, flow | 1 each | no ngspice time (Icarus, and the flow in 2 threads) |
+| keeper fault, clean and patched | 2 runs of the known-answer case | 339 s and 327 s |
+| timing fault | read-current row at tt | 170 s |
+| slice (vicra_sa.toml) | 5 corners | 15 to 20 s a corner, 86 s in all |
+| all | | 9203 s, against a budget of 10,000 s |
 
-The whole CI run took 1315 s on an 8-core machine, with the tests running beside
-the sign-off. The byte simulates 62 us and the margin bench 19 us, each with the
-calibration from reset release.
+The whole CI run took 1574 s on an 8-core machine, with the tests running beside
+the sign-off. The byte simulates 62 us, the margin bench 19 us and the model
+bench's byte deck 38.5 us, each with the calibration from reset release. The
+budget has 8% left, and the margin bench takes almost half of it.
 
 ## Use
 
