@@ -308,23 +308,24 @@ def lost_clock_rise_fails():
     raise AssertionError("a clock with a missing rise passed")
 
 
-@case
-def read_pulse_after_the_strobe_counts_eight():
+def late_read_pulse(delay):
+    """RP this late after every rise misses each 1 MHz strobe and no 125 kHz one."""
     synthetic = Synthetic()
-    synthetic.rp_delay = 600e-9
+    synthetic.rp_delay = delay
     figures = run(synthetic)
     fast = sum(1 for _, _, rate in schedule.reads() if rate == "1mhz")
     assert figures["read_errors_1mhz"] == 8 * fast, figures
     assert figures["read_errors_125khz"] == 0, figures
 
+
+@case
+def read_pulse_after_the_strobe_counts_eight():
+    late_read_pulse(600e-9)
+
+
 @case
 def read_pulse_outside_the_cycle_counts_eight():
-    synthetic = Synthetic()
-    synthetic.rp_delay = 1.5e-6
-    figures = run(synthetic)
-    fast = sum(1 for _, _, rate in schedule.reads() if rate == "1mhz")
-    assert figures["read_errors_1mhz"] == 8 * fast, figures
-    assert figures["read_errors_125khz"] == 0, figures
+    late_read_pulse(1.5e-6)
 
 
 if __name__ == "__main__":

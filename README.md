@@ -121,9 +121,9 @@ in this circuit, because the RP driver returns the keeper's charge into C_R to V
 
 ## Results
 
-Figures from the CI run of commit bae25d9, .ci/run on a fresh clone with an empty
-HOME: SIGNOFF PASS for both vicra.toml and vicra_sa.toml. The byte, current, cal,
-margin and model benches of `signoff run signoff/vicra.toml` simulate nine slices
+Figures from the CI run of commit f6b6454, .ci/run on a fresh clone with an empty
+HOME (the run of bae25d9 gave the same figures): SIGNOFF PASS for both vicra.toml
+and vicra_sa.toml. The byte, current, cal, margin and model benches of `signoff run signoff/vicra.toml` simulate nine slices
 extracted from the drawn layout (capacitance only), with the timing block, bias and
 replica column as schematics and the columns' estimated wire loads. The schematic
 figures of the byte come from `signoff sim signoff/vicra.toml byte --schematic`
@@ -230,21 +230,22 @@ Every deck prints ngspice's analysis time in its log, and CI sums them by bench
 
 | Bench | Runs | ngspice time |
 | --- | --- | --- |
-| byte | 5 corners and 1.2 V | 354 to 404 s a corner, 236 s at 1.2 V, 2153 s in all |
-| current | tt, and 1.5 V at 640 kHz | 345 s and 211 s |
-| cal | 5 corners | 47 to 65 s a corner, 270 s in all |
-| margin | 30 samples at ss_cold | 115 to 216 s a sample, 4267 s in all |
-| model | 5 corners, four block decks and one byte deck each | 197 to 219 s a corner, 1033 s in all |
+| byte | 5 corners and 1.2 V | 355 to 410 s a corner, 210 s at 1.2 V, 2121 s in all |
+| current | tt, and 1.5 V at 640 kHz | 328 s and 193 s |
+| cal | 5 corners | 55 to 63 s a corner, 289 s in all |
+| margin | 30 samples at ss_cold | 118 to 213 s a sample, 4296 s in all |
+| model | 5 corners, four block decks and one byte deck each | 175 to 201 s a corner, 959 s in all |
 | logic, flow | 1 each | no ngspice time (Icarus, and the flow in 2 threads) |
-| keeper fault, clean and patched | 2 runs of the known-answer case | 339 s and 327 s |
-| timing fault | read-current row at tt | 170 s |
-| slice (vicra_sa.toml) | 5 corners | 15 to 20 s a corner, 86 s in all |
-| all | | 9203 s, against a budget of 10,000 s |
+| keeper fault, clean and patched | 2 runs of the known-answer case | 298 s and 267 s |
+| timing fault | read-current row at tt | 155 s |
+| slice (vicra_sa.toml) | 5 corners | 16 to 20 s a corner, 91 s in all |
+| all | | 8997 s, against a budget of 10,000 s |
 
-The whole CI run took 1574 s on an 8-core machine, with the tests running beside
-the sign-off. The byte simulates 62 us, the margin bench 19 us and the model
-bench's byte deck 38.5 us, each with the calibration from reset release. The
-budget has 8% left, and the margin bench takes almost half of it.
+The whole CI run took 1507 s on an 8-core machine, with the tests running beside
+the sign-off (the run of bae25d9: 9203 s and 1574 s). The byte simulates 62 us,
+the margin bench 19 us and the model bench's byte deck 38.5 us, each with the
+calibration from reset release. The budget has 10% left, and the margin bench
+takes almost half of it.
 
 ## Use
 

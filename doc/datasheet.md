@@ -2,7 +2,7 @@
 
 # vicra datasheet
 
-Made from: CI run of commit bae25d9 on 2026-12-24 (.ci/run on a fresh clone).
+Made from: CI run of commit f6b6454 on 2026-12-24 (.ci/run on a fresh clone).
 
 vicra is the read path of an embedded nonvolatile memory in SKY130. It reads one byte through eight voltage-type sense amplifiers, one on each bit line, and trims their keepers with a ninth slice on a replica column at power-up. It reads at 1 MHz, or at 125 kHz in low-power mode, from a 1.5 to 1.98 V supply over 0 to 70 C.
 
