@@ -152,8 +152,8 @@ into C_R flows back into VDD through the driver's pfet. At the next INIT the res
 device empties the line while RP falls slowly, and only part of C_R, about 0.24
 C_R, is recharged from VDD. The model now charges a '1' C_R(VDD - V_start) at RP's
 rise, the C_S share of the keeper's charge, and c_init·V_end at INIT, with c_init
-taken from the timing block's run with four slices reading '1'. The same run at tt
-then gave a worst error of 4.9%.
+taken from the timing block's run with four slices reading '1'. In the CI run of
+commit f6b6454 the worst of the four errors was 4.4 to 5.3% over the five corners.
 
 Late read pulse stopped the byte check
 --------------------------------------
