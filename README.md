@@ -294,9 +294,14 @@ patch to a copy of the tree:
 | rp_gate_onto_init | the data read-pulse gate's output written as INITD, so it fights the INIT driver and RPD floats | the read-current row at tt |
 | trim_step_on_pass_dropped | the controller keeps the passing code instead of the next one | the logic bench |
 
-The timing fault also moves the model's figures, since its C_P and static current
-come from the timing block's own run. Only a run whose last line is SIGNOFF PASS
-is signed off. SIGNOFF OPEN means that everything that failed is listed in
+The timing fault also moves the figure that the model predicts, since the model's
+C_P comes from the timing block's own run. The model bench's timing-block deck,
+run once at tt on a patched copy (tests/faults/rp_gate_onto_init.patch), drew
+185.8 pC a cycle from the timing block against 0.93 pC on the clean tree, which
+puts C_P near 12.9 pF a bit and the model's 00 current at 1 MHz above 23 uA. The
+read-current row measured 23.3 uA on a patched copy. The model bench itself stops
+on the patched copy, because RP never rises on the data lines. Only a run whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
 ## Read timing
