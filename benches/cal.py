@@ -114,16 +114,35 @@ rusage time
 """
 
 
+def column(prefix, line, selected_gate):
+    """A 16-cell data column with its wire, row 0 selected with the storage gate given."""
+    rows = [f"x{prefix}{r} {line} {'WLSEL' if r == 0 else 'WLOFF'} "
+            f"{selected_gate if r == 0 else 'VCG'} 0 fgcell" for r in range(16)]
+    return "\n".join(rows) + f"\nc{prefix}wire {line} 0 10f"
+
+
+# sensing inverter, enabled, input swept in time; sense_trip reads it
+SENSING_RAMP = """xout BLOUT ENOUT ENBOUT QOUT VDD 0 vicra_out
+venout ENOUT 0 {vdd}
+venbout ENBOUT 0 0
+vblout BLOUT 0 pwl(0 0 10n 0 3u 0 23u {vdd})"""
+
+
+def signoff_paths(bench):
+    """Header, netlist and run folder that signoff gives a command bench, or None."""
+    paths = [os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")]
+    if not all(paths):
+        print(f"{bench}: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set", file=sys.stderr)
+        return None
+    return paths
+
+
 def dc_deck(header, netlist, code):
     """DAC currents at code 1 and the calibrated code, a data column's leakage,
     C_R alone and with the slice, C_S from a data line's V_start, and the
     sensing inverter's trip, all at one corner."""
     def switches(value):
         return " ".join(("0" if (value >> bit) & 1 else "VDD") for bit in range(4))
-    rows = "\n".join(f"xcell{r} COL {'WLSEL' if r == 0 else 'WLOFF'} "
-                     f"{'VCGP' if r == 0 else 'VCG'} 0 fgcell" for r in range(16))
-    column_rows = "\n".join(f"xcs{r} BLCS {'WLSEL' if r == 0 else 'WLOFF'} "
-                            f"{'VCGP' if r == 0 else 'VCG'} 0 fgcell" for r in range(16))
     return f"""dac, leakage, reading capacitor and trip
 {includes(header, netlist)}
 vsupply VDD 0 {{vdd}}
@@ -139,7 +158,7 @@ xdaccode LIMCODE IREF {switches(code)} VDD vicra_dac
 vlimcode LIMCODE 0 {{{LIM_SHARE}*vdd}}
 
 * data column with its selected cell programmed, bit line at vdd
-{rows}
+{column("cell", "COL", "VCGP")}
 vcol COL 0 {{vdd}}
 vwlsel WLSEL 0 {{vdd}}
 vwloff WLOFF 0 0
@@ -167,8 +186,7 @@ rslice QSL 0 1e15
 
 * the same slice on a data column, keeper off, for V_start and C_S
 xsacs BLCS RPISL INITCS ENOFF ENBOFF IREF VDD VDD VDD VDD QSCS VDD 0 vicra_sa
-{column_rows}
-cwire BLCS 0 10f
+{column("cs", "BLCS", "VCGP")}
 vinitoff INITOFF 0 0
 venoff ENOFF 0 0
 venboff ENBOFF 0 {{vdd}}
@@ -178,10 +196,7 @@ vrpisl RPISRC 0 pwl(0 0 1.005u 0 1.0055u {{vdd}})
 rrpisl RPISRC RPISL 1k
 
 * sensing inverter, enabled, input swept in time
-xout BLOUT ENOUT ENBOUT QOUT VDD 0 vicra_out
-venout ENOUT 0 {{vdd}}
-venbout ENBOUT 0 0
-vblout BLOUT 0 pwl(0 0 10n 0 3u 0 23u {{vdd}})
+{SENSING_RAMP}
 
 .tran 10n 23u
 .control
@@ -335,12 +350,10 @@ def figures(cal, dc, trip):
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not (header and netlist and folder):
-        print("cal: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set", file=sys.stderr)
+    paths = signoff_paths("cal")
+    if paths is None:
         return 2
+    header, netlist, folder = paths
     try:
         run_deck(calibration_deck(header, netlist), folder, "calibration")
         cal = calibration_result(Path(folder) / "calibration.txt")

@@ -234,15 +234,15 @@ def integrator(name, source):
             f"r{name} Q{name.upper()} 0 1e15")
 
 
-def trim_inputs(code):
-    return "\n".join(f"rtrim{i} {'HIGHS' if (code >> i) & 1 else 'LOWS'} TRIM{i} 2k" for i in range(4))
-
-
-def column(prefix, line, selected_gate):
-    """A 16-cell data column with its wire, row 0 selected with the storage gate given."""
-    rows = [f"x{prefix}{r} {line} {'WLSEL' if r == 0 else 'WLOFF'} "
-            f"{selected_gate if r == 0 else 'VCG'} 0 fgcell" for r in range(16)]
-    return "\n".join(rows) + f"\nc{prefix}wire {line} 0 10f"
+def static_controls(reading, code):
+    """The controller's outputs held through a cell's output resistance: the data
+    channel reading or idle, the replica idle, and the trim code."""
+    level = "HIGHS" if reading else "LOWS"
+    lines = ["vhigh HIGHS 0 {vdd}", "vlow LOWS 0 0",
+             f"ractd {level} ACTD 2k", f"rstbd {level} STBD 2k"]
+    lines += [f"r{name} LOWS {name.upper()} 2k" for name in ("actr", "holdr", "stbr", "wlei", "wlpi")]
+    lines += [f"rtrim{i} {'HIGHS' if (code >> i) & 1 else 'LOWS'} TRIM{i} 2k" for i in range(4)]
+    return "\n".join(lines)
 
 
 HELD = range(0, BITS // 2)
@@ -254,7 +254,7 @@ def lines_deck(header, netlist, code):
     held = "\n".join(f"xsa{b} BLD RPD INITD END ENBD IREF TB0 TB1 TB2 TB3 Q{b} VDDH 0 vicra_sa"
                      for b in HELD)
     ones = "\n".join(f"xsa{b} BL{b} RPD INITD END ENBD IREF TB0 TB1 TB2 TB3 Q{b} VDDF 0 vicra_sa\n"
-                     + column(f"cell{b}_", f"BL{b}", "VCGP") for b in ONES)
+                     + cal.column(f"cell{b}_", f"BL{b}", "VCGP") for b in ONES)
     vectors = " ".join(LINE_VECTORS)
     return f"""model lines: the timing block on its own supply, loaded with the slices
 {cal.includes(header, netlist)}
@@ -282,16 +282,7 @@ vblr BLRH 0 0
 * back-to-back reads on the data channel at the calibrated code, replica idle
 vclk clks 0 pulse(0 {{vdd}} 0.2u 1n 1n 499n 1u)
 rclk clks CLK 100
-vhigh HIGHS 0 {{vdd}}
-vlow LOWS 0 0
-ractd HIGHS ACTD 2k
-rstbd HIGHS STBD 2k
-ractr LOWS ACTR 2k
-rholdr LOWS HOLDR 2k
-rstbr LOWS STBR 2k
-rwlei LOWS WLEI 2k
-rwlpi LOWS WLPI 2k
-{trim_inputs(code)}
+{static_controls(True, code)}
 
 xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
 + INITD RPD END ENBD INITR RPR ENR ENBR WLE WLP TB0 TB1 TB2 TB3 VDDT 0 vicra_timing
@@ -370,20 +361,20 @@ vlim LIM 0 {{{cal.LIM_SHARE}*vdd}}
 
 * data column with its selected cell programmed, and the replica column with
 * its programmed cells selected, both lines at vdd
-{column("leak", "COLLEAK", "VCGP")}
+{cal.column("leak", "COLLEAK", "VCGP")}
 vcolleak COLLEAK 0 {{vdd}}
 xrepleak BLRLEAK WLOFF WLSEL VCG VCGP 0 vicra_replica
 vblrleak BLRLEAK 0 {{vdd}}
 
 * erased cells selected, lines swept slowly enough for the column's own charge to be lost
-{column("cell", "COLCELL", "VCG")}
+{cal.column("cell", "COLCELL", "VCG")}
 vcolcell COLCELL 0 {sweep}
 xrepcell BLRCELL WLSEL WLOFF VCG VCGP 0 vicra_replica
 vblrcell BLRCELL 0 {sweep}
 
 * drawn slices on a data column and on the replica column, keeper off
 xsad BLD RPIS INITS ENOFF ENBOFF IREF VDD VDD VDD VDD QD VDD 0 vicra_sa
-{column("start", "BLD", "VCGP")}
+{cal.column("start", "BLD", "VCGP")}
 xsar BLR RPIS INITS ENOFF ENBOFF IREF VDD VDD VDD VDD QR VDD 0 vicra_sa
 xreplica BLR WLOFF WLSEL VCG VCGP 0 vicra_replica
 venoff ENOFF 0 0
@@ -400,10 +391,7 @@ def trip_deck(header, netlist):
     return f"""model trip: the sensing inverter, enabled, input swept as in the cal bench
 {cal.includes(header, netlist)}
 vsupply VDD 0 {{vdd}}
-xout BLOUT ENOUT ENBOUT QOUT VDD 0 vicra_out
-venout ENOUT 0 {{vdd}}
-venbout ENBOUT 0 0
-vblout BLOUT 0 pwl(0 0 10n 0 3u 0 23u {{vdd}})
+{cal.SENSING_RAMP}
 
 {transient('10n', '23u', 'trip.txt', 'v(blout) v(qout)')}"""
 
@@ -477,16 +465,7 @@ vwloff WLOFF 0 0
 * two rises load the idle controls, then the clock rests high and low
 vclk clks 0 pwl(0 0 1u 0 1.001u {{vdd}} 1.5u {{vdd}} 1.501u 0 2u 0 2.001u {{vdd}} 4u {{vdd}} 4.001u 0)
 rclk clks CLK 100
-vhigh HIGHS 0 {{vdd}}
-vlow LOWS 0 0
-ractd LOWS ACTD 2k
-rstbd LOWS STBD 2k
-ractr LOWS ACTR 2k
-rholdr LOWS HOLDR 2k
-rstbr LOWS STBR 2k
-rwlei LOWS WLEI 2k
-rwlpi LOWS WLPI 2k
-{trim_inputs(code)}
+{static_controls(False, code)}
 
 {transient('50n', QUIET_LOW[1] + 0.1e-6, 'idle.txt', 'v(vdd) v(qsupply)')}"""
 
@@ -644,12 +623,10 @@ def main():
     parser.add_argument("--slow-period", type=spice_seconds)
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not (header and netlist and folder):
-        print("model: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set", file=sys.stderr)
+    paths = cal.signoff_paths("model")
+    if paths is None:
         return 2
+    header, netlist, folder = paths
     try:
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
         # signoff's --at tslow=... arrives as SIGNOFF_TSLOW

@@ -135,6 +135,8 @@ module vicra_macro (
     end
 
     // replica slice
+    // Its supply charge is left out, because it reads only during calibration,
+    // which no current figure covers.
     real start_r = 0.0, slope_r = 0.0, since_r = 0.0;
 
     always @(posedge clk) begin
@@ -147,7 +149,6 @@ module vicra_macro (
             slope_r = 0.0;
             #(t_rp);
             since_r = $realtime;
-            q_events += vdd * (c_r + c_p);
             start_r = v_start(c_sr);
             slope_r = wle_l ? -(i_cell_r - i_ref()) / (c_r + c_sr)
                             : (i_ref() - (wlp_l ? i_leak_r : 0.0)) / (c_r + c_sr);

@@ -263,6 +263,7 @@ module logic_tb;
             last_code = 0;
             fail      = 1'b0;
         end else if (scenario == "leaky") begin
+            // 100 nA of replica leakage on the lines of logic.args first passes at code 5
             last_code = 5;
             fail      = 1'b0;
         end else if (scenario == "weak_keeper" || scenario == "open_replica") begin
