@@ -244,9 +244,10 @@ Every deck prints ngspice's analysis time in its log, and CI sums them by bench
 The whole CI run took 1507 s on an 8-core machine, with the tests running beside
 the sign-off (the run of bae25d9: 9203 s and 1574 s). The byte simulates 62 us,
 the margin bench 19 us and the model bench's byte deck 38.5 us, each with the
-calibration from reset release. The CI runs of bae25d9, f6b6454 and be0a145 gave
-the same figures in 9203, 8997 and 9464 s of ngspice time, so the budget has 5 to
-10% left, and the margin bench takes almost half of it.
+calibration from reset release. The CI runs of bae25d9, f6b6454, be0a145 and
+b79b567 gave the same figures in 9203, 8997, 9464 and 8567 s of ngspice time and
+1574, 1507, 1577 and 1495 s of wall time, so the budget has 5 to 14% left, and the
+margin bench takes almost half of it.
 
 ## Use
 
