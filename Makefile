@@ -1,6 +1,6 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/vicra.toml
-CORNERS := tt ss_cold ff_hot sf_hot fs_cold
+CORNERS := tt ss_cold ff_hot fs_hot sf_cold
 PYTHON ?= python3
 
 .PHONY: all build typ corners mc crossings cal blocks test signoff stimulus check-stimulus unit-test sweep-vdd clean

@@ -22,16 +22,15 @@ NGSPICE = os.environ.get("NGSPICE", "ngspice")
 
 
 REPLICA_CHANNEL = """xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
-+ INITD RPD END ENBD INITR RPR ENR ENBR WLE WLP TB0 TB1 TB2 TB3 VDD 0 vicra_timing
++ INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 VDD 0 vicra_timing
 xbias IREF VDD vicra_bias
-xsar BLR RPR INITR ENR ENBR IREF TB0 TB1 TB2 TB3 QR VDD 0 vicra_sa
+xsar BLR RPR INITR ENR IREF TB0 TB1 TB2 TB3 QR VDD 0 vicra_sa_replica
 xreplica BLR WLE WLP VCG VCGP 0 vicra_replica
 
 * data channel lines: eight slices and the wire
 cinitd INITD 0 60f
 crpd RPD 0 50f
 cend END 0 60f
-cenbd ENBD 0 60f
 cpbias IREF 0 30f
 """
 
@@ -41,11 +40,13 @@ class CalError(Exception):
 
 
 def includes(header, netlist, extra=()):
-    """Model and cell lines; the slice's schematic joins the leaf cells only
-    where the netlist does not already hold the drawn slice."""
+    """Model and cell lines; the slices' schematics join the leaf cells only
+    where the netlist does not already hold them."""
     lines = [f".include {header}", f".include {netlist}"]
-    if not re.search(r"(?im)^\.subckt\s+vicra_sa\s", Path(netlist).read_text()):
-        lines.append(f".include {ROOT}/cells/vicra_sa.spice")
+    text = Path(netlist).read_text()
+    for slice_cell in ("vicra_sa", "vicra_sa_replica"):
+        if not re.search(rf"(?im)^\.subckt\s+{slice_cell}\s", text):
+            lines.append(f".include {ROOT}/cells/{slice_cell}.spice")
     lines.append(f".include {ROOT}/benches/fgcell.spice")
     lines += [f".include {path}" for path in extra]
     return "\n".join(lines)
@@ -122,9 +123,8 @@ def column(prefix, line, selected_gate):
 
 
 # sensing inverter, enabled, input swept in time; sense_trip reads it
-SENSING_RAMP = """xout BLOUT ENOUT ENBOUT QOUT VDD 0 vicra_out
+SENSING_RAMP = """xout BLOUT ENOUT QOUT VDD 0 vicra_out
 venout ENOUT 0 {vdd}
-venbout ENBOUT 0 0
 vblout BLOUT 0 pwl(0 0 10n 0 3u 0 23u {vdd})"""
 
 
@@ -177,7 +177,7 @@ vrpi RPI 0 pwl(0 0 10n 0 1u {{vdd}})
 * wiring between BL and RP counts with C_R. The line's leakage would charge the
 * integrator to kilovolts at the operating point, where a 0.2 pC step is lost,
 * so it starts from zero and the charge is taken across RP's rise alone.
-xsacr BLSCR RPISL INITOFF ENOFF ENBOFF IREF VDD VDD VDD VDD QSCR VDD 0 vicra_sa
+xsacr BLSCR RPISL INITOFF ENOFF IREF VDD VDD VDD VDD QSCR VDD 0 vicra_sa
 vblscr BLSCR 0 0
 fslice 0 QSL vblscr 1
 cslice QSL 0 1
@@ -185,11 +185,10 @@ rslice QSL 0 1e15
 .ic v(QSL)=0
 
 * the same slice on a data column, keeper off, for V_start and C_S
-xsacs BLCS RPISL INITCS ENOFF ENBOFF IREF VDD VDD VDD VDD QSCS VDD 0 vicra_sa
+xsacs BLCS RPISL INITCS ENOFF IREF VDD VDD VDD VDD QSCS VDD 0 vicra_sa
 {column("cs", "BLCS", "VCGP")}
 vinitoff INITOFF 0 0
 venoff ENOFF 0 0
-venboff ENBOFF 0 {{vdd}}
 vinitcs INITSRC 0 pwl(0 {{vdd}} 1u {{vdd}} 1.0005u 0)
 rinitcs INITSRC INITCS 1k
 vrpisl RPISRC 0 pwl(0 0 1.005u 0 1.0055u {{vdd}})

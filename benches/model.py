@@ -251,9 +251,9 @@ LINE_VECTORS = ["v(clk)", "v(rpd)", f"v(bl{ONES[0]})", "v(qtiming)", "v(qheld)",
 
 
 def lines_deck(header, netlist, code):
-    held = "\n".join(f"xsa{b} BLD RPD INITD END ENBD IREF TB0 TB1 TB2 TB3 Q{b} VDDH 0 vicra_sa"
+    held = "\n".join(f"xsa{b} BLD RPD INITD END IREF TB0 TB1 TB2 TB3 Q{b} VDDH 0 vicra_sa"
                      for b in HELD)
-    ones = "\n".join(f"xsa{b} BL{b} RPD INITD END ENBD IREF TB0 TB1 TB2 TB3 Q{b} VDDF 0 vicra_sa\n"
+    ones = "\n".join(f"xsa{b} BL{b} RPD INITD END IREF TB0 TB1 TB2 TB3 Q{b} VDDF 0 vicra_sa\n"
                      + cal.column(f"cell{b}_", f"BL{b}", "VCGP") for b in ONES)
     vectors = " ".join(LINE_VECTORS)
     return f"""model lines: the timing block on its own supply, loaded with the slices
@@ -285,11 +285,11 @@ rclk clks CLK 100
 {static_controls(True, code)}
 
 xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
-+ INITD RPD END ENBD INITR RPR ENR ENBR WLE WLP TB0 TB1 TB2 TB3 VDDT 0 vicra_timing
++ INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 VDDT 0 vicra_timing
 xbias IREF VDDO vicra_bias
 {held}
 {ones}
-xsar BLRH RPR INITR ENR ENBR IREF TB0 TB1 TB2 TB3 QR VDDO 0 vicra_sa
+xsar BLRH RPR INITR ENR IREF TB0 TB1 TB2 TB3 QR VDDO 0 vicra_sa_replica
 xreplica BLRH WLE WLP VCG VCGP 0 vicra_replica
 
 * trtol as in the byte, where the controller's devices set it
@@ -373,12 +373,11 @@ xrepcell BLRCELL WLSEL WLOFF VCG VCGP 0 vicra_replica
 vblrcell BLRCELL 0 {sweep}
 
 * drawn slices on a data column and on the replica column, keeper off
-xsad BLD RPIS INITS ENOFF ENBOFF IREF VDD VDD VDD VDD QD VDD 0 vicra_sa
+xsad BLD RPIS INITS ENOFF IREF VDD VDD VDD VDD QD VDD 0 vicra_sa
 {cal.column("start", "BLD", "VCGP")}
-xsar BLR RPIS INITS ENOFF ENBOFF IREF VDD VDD VDD VDD QR VDD 0 vicra_sa
+xsar BLR RPIS INITS ENOFF IREF VDD VDD VDD VDD QR VDD 0 vicra_sa_replica
 xreplica BLR WLOFF WLSEL VCG VCGP 0 vicra_replica
 venoff ENOFF 0 0
-venboff ENBOFF 0 {{vdd}}
 vinit INITSRC 0 pwl(0 {{vdd}} 1u {{vdd}} 1.001u 0)
 rinit INITSRC INITS 1k
 vrpi RPISRC 0 pwl(0 0 {RP_STEP} 0 {RP_STEP + 1e-9} {{vdd}})

@@ -40,9 +40,6 @@ crpi RPI 0 30f
 ven ENS 0 pulse(0 {vdd} {idle+per/2} 0.5n 0.5n {per/2-1n} {per})
 ren ENS EN 1k
 cen EN 0 30f
-venb ENBS 0 pulse({vdd} 0 {idle+per/2} 0.5n 0.5n {per/2-1n} {per})
-renb ENBS ENB 1k
-cenb ENB 0 30f
 
 * word lines, changed while init holds the line: 1 0 1 0
 vwl0 WLS0 0 pwl(0 {vdd} 1.505u {vdd} 1.5055u 0 2.505u 0 2.5055u {vdd} 3.505u {vdd} 3.5055u 0)
@@ -71,7 +68,7 @@ xc14 BL 0 CG 0 fgcell
 xc15 BL 0 CG 0 fgcell
 cwire BL 0 10f
 
-xsa BL RPI INIT EN ENB PBIAS TB0 TB1 TB2 TB3 Q VDD 0 vicra_sa
+xsa BL RPI INIT EN PBIAS TB0 TB1 TB2 TB3 Q VDD 0 vicra_sa
 
 * bridge input and short wire
 cq Q 0 5f

@@ -1,4 +1,10 @@
-.subckt vicra_out BL EN ENB Q VDD VSS
+.subckt vicra_out BL EN Q VDD VSS
+
+* local enable phase
+* minimum, loads only m4 and the gate s nfet; 0.2 um pfet against leakage
+XPE ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum
+XNE ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * clocked sensing inverter
 * long channel, trip at 0.36 to 0.44 vdd, same as inv1

@@ -27,17 +27,17 @@ XMPB out b mid VDD sky130_fd_pr__pfet_01v8 w={w_p} l=0.2 ad={w_p*0.29} as={w_p*0
 XMTN d ckb master VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTP d ck master VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ wide pfet: passes a high level at ss_cold
 XMI master master_b VDD VSS vicra_timing_inv
-XMK master_b master VDD VSS vicra_timing_inv l_n=4 l_p=4 w_p=0.42 $ weak keeper, loses to the gate at fs_cold
+XMK master_b master VDD VSS vicra_timing_inv l_n=4 l_p=4 w_p=0.42 $ weak keeper, loses to the gate at fs, 1.5 V, 0 C
 
 * slave, open while ck is high
 XSTN master_b ck slave VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSTP master_b ckb slave VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ wide pfet: passes a high level at ss_cold
 XSI slave q VDD VSS vicra_timing_inv
-XSK q slave VDD VSS vicra_timing_inv l_n=4 l_p=4 w_p=0.42 $ weak keeper, loses to the gate at fs_cold
+XSK q slave VDD VSS vicra_timing_inv l_n=4 l_p=4 w_p=0.42 $ weak keeper, loses to the gate at fs, 1.5 V, 0 C
 .ends vicra_timing_dff
 
 .subckt vicra_timing CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
-+ INITD RPD END ENBD INITR RPR ENR ENBR WLE WLP TB0 TB1 TB2 TB3 VDD VSS
++ INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 VDD VSS
 
 * clock buffer
 XCLK0 CLK clock_b VDD VSS vicra_timing_inv w_n=0.84 w_p=1.68 $ clock load of seven registers
@@ -115,7 +115,6 @@ XRPD INITD init_data_late RPD VDD VSS vicra_timing_nor2 w_n=0.84 w_p=3.36 $ eigh
 
 * data strobe
 XEND stb_data_b clock strobe_data VDD VSS vicra_timing_nor2 w_n=0.42 w_p=1.68
-XENB strobe_data ENBD VDD VSS vicra_timing_inv w_n=1.26 w_p=2.52 $ 16 gates and wire
 XEN0 strobe_data strobe_data_b VDD VSS vicra_timing_inv
 XEN1 strobe_data_b END VDD VSS vicra_timing_inv w_n=1.26 w_p=2.52 $ 16 gates and wire
 
@@ -137,7 +136,6 @@ XRPR INITR init_replica_late RPR VDD VSS vicra_timing_nor2
 
 * replica strobe
 XENR stb_replica_b clock strobe_replica VDD VSS vicra_timing_nor2
-XENBR strobe_replica ENBR VDD VSS vicra_timing_inv
 XENR0 strobe_replica strobe_replica_b VDD VSS vicra_timing_inv
 XENR1 strobe_replica_b ENR VDD VSS vicra_timing_inv
 

@@ -18,8 +18,8 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LIBRARY = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
 PARALLEL = 3
-LEAF_CELLS = ["vicra_rp", "vicra_dac", "vicra_bias", "vicra_keeper", "vicra_out",
-              "vicra_replica", "vicra_timing"]
+LEAF_CELLS = ["vicra_rp", "vicra_rp_replica", "vicra_dac", "vicra_bias", "vicra_keeper",
+              "vicra_out", "vicra_replica", "vicra_timing", "vicra_sa_replica"]
 CONTROLLER = ROOT / "build" / "ctrl" / "vicra_ctrl_cosim.so"
 DOCUMENT = ROOT / "doc" / "crossings.rst"
 COMMAND = "python3 tests/crossings.py"
@@ -55,12 +55,15 @@ CROSSINGS = [
     Crossing(6, "sf", 1.98, 70),
     Crossing(7, "fs", 1.98, 70),
     Crossing(8, "sf", 1.5, 0),
+    Crossing(9, "fs", 1.5, 0),
     Crossing(10, "tt", 1.5, 0),
     Crossing(11, "tt", 1.5, 70),
     Crossing(12, "tt", 1.98, 0),
     Crossing(13, "tt", 1.98, 70),
+    Crossing(14, "sf", 1.5, 70, "low"),
 ]
-SKIPPED = {9: (Crossing(9, "fs", 1.5, 0), "fs_cold")}
+# crossings that equal a corner of the sign-off, and that corner's name
+SKIPPED = {}
 
 
 @dataclass(frozen=True)

@@ -19,9 +19,9 @@ import cal  # noqa: E402
 from wave import WaveError, crossings, first_crossing, read_table, value_at  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-LEAF_CELLS = ["vicra_rp", "vicra_dac", "vicra_bias", "vicra_keeper", "vicra_out",
-              "vicra_replica", "vicra_timing"]
-SHARED_LINES = ["RPI", "INIT", "EN", "ENB", "PBIAS", "TB0", "TB1", "TB2", "TB3"]
+LEAF_CELLS = ["vicra_rp", "vicra_rp_replica", "vicra_dac", "vicra_bias", "vicra_keeper",
+              "vicra_out", "vicra_replica", "vicra_timing", "vicra_sa_replica"]
+SHARED_LINES = ["RPI", "INIT", "EN", "PBIAS", "TB0", "TB1", "TB2", "TB3"]
 SLICE_WIRE = "3.3f"
 TARGET_REPLICA_LEAK = 100e-9
 FAST_RISES = 80
@@ -156,7 +156,7 @@ rq7 Q1 Q7 1
 
 {cal.REPLICA_CHANNEL}
 * one data slice whose selected cell leaks
-xsad BLD RPD INITD END ENBD IREF TBD0 TBD1 TBD2 TBD3 Q0 VDD 0 vicra_sa
+xsad BLD RPD INITD END IREF TBD0 TBD1 TBD2 TBD3 Q0 VDD 0 vicra_sa
 {tb}
 xselected BLD WLD VCGD 0 fgcell
 {offs}
@@ -234,7 +234,7 @@ def no_pass_deck(header, netlist):
     columns = []
     for bit in (0, 1):
         programmed = (0xA5 >> bit) & 1
-        columns.append(f"xsad{bit} BLD{bit} RPD INITD END ENBD IREF TB0 TB1 TB2 TB3 Q{bit} VDD 0 vicra_sa")
+        columns.append(f"xsad{bit} BLD{bit} RPD INITD END IREF TB0 TB1 TB2 TB3 Q{bit} VDD 0 vicra_sa")
         columns.append(f"xsel{bit} BLD{bit} WLD {'VCGP' if programmed else 'VCG'} 0 fgcell")
         columns += [f"xoff{bit}_{i} BLD{bit} WLOFF VCG 0 fgcell" for i in range(15)]
         columns.append(f"cwire{bit} BLD{bit} 0 10f")

@@ -59,9 +59,6 @@ crpi rpi 0 20f
 ven ens 0 pulse(0 {vdd} {per/2} 0.5n 0.5n {per/2-1n} {per})
 ren ens en 1k
 cen en 0 20f
-venb enbs 0 pulse({vdd} 0 {per/2} 0.5n 0.5n {per/2-1n} {per})
-renb enbs enb 1k
-cenb enb 0 20f
 
 * word lines for the pattern 1 1 0 1 0 0, changed during init
 vwl0 wl0s 0 pwl(0 {vdd} 2.005u {vdd} 2.0055u 0 3.005u 0 3.0055u {vdd} 4.005u {vdd} 4.0055u 0)
@@ -92,7 +89,7 @@ xc15 bl 0 cg 0 fgcell
 * bit-line wire load, 50 um
 cbl bl 0 10f
 
-xsa bl rpi init en enb pbias tb0 tb1 tb2 tb3 q vdd 0 vicra_sa
+xsa bl rpi init en pbias tb0 tb1 tb2 tb3 q vdd 0 vicra_sa
 
 * bridge input and short wire
 cq q 0 5f

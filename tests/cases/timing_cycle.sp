@@ -54,7 +54,7 @@ VTRIM3 trim3_source 0 PWL(0 0)
 RTRIM3 trim3_source TRIM3 1k
 
 XT CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
-+ INITD RPD END ENBD INITR RPR ENR ENBR WLE WLP TB0 TB1 TB2 TB3 vddt 0 vicra_timing
++ INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 vddt 0 vicra_timing
 
 * data channel loads
 XMN0 0 INITD 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -70,14 +70,12 @@ CWI INITD 0 30f
 CRP RPD 0 46f
 * eight enable gates at 3 fF and 30 fF of wire
 CEN END 0 54f
-CENB ENBD 0 54f
 
 * replica channel loads, one slice and 5 fF of wire
 XMNR 0 INITR 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CWIR INITR 0 5f
 CRPR RPR 0 7f
 CENR ENR 0 8f
-CENBR ENBR 0 8f
 
 * trim lines, nine switch gates at 1 fF and 10 fF of wire
 CTB0 TB0 0 19f
