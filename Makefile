@@ -7,6 +7,7 @@ PYTHON ?= python3
 
 all: build
 
+include mk/tools.mk
 include mk/ctrl.mk
 include mk/layout.mk
 include mk/logic.mk
@@ -14,7 +15,7 @@ include mk/model.mk
 include mk/flow.mk
 include mk/datasheet.mk
 
-build: ctrl check-stimulus layout
+build: tools ctrl check-stimulus layout
 
 # generated bench files
 stimulus:
@@ -60,8 +61,9 @@ unit-test:
 	$(PYTHON) tests/test_cal.py
 	$(PYTHON) tests/test_readcheck.py
 	$(PYTHON) tests/test_cpu_report.py
+	$(PYTHON) tests/test_tools.py
 
-test: build unit-test ctrl-test
+test: tools build unit-test ctrl-test
 	$(PYTHON) tests/run_cases.py
 
 signoff: build

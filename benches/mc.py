@@ -19,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/vicra.toml"
 CORNERS = ["tt", "ss_cold"]
-FIGURES = ["read_errors", "t_sense_ns", "one_strobe_min_v", "one_strobe_min_share",
+FIGURES = ["read_errors", "t_sense_ns", "one_decision_min_v", "one_decision_min_share",
            "bl_min_v", "cal_cycles", "trim_code"]
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
 SIGNOFF = os.environ.get("SIGNOFF", "signoff")
@@ -90,7 +90,7 @@ def run_sample(corner, base, seed, work):
 def table(results):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Corner", "     - Seed", "     - Read errors", "     - Worst sensing time (ns)",
-             "     - Lowest '1' at the strobe (V)", "     - Over VDD", "     - Lowest BL (V)",
+             "     - Lowest '1' at the decision (V)", "     - Over VDD", "     - Lowest BL (V)",
              "     - Cal cycles", "     - Code", "     - ngspice time (s)"]
     for corner, seed, figures, error in results:
         label = "nominal" if seed == 0 else str(seed)
@@ -100,8 +100,8 @@ def table(results):
             continue
         cpu = "not printed" if figures["cpu_s"] is None else f"{figures['cpu_s']:.0f}"
         lines += [f"   * - {corner}", f"     - {label}", f"     - {int(figures['read_errors'])}",
-                  f"     - {figures['t_sense_ns']:.2f}", f"     - {figures['one_strobe_min_v']:.3f}",
-                  f"     - {figures['one_strobe_min_share']:.3f}", f"     - {figures['bl_min_v']:.3f}",
+                  f"     - {figures['t_sense_ns']:.2f}", f"     - {figures['one_decision_min_v']:.3f}",
+                  f"     - {figures['one_decision_min_share']:.3f}", f"     - {figures['bl_min_v']:.3f}",
                   f"     - {int(figures['cal_cycles'])}", f"     - {int(figures['trim_code'])}",
                   f"     - {cpu}"]
     return "\n".join(lines)
@@ -116,16 +116,16 @@ def document(results, samples, source):
         runs = [f for c, s, f, e in results if c == corner and s > 0 and f is not None]
         if runs:
             slowest = max(f["t_sense_ns"] for f in runs)
-            lowest = min(f["one_strobe_min_share"] for f in runs)
+            lowest = min(f["one_decision_min_share"] for f in runs)
             summary += (f" Over the seeds at {corner}, the slowest '0' took {slowest:.2f} ns and "
-                        f"the lowest '1' at its strobe was {lowest:.3f} VDD.")
+                        f"the lowest '1' at the decision was {lowest:.3f} VDD.")
     summary = textwrap.fill(summary, 80)
     opening = textwrap.fill(" ".join(f"""This page is written by ``make mc`` (benches/mc.py), which runs the byte bench at
 tt and at ss_cold with the kit's mismatch on, {samples} fixed seeds at each corner
 (seeds 1 to {samples}), beside the nominal run of each corner. {source} Each run
 reads A5, 5A, FF and 00 at 1 MHz and 125 kHz after calibration, and is judged by
 the byte bench's own checker. The sensing time is that of the slowest '0' of the
-run, and the lowest '1' is the lowest bit line of any '1' at its strobe.""".split()), 80)
+run, and the lowest '1' is the lowest bit line of any '1' at the latch's decision (EN's fall after the rise that ends the read).""".split()), 80)
     return f"""Mismatch reads of the byte
 ==========================
 

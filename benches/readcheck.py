@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the byte bench from its waveform table: read errors, the worst
-'0' sensing time, the highest '0' overshoot, the lowest '1' at the strobe, the
-lowest bit line and the calibration result."""
+'0' sensing time, the highest '0' overshoot, the lowest '1' at the latch's
+decision, the lowest bit line and the calibration result."""
 
 import os
 import sys
@@ -17,7 +17,7 @@ TABLE = "byte.txt"
 
 
 def column_names():
-    names = ["v(vdd)", "v(clk)", "v(rst_n)", "v(cal_done)", "v(cal_fail)", "v(xbyte.rpd)"]
+    names = ["v(vdd)", "v(clk)", "v(rst_n)", "v(cal_done)", "v(cal_fail)", "v(xbyte.rpd)", "v(xbyte.end)"]
     names += [f"v(trim{i})" for i in range(4)]
     names += [f"v(dout{b})" for b in range(BITS)]
     names += [f"v(bl{b})" for b in range(BITS)]
@@ -38,7 +38,8 @@ def sensing_time(time, line, level, rp_rise, end):
     return end - rp_rise
 
 
-def evaluate(path):
+def evaluate(path, words=None):
+    """Figures of the run; words, where given, collects (request time, rate, read, expected)."""
     columns, time_name = read_table(path, column_names())
     time = columns[time_name]
     col = {name: columns[name] for name in column_names()}
@@ -83,15 +84,23 @@ def evaluate(path):
             errors[rate] += BITS
             continue
 
-        sample = rises[index + 2] + schedule.DOUT_SAMPLE_DELAY
+        # the latch decides when EN falls after the rise that ends the read
+        decision = first_crossing(time, col["v(xbyte.end)"], half, False, end - 1e-9,
+                                  end + schedule.DOUT_SAMPLE_DELAY)
+        if decision is None:
+            raise WaveError(f"EN does not fall after the rise at {end:.9g} s that ends a read")
+
+        sample = end + schedule.DOUT_SAMPLE_DELAY
         word = 0
         for b in range(BITS):
             if value_at(time, col[f"v(dout{b})"], sample) > half:
                 word |= 1 << b
         errors[rate] += bin(word ^ schedule.ROWS[row]).count("1")
+        if words is not None:
+            words.append((request, rate, word, schedule.ROWS[row]))
         for b in range(BITS):
             if (schedule.ROWS[row] >> b) & 1:
-                level = value_at(time, col[f"v(bl{b})"], strobe)
+                level = value_at(time, col[f"v(bl{b})"], decision)
                 lowest_one = level if lowest_one is None else min(lowest_one, level)
                 continue
             sense = sensing_time(time, col[f"v(bl{b})"], SENSE_LEVEL * vdd, rp_rise, end)
@@ -120,18 +129,23 @@ def evaluate(path):
         figures["zero_peak_v"] = highest_zero
         figures["zero_peak_share"] = highest_zero / vdd
     if lowest_one is not None:
-        figures["one_strobe_min_v"] = lowest_one
-        figures["one_strobe_min_share"] = lowest_one / vdd
+        figures["one_decision_min_v"] = lowest_one
+        figures["one_decision_min_share"] = lowest_one / vdd
     return figures
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    words = []
     try:
-        figures = evaluate(folder / TABLE)
+        figures = evaluate(folder / TABLE, words)
     except WaveError as error:
         print(f"readcheck: {error}", file=sys.stderr)
         return 1
+    print(f"waveform table: {(folder / TABLE).resolve()}")
+    for request, rate, word, expected in words:
+        state = "ok" if word == expected else "WRONG"
+        print(f"read requested at {request * 1e6:.3f} us ({rate}): {word:02X}, expected {expected:02X}, {state}")
     for name, value in figures.items():
         if isinstance(value, int):
             print(f"{name} = {value}")

@@ -5,7 +5,7 @@ CTRL_TB      := $(CTRL_BUILD)/ctrl_tb.vvp
 
 .PHONY: ctrl ctrl-test ctrl-smoke
 
-ctrl: $(CTRL_LIB)
+ctrl: tools $(CTRL_LIB)
 
 # vlnggen names the library after its first .v argument and builds in the
 # current folder, so the wrapper goes in under a .v name. It exits with 0 even
@@ -17,9 +17,9 @@ $(CTRL_LIB): $(CTRL_SOURCES) mk/ctrl.mk
 	cp rtl/vicra_ctrl_cosim.sv $(CTRL_BUILD)/vicra_ctrl_cosim.v
 	cd $(CTRL_BUILD) && ngspice vlnggen -- --top-module vicra_ctrl_cosim \
 		$(abspath rtl/vicra_ctrl.sv) vicra_ctrl_cosim.v > vlnggen.log 2>&1
-	test -s $@ || { cat $(CTRL_BUILD)/vlnggen.log; false; }
+	test -s $@ || { echo "vicra: vlnggen built no controller library; its log $(CTRL_BUILD)/vlnggen.log follows"; cat $(CTRL_BUILD)/vlnggen.log; false; }
 
-ctrl-test: $(CTRL_TB)
+ctrl-test: tools $(CTRL_TB)
 	vvp -n $(CTRL_TB)
 
 $(CTRL_TB): rtl/vicra_ctrl.sv tests/cases/ctrl_tb.sv

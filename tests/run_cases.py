@@ -18,7 +18,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import cal  # noqa: E402
 from wave import WaveError, crossings, first_crossing, read_table, value_at  # noqa: E402
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LEAF_CELLS = ["vicra_rp", "vicra_rp_replica", "vicra_dac", "vicra_bias", "vicra_keeper",
               "vicra_out", "vicra_replica", "vicra_timing", "vicra_sa_replica"]
 SHARED_LINES = ["RPI", "INIT", "EN", "PBIAS", "TB0", "TB1", "TB2", "TB3"]
@@ -29,8 +28,11 @@ SLOW_PERIOD = 8e-6
 
 
 def typical_header(folder):
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise cal.CalError("PDK_ROOT is not set")
     path = Path(folder) / "header.spice"
-    path.write_text(f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+    path.write_text(f".lib {kit}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
                     ".option klu\n.temp 27\n.param vdd=1.8\n")
     return path
 

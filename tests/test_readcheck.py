@@ -17,6 +17,8 @@ from cases_runner import case, main  # noqa: E402
 VDD = 1.8
 EDGE = 1e-9
 RP_DELAY = 45e-9
+DECISION = 2e-9
+INIT_DELAY = 3e-9
 V_START = 0.75 * VDD
 
 
@@ -39,6 +41,7 @@ class Synthetic:
         self.dip = None
         self.drop_rise = False
         self.ones = {}
+        self.late_ones = {}
         self.zero_peak = {}
         self.rp_delay = RP_DELAY
 
@@ -53,7 +56,8 @@ class Synthetic:
             points.add(round(t, 12))
             t += 50e-9
         for r in self.rises:
-            for dt in (0, EDGE, 2 * EDGE, RP_DELAY, RP_DELAY + EDGE, schedule.DOUT_SAMPLE_DELAY):
+            for dt in (0, EDGE, 2 * EDGE, DECISION + EDGE, DECISION + INIT_DELAY, RP_DELAY, RP_DELAY + EDGE,
+                       schedule.DOUT_SAMPLE_DELAY):
                 points.add(round(r + dt, 12))
         for index, _, _ in schedule.reads():
             start = self.rises[index + 1] + RP_DELAY + EDGE
@@ -75,11 +79,20 @@ class Synthetic:
         return level
 
     def row_of_cycle(self, t):
-        """Read (number, row) whose sensing cycle holds time t."""
+        """Read (number, row) whose sensing cycle, up to the next INIT, holds time t."""
         for number, (index, row, _) in enumerate(schedule.reads()):
-            if self.rises[index + 1] <= t < self.rises[index + 2]:
+            if self.rises[index + 1] <= t < self.rises[index + 2] + DECISION + INIT_DELAY:
                 return number, row
         return None
+
+    def enable(self, t):
+        """EN of the data channel: high from the fall of a read cycle to the decision."""
+        for index, _, _ in schedule.reads():
+            start, end = self.rises[index + 1], self.rises[index + 2]
+            if start < t < end + DECISION + EDGE:
+                fall = (start + end) / 2
+                return ramp(t, fall, 0, VDD) if t < end + DECISION else ramp(t, end + DECISION, VDD, 0)
+        return 0.0
 
     def dout(self, t, bit):
         word = 0
@@ -101,10 +114,14 @@ class Synthetic:
         if found is None:
             return 0.0
         number, row = found
-        start = max(r for r in self.rises if r <= t) + RP_DELAY + EDGE
+        start = self.rises[schedule.reads()[number][0] + 1] + RP_DELAY + EDGE
         if t < start:
             return 0.0
         if (schedule.ROWS[row] >> bit) & 1:
+            index = schedule.reads()[number][0]
+            fall = (self.rises[index + 1] + self.rises[index + 2]) / 2
+            if t > fall + EDGE and (number, bit) in self.late_ones:
+                return self.late_ones[(number, bit)]
             return self.ones.get((number, bit), V_START)
         if (number, bit) in self.zero_peak:
             peak = self.zero_peak[(number, bit)]
@@ -127,6 +144,7 @@ class Synthetic:
                     "v(cal_done)": ramp(t, done, 0, VDD),
                     "v(cal_fail)": 0.0,
                     "v(xbyte.rpd)": self.rpd(t),
+                    "v(xbyte.end)": self.enable(t),
                     "v(trim0)": VDD, "v(trim1)": 0.0, "v(trim2)": 0.0, "v(trim3)": 0.0,
                 }
                 for b in range(8):
@@ -156,7 +174,7 @@ def clean_run():
     assert figures["cal_cycles"] == 12, figures
     assert figures["trim_code"] == 1 and figures["cal_fail"] == 0, figures
     assert near(figures["bl_min_v"], 0.0, 1e-6), figures
-    assert near(figures["one_strobe_min_v"], V_START, 1e-6), figures
+    assert near(figures["one_decision_min_v"], V_START, 1e-6), figures
     # every '0' starts to fall from v_start
     assert near(figures["zero_peak_v"], V_START, 1e-6), figures
 
@@ -227,9 +245,9 @@ def zero_that_stays_high_is_charged_the_cycle():
     synthetic = Synthetic()
     synthetic.zero_peak = {(3, 0): None}
     figures = run(synthetic)
-    # the read cycle is 1 us and rp rises 45 ns into it; the synthetic line
-    # drops between its last 50 ns points, so the crossing lies up to 50 ns early
-    assert 900 < figures["t_sense_ns"] < 955, figures
+    # the read cycle is 1 us and rp rises 45 to 46 ns into it; the line stays
+    # high until the next INIT, so the whole rest of the cycle is charged
+    assert 953 < figures["t_sense_ns"] < 956, figures
     assert figures["read_errors"] == 0, figures
 
 
@@ -239,8 +257,8 @@ def low_one_first_then_higher():
     # read 0 is A5, bit 0 is a '1'; read 9 is A5 at 125 kHz
     synthetic.ones = {(0, 0): 0.9, (9, 2): 1.1}
     figures = run(synthetic)
-    assert near(figures["one_strobe_min_v"], 0.9, 1e-6), figures
-    assert near(figures["one_strobe_min_share"], 0.5, 1e-6), figures
+    assert near(figures["one_decision_min_v"], 0.9, 1e-6), figures
+    assert near(figures["one_decision_min_share"], 0.5, 1e-6), figures
 
 
 @case
@@ -248,7 +266,7 @@ def higher_one_first_then_low():
     synthetic = Synthetic()
     synthetic.ones = {(0, 0): 1.1, (9, 2): 0.9}
     figures = run(synthetic)
-    assert near(figures["one_strobe_min_v"], 0.9, 1e-6), figures
+    assert near(figures["one_decision_min_v"], 0.9, 1e-6), figures
 
 
 @case
@@ -326,6 +344,16 @@ def read_pulse_after_the_strobe_counts_eight():
 @case
 def read_pulse_outside_the_cycle_counts_eight():
     late_read_pulse(1.5e-6)
+
+
+
+@case
+def one_that_droops_after_the_clock_fall():
+    synthetic = Synthetic()
+    # read 2 is FF; its bit 5 sits at v_start until the fall, then at 0.95 V until INIT
+    synthetic.late_ones = {(2, 5): 0.95}
+    figures = run(synthetic)
+    assert near(figures["one_decision_min_v"], 0.95, 1e-6), figures
 
 
 if __name__ == "__main__":
