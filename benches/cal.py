@@ -184,6 +184,18 @@ cslice QSL 0 1
 rslice QSL 0 1e15
 .ic v(QSL)=0
 
+* the replica slice's coupling in the same way, with its own larger C_R
+xsacrr BLRCR RPISL INITOFF ENOFF IREF VDD VDD VDD VDD QRCR VDD 0 vicra_sa_replica
+vblrcr BLRCR 0 0
+freplica 0 QRSL vblrcr 1
+creplica QRSL 0 1
+rreplica QRSL 0 1e15
+.ic v(QRSL)=0
+
+* the replica column with its programmed cells selected, line at vdd
+xrepleak BLRLEAK WLOFF WLSEL VCG VCGP 0 vicra_replica
+vblrleak BLRLEAK 0 {{vdd}}
+
 * the same slice on a data column, keeper off, for V_start and C_S
 xsacs BLCS RPISL INITCS ENOFF IREF VDD VDD VDD VDD QSCS VDD 0 vicra_sa
 {column("cs", "BLCS", "VCGP")}
@@ -204,6 +216,8 @@ op
 let ilsb = i(vlimlsb)
 let icode = i(vlimcode)
 let ileak = -i(vcol)
+let ileakr = -i(vblrleak)
+echo "dc ileakr $&ileakr"
 echo "dc ilsb $&ilsb"
 echo "dc icode $&icode"
 echo "dc ileak $&ileak"
@@ -214,6 +228,10 @@ meas tran qslbefore find v(qsl) at=1u
 meas tran qslafter find v(qsl) at=1.2u
 let qslice = qslafter - qslbefore
 echo "dc qslice $&qslice"
+meas tran qrslbefore find v(qrsl) at=1u
+meas tran qrslafter find v(qrsl) at=1.2u
+let qreplica = qrslafter - qrslbefore
+echo "dc qreplica $&qreplica"
 meas tran vstartd find v(blcs) at=1.1u
 echo "dc vstartd $&vstartd"
 set wr_singlescale
@@ -267,7 +285,7 @@ def read_dc(log):
                 values[fields[1]] = float(fields[2])
             except ValueError:
                 raise CalError(f"unreadable line '{line}'") from None
-    missing = {"ilsb", "icode", "ileak", "qcr", "qslice", "vstartd"} - set(values)
+    missing = {"ilsb", "icode", "ileak", "ileakr", "qcr", "qslice", "qreplica", "vstartd"} - set(values)
     if missing:
         raise CalError(f"no value for {', '.join(sorted(missing))}")
     return values
@@ -313,18 +331,24 @@ def sense_trip(path):
 def figures(cal, dc, trip):
     """Row figures from the measured quantities."""
     vdd = cal["vdd"]
-    i_lsb, i_ref, i_leak = dc["ilsb"], dc["icode"], dc["ileak"]
-    if i_lsb <= 0 or i_ref <= 0 or i_leak <= 0:
-        raise CalError(f"a current is not positive: lsb {i_lsb}, ref {i_ref}, leak {i_leak}")
+    i_lsb, i_ref, i_leak, i_leak_r = dc["ilsb"], dc["icode"], dc["ileak"], dc["ileakr"]
+    if min(i_lsb, i_ref, i_leak, i_leak_r) <= 0:
+        raise CalError(f"a current is not positive: lsb {i_lsb}, ref {i_ref}, leak {i_leak}, "
+                       f"replica leak {i_leak_r}")
     c_r = dc["qcr"] / vdd
     c_r_slice = dc["qslice"] / vdd
+    c_r_replica = dc["qreplica"] / vdd
+    if c_r_slice <= 0 or c_r_replica <= 0:
+        raise CalError(f"a slice's coupling is not positive: data {c_r_slice}, replica {c_r_replica}")
     v_start_data = dc["vstartd"]
     if not 0 < v_start_data < vdd:
         raise CalError(f"V_start of the data line is {v_start_data} V")
     c_s = c_r_slice * (vdd - v_start_data) / v_start_data
     v_start = cal["v_start_blr_v"]
-    c_sr = c_r * (vdd - v_start) / v_start
-    resolution = (v_start - trip) * (c_r + c_sr) / HOLD_TIME
+    if not 0 < v_start < vdd:
+        raise CalError(f"V_start of the replica line is {v_start} V")
+    c_sr = c_r_replica * (vdd - v_start) / v_start
+    resolution = (v_start - trip) * (c_r_replica + c_sr) / HOLD_TIME
     bound = max(6 * i_leak, 3 * i_lsb)
     return {
         "cycles": cal["cycles"],
@@ -339,12 +363,16 @@ def figures(cal, dc, trip):
         "c_r_ff": c_r * 1e15,
         "c_sr_ff": c_sr * 1e15,
         "c_r_slice_ff": c_r_slice * 1e15,
+        "c_r_replica_ff": c_r_replica * 1e15,
+        "leak_r_na": i_leak_r * 1e9,
+        "leak_r_over_leak": i_leak_r / i_leak,
         "c_s_ff": c_s * 1e15,
         "c_r_over_c_s": c_r_slice / c_s,
         "v_start_data_share": v_start_data / vdd,
         "v_start_blr_v": v_start,
         "v_start_blr_share": v_start / vdd,
         "v_trip_v": trip,
+        "blr_start_over_trip_mv": (v_start - trip) * 1000,
     }
 
 

@@ -83,31 +83,42 @@ def calibration_without_done_fails():
     raise AssertionError("a run without cal_done passed")
 
 
+def dc_values(**changes):
+    """Block figures of one corner: a data slice coupling 125 fF, a replica slice 130 fF."""
+    values = {"ilsb": 20e-9, "icode": 40e-9, "ileak": 2e-9, "ileakr": 3.5e-9, "qcr": 120e-15 * VDD,
+              "qslice": 125e-15 * VDD, "qreplica": 130e-15 * VDD, "vstartd": 1.5}
+    values.update(changes)
+    return values
+
+
 @case
 def figures_known_answer():
     base = {"cycles": 13, "code": 1, "cal_fail": 0, "v_start_blr_v": 1.2, "vdd": VDD}
-    dc = {"ilsb": 20e-9, "icode": 40e-9, "ileak": 2e-9, "qcr": 120e-15 * VDD, "qslice": 125e-15 * VDD, "vstartd": 1.5}
+    dc = dc_values()
     result = cal.figures(base, dc, 0.72)
     assert near(result["c_r_ff"], 120, 1e-6), result
-    # c_sr = c_r (vdd - v_start) / v_start = 60 fF
-    assert near(result["c_sr_ff"], 60, 1e-6), result
+    # c_sr = 130 fF x (vdd - v_start) / v_start = 65 fF, from the replica slice's own coupling
+    assert near(result["c_sr_ff"], 65, 1e-6), result
+    assert near(result["c_r_replica_ff"], 130, 1e-6), result
+    assert near(result["leak_r_over_leak"], 1.75, 1e-9), result
+    assert near(result["blr_start_over_trip_mv"], 480, 1e-6), result
     # c_s = 125 fF x (1.8 - 1.5) / 1.5 = 25 fF, from the slice's own coupling
     assert near(result["c_s_ff"], 25, 1e-6), result
     assert near(result["c_r_over_c_s"], 5, 1e-9), result
     assert near(result["iref_over_leak"], 20, 1e-9), result
     # bound is max(6 x 2 nA, 3 x 20 nA) = 60 nA
     assert near(result["iref_over_bound"], 40 / 60, 1e-9), result
-    # (1.2 - 0.72) V x 180 fF / 7.96 us
-    assert near(result["resolution_na"], 0.48 * 180e-15 / 7.96e-6 * 1e9, 1e-6), result
+    # (1.2 - 0.72) V x (130 + 65) fF / 7.96 us
+    assert near(result["resolution_na"], 0.48 * 195e-15 / 7.96e-6 * 1e9, 1e-6), result
 
 
 @case
 def bound_picks_leakage_when_larger():
     base = {"cycles": 13, "code": 1, "cal_fail": 0, "v_start_blr_v": 1.2, "vdd": VDD}
-    dc = {"ilsb": 20e-9, "icode": 200e-9, "ileak": 50e-9, "qcr": 120e-15 * VDD, "qslice": 125e-15 * VDD, "vstartd": 1.5}
+    dc = dc_values(icode=200e-9, ileak=50e-9)
     result = cal.figures(base, dc, 0.72)
     assert near(result["iref_over_bound"], 200 / 300, 1e-9), result
-    dc = {"ilsb": 50e-9, "icode": 200e-9, "ileak": 20e-9, "qcr": 120e-15 * VDD, "qslice": 125e-15 * VDD, "vstartd": 1.5}
+    dc = dc_values(ilsb=50e-9, icode=200e-9, ileak=20e-9)
     result = cal.figures(base, dc, 0.72)
     assert near(result["iref_over_bound"], 200 / 150, 1e-9), result
 
@@ -115,8 +126,7 @@ def bound_picks_leakage_when_larger():
 @case
 def data_line_above_supply_fails():
     base = {"cycles": 13, "code": 1, "cal_fail": 0, "v_start_blr_v": 1.2, "vdd": VDD}
-    dc = {"ilsb": 20e-9, "icode": 40e-9, "ileak": 2e-9, "qcr": 120e-15 * VDD,
-          "qslice": 125e-15 * VDD, "vstartd": 1.9}
+    dc = dc_values(vstartd=1.9)
     try:
         cal.figures(base, dc, 0.72)
     except cal.CalError:
@@ -127,12 +137,32 @@ def data_line_above_supply_fails():
 @case
 def negative_current_fails():
     base = {"cycles": 13, "code": 1, "cal_fail": 0, "v_start_blr_v": 1.2, "vdd": VDD}
-    dc = {"ilsb": 20e-9, "icode": -20e-9, "ileak": 2e-9, "qcr": 120e-15 * VDD, "qslice": 125e-15 * VDD, "vstartd": 1.5}
+    dc = dc_values(icode=-20e-9)
     try:
         cal.figures(base, dc, 0.72)
     except cal.CalError:
         return
     raise AssertionError("a negative I_ref passed")
+
+
+@case
+def replica_line_above_supply_fails():
+    base = {"cycles": 13, "code": 1, "cal_fail": 0, "v_start_blr_v": 1.85, "vdd": VDD}
+    try:
+        cal.figures(base, dc_values(), 0.72)
+    except cal.CalError:
+        return
+    raise AssertionError("a replica line above the supply passed")
+
+
+@case
+def replica_leakage_missing_fails():
+    try:
+        cal.read_dc("dc ilsb 2e-08\ndc icode 4e-08\ndc ileak 2e-12\ndc qcr 2e-13\n"
+                    "dc qslice 2e-13\ndc qreplica 2e-13\ndc vstartd 1.5\n")
+    except cal.CalError:
+        return
+    raise AssertionError("a log without the replica's leakage passed")
 
 
 @case
