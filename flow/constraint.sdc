@@ -18,9 +18,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [concat $from_macro $fr
 set_load 0.02 [concat $to_macro $to_mcu]
 
 # ports of the analog macro
-# Q and QR are latched at the clock fall that strobes the read, so they settle by
-# mid-cycle (500 ns) plus 100 ns for the latch and output inverter. They change
-# only after a register of the macro has switched on the rise, hence 1 ns least.
+# Q and QR follow their bit lines through the clocked inverter from the clock fall
+# that strobes the read. A '0' has fallen and a '1' has been lifted within the
+# sensing time, so they settle by mid-cycle (500 ns) plus 100 ns. They change only
+# after a register of the macro has switched on the rise, hence 1 ns least.
 # The macro registers the controls on the next rise behind its input inverters and
 # clock buffer, which 50 ns covers at ss.
 set_input_delay -clock clk -max 600.0 $from_macro

@@ -102,6 +102,33 @@ def figures(work):
     return drc + antenna, setup, hold
 
 
+OUTPUTS = [f"dout[{bit}]" for bit in range(8)] + ["cal_done", "cal_fail"]
+
+
+def output_delays(work, log_path):
+    """Latest (slow) and earliest (fast) clock-to-output delay of every output to the
+    microcontroller, in ns, from the routed netlist with its extracted wiring."""
+    environment = dict(os.environ, RESULTS=str(stage_dirs(work)["results"]),
+                       LIBERTY_DIR=f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/lib")
+    command = ["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "output_delay.tcl")]
+    result = subprocess.run(command, capture_output=True, text=True, env=environment, timeout=600)
+    log_path.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise FlowError(f"the output delay report failed (exit {result.returncode}), see {log_path}")
+    delays = {"latest": {}, "earliest": {}}
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if fields[:1] != ["output"]:
+            continue
+        if len(fields) != 5 or fields[1] not in delays:
+            raise FlowError(f"unreadable line '{line}' in {log_path}")
+        delays[fields[1]][fields[3]] = float(fields[4])
+    for name, found in delays.items():
+        if sorted(found) != sorted(OUTPUTS):
+            raise FlowError(f"{name} delays found for {sorted(found)}, not for every output, in {log_path}")
+    return delays
+
+
 def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
@@ -119,10 +146,16 @@ def main():
 
     run_flow(Path(flow_home).resolve(), work, log_path)
     violations, setup, hold = figures(work)
+    delays = output_delays(work, work / "output_delay.log")
+    dout = [f"dout[{bit}]" for bit in range(8)]
 
     print(f"violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    print(f"dout_delay_max_ns = {max(delays['latest'][port] for port in dout):.4f}")
+    print(f"dout_delay_min_ns = {min(delays['earliest'][port] for port in dout):.4f}")
+    print(f"cal_done_delay_max_ns = {delays['latest']['cal_done']:.4f}")
+    print(f"cal_done_delay_min_ns = {delays['earliest']['cal_done']:.4f}")
 
 
 if __name__ == "__main__":
