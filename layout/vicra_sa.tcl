@@ -1,4 +1,4 @@
-set width 26.9
+set width 25.8
 set height 17.1
 set well_bottom 4.6
 set output build/layout
@@ -96,9 +96,8 @@ device sa_nfet_042_050_east nfet_01v8 [dict merge {w 0.42 l 0.5} $east]
 device sa_nfet_100_015_west nfet_01v8 [dict merge {w 1 l 0.15} $west]
 device sa_nfet_042_100_west nfet_01v8 [dict merge {w 0.42 l 1} $west]
 device sa_unit pfet_01v8 {w 1 l 2 topc 0 botc 0}
-device sa_dummy_west pfet_01v8 [dict merge {w 1 l 2} $west]
-device sa_dummy_east pfet_01v8 [dict merge {w 1 l 2} $east]
-device sa_capacitor cap_mim_m3_1 {w 7.75 l 7.75}
+set cap_size 6
+device sa_capacitor cap_mim_m3_1 [list w $cap_size l $cap_size]
 
 load vicra_sa_draft
 
@@ -125,7 +124,7 @@ hwire m1 [expr {($vdd_bottom + $vdd_top) / 2}] 0.24 0 $width
 
 # shared lines
 array set line {
-    EN 6.0 ENB 4.65 INIT 4.2 RPI 3.75 PBIAS 10.95
+    EN 6.0 INIT 4.2 RPI 3.75 PBIAS 10.95
     TB0 15.6 TB1 16.0 TB2 16.4 TB3 16.8
 }
 foreach name [array names line] {
@@ -145,20 +144,25 @@ set track_bl 5.1
 set track_low 3.3
 set jog 4.2
 set jog_kg 6.0
+set enb_y 4.65
 
 set x_q 1.2
 set x_y 2.9
 set x_z 4.6
 set x_gate 6.3
-set x_en 7.3
-set x_sense 8.3
-set x_inv1 10.0
-set x_keep 11.8
-set x_bl 12.3
-set x_cap 18.6
+set x_enable 7.8
+set x_sense 9.5
+set x_inv1 11.2
+set x_keep 13.0
+set x_bl 12.2
 set y_cap 4.7
-set x_drive 24.5
-set x_rp 26.2
+
+# the kit's mim cell: bottom plate cap_size + 1.86 wide and cap_size + 0.4 high, its
+# contact on the east side, and the top plate's metal4 starting 0.535 um west of the middle
+set cap_half [expr {$cap_size / 2 + 0.93}]
+set x_cap [expr {$x_bl + 1.5 + $cap_half}]
+set x_drive [expr {$x_cap + $cap_half + 1.1}]
+set x_rp [expr {$x_drive + 1.7}]
 
 # inv2, output q
 place sa_pfet_042_020_west $x_q $prow
@@ -195,9 +199,21 @@ rect m1 [expr {$x_gate - 0.645}] [expr {$ptop - 0.115}] $x_gate [expr {$ptop + 0
 rect m1 [expr {$x_gate - 0.645}] [expr {$nbottom - 0.115}] $x_gate [expr {$nbottom + 0.115}]
 rect m1 [expr {$x_z - 0.13}] [expr {$jog - 0.13}] [expr {$x_gate - 0.37}] [expr {$jog + 0.13}]
 rect m1 [expr {$x_gate + 0.37}] [expr {$line(EN) - 0.18}] [expr {$x_gate + 0.645}] $prow
-rect m1 [expr {$x_gate + 0.37}] $nrow [expr {$x_gate + 0.645}] [expr {$line(ENB) + 0.18}]
+rect m1 [expr {$x_gate + 0.37}] $nrow [expr {$x_gate + 0.645}] [expr {$enb_y + 0.18}]
 via1 [expr {$x_gate + 0.51}] $line(EN)
-via1 [expr {$x_gate + 0.51}] $line(ENB)
+via1 [expr {$x_gate + 0.51}] $enb_y
+
+# enable inverter, en to enb
+# its gate lane also carries en down to m5
+place sa_pfet_042_020_east $x_enable $prow
+place sa_nfet_042_015_east $x_enable $nrow
+rect m1 [expr {$x_enable + 0.37}] $nrow [expr {$x_enable + 0.645}] $prow
+stub $x_enable $ndrain $pdrain
+stub $x_enable $ptop $vdd_bottom
+stub $x_enable $nbottom $vss_top
+via1 [expr {$x_enable + 0.51}] $line(EN)
+via1 $x_enable $enb_y
+hwire m2 $enb_y 0.13 [expr {$x_gate + 0.33}] [expr {$x_sense - 0.35}]
 
 # clocked sensing inverter, m3 and m4 over m5 and m6
 place sa_pfet_042_060_east $x_sense 8.07
@@ -210,11 +226,9 @@ rect m1 [expr {$x_sense - 0.21}] 1.58 [expr {$x_sense + 0.21}] [expr {$nbottom +
 stub $x_sense 8.515 $vdd_bottom
 stub $x_sense 0.905 $vss_top
 rect m1 [expr {$x_sense + 0.37}] 1.3 [expr {$x_sense + 0.645}] 8.07
-rect m1 [expr {$x_sense - 0.645}] [expr {$line(ENB) - 0.18}] [expr {$x_sense - 0.415}] $prow
-via1 [expr {$x_sense - 0.53}] $line(ENB)
-rect m1 [expr {$x_en - 0.13}] [expr {$nrow - 0.115}] [expr {$x_sense - 0.37}] [expr {$nrow + 0.115}]
-stub $x_en $nrow [expr {$line(EN) + 0.18}]
-via1 $x_en $line(EN)
+rect m1 [expr {$x_sense - 0.645}] [expr {$enb_y - 0.18}] [expr {$x_sense - 0.415}] $prow
+via1 [expr {$x_sense - 0.53}] $enb_y
+rect m1 [expr {$x_enable + 0.37}] [expr {$nrow - 0.115}] [expr {$x_sense - 0.37}] [expr {$nrow + 0.115}]
 
 # inv1 of the keeper, bl to kg
 place sa_pfet_042_060_west $x_inv1 6.99
@@ -235,17 +249,16 @@ rect m1 [expr {$x_inv1 - 0.13}] [expr {$jog_kg - 0.13}] [expr {$x_keep - 0.415}]
 rect m1 [expr {$x_keep - 0.89}] $nrow [expr {$x_keep - 0.66}] [expr {$line(INIT) + 0.18}]
 via1 [expr {$x_keep - 0.775}] $line(INIT)
 via1 $x_keep $ptop
-via2 $x_keep $ptop
 
 # bit line
-hwire m2 $track_bl 0.13 [expr {$x_inv1 - 0.69}] $x_bl
+hwire m2 $track_bl 0.13 [expr {$x_inv1 - 0.69}] [expr {$x_keep + 0.18}]
 via1 [expr {$x_inv1 - 0.51}] $track_bl
 via1 $x_keep $track_bl
 rect m3 [expr {$x_bl - 0.3}] [expr {$track_bl - 0.3}] [expr {$x_bl + 0.3}] [expr {$track_bl + 0.3}]
 via2 $x_bl $track_bl
 via3 $x_bl $track_bl
 rect m4 [expr {$x_bl - 0.3}] 0 [expr {$x_bl + 0.3}] [expr {$track_bl + 0.3}]
-rect m4 [expr {$x_bl - 0.3}] [expr {$track_bl - 0.3}] [expr {$x_cap - 4.0}] [expr {$track_bl + 0.3}]
+rect m4 [expr {$x_bl - 0.3}] [expr {$track_bl - 0.3}] [expr {$x_cap - $cap_size / 2 - 0.2}] [expr {$track_bl + 0.3}]
 
 # reading capacitor, bottom plate contact on the east side toward the rp driver
 place sa_capacitor $x_cap $y_cap 0
@@ -262,7 +275,7 @@ rect m1 [expr {$x_drive - 0.855}] 4.8 [expr {$x_drive - 0.37}] 5.06
 rect m1 [expr {$x_drive - 0.6}] 1.57 [expr {$x_drive - 0.37}] 5.06
 via1 $x_drive $track_low
 via2 $x_drive $track_low
-rect m3 [expr {$x_cap + 4.7}] [expr {$track_low - 0.19}] [expr {$x_drive + 0.165}] [expr {$track_low + 0.19}]
+rect m3 [expr {$x_cap + $cap_half - 0.1}] [expr {$track_low - 0.19}] [expr {$x_drive + 0.165}] [expr {$track_low + 0.19}]
 
 # rp driver input inverter p1 and n1
 # rpb shares the high track with x, which ends west of the capacitor
@@ -290,44 +303,39 @@ via2 $x_q $track_low
 vwire m3 $x_q 0.165 $track_low $height
 
 # current dac
-# units 1 to 15 in the order below, with a shorted dummy at each end; the numbers are the
+# units 1 to 15 in the order below, with a dummy unit at each end; the numbers are the
 # groups 0 to 3 of 1, 2, 4 and 8 units, mirrored about group 0 in the centre
 set order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
 set unit_y 10.95
 set unit_pitch 1.45
-set first_unit 3.3
 set dummy_left 1.3
 set dummy_right [expr {$width - $dummy_left}]
+set first_unit [expr {$dummy_left + $unit_pitch}]
+set last_unit [expr {$first_unit + 14 * $unit_pitch}]
 set drain_y 12.095
 set source_y 9.805
 set group_y {12.55 12.95 13.35 13.75}
 
-place sa_dummy_west $dummy_left $unit_y
-place sa_dummy_east $dummy_right $unit_y
-for {set i 0} {$i < 15} {incr i} {
+for {set i -1} {$i <= 15} {incr i} {
     place sa_unit [expr {$first_unit + $i * $unit_pitch}] $unit_y
 }
 
-# unit sources to vdd, gates joined in poly
-for {set i 0} {$i < 15} {incr i} {
+# sources to vdd, gates joined in poly and taken to pbias beyond the dummies
+for {set i -1} {$i <= 15} {incr i} {
     set x [expr {$first_unit + $i * $unit_pitch}]
     stub $x $source_y $vdd_bottom
-    if {$i < 14} {
+    if {$i < 15} {
         rect poly [expr {$x + 0.55}] [expr {$unit_y - 1.0}] [expr {$x + $unit_pitch - 0.55}] [expr {$unit_y + 1.0}]
     }
 }
-set last_unit [expr {$first_unit + 14 * $unit_pitch}]
-polycontact [expr {$dummy_left + 1.05}] $unit_y
-polycontact [expr {$dummy_right - 1.05}] $unit_y
-rect poly [expr {$dummy_left + 1.05}] [expr {$unit_y - 0.165}] [expr {$first_unit - 0.55}] [expr {$unit_y + 0.165}]
-rect poly [expr {$last_unit + 0.55}] [expr {$unit_y - 0.165}] [expr {$dummy_right - 1.05}] [expr {$unit_y + 0.165}]
+polycontact [expr {$dummy_left - 1.0}] $unit_y
+polycontact [expr {$dummy_right + 1.0}] $unit_y
+rect poly [expr {$dummy_left - 1.0}] [expr {$unit_y - 0.165}] [expr {$dummy_left - 0.55}] [expr {$unit_y + 0.165}]
+rect poly [expr {$dummy_right + 0.55}] [expr {$unit_y - 0.165}] [expr {$dummy_right + 1.0}] [expr {$unit_y + 0.165}]
 
-# dummies tied to vdd on their outer side
-foreach {x side} [list $dummy_left -1 $dummy_right 1] {
-    set lane [expr {$x + $side * 0.82}]
-    rect m1 [expr {$lane - 0.115}] $vdd_bottom [expr {$lane + 0.115}] [expr {$drain_y + 0.115}]
-    rect m1 [expr {min($x, $lane)}] [expr {$drain_y - 0.115}] [expr {max($x, $lane)}] [expr {$drain_y + 0.115}]
-    stub $x $source_y $vdd_bottom
+# dummy drains on their sources, so they conduct nothing
+foreach x [list $dummy_left $dummy_right] {
+    stub $x $source_y $drain_y
 }
 
 # group lines
@@ -358,9 +366,13 @@ for {set k 0} {$k < 4} {incr k} {
     via1 [expr {$x - 0.53}] $tb
 }
 
-# lim down to the keeper on metal3
-vwire m3 $x_keep 0.165 $ptop $limit_y
+# lim down to the keeper
+# metal3 stops above the capacitor, whose bottom plate wants 1.2 um from other metal3
+set lim_turn 10.1
+vwire m3 $x_keep 0.165 $lim_turn $limit_y
 via2 $x_keep $limit_y
+via2 $x_keep $lim_turn
+vwire m2 $x_keep 0.13 $ptop $lim_turn
 
 # flatten and label
 flatten vicra_sa
@@ -377,14 +389,13 @@ pin BL 1 m4 [expr {$x_bl - 0.3}] 0 [expr {$x_bl + 0.3}] 0.5
 pin RPI 2 m2 0 [expr {$line(RPI) - 0.13}] 0.5 [expr {$line(RPI) + 0.13}]
 pin INIT 3 m2 0 [expr {$line(INIT) - 0.13}] 0.5 [expr {$line(INIT) + 0.13}]
 pin EN 4 m2 0 [expr {$line(EN) - 0.13}] 0.5 [expr {$line(EN) + 0.13}]
-pin ENB 5 m2 0 [expr {$line(ENB) - 0.13}] 0.5 [expr {$line(ENB) + 0.13}]
-pin PBIAS 6 m2 0 [expr {$line(PBIAS) - 0.13}] 0.5 [expr {$line(PBIAS) + 0.13}]
+pin PBIAS 5 m2 0 [expr {$line(PBIAS) - 0.13}] 0.5 [expr {$line(PBIAS) + 0.13}]
 for {set k 0} {$k < 4} {incr k} {
-    pin TB$k [expr {7 + $k}] m2 0 [expr {$line(TB$k) - 0.13}] 0.5 [expr {$line(TB$k) + 0.13}]
+    pin TB$k [expr {6 + $k}] m2 0 [expr {$line(TB$k) - 0.13}] 0.5 [expr {$line(TB$k) + 0.13}]
 }
-pin Q 11 m3 [expr {$x_q - 0.165}] [expr {$height - 0.5}] [expr {$x_q + 0.165}] $height
-pin VDD 12 m1 0 $vdd_bottom 0.5 $vdd_top
-pin VSS 13 m1 0 0 0.5 $vss_top
+pin Q 10 m3 [expr {$x_q - 0.165}] [expr {$height - 0.5}] [expr {$x_q + 0.165}] $height
+pin VDD 11 m1 0 $vdd_bottom 0.5 $vdd_top
+pin VSS 12 m1 0 0 0.5 $vss_top
 
 gds write $output/vicra_sa.gds
 save $output/vicra_sa.mag
