@@ -15,8 +15,8 @@ XP2 RP RPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2
 XN2 RP RPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reading capacitor, top plate on bl
-* 6 um square: 65.3 fF at the low mim corner against 2.2 x 29.3 fF, the extracted c_s at
-* fs_hot (ff_hot 28.2 fF); a 5.95 um square gives 64.2 fF and falls short
+* 6 um square: 65.3 fF at the low mim corner, 2% over 2.2 x 29.2 fF, the extracted c_s at
+* fs_hot; a 5.95 um square gives 64.2 fF, within the measure's own spread of c_s
 XCR BL RP sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 .ends vicra_rp

@@ -13,9 +13,9 @@ CWRPI RPI VSS 6.5f
 CWINIT INIT VSS 6.1f
 CWEN EN VSS 6.3f
 CWPBIAS PBIAS VSS 8.8f
-CWTB0 TB0 VSS 5.1f
-CWTB1 TB1 VSS 6.8f
-CWTB2 TB2 VSS 6.8f
+CWTB0 TB0 VSS 5.0f
+CWTB1 TB1 VSS 6.7f
+CWTB2 TB2 VSS 6.7f
 CWTB3 TB3 VSS 4.8f
 CWLIM LIM VSS 3.4f
 CWQ Q VSS 2.8f

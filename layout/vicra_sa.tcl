@@ -1,4 +1,4 @@
-set width 25.8
+set width 25.54
 set height 17.1
 set well_bottom 4.6
 set output build/layout
@@ -308,7 +308,7 @@ vwire m3 $x_q 0.165 $track_low $height
 set order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
 set unit_y 10.95
 set unit_pitch 1.45
-set dummy_left 1.3
+set dummy_left 1.17
 set dummy_right [expr {$width - $dummy_left}]
 set first_unit [expr {$dummy_left + $unit_pitch}]
 set last_unit [expr {$first_unit + 14 * $unit_pitch}]
@@ -328,10 +328,10 @@ for {set i -1} {$i <= 15} {incr i} {
         rect poly [expr {$x + 0.55}] [expr {$unit_y - 1.0}] [expr {$x + $unit_pitch - 0.55}] [expr {$unit_y + 1.0}]
     }
 }
-polycontact [expr {$dummy_left - 1.0}] $unit_y
-polycontact [expr {$dummy_right + 1.0}] $unit_y
-rect poly [expr {$dummy_left - 1.0}] [expr {$unit_y - 0.165}] [expr {$dummy_left - 0.55}] [expr {$unit_y + 0.165}]
-rect poly [expr {$dummy_right + 0.55}] [expr {$unit_y - 0.165}] [expr {$dummy_right + 1.0}] [expr {$unit_y + 0.165}]
+polycontact [expr {$dummy_left - 0.9}] $unit_y
+polycontact [expr {$dummy_right + 0.9}] $unit_y
+rect poly [expr {$dummy_left - 0.9}] [expr {$unit_y - 0.165}] [expr {$dummy_left - 0.55}] [expr {$unit_y + 0.165}]
+rect poly [expr {$dummy_right + 0.55}] [expr {$unit_y - 0.165}] [expr {$dummy_right + 0.9}] [expr {$unit_y + 0.165}]
 
 # dummy drains on their sources, so they conduct nothing
 foreach x [list $dummy_left $dummy_right] {
