@@ -25,16 +25,24 @@ XMPB out b mid VDD sky130_fd_pr__pfet_01v8 w={w_p} l=0.2 ad={w_p*0.29} as={w_p*0
 
 * master, open while ck is low
 XMTN d ckb master VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTP d ck master VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ wide pfet: passes a high level at ss_cold
+XMTP d ck master VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ wide pfet: passes a high level at ss_cold
 XMI master master_b VDD VSS vicra_timing_inv
 XMK master_b master VDD VSS vicra_timing_inv l_n=4 l_p=4 w_p=0.42 $ weak keeper, loses to the gate at fs, 1.5 V, 0 C
 
 * slave, open while ck is high
 XSTN master_b ck slave VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSTP master_b ckb slave VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ wide pfet: passes a high level at ss_cold
+XSTP master_b ckb slave VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ wide pfet: passes a high level at ss_cold
 XSI slave q VDD VSS vicra_timing_inv
 XSK q slave VDD VSS vicra_timing_inv l_n=4 l_p=4 w_p=0.42 $ weak keeper, loses to the gate at fs, 1.5 V, 0 C
 .ends vicra_timing_dff
+
+* latch, open while en is high
+.subckt vicra_timing_latch d q en enb VDD VSS
+XTN d en held VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP d enb held VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ open for 20 ns or more, so minimum
+XI held q VDD VSS vicra_timing_inv
+XK q held VDD VSS vicra_timing_inv l_n=4 l_p=4 w_p=0.42 $ weak keeper
+.ends vicra_timing_latch
 
 .subckt vicra_timing CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
 + INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 VDD VSS
@@ -73,12 +81,13 @@ XWE wle_b WLE VDD VSS vicra_timing_inv $ one select gate
 XWP wlp_b WLP VDD VSS vicra_timing_inv w_n=0.84 w_p=1.68 $ 24 select gates and wire
 
 * pulse start delay
-* The pulse must start after hold_b settles, so the clock reaches the pulse gate through two
-* slow inverters. EN also falls well ahead of INIT this way.
-XCD0 clock clock_d0 VDD VSS vicra_timing_inv l_n=1 l_p=1 w_p=0.42 $ long channel: about 0.4 ns
-XCD1 clock_d0 clock_d1 VDD VSS vicra_timing_inv l_n=1 l_p=1 w_p=0.42 $ long channel: about 0.4 ns
-XCD2 clock_d1 start_b VDD VSS vicra_timing_inv
-XCD3 start_b start VDD VSS vicra_timing_inv
+* INIT must rise 3 ns or more after EN falls at ff, 1.98 V, 0 C, so the clock reaches the pulse
+* gate through a pair of long-channel stages. Only the device of the timed edge is long, which
+* keeps the switched gate area small and limits the crowbar current on the slow edges.
+XCD0 clock clock_d0 VDD VSS vicra_timing_inv l_n=4.5 $ long nfet: timed fall, 4 ns of gap at ff, 1.98 V, 0 C
+XCD1 clock_d0 clock_d1 VDD VSS vicra_timing_inv l_p=4.5 w_p=0.42 $ long pfet: timed rise
+XCD2 clock_d1 start_b VDD VSS vicra_timing_inv l_p=2 w_p=0.42 $ weak pfet: little crowbar on the slow input
+XCD3 start_b start VDD VSS vicra_timing_inv l_p=1 w_p=0.42 $ weak pfet: start_b rises slowly at the clock fall
 
 * pulse delay chain
 XA1 chain_a start VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets chain_a while the clock is low
@@ -96,47 +105,42 @@ XD chain_c chain_d VDD VSS vicra_timing_inv
 XP start_b chain_d pulse VDD VSS vicra_timing_nor2
 XPB pulse pulse_b VDD VSS vicra_timing_inv
 
-* data channel activity
-* INIT follows a delayed copy of ACT. On wake-up the pulse is then already high, so INIT does not
-* dip, and on the way to idle EN is already low when INIT rises.
-XAD1 act_data_b act_data_d0 VDD VSS vicra_timing_inv l_n=2 l_p=4 w_p=0.42 $ long channel: outlasts the pulse start
-XAD2 act_data_d0 act_data_d1 VDD VSS vicra_timing_inv l_n=2 l_p=4 w_p=0.42 $ long channel: outlasts the pulse start
-XAD3 act_data_d1 act_data_late VDD VSS vicra_timing_inv l_n=2 l_p=4 w_p=0.42 $ long channel: outlasts the pulse start
+* channel activity
+* ACT reaches the INIT gates through a latch that opens only while the pulse is high. On
+* wake-up INIT is then held high by the pulse when ACT arrives, and on the way to idle INIT
+* rises with the pulse, after EN has fallen.
+XLAD act_data_b act_data_late pulse pulse_b VDD VSS vicra_timing_latch
+XLAR act_replica_b act_replica_late pulse pulse_b VDD VSS vicra_timing_latch
 
 * data init
-XIND act_data_late pulse_b init_data_n VDD VSS vicra_timing_nand2
-XIND1 init_data_n init_data_b VDD VSS vicra_timing_inv w_n=0.84 w_p=1.68 $ taper to the line driver
-XIND2 init_data_b INITD VDD VSS vicra_timing_inv w_n=1.68 w_p=3.36 $ eight 2 um reset gates and wire
+XIND act_data_late pulse_b init_data_n VDD VSS vicra_timing_nand2 w_n=0.42 w_p=0.42
+XIND1 init_data_n init_data_b VDD VSS vicra_timing_inv
+XIND2 init_data_b INITD VDD VSS vicra_timing_inv w_n=0.84 w_p=1.68 $ eight 1 um reset gates, 26 fF of wire
 
 * data read pulse
-XRDD0 INITD init_data_d0 VDD VSS vicra_timing_inv l_p=4 w_p=0.42 $ long pfet: rp rises at least 3 ns after init falls
-XRDD1 init_data_d0 init_data_late VDD VSS vicra_timing_inv l_n=2 $ long nfet: same edge
-XRPD INITD init_data_late RPD VDD VSS vicra_timing_nor2 w_n=0.84 w_p=3.36 $ eight rp driver inputs and wire
+XRDD0 INITD init_data_d0 VDD VSS vicra_timing_inv l_p=4 w_p=0.42 $ long pfet: rp rises 2 ns or more after init falls
+XRDD1 init_data_d0 init_data_late VDD VSS vicra_timing_inv l_n=3 l_p=1 w_p=0.42 $ long nfet: same edge; weak pfet against crowbar on the slow input
+XRPD INITD init_data_late RPD VDD VSS vicra_timing_nor2 w_n=0.42 w_p=1.68 $ eight rp driver inputs, 26 fF of wire
 
 * data strobe
 XEND stb_data_b clock strobe_data VDD VSS vicra_timing_nor2 w_n=0.42 w_p=1.68
 XEN0 strobe_data strobe_data_b VDD VSS vicra_timing_inv
-XEN1 strobe_data_b END VDD VSS vicra_timing_inv w_n=1.26 w_p=2.52 $ 16 gates and wire
-
-* replica channel activity
-XAR1 act_replica_b act_replica_d0 VDD VSS vicra_timing_inv l_n=2 l_p=4 w_p=0.42 $ long channel: outlasts the pulse start
-XAR2 act_replica_d0 act_replica_d1 VDD VSS vicra_timing_inv l_n=2 l_p=4 w_p=0.42 $ long channel: outlasts the pulse start
-XAR3 act_replica_d1 act_replica_late VDD VSS vicra_timing_inv l_n=2 l_p=4 w_p=0.42 $ long channel: outlasts the pulse start
+XEN1 strobe_data_b END VDD VSS vicra_timing_inv w_n=0.84 w_p=0.84 $ eight slices of four gates, 26 fF of wire; the rise at the clock fall is not timed
 
 * replica init, skipped while hold is set
-XPH pulse hold_b pulse_replica_b VDD VSS vicra_timing_nand2
-XINR act_replica_late pulse_replica_b init_replica_n VDD VSS vicra_timing_nand2
+XPH pulse hold_b pulse_replica_b VDD VSS vicra_timing_nand2 w_n=0.42 w_p=0.42
+XINR act_replica_late pulse_replica_b init_replica_n VDD VSS vicra_timing_nand2 w_n=0.42 w_p=0.42
 XINR1 init_replica_n init_replica_b VDD VSS vicra_timing_inv
-XINR2 init_replica_b INITR VDD VSS vicra_timing_inv
+XINR2 init_replica_b INITR VDD VSS vicra_timing_inv $ one slice
 
 * replica read pulse
 XRDR0 INITR init_replica_d0 VDD VSS vicra_timing_inv l_p=4 w_p=0.42 $ long pfet: rp rises late
-XRDR1 init_replica_d0 init_replica_late VDD VSS vicra_timing_inv l_n=2 $ long nfet: same edge
-XRPR INITR init_replica_late RPR VDD VSS vicra_timing_nor2
+XRDR1 init_replica_d0 init_replica_late VDD VSS vicra_timing_inv l_n=3 l_p=1 w_p=0.42 $ long nfet: same edge; weak pfet against crowbar
+XRPR INITR init_replica_late RPR VDD VSS vicra_timing_nor2 w_n=0.42 w_p=0.84 $ one slice
 
 * replica strobe
 XENR stb_replica_b clock strobe_replica VDD VSS vicra_timing_nor2
 XENR0 strobe_replica strobe_replica_b VDD VSS vicra_timing_inv
-XENR1 strobe_replica_b ENR VDD VSS vicra_timing_inv
+XENR1 strobe_replica_b ENR VDD VSS vicra_timing_inv $ one slice
 
 .ends vicra_timing
