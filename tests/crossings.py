@@ -103,11 +103,18 @@ LIMITS = {
         Limit("initd_width", "20 to 60 ns", low=20e-9, high=60e-9, scale=1e9, unit="ns"),
         Limit("rpd_after_initd", ">= 2 ns", low=2e-9, scale=1e9, unit="ns"),
         Limit("rpd_fall_after_initd_rise", "> 0 ns", low=1e-12, scale=1e9, unit="ns"),
-        Limit("end_ahead_of_initd", "> 0 ns", low=1e-12, scale=1e9, unit="ns"),
-        Limit("end_ahead_of_idle_initd", "> 0 ns", low=1e-12, scale=1e9, unit="ns"),
+        Limit("end_ahead_of_initd", ">= 3 ns", low=3e-9, scale=1e9, unit="ns"),
+        Limit("end_ahead_of_idle_initd", ">= 3 ns", low=3e-9, scale=1e9, unit="ns"),
+        Limit("wake_initd_min", ">= 0.9 VDD", low=0.9, unit="V", share_of_vdd=True),
         Limit("initr_width", "20 to 60 ns", low=20e-9, high=60e-9, scale=1e9, unit="ns"),
+        Limit("rpr_after_initr", ">= 2 ns", low=2e-9, scale=1e9, unit="ns"),
+        Limit("enr_ahead_of_initr", ">= 3 ns", low=3e-9, scale=1e9, unit="ns"),
+        Limit("enr_ahead_of_idle_initr", ">= 3 ns", low=3e-9, scale=1e9, unit="ns"),
+        Limit("wake_initr_min", ">= 0.9 VDD", low=0.9, unit="V", share_of_vdd=True),
         Limit("initr_hold_max", "<= 0.1 VDD", high=0.1, unit="V", share_of_vdd=True),
         Limit("rpr_hold_min", ">= 0.9 VDD", low=0.9, unit="V", share_of_vdd=True),
+        Limit("rp_rise_min", "none, word-line setup", scale=1e9, unit="ns"),
+        Limit("rp_rise_max", "none", scale=1e9, unit="ns"),
     ],
     "cal": [
         Limit("cycles", "<= 160", high=160),
@@ -316,7 +323,7 @@ def paragraph(text):
     return textwrap.fill(" ".join(text.split()), 80, break_on_hyphens=False)
 
 
-def document(runs, cpu, wall):
+def document(runs, cpu, wall, parallel):
     rows = []
     for crossing in CROSSINGS:
         for block in LIMITS:
@@ -353,7 +360,7 @@ def document(runs, cpu, wall):
         This page was written by ``{COMMAND}``. It ran the slice, timing and calibration
         benches once each, on the schematic, at the crossings of process, supply,
         temperature and passives that the five corners of the sign-off leave out. The
-        runs took {cpu:.0f} s of CPU and {wall / 60:.0f} minutes of wall time, {PARALLEL} at a time.""")
+        runs took {cpu:.0f} s of CPU and {wall / 60:.0f} minutes of wall time, {parallel} at a time.""")
     benches = paragraph("""
         The slice bench is a copy of the slice read deck of the block tests, whose
         levels follow the supply (the '0' at 0.35 VDD, RP and Q at VDD/2). A '0' is
@@ -394,7 +401,12 @@ Failures and misses
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--folder", default=str(ROOT / "build" / "crossings"))
-    folder = Path(parser.parse_args().folder).resolve()
+    parser.add_argument("--block", choices=sorted(LIMITS),
+                        help="run one block only; the page is then not written")
+    parser.add_argument("--parallel", type=int, default=PARALLEL, help="runs at a time")
+    arguments = parser.parse_args()
+    folder = Path(arguments.folder).resolve()
+    blocks = [arguments.block] if arguments.block else list(LIMITS)
     folder.mkdir(parents=True, exist_ok=True)
     if not CONTROLLER.is_file():
         print(f"crossings: {CONTROLLER} is missing, run make ctrl first", file=sys.stderr)
@@ -408,7 +420,7 @@ def main():
         place = folder / f"crossing{crossing.number}"
         place.mkdir(exist_ok=True)
         header = write_header(crossing, place)
-        for block in LIMITS:
+        for block in blocks:
             run = Run(crossing, block, place / block)
             runs[(crossing.number, block)] = run
             if block == "slice":
@@ -432,7 +444,7 @@ def main():
             state = " ".join(run.notes()) or "ok"
             print(f"crossing {run.crossing.number} {run.block}: {run.cpu:.0f} s cpu, {state}", flush=True)
 
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with ThreadPoolExecutor(max_workers=arguments.parallel) as pool:
         list(pool.map(task, work))
     wall = time.monotonic() - start
     cpu = sum(run.cpu for run in runs.values())
@@ -441,11 +453,13 @@ def main():
                                       "notes": run.notes(), "cpu_s": run.cpu}
                for (number, block), run in runs.items()}
     (folder / "figures.json").write_text(json.dumps(summary, indent=1) + "\n")
-    document(runs, cpu, wall)
-
     bad = [key for key, entry in summary.items() if entry["notes"]]
     print(f"crossings: {cpu:.0f} s cpu, {wall:.0f} s wall, {len(bad)} of {len(summary)} runs failed or missed a limit")
-    print(f"crossings: wrote {DOCUMENT.relative_to(ROOT)}")
+    if arguments.block:
+        print(f"crossings: {arguments.block} only, so {DOCUMENT.relative_to(ROOT)} was left as it was")
+    else:
+        document(runs, cpu, wall, arguments.parallel)
+        print(f"crossings: wrote {DOCUMENT.relative_to(ROOT)}")
     return 1 if bad else 0
 
 

@@ -17,114 +17,160 @@ vicra_timing cycle test at tt and 1 MHz
 .temp 27
 .param vdd=1.8
 
-.include ../../benches/fgcell.spice
 .include ../../cells/vicra_timing.spice
 .include ../../cells/vicra_replica.spice
 
-* supplies
-VDDT vddt 0 {vdd}
+* load of one slice on the shared lines
+* Channels of the load devices sit on the rail that turns them on, which gives each line
+* its largest gate load.
+.subckt timing_slice_load INIT RPI EN TB0 TB1 TB2 TB3 VDD VSS
+XMN VSS INIT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* clock, rising at 100 ns + k us
-VCLK clk_source 0 PULSE(0 {vdd} 99.5n 1n 1n 499n 1000n)
-RCLK clk_source CLK 100
+* rp driver input and its second stage
+XP1 rpb RPI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN1 rpb RPI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+crpb rpb VSS 6f
 
-* controller outputs, 5 ns after each rise
-* one read in cycle 0, reads from cycle 3 on, replica pulse, two holds and a '0' read
-VACTD actd_source 0 PWL(0 0 105n 0 105.5n {vdd} 1105n {vdd} 1105.5n 0 3105n 0 3105.5n {vdd})
-RACTD actd_source ACTD 1k
-VSTBD stbd_source 0 PWL(0 0 105n 0 105.5n {vdd} 1105n {vdd} 1105.5n 0 3105n 0 3105.5n {vdd})
-RSTBD stbd_source STBD 1k
-VACTR actr_source 0 PWL(0 0 105n 0 105.5n {vdd} 4105n {vdd} 4105.5n 0)
-RACTR actr_source ACTR 1k
-VHOLDR holdr_source 0 PWL(0 0 1105n 0 1105.5n {vdd} 3105n {vdd} 3105.5n 0)
-RHOLDR holdr_source HOLDR 1k
-VSTBR stbr_source 0 PWL(0 0 2105n 0 2105.5n {vdd} 4105n {vdd} 4105.5n 0)
-RSTBR stbr_source STBR 1k
-VWLEI wlei_source 0 PWL(0 0 3105n 0 3105.5n {vdd} 4105n {vdd} 4105.5n 0)
-RWLEI wlei_source WLEI 1k
-VWLPI wlpi_source 0 PWL(0 0 105n 0 105.5n {vdd} 3105n {vdd} 3105.5n 0)
-RWLPI wlpi_source WLPI 1k
-VTRIM0 trim0_source 0 PWL(0 0 105n 0 105.5n {vdd})
-RTRIM0 trim0_source TRIM0 1k
-VTRIM1 trim1_source 0 PWL(0 0 3105n 0 3105.5n {vdd})
-RTRIM1 trim1_source TRIM1 1k
-VTRIM2 trim2_source 0 PWL(0 0)
-RTRIM2 trim2_source TRIM2 1k
-VTRIM3 trim3_source 0 PWL(0 0)
-RTRIM3 trim3_source TRIM3 1k
+* gate s, m5 and the local enable inverter with its two gates
+XSP VDD EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM5 VSS EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPE enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNE enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4 VDD enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN VSS enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-XT CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
-+ INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 vddt 0 vicra_timing
+* trim switches
+XS0 VDD TB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS1 VDD TB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2 VDD TB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS3 VDD TB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* data channel loads
-XMN0 0 INITD 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN1 0 INITD 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2 0 INITD 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN3 0 INITD 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN4 0 INITD 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN5 0 INITD 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN6 0 INITD 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN7 0 INITD 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CWI INITD 0 30f
-* eight rp driver inputs at 2 fF and 30 fF of wire
-CRP RPD 0 46f
-* eight enable gates at 3 fF and 30 fF of wire
-CEN END 0 54f
+* met2 across a 27 um slice
+cinit INIT VSS 3.3f
+crpi RPI VSS 3.3f
+cen EN VSS 3.3f
+ctb0 TB0 VSS 3.3f
+ctb1 TB1 VSS 3.3f
+ctb2 TB2 VSS 3.3f
+ctb3 TB3 VSS 3.3f
+.ends timing_slice_load
 
-* replica channel loads, one slice and 5 fF of wire
-XMNR 0 INITR 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CWIR INITR 0 5f
-CRPR RPR 0 7f
-CENR ENR 0 8f
+* supplies, the block on its own metered source
+vddt VDDT 0 {vdd}
+vddl VDDL 0 {vdd}
+vcg VCG 0 1.2
+vcgp VCGP 0 0
 
-* trim lines, nine switch gates at 1 fF and 10 fF of wire
-CTB0 TB0 0 19f
-CTB1 TB1 0 19f
-CTB2 TB2 0 19f
-CTB3 TB3 0 19f
+* clock, rising at 0.1 us + k us
+vclk clks 0 pulse(0 {vdd} 99.5n 1n 1n 499n 1u)
+rclk clks CLK 100
 
-* replica column on WLE and WLP
-VCG vcg 0 1.2
-VCGP vcgp 0 0
-VBLR blr 0 {vdd}
-XR blr WLE WLP vcg vcgp 0 vicra_replica
-CWE WLE 0 10f
-CWP WLP 0 10f
+* controller outputs, 5 ns after a rise, so each acts at the next rise
+* data: reads at rises 1 and 2, idle at 3, reads from rise 4 on
+vactd actds 0 pwl(0 0 105n 0 105.5n {vdd} 2105n {vdd} 2105.5n 0 3105n 0 3105.5n {vdd})
+ractd actds ACTD 2k
+vstbd stbds 0 pwl(0 0 105n 0 105.5n {vdd} 2105n {vdd} 2105.5n 0 3105n 0 3105.5n {vdd})
+rstbd stbds STBD 2k
+
+* replica: reset at rise 1, held and strobed at 2, '0' read at 3, idle from 4
+vactr actrs 0 pwl(0 0 105n 0 105.5n {vdd} 3105n {vdd} 3105.5n 0)
+ractr actrs ACTR 2k
+vholdr holdrs 0 pwl(0 0 1105n 0 1105.5n {vdd} 2105n {vdd} 2105.5n 0)
+rholdr holdrs HOLDR 2k
+vstbr stbrs 0 pwl(0 0 1105n 0 1105.5n {vdd} 3105n {vdd} 3105.5n 0)
+rstbr stbrs STBR 2k
+vwlei wleis 0 pwl(0 0 2105n 0 2105.5n {vdd} 3105n {vdd} 3105.5n 0)
+rwlei wleis WLEI 2k
+vwlpi wlpis 0 pwl(0 0 105n 0 105.5n {vdd} 2105n {vdd} 2105.5n 0)
+rwlpi wlpis WLPI 2k
+
+* trim code 1, static
+vtrim0 trimhigh 0 {vdd}
+rtrim0 trimhigh TRIM0 2k
+rtrim1 0 TRIM1 2k
+rtrim2 0 TRIM2 2k
+rtrim3 0 TRIM3 2k
+
+xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
++ INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 VDDT 0 vicra_timing
+
+* eight data slices and the replica slice
+xload0 INITD RPD END TB0 TB1 TB2 TB3 VDDL 0 timing_slice_load
+xload1 INITD RPD END TB0 TB1 TB2 TB3 VDDL 0 timing_slice_load
+xload2 INITD RPD END TB0 TB1 TB2 TB3 VDDL 0 timing_slice_load
+xload3 INITD RPD END TB0 TB1 TB2 TB3 VDDL 0 timing_slice_load
+xload4 INITD RPD END TB0 TB1 TB2 TB3 VDDL 0 timing_slice_load
+xload5 INITD RPD END TB0 TB1 TB2 TB3 VDDL 0 timing_slice_load
+xload6 INITD RPD END TB0 TB1 TB2 TB3 VDDL 0 timing_slice_load
+xload7 INITD RPD END TB0 TB1 TB2 TB3 VDDL 0 timing_slice_load
+xloadr INITR RPR ENR TB0 TB1 TB2 TB3 VDDL 0 timing_slice_load
+
+* replica column and its select wires
+vblr BLR 0 {vdd}
+xreplica BLR WLE WLP VCG VCGP 0 vicra_replica
+cwle WLE 0 10f
+cwlp WLP 0 10f
 
 .control
 set num_threads=1
-save CLK vddt INITD RPD END INITR RPR ENR i(VDDT)
-tran 0.5n 7100n
-let half = mean(v(vddt))/2
-* read at rise 5: pulse 20 to 60 ns, rp up 2 ns or more after init, en down before init
-meas tran initd_rise when v(INITD)=half rise=1 td=5095n
-meas tran initd_fall when v(INITD)=half fall=1 td=5095n
-meas tran rpd_fall when v(RPD)=half fall=1 td=5095n
-meas tran rpd_rise when v(RPD)=half rise=1 td=5095n
-meas tran end_fall when v(END)=half fall=1 td=5095n
+save CLK VDDL INITD RPD END INITR RPR ENR i(vddt)
+tran 0.5n 6.06u
+let half = mean(v(VDDL))/2
+
+* clock rises 1 to 5
+meas tran clk1 when v(CLK)=half rise=2
+meas tran clk2 when v(CLK)=half rise=3
+meas tran clk3 when v(CLK)=half rise=4
+meas tran clk4 when v(CLK)=half rise=5
+meas tran clk5 when v(CLK)=half rise=6
+
+* data read at rise 5: pulse 20 to 60 ns, rp up 2 ns or more after init, en down 3 ns before init
+meas tran initd_rise when v(INITD)=half rise=1 td=5.09u
+meas tran initd_fall when v(INITD)=half fall=1 td=5.09u
+meas tran rpd_fall when v(RPD)=half fall=1 td=5.09u
+meas tran rpd_rise when v(RPD)=half rise=1 td=5.09u
+meas tran end_fall when v(END)=half fall=1 td=5.09u
 let initd_width = initd_fall - initd_rise
 let rpd_after_initd = rpd_rise - initd_fall
 let rpd_fall_after_initd_rise = rpd_fall - initd_rise
 let end_ahead_of_initd = initd_rise - end_fall
 print initd_width rpd_after_initd rpd_fall_after_initd_rise end_ahead_of_initd
-* the single read of cycle 0 runs from rise 1 to rise 2 only
-meas tran idle_initd_rise when v(INITD)=half rise=1 td=2095n
-meas tran idle_end_fall when v(END)=half fall=1 td=2095n
-meas tran end_first_rise when v(END)=half rise=1 td=102n
-meas tran end_second_rise when v(END)=half rise=2 td=102n
+
+* data channel to idle at rise 3, back at rise 4
+meas tran idle_initd_rise when v(INITD)=half rise=1 td=3.09u
+meas tran idle_end_fall when v(END)=half fall=1 td=3.09u
 let end_ahead_of_idle_initd = idle_initd_rise - idle_end_fall
-print end_ahead_of_idle_initd end_first_rise end_second_rise
-* hold cycles at rises 2 and 3 must keep INITR low and RPR high
-meas tran initr_hold_max max v(INITR) from=2095n to=3400n
-meas tran rpr_hold_min min v(RPR) from=2095n to=3400n
-meas tran initr_rise when v(INITR)=half rise=1 td=4095n
-meas tran initr_fall when v(INITR)=half fall=1 td=4095n
+meas tran wake_initd_min min v(INITD) from=4.095u to=4.118u
+meas tran wake_initd_fall when v(INITD)=half fall=1 td=4.09u
+meas tran wake_rpd_rise when v(RPD)=half rise=1 td=4.09u
+print end_ahead_of_idle_initd wake_initd_min
+
+* replica: reset at rise 1, held at rise 2, '0' read at rise 3, idle at rise 4
+meas tran wake_initr_min min v(INITR) from=1.095u to=1.118u
+meas tran initr_hold_max max v(INITR) from=2.095u to=2.4u
+meas tran rpr_hold_min min v(RPR) from=2.095u to=2.4u
+meas tran initr_rise when v(INITR)=half rise=1 td=3.09u
+meas tran initr_fall when v(INITR)=half fall=1 td=3.09u
+meas tran rpr_rise when v(RPR)=half rise=1 td=3.09u
+meas tran enr_fall when v(ENR)=half fall=1 td=3.09u
+meas tran idle_initr_rise when v(INITR)=half rise=1 td=4.09u
+meas tran idle_enr_fall when v(ENR)=half fall=1 td=4.09u
 let initr_width = initr_fall - initr_rise
-print initr_hold_max rpr_hold_min initr_width
-* supply current with the data channel reading every cycle
-meas tran idd avg i(VDDT) from=6050n to=7050n
-let idd_ua = -idd*1e6
-print idd_ua
+let rpr_after_initr = rpr_rise - initr_fall
+let enr_ahead_of_initr = initr_rise - enr_fall
+let enr_ahead_of_idle_initr = idle_initr_rise - idle_enr_fall
+print wake_initr_min initr_hold_max rpr_hold_min initr_width rpr_after_initr enr_ahead_of_initr enr_ahead_of_idle_initr
+
+* rp rise after the clock rise, for the word-line setup
+compose rises values rpd_rise-clk5 wake_rpd_rise-clk4 rpr_rise-clk3
+let rp_rise_min = vecmin(rises)
+let rp_rise_max = vecmax(rises)
+print rp_rise_min rp_rise_max
+
+* one read cycle of the data channel with the replica idle
+meas tran charge integ i(vddt) from=5.05u to=6.05u
+let q_bit = -charge/8
+print q_bit
 .endc
 
 .end
