@@ -25,14 +25,14 @@ XS1 VDD TB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=
 XS2 VDD TB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS3 VDD TB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* met2 across a 27 um slice
-cinit INIT VSS 3.3f
-crpi RPI VSS 3.3f
-cen EN VSS 3.3f
-ctb0 TB0 VSS 3.3f
-ctb1 TB1 VSS 3.3f
-ctb2 TB2 VSS 3.3f
-ctb3 TB3 VSS 3.3f
+* wire of one drawn slice, per net from its extraction
+cinit INIT VSS 6.1f
+crpi RPI VSS 6.5f
+cen EN VSS 6.3f
+ctb0 TB0 VSS 5.0f
+ctb1 TB1 VSS 6.7f
+ctb2 TB2 VSS 6.7f
+ctb3 TB3 VSS 4.8f
 .ends timing_slice_load
 
 * supplies, the block on its own metered source

@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", ""))
 LIBRARY = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
 PARALLEL = 3
@@ -408,6 +408,9 @@ def main():
     folder = Path(arguments.folder).resolve()
     blocks = [arguments.block] if arguments.block else list(LIMITS)
     folder.mkdir(parents=True, exist_ok=True)
+    if not os.environ.get("PDK_ROOT") or not LIBRARY.is_file():
+        print(f"crossings: no sky130A under PDK_ROOT ({LIBRARY} is missing)", file=sys.stderr)
+        return 2
     if not CONTROLLER.is_file():
         print(f"crossings: {CONTROLLER} is missing, run make ctrl first", file=sys.stderr)
         return 2
