@@ -243,3 +243,151 @@ the logic bench and the flow's reports.
        channel's read-pulse gate and is caught by the read-current row, which
        runs at tt alone.
      - The sign-off run's fault rp_gate_onto_init, and its ngspice time.
+
+Review of the signed-off release
+--------------------------------
+
+Read from a clean-clone CI run of release 1, from its cells, layout script and
+extraction, from one-off decks at one corner, from a run of the README's commands
+on a new machine, and from read cases that the project's benches never use. Those
+read cases (other patterns and rows, row changes every cycle, 640 kHz, two more
+crossings and the two new skewed corners) read without error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The latch decides when EN falls after the CLK rise that ends the read, but
+       the datasheet and the model took the CLK fall. A slice with TB0 off and a
+       170 nA sink on BL at tt is above the trip at the fall, crosses it at
+       745 ns and reads '0', where the model read '1'. The margin bench took the
+       '1' at EN's rise.
+     - serious
+     - The circuit is kept. The model takes each line's level at EN's fall, the
+       margin bench and the byte checker take the '1' there, and the README and
+       datasheet say so.
+     - The read-contract cases in tests/cases (a line that crosses the trip
+       between the fall and the next rise, and one that stays above it,
+       transistors against the model), run by ``make test``; the byte checker's
+       test of a '1' that droops after the fall.
+   * - V2
+     - EN fell only 0.72 ns ahead of INIT at ff, 1.98 V, 0 C, a crossing that the
+       byte bench never runs.
+     - serious
+     - The clock reaches the INIT pulse through a long-channel pair, and ACT is
+       latched while the pulse is high, so only EN's fall races the pulse's start.
+     - The timing bench at every corner (row en_init_gap, at least 3 ns) and the
+       timing block at the fourteen crossings of ``make crossings``.
+   * - V3
+     - The skewed corners were swapped. The kit's sf trips the inverters lowest
+       and fs highest, so no corner paired the highest trip with the low MIM.
+     - serious
+     - The locked corners are now fs_hot (fs, 1.5 V, 70 C, low R and C) and
+       sf_cold (sf, 1.98 V, 0 C, high R and C). fs_cold and sf_hot stay among the
+       crossings.
+     - Every bench at the five corners; crossings 9 and 14.
+   * - V4
+     - The calibration cannot see the leakage that it trims. The hold test needs
+       about 10 nA of net current to fail and the replica leaks about 0.1 nA, so
+       code 1 is the result at every corner.
+     - minor
+     - None in the circuit. This follows from the specification's 8 us window
+       and its LSB rule. The known-answer case shows the keeper and the trim at
+       work.
+     - The cal bench prints the replica's leakage over a data column's
+       (cal.leak_r_over_leak) at every corner; the known-answer case.
+   * - V5
+     - C_R was 4 to 5 times C_S and 59% of the read charge.
+     - serious
+     - The data slice's C_R is the smallest square cap_mim_m3_1 with C_R at least
+       2.2 C_S at the low MIM corner (6 x 6 um, 75.6 fF typical). The replica
+       slice keeps the 7.75 um MIM as its own variant.
+     - The cal bench's C_R, C_S and V_start at every corner; the current rows and
+       the project's rows read_current_budget and low_power_budget; the margin
+       row.
+   * - V6
+     - The read contract given to a user was incomplete. The word-line deadline
+       was quoted from the latest RP rise, IREF's settling before RST_N and the
+       V_CG and V_CGP levels were not stated, DOUT's delay was that of the
+       co-simulation bridges, a missing tool failed deep in build/, and the case
+       decks named the kit's path.
+     - serious
+     - The word line's setup is quoted from the earliest RP rise over the corners
+       and crossings and its hold until EN has fallen. The pin table gives the
+       levels and the power-up order. DOUT's delay comes from the routed
+       controller at the flow's slow and fast corners. ``make typ`` and ``make
+       test`` check their tools and the kit first, and the case decks take the
+       kit from PDK_ROOT.
+     - tests/test_tools.py (a missing ngspice, a missing Magic, a wrong and an
+       unset PDK_ROOT); the timing bench's rp_rise_min_ns; the flow bench's
+       dout_delay_max_ns and dout_delay_min_ns.
+   * - V-minor
+     - The DAC's end dummies were not at the units' pitch and had their gates on
+       VDD. cal.py took C_SR with the MIM alone but C_S with the drawn coupling.
+       The replica slice cannot abut the data slices as drawn.
+     - minor
+     - The dummies are drawn as units on the units' poly, drain tied to source at
+       VDD, and are in vicra_dac's schematic. C_SR is taken from the replica
+       slice's own coupling. The replica slice is drawn with the core in the
+       next release.
+     - LVS of the slice; the cal bench's c_r_replica_ff and c_sr_ff; the core's
+       configuration, listed in signoff/pending until it exists.
+
+Review of the release 2 plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A 1 nA power-down budget is below the slices' own leakage (0.43 nA an
+       idle slice at ff_hot).
+     - serious
+     - The power-down budget is at most 1 nA at tt and 10 nA at ff_hot, with
+       IREF off.
+     - Later: the power-down deck of the modes, which are not built in this
+       release.
+   * - P2
+     - Halving the pulse generator's gate area halves INIT, and RP then rises
+       before a word line that keeps to the old contract has settled.
+     - serious
+     - The pulse generator keeps its gate area and tail. The INIT driver is sized
+       to eight 1 um reset gates, and the word-line setup is quoted from the
+       earliest RP rise measured after the change.
+     - The timing bench's init_width_ns and rp_rise_min_ns at every corner, and
+       the timing block at the crossings.
+   * - P3
+     - Corners added for the skew, and 4 MHz current runs at every corner, would
+       break the run time.
+     - serious
+     - The skewed corners are replaced, not added. The 4 MHz reads join the
+       existing schedules in the next release.
+     - CI's ngspice time by bench; the 4 MHz reads later, with the modes.
+   * - P4
+     - A read during a wake-up wait would be dropped without a sign.
+     - serious
+     - No wait after power-down; reads run from the first rise after PD falls.
+     - Later: the first read after power-down at 125 kHz, ff_hot, with the
+       modes.
+   * - P-minor
+     - The replica slice needs its own C_R, the model must carry the current
+       through INV1 and the sensing inverter while a '1' rests near the trip,
+       the flow must also be timed at 250 ns, CLK must run two rises after PD
+       rises, and the 3 ns gap moves RP at ss_cold later.
+     - minor
+     - The replica slice keeps the 125 fF C_R. The model adds the rest current
+       of a '1'. The 250 ns timing and the PD clock rule come with the modes.
+     - The cal bench's blr_start_over_trip_mv; model_current at every corner;
+       the timing bench's rp_rise_max_ns at ss_cold. The flow at 250 ns later.
