@@ -163,3 +163,37 @@ an empty stretch. At 0.90 V RP did not rise within the 1 MHz cycle at all, and t
 check stopped there too. Such a read was never sensed, so it now counts as eight
 errors, and the check's tests cover both cases. The two points then gave 72
 errors at 1 MHz and none at 125 kHz.
+
+Smaller MIM against metal3 rules
+--------------------------------
+The first DRC of the slice with a 6 x 6 um MIM (``signoff run
+signoff/vicra_sa.toml --only drc,lvs,pex``) failed capm.2b_a, capm.11, m3.3cd and
+met3.3d. The smaller capacitor sat 0.6 um from BL's via stack, with LIM's metal3
+beside it. LIM now leaves metal3 above the capacitor and comes down on metal2,
+BL's stack moved west, and the bottom plate sits 1.5 um from BL's metal3.
+
+Dummy DAC units in LVS
+----------------------
+With their gates on the units' poly, the DAC's end dummies are no longer dropped
+as shorted devices, and the first ``make lvs`` of the redrawn slice found 20
+pfets against 19 (the two dummies merged as parallel devices). vicra_dac's
+schematic now holds the two dummies, gate on PBIAS and drain, source and bulk on
+VDD.
+
+EN ahead of INIT by less than 1 ns
+----------------------------------
+The first runs of the timing bench on release 1's timing block gave an EN-to-INIT
+gap of 1.10 ns at tt and 0.76 ns at ff, 1.98 V, 0 C. INIT started a few gate
+delays after EN's fall, with two 1 um inverters as the only delay. The clock now
+reaches the pulse gate through a long-channel pair in which only the device on
+the timed edge is long, and ACT is latched while the pulse is high, so EN's fall
+against the pulse's start is the only race left. A first pair at L = 5 um gave
+14.5 ns at ss, 1.5 V, 0 C and RP at 81.7 ns; 4.5 um gives about 4 ns at ff,
+1.98 V, 0 C and 12.5 ns at ss_cold.
+
+Coarse time step in the timing bench
+------------------------------------
+Capping the timing bench's step at 2 ns (to bring it near 20 s a corner) read RP
+after INIT as 0.26 ns against 3.7 ns at ff_hot and moved the charge at tt by
+2 fC, and a 1 ns cap still moved the gap by 0.5 ns. The deck keeps a 0.5 ns cap,
+and takes 27 to 31 s a corner.
