@@ -436,6 +436,57 @@ def blocks_result(path, vdd):
     return out
 
 
+REST_POINTS = 200
+REST_VECTORS = ["v(blrest)", "i(vrestlow)", "i(vresthigh)"]
+
+
+def rest_deck(header, netlist, vdd):
+    return f"""model rest: supply current of a slice against its line's level, EN low and high
+{cal.includes(header, netlist)}
+vsupply VDD 0 {{vdd}}
+
+* RP high and INIT low as in a read; trim 0 and PBIAS at VDD, so no DAC current
+* reaches the line and the keeper's charge stays out of the figure
+vrestlow VDDLOW 0 {{vdd}}
+vresthigh VDDHIGH 0 {{vdd}}
+xsalow BLREST VDD 0 0 VDD VDD VDD VDD VDD QLOW VDDLOW 0 vicra_sa
+xsahigh BLREST VDD 0 VDD VDD VDD VDD VDD VDD QHIGH VDDHIGH 0 vicra_sa
+vblrest BLREST 0 0
+
+.control
+set num_threads=1
+dc vblrest 0 {vdd} {vdd / REST_POINTS}
+set wr_singlescale
+set wr_vecnames
+wrdata rest.txt {" ".join(REST_VECTORS)}
+rusage time
+.endc
+.end
+"""
+
+
+def rest_result(path, vdd):
+    """Supply current of a slice against its line's level, less that at ground,
+    with EN low and high, as the model's table."""
+    columns, _ = read_table(path, REST_VECTORS)
+    levels = columns["v(blrest)"]
+    if len(levels) != REST_POINTS + 1 or abs(levels[0]) > 1e-9 or abs(levels[-1] - vdd) > 1e-6:
+        raise BenchError(f"rest.sp: the sweep has {len(levels)} points from {levels[0]} to {levels[-1]} V")
+    low = [-(i - columns["i(vrestlow)"][0]) for i in columns["i(vrestlow)"]]
+    high = [-(i - columns["i(vresthigh)"][0]) for i in columns["i(vresthigh)"]]
+    if max(high) <= 0 or max(low) <= 0:
+        raise BenchError("rest.sp: no current through the inverters at any level")
+    return {"levels": levels, "low": low, "high": high}
+
+
+def rest_table(rest):
+    return ",".join(f"{v:.5f}:{a:.4e}:{b:.4e}" for v, a, b in zip(rest["levels"], rest["low"], rest["high"]))
+
+
+def rest_at(rest, level, name):
+    return value_at(rest["levels"], rest[name], level)
+
+
 QUIET_HIGH = (2.5e-6, 3.9e-6)
 QUIET_LOW = (4.5e-6, 5.9e-6)
 
@@ -522,7 +573,7 @@ def model_events(plan, t_rp_ns):
     return "".join(f"{when:.3f} {kind} {value}\n" for when, kind, value in events)
 
 
-def run_model(folder, plan, parameters):
+def run_model(folder, plan, parameters, table):
     binary = Path(folder).resolve() / "model_tb.vvp"
     command = [IVERILOG, "-g2012", "-Wall", "-o", str(binary)]
     compiled = subprocess.run(command + [str(ROOT / source) for source in MODEL_SOURCES],
@@ -532,6 +583,7 @@ def run_model(folder, plan, parameters):
         raise BenchError("iverilog: " + said.replace("\n", " | "))
     (Path(folder) / "model_events.txt").write_text(model_events(plan, parameters["t_rp"]))
     plusargs = [f"+{name}={value:.9e}" for name, value in parameters.items()]
+    plusargs.append(f"+rest_table={table}")
     (Path(folder) / "model_plusargs.txt").write_text("\n".join(plusargs) + "\n")
     result = subprocess.run([VVP, "-n", str(binary), "+events=model_events.txt"] + plusargs,
                             cwd=folder, capture_output=True, text=True, timeout=600)
@@ -643,6 +695,8 @@ def main():
         blocks = blocks_result(Path(folder) / "blocks.txt", vdd)
         run_deck(trip_deck(header, netlist), folder, "trip")
         v_trip = cal.sense_trip(Path(folder) / "trip.txt")
+        run_deck(rest_deck(header, netlist, vdd), folder, "rest")
+        rest = rest_result(Path(folder) / "rest.txt", vdd)
         byte_done()
         byte = byte_result(Path(folder) / "byte.txt", plan)
         run_deck(lines_deck(header, netlist, byte["code"]), folder, "lines")
@@ -668,7 +722,7 @@ def main():
             "v_trip": v_trip,
             "t_rp": lines["t_rp"] * 1e9,
         }
-        model = run_model(folder, plan, parameters)
+        model = run_model(folder, plan, parameters, rest_table(rest))
     except (CalError, WaveError, BenchError, OSError, subprocess.SubprocessError,
             argparse.ArgumentTypeError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -696,6 +750,8 @@ def main():
         "v_start_v": blocks["v_start"],
         "v_start_r_v": blocks["v_start_r"],
         "t_rp_ns": parameters["t_rp"],
+        "i_rest_start_low_na": rest_at(rest, blocks["v_start"], "low") * 1e9,
+        "i_rest_start_high_na": rest_at(rest, blocks["v_start"], "high") * 1e9,
     }
     errors = {}
     for label in LABELS:

@@ -34,6 +34,11 @@ module vicra_macro (
     real v_trip;      // sensing inverter
     real t_rp;        // CLK rise to RP rise
 
+    // current through INV1 and the sensing inverter against the line's level,
+    // with EN low and with EN high, and its integral over the level
+    real rest_level[$], rest_low[$], rest_high[$];
+    real rest_area_low[$], rest_area_high[$];
+
     function automatic real parameter_value(input string name);
         real value;
         if (!$value$plusargs({name, "=%f"}, value))
@@ -56,7 +61,42 @@ module vicra_macro (
         i_cell_r = parameter_value("i_cell_r");
         v_trip   = parameter_value("v_trip");
         t_rp     = parameter_value("t_rp");
+        read_rest_table();
     end
+
+    // +rest_table=level:low:high,level:low:high,... in rising levels, from 0 to VDD
+    task automatic read_rest_table();
+        string text, entry;
+        real   level, low, high;
+        int    first;
+
+        if (!$value$plusargs("rest_table=%s", text))
+            $fatal(1, "vicra_macro: no +rest_table= given");
+        first = 0;
+        for (int i = 0; i <= text.len(); i++)
+            if (i == text.len() || text[i] == ",") begin
+                entry = text.substr(first, i - 1);
+                if ($sscanf(entry, "%f:%f:%f", level, low, high) != 3)
+                    $fatal(1, "vicra_macro: unreadable rest current entry '%s'", entry);
+                if (rest_level.size() > 0 && level <= rest_level[$])
+                    $fatal(1, "vicra_macro: rest current levels must rise, at '%s'", entry);
+                rest_level.push_back(level);
+                rest_low.push_back(low);
+                rest_high.push_back(high);
+                first = i + 1;
+            end
+        if (rest_level.size() < 2 || rest_level[0] > 1e-6 || rest_level[$] < vdd - 1e-6)
+            $fatal(1, "vicra_macro: the rest current table must span 0 to %.3f V", vdd);
+
+        rest_area_low.push_back(0.0);
+        rest_area_high.push_back(0.0);
+        for (int k = 1; k < rest_level.size(); k++) begin
+            rest_area_low.push_back(rest_area_low[k - 1]
+                                    + (rest_low[k - 1] + rest_low[k]) / 2 * (rest_level[k] - rest_level[k - 1]));
+            rest_area_high.push_back(rest_area_high[k - 1]
+                                     + (rest_high[k - 1] + rest_high[k]) / 2 * (rest_level[k] - rest_level[k - 1]));
+        end
+    endtask
 
     // equations
     function automatic real v_start(input real c_line);
@@ -68,10 +108,67 @@ module vicra_macro (
     endfunction
 
     // A line starts at V_start and moves with the net current into C_R + C_S.
-    function automatic real level(input real start, input real slope, input real since);
+    function automatic real level_at(input real start, input real slope, input real since, input real t);
         real v;
-        v = start + slope * ($realtime - since) * 1e-9;
+        v = start + slope * (t - since) * 1e-9;
         return (v < 0.0) ? 0.0 : (v > vdd) ? vdd : v;
+    endfunction
+
+    function automatic real level(input real start, input real slope, input real since);
+        return level_at(start, slope, since, $realtime);
+    endfunction
+
+    // Time in ns, from now, at which the line crosses the trip, or -1 if it does not.
+    function automatic real crossing_delay(input real start, input real slope, input real since);
+        real now_level, when;
+        now_level = level(start, slope, since);
+        if (slope == 0.0 || (now_level > v_trip) == (slope > 0.0))
+            return -1.0;
+        when = since + (v_trip - start) / slope * 1e9;
+        return (when > $realtime) ? when - $realtime : -1.0;
+    endfunction
+
+    // rest current
+    function automatic real rest_current(input real v, input bit en);
+        int k;
+        real share;
+        for (k = 1; k < rest_level.size() - 1 && rest_level[k] < v; k++)
+            ;
+        share = (v - rest_level[k - 1]) / (rest_level[k] - rest_level[k - 1]);
+        return en ? rest_high[k - 1] + share * (rest_high[k] - rest_high[k - 1])
+                  : rest_low[k - 1] + share * (rest_low[k] - rest_low[k - 1]);
+    endfunction
+
+    // integral of the rest current over the level from 0 to v, in A V
+    function automatic real rest_area(input real v, input bit en);
+        int k;
+        real low, step;
+        for (k = 1; k < rest_level.size() - 1 && rest_level[k] < v; k++)
+            ;
+        low = rest_current(rest_level[k - 1], en);
+        step = v - rest_level[k - 1];
+        return (en ? rest_area_high[k - 1] : rest_area_low[k - 1])
+               + (low + rest_current(v, en)) / 2 * step;
+    endfunction
+
+    // Charge of the rest current from t0 to t1 (ns) along a line. Over the
+    // stretch where the line moves, dt = dV / slope, so the charge is the area
+    // under the table over the slope; at a rail the current is constant.
+    function automatic real rest_charge(input real start, input real slope, input real since,
+                                        input real t0, input real t1, input bit en);
+        real v0, v1, rail_time, moving_end;
+        if (t1 <= t0)
+            return 0.0;
+        v0 = level_at(start, slope, since, t0);
+        v1 = level_at(start, slope, since, t1);
+        // a line that barely moves would lose the area to rounding
+        if (v1 - v0 < 1e-6 && v0 - v1 < 1e-6)
+            return rest_current((v0 + v1) / 2, en) * (t1 - t0) * 1e-9;
+        rail_time = since + ((slope > 0.0 ? vdd : 0.0) - start) / slope * 1e9;
+        moving_end = (rail_time < t1) ? ((rail_time > t0) ? rail_time : t0) : t1;
+        v1 = level_at(start, slope, since, moving_end);
+        return (rest_area(v1, en) - rest_area(v0, en)) / slope
+               + rest_current(v1, en) * (t1 - moving_end) * 1e-9;
     endfunction
 
     // The keeper lifts C_R + C_S from V_start with I_ref less the leakage, and
@@ -95,21 +192,31 @@ module vicra_macro (
         {act_d_l, stb_d_l, act_r_l, hold_r_l, stb_r_l, wle_l, wlp_l}
             <= {act_d, stb_d, act_r, hold_r, stb_r, wle, wlp};
 
+    // EN of each channel is NOR(stb_b, clock): high through the low half of a
+    // strobed cycle, falling at the rise that ends it
+    wire en_d = stb_d_l && !clk;
+    wire en_r = stb_r_l && !clk;
+
     // data slices
     real start_d[8], slope_d[8];
-    real since_d = 0.0;
+    real since_d = 0.0, en_since_d = 0.0;
     bit  reading = 1'b0;
     bit  one[8];
+
+    always @(posedge en_d)
+        en_since_d = $realtime;
 
     always @(posedge clk) begin
         // INIT ends the last read. The keeper's charge into C_R flows back through
         // the RP driver while RP is high, so the supply keeps only the C_S share.
         // RP is still high for part of INIT's edge, which recharges c_init.
         if (reading)
-            foreach (one[b])
+            foreach (one[b]) begin
                 if (one[b])
                     q_events += keeper_charge(start_d[b], slope_d[b], since_d) * c_s / (c_r + c_s)
                                 + c_init * level(start_d[b], slope_d[b], since_d);
+                q_events += rest_charge_of_read(start_d[b], slope_d[b]);
+            end
         reading = 1'b0;
         foreach (start_d[b])
             start_d[b] = 0.0;
@@ -134,6 +241,15 @@ module vicra_macro (
         end
     end
 
+    // rest current of one line from RP's rise to now, with EN high from its
+    // rise if it rose during the read
+    function automatic real rest_charge_of_read(input real start, input real slope);
+        real en_from;
+        en_from = (en_since_d > since_d) ? en_since_d : $realtime;
+        return rest_charge(start, slope, since_d, since_d, en_from, 1'b0)
+               + rest_charge(start, slope, since_d, en_from, $realtime, 1'b1);
+    endfunction
+
     // replica slice
     // Its supply charge is left out, because it reads only during calibration,
     // which no current figure covers.
@@ -155,17 +271,42 @@ module vicra_macro (
         end
     end
 
-    // strobes on the CLK fall
-    // The latches power up unknown, so the controller must never pass them on
-    // before a strobe.
+    // latches
+    // While EN is high the clocked inverter drives the latch, so Q follows the
+    // line and flips where the line crosses the trip. EN falls at the rise that
+    // ends the read, and the latch keeps that decision, so Q is settled before
+    // the controller samples it on the same rise. The latches power up unknown,
+    // so the controller must never pass them on before a strobe.
     initial {q, qr} = 'x;
 
-    always @(negedge clk) begin
-        if (stb_d_l)
-            foreach (q[b])
-                q[b] <= level(start_d[b], slope_d[b], since_d) > v_trip;
-        if (stb_r_l)
-            qr <= level(start_r, slope_r, since_r) > v_trip;
+    for (genvar b = 0; b < 8; b++) begin : data_latch
+        real wait_ns;
+
+        always @(posedge en_d) begin
+            q[b] = level(start_d[b], slope_d[b], since_d) > v_trip;
+            wait_ns = crossing_delay(start_d[b], slope_d[b], since_d);
+            if (wait_ns >= 0.0) begin
+                fork
+                    #(wait_ns) q[b] = slope_d[b] > 0.0;
+                    @(negedge en_d);
+                join_any
+                disable fork;
+            end
+        end
+    end
+
+    real wait_r;
+
+    always @(posedge en_r) begin
+        qr = level(start_r, slope_r, since_r) > v_trip;
+        wait_r = crossing_delay(start_r, slope_r, since_r);
+        if (wait_r >= 0.0) begin
+            fork
+                #(wait_r) qr = slope_r > 0.0;
+                @(negedge en_r);
+            join_any
+            disable fork;
+        end
     end
 
 endmodule
