@@ -437,20 +437,20 @@ def blocks_result(path, vdd):
 
 
 REST_POINTS = 200
-REST_VECTORS = ["v(blrest)", "i(vrestlow)", "i(vresthigh)"]
+REST_VECTORS = ["v(blrest)", "i(vrestkeeper)", "i(vrestout)"]
 
 
 def rest_deck(header, netlist, vdd):
-    return f"""model rest: supply current of a slice against its line's level, EN low and high
+    return f"""model rest: supply current of a slice's keeper and output stage against its line's level
 {cal.includes(header, netlist)}
-vsupply VDD 0 {{vdd}}
 
-* RP high and INIT low as in a read; trim 0 and PBIAS at VDD, so no DAC current
-* reaches the line and the keeper's charge stays out of the figure
-vrestlow VDDLOW 0 {{vdd}}
-vresthigh VDDHIGH 0 {{vdd}}
-xsalow BLREST VDD 0 0 VDD VDD VDD VDD VDD QLOW VDDLOW 0 vicra_sa
-xsahigh BLREST VDD 0 VDD VDD VDD VDD VDD VDD QHIGH VDDHIGH 0 vicra_sa
+* The keeper's LIM floats, so no DAC current reaches the line. The output stage
+* is enabled, because with EN low its latch can settle midway at an operating
+* point and draw microamps, while its clocked inverter draws nothing.
+vrestkeeper VDDKEEPER 0 {{vdd}}
+vrestout VDDOUT 0 {{vdd}}
+xkeeper BLREST LIMREST VDDKEEPER 0 vicra_keeper
+xout BLREST VDDOUT QREST VDDOUT 0 vicra_out
 vblrest BLREST 0 0
 
 .control
@@ -466,17 +466,17 @@ rusage time
 
 
 def rest_result(path, vdd):
-    """Supply current of a slice against its line's level, less that at ground,
-    with EN low and high, as the model's table."""
+    """Supply current against the line's level, less that at ground: INV1
+    alone with EN low, and INV1 and the sensing inverter with EN high."""
     columns, _ = read_table(path, REST_VECTORS)
     levels = columns["v(blrest)"]
     if len(levels) != REST_POINTS + 1 or abs(levels[0]) > 1e-9 or abs(levels[-1] - vdd) > 1e-6:
         raise BenchError(f"rest.sp: the sweep has {len(levels)} points from {levels[0]} to {levels[-1]} V")
-    low = [-(i - columns["i(vrestlow)"][0]) for i in columns["i(vrestlow)"]]
-    high = [-(i - columns["i(vresthigh)"][0]) for i in columns["i(vresthigh)"]]
-    if max(high) <= 0 or max(low) <= 0:
+    keeper = [-(i - columns["i(vrestkeeper)"][0]) for i in columns["i(vrestkeeper)"]]
+    output = [-(i - columns["i(vrestout)"][0]) for i in columns["i(vrestout)"]]
+    if max(keeper) <= 0 or max(output) <= 0:
         raise BenchError("rest.sp: no current through the inverters at any level")
-    return {"levels": levels, "low": low, "high": high}
+    return {"levels": levels, "low": keeper, "high": [a + b for a, b in zip(keeper, output)]}
 
 
 def rest_table(rest):
