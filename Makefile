@@ -13,6 +13,7 @@ include mk/layout.mk
 include mk/logic.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/contract.mk
 include mk/datasheet.mk
 
 build: tools ctrl check-stimulus layout
@@ -64,6 +65,7 @@ unit-test:
 	$(PYTHON) tests/test_tools.py
 
 test: tools build unit-test ctrl-test
+	$(PYTHON) tests/contract.py
 	$(PYTHON) tests/run_cases.py
 
 signoff: build
