@@ -335,7 +335,7 @@ def lines_result(path, vdd):
             "v_end": v_end, "t_rp": rp[1] - clock[1]}
 
 
-BLOCK_VECTORS = ["v(rpis)", "v(bld)", "v(blr)", "v(colcell)", "v(blrcell)",
+BLOCK_VECTORS = ["v(rpis)", "v(bld)", "v(blr)", "v(colcell)", "v(blrcell)", "v(qrcr)",
                  "i(vlim)", "i(vcolleak)", "i(vblrleak)", "i(vcolcell)", "i(vblrcell)"]
 SWEEP = (0.2e-6, 2.2e-6)
 AVERAGE = (2.3e-6, 2.6e-6)
@@ -377,6 +377,12 @@ xsad BLD RPIS INITS ENOFF IREF VDD VDD VDD VDD QD VDD 0 vicra_sa
 {cal.column("start", "BLD", "VCGP")}
 xsar BLR RPIS INITS ENOFF IREF VDD VDD VDD VDD QR VDD 0 vicra_sa_replica
 xreplica BLR WLOFF WLSEL VCG VCGP 0 vicra_replica
+* the replica slice's coupling, its line held at ground, taken across RP's rise
+xsarcr BLRCR RPIS INITS ENOFF IREF VDD VDD VDD VDD QRC VDD 0 vicra_sa_replica
+vblrcr BLRCR 0 0
+{integrator("rcr", "vblrcr")}
+.ic v(QRCR)=0
+
 venoff ENOFF 0 0
 vinit INITSRC 0 pwl(0 {{vdd}} 1u {{vdd}} 1.001u 0)
 rinit INITSRC INITS 1k
@@ -421,9 +427,14 @@ def blocks_result(path, vdd):
     for name, level in (("data", v_start), ("replica", v_start_r)):
         if not 0 < level < vdd:
             raise BenchError(f"V_start of the {name} line is {level} V")
+    charge = columns["v(qrcr)"]
+    c_r_r = (value_at(time, charge, rp - WINDOW_LEAD) - value_at(time, charge, rp + START_SETTLE)) / vdd
+    if not c_r_r > 0:
+        raise BenchError(f"blocks.sp: the replica slice's coupling is {c_r_r} F")
     out = {
         "v_start": v_start,
         "v_start_r": v_start_r,
+        "c_r_r": c_r_r,
         "i_lsb": average(time, columns["i(vlim)"], *AVERAGE),
         "i_leak": -average(time, columns["i(vcolleak)"], *AVERAGE),
         "i_leak_r": -average(time, columns["i(vblrleak)"], *AVERAGE),
@@ -710,7 +721,8 @@ def main():
             "vdd": vdd,
             "c_r": c_r,
             "c_s": c_r * (vdd - blocks["v_start"]) / blocks["v_start"],
-            "c_sr": c_r * (vdd - blocks["v_start_r"]) / blocks["v_start_r"],
+            "c_sr": blocks["c_r_r"] * (vdd - blocks["v_start_r"]) / blocks["v_start_r"],
+            "c_r_r": blocks["c_r_r"],
             "c_p": lines["c_p_slice"] + lines["c_p_timing"],
             "c_init": lines["c_init"],
             "i_lsb": blocks["i_lsb"],
@@ -735,6 +747,7 @@ def main():
         "c_r_ff": parameters["c_r"] * 1e15,
         "c_s_ff": parameters["c_s"] * 1e15,
         "c_sr_ff": parameters["c_sr"] * 1e15,
+        "c_r_r_ff": parameters["c_r_r"] * 1e15,
         "c_p_ff": parameters["c_p"] * 1e15,
         "c_p_slice_ff": lines["c_p_slice"] * 1e15,
         "c_p_timing_ff": lines["c_p_timing"] * 1e15,

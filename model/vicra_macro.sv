@@ -23,6 +23,7 @@ module vicra_macro (
     real c_r;         // reading capacitor
     real c_s;         // data bit line
     real c_sr;        // replica bit line with its programmed cells selected
+    real c_r_r;       // the replica slice's own reading capacitor
     real c_p;         // RP driver and shared lines, switched each read, per bit
     real c_init;      // recharged from VDD, per volt of a '1', while INIT empties it
     real i_lsb;       // DAC unit
@@ -51,6 +52,7 @@ module vicra_macro (
         c_r      = parameter_value("c_r");
         c_s      = parameter_value("c_s");
         c_sr     = parameter_value("c_sr");
+        c_r_r    = parameter_value("c_r_r");
         c_p      = parameter_value("c_p");
         c_init   = parameter_value("c_init");
         i_lsb    = parameter_value("i_lsb");
@@ -101,6 +103,10 @@ module vicra_macro (
     // equations
     function automatic real v_start(input real c_line);
         return vdd * c_r / (c_r + c_line);
+    endfunction
+
+    function automatic real v_start_r();
+        return vdd * c_r_r / (c_r_r + c_sr);
     endfunction
 
     function automatic real i_ref();
@@ -265,9 +271,9 @@ module vicra_macro (
             slope_r = 0.0;
             #(t_rp);
             since_r = $realtime;
-            start_r = v_start(c_sr);
-            slope_r = wle_l ? -(i_cell_r - i_ref()) / (c_r + c_sr)
-                            : (i_ref() - (wlp_l ? i_leak_r : 0.0)) / (c_r + c_sr);
+            start_r = v_start_r();
+            slope_r = wle_l ? -(i_cell_r - i_ref()) / (c_r_r + c_sr)
+                            : (i_ref() - (wlp_l ? i_leak_r : 0.0)) / (c_r_r + c_sr);
         end
     end
 
