@@ -20,18 +20,33 @@ XMPA mid a VDD VDD sky130_fd_pr__pfet_01v8 w={w_p} l=0.2 ad={w_p*0.29} as={w_p*0
 XMPB out b mid VDD sky130_fd_pr__pfet_01v8 w={w_p} l=0.2 ad={w_p*0.29} as={w_p*0.29} pd={2*(w_p+0.29)} ps={2*(w_p+0.29)}
 .ends vicra_timing_nor2
 
+* inverter with a long tail under its nfet, whose gate is at VDD, so only the fall is slow
+* and the long channel's charge is not switched by the input
+.subckt vicra_timing_starved_fall in out VDD VSS l_tail=4
+XMN out in tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT tail VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={l_tail} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP out in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends vicra_timing_starved_fall
+
+* the same with the long tail over its pfet, gate at VSS, so only the rise is slow
+.subckt vicra_timing_starved_rise in out VDD VSS l_tail=4
+XMT tail VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={l_tail} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP out in tail VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN out in VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends vicra_timing_starved_rise
+
 * rising-edge register with weak keepers
 .subckt vicra_timing_dff d q ck ckb VDD VSS
 
 * master, open while ck is low
 XMTN d ckb master VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTP d ck master VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ wide pfet: passes a high level at ss_cold
+XMTP d ck master VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: the nfet shares the level and a cycle is 1 us
 XMI master master_b VDD VSS vicra_timing_inv
 XMK master_b master VDD VSS vicra_timing_inv l_n=4 l_p=4 w_p=0.42 $ weak keeper, loses to the gate at fs, 1.5 V, 0 C
 
 * slave, open while ck is high
 XSTN master_b ck slave VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSTP master_b ckb slave VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ wide pfet: passes a high level at ss_cold
+XSTP master_b ckb slave VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: the nfet shares the level and a cycle is 1 us
 XSI slave q VDD VSS vicra_timing_inv
 XSK q slave VDD VSS vicra_timing_inv l_n=4 l_p=4 w_p=0.42 $ weak keeper, loses to the gate at fs, 1.5 V, 0 C
 .ends vicra_timing_dff
@@ -48,8 +63,8 @@ XK q held VDD VSS vicra_timing_inv l_n=4 l_p=4 w_p=0.42 $ weak keeper
 + INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 VDD VSS
 
 * clock buffer
-XCLK0 CLK clock_b VDD VSS vicra_timing_inv w_n=0.84 w_p=1.68 $ clock load of seven registers
-XCLK1 clock_b clock VDD VSS vicra_timing_inv w_n=0.84 w_p=1.68 $ clock load of seven registers
+XCLK0 CLK clock_b VDD VSS vicra_timing_inv $ seven registers of minimum pass devices
+XCLK1 clock_b clock VDD VSS vicra_timing_inv $ seven registers, two strobe gates and the start delay
 
 * input inverters, minimum size
 XINAD ACTD act_data_in VDD VSS vicra_timing_inv
@@ -84,7 +99,7 @@ XWP wlp_b WLP VDD VSS vicra_timing_inv w_n=0.84 w_p=1.68 $ 24 select gates and w
 * INIT must rise 3 ns or more after EN falls at ff, 1.98 V, 0 C, so the clock reaches the pulse
 * gate through a pair of long-channel stages. Only the device of the timed edge is long, which
 * keeps the switched gate area small and limits the crowbar current on the slow edges.
-XCD0 clock clock_d0 VDD VSS vicra_timing_inv l_n=4.5 $ long nfet: timed fall, 4 ns of gap at ff, 1.98 V, 0 C
+XCD0 clock clock_d0 VDD VSS vicra_timing_starved_fall l_tail=4.5 $ timed fall, 4 ns of gap at ff, 1.98 V, 0 C
 XCD1 clock_d0 clock_d1 VDD VSS vicra_timing_inv l_p=4.5 w_p=0.42 $ long pfet: timed rise
 XCD2 clock_d1 start_b VDD VSS vicra_timing_inv l_p=2 w_p=0.42 $ weak pfet: little crowbar on the slow input
 XCD3 start_b start VDD VSS vicra_timing_inv l_p=1 w_p=0.42 $ weak pfet: start_b rises slowly at the clock fall
@@ -118,12 +133,12 @@ XIND1 init_data_n init_data_b VDD VSS vicra_timing_inv
 XIND2 init_data_b INITD VDD VSS vicra_timing_inv w_n=0.84 w_p=1.68 $ eight 1 um reset gates, 26 fF of wire
 
 * data read pulse
-XRDD0 INITD init_data_d0 VDD VSS vicra_timing_inv l_p=4 w_p=0.42 $ long pfet: rp rises 2 ns or more after init falls
+XRDD0 INITD init_data_d0 VDD VSS vicra_timing_starved_rise l_tail=6 $ rp rises 2 ns or more after init falls
 XRDD1 init_data_d0 init_data_late VDD VSS vicra_timing_inv l_n=3 l_p=1 w_p=0.42 $ long nfet: same edge; weak pfet against crowbar on the slow input
 XRPD INITD init_data_late RPD VDD VSS vicra_timing_nor2 w_n=0.42 w_p=1.68 $ eight rp driver inputs, 26 fF of wire
 
 * data strobe
-XEND stb_data_b clock strobe_data VDD VSS vicra_timing_nor2 w_n=0.42 w_p=1.68
+XEND stb_data_b clock strobe_data VDD VSS vicra_timing_nor2 w_p=0.42 $ one inverter; the rise at the clock fall is not timed
 XEN0 strobe_data strobe_data_b VDD VSS vicra_timing_inv
 XEN1 strobe_data_b END VDD VSS vicra_timing_inv w_n=0.84 w_p=0.84 $ eight slices of four gates, 26 fF of wire; the rise at the clock fall is not timed
 
@@ -134,12 +149,12 @@ XINR1 init_replica_n init_replica_b VDD VSS vicra_timing_inv
 XINR2 init_replica_b INITR VDD VSS vicra_timing_inv $ one slice
 
 * replica read pulse
-XRDR0 INITR init_replica_d0 VDD VSS vicra_timing_inv l_p=4 w_p=0.42 $ long pfet: rp rises late
+XRDR0 INITR init_replica_d0 VDD VSS vicra_timing_starved_rise l_tail=6 $ rp rises late
 XRDR1 init_replica_d0 init_replica_late VDD VSS vicra_timing_inv l_n=3 l_p=1 w_p=0.42 $ long nfet: same edge; weak pfet against crowbar
 XRPR INITR init_replica_late RPR VDD VSS vicra_timing_nor2 w_n=0.42 w_p=0.84 $ one slice
 
 * replica strobe
-XENR stb_replica_b clock strobe_replica VDD VSS vicra_timing_nor2
+XENR stb_replica_b clock strobe_replica VDD VSS vicra_timing_nor2 w_p=0.42 $ one inverter; the rise at the clock fall is not timed
 XENR0 strobe_replica strobe_replica_b VDD VSS vicra_timing_inv
 XENR1 strobe_replica_b ENR VDD VSS vicra_timing_inv $ one slice
 
