@@ -23,16 +23,16 @@ XMPB out b mid VDD sky130_fd_pr__pfet_01v8 w={w_p} l=0.2 ad={w_p*0.29} as={w_p*0
 * inverter with a long tail under its nfet, whose gate is at VDD, so only the fall is slow
 * and the long channel's charge is not switched by the input
 .subckt vicra_timing_starved_fall in out VDD VSS l_tail=4
-XMN out in tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMT tail VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={l_tail} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP out in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN out in tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
+XMT tail VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={l_tail} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ length sets the delay
+XMP out in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ untimed edge, minimum
 .ends vicra_timing_starved_fall
 
 * the same with the long tail over its pfet, gate at VSS, so only the rise is slow
 .subckt vicra_timing_starved_rise in out VDD VSS l_tail=4
-XMT tail VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={l_tail} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP out in tail VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN out in VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT tail VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l={l_tail} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ length sets the delay
+XMP out in tail VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
+XMN out in VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ untimed edge, minimum
 .ends vicra_timing_starved_rise
 
 * rising-edge register with weak keepers
@@ -97,8 +97,9 @@ XWP wlp_b WLP VDD VSS vicra_timing_inv w_n=0.84 w_p=1.68 $ 24 select gates and w
 
 * pulse start delay
 * INIT must rise 3 ns or more after EN falls at ff, 1.98 V, 0 C, so the clock reaches the pulse
-* gate through a pair of long-channel stages. Only the device of the timed edge is long, which
-* keeps the switched gate area small and limits the crowbar current on the slow edges.
+* gate through two slow stages. The first has its long device as a tail with its gate at VDD,
+* which takes the long gate off the clock net. In the second only the device of the timed edge
+* is long, which limits the crowbar current on the slow edges.
 XCD0 clock clock_d0 VDD VSS vicra_timing_starved_fall l_tail=4.5 $ timed fall, 4 ns of gap at ff, 1.98 V, 0 C
 XCD1 clock_d0 clock_d1 VDD VSS vicra_timing_inv l_p=4.5 w_p=0.42 $ long pfet: timed rise
 XCD2 clock_d1 start_b VDD VSS vicra_timing_inv l_p=2 w_p=0.42 $ weak pfet: little crowbar on the slow input
