@@ -100,7 +100,7 @@ XWP wlp_b WLP VDD VSS vicra_timing_inv w_n=0.84 w_p=1.68 $ 24 select gates and w
 * gate through two slow stages. The first has its long device as a tail with its gate at VDD,
 * which takes the long gate off the clock net. In the second only the device of the timed edge
 * is long, which limits the crowbar current on the slow edges.
-XCD0 clock clock_d0 VDD VSS vicra_timing_starved_fall l_tail=4.5 $ timed fall, 4 ns of gap at ff, 1.98 V, 0 C
+XCD0 clock clock_d0 VDD VSS vicra_timing_starved_fall l_tail=4.5 $ timed fall, 3.4 ns of gap at ff, 1.98 V, 0 C
 XCD1 clock_d0 clock_d1 VDD VSS vicra_timing_inv l_p=4.5 w_p=0.42 $ long pfet: timed rise
 XCD2 clock_d1 start_b VDD VSS vicra_timing_inv l_p=2 w_p=0.42 $ weak pfet: little crowbar on the slow input
 XCD3 start_b start VDD VSS vicra_timing_inv l_p=1 w_p=0.42 $ weak pfet: start_b rises slowly at the clock fall
