@@ -197,3 +197,54 @@ Capping the timing bench's step at 2 ns (to bring it near 20 s a corner) read RP
 after INIT as 0.26 ns against 3.7 ns at ff_hot and moved the charge at tt by
 2 fC, and a 1 ns cap still moved the gap by 0.5 ns. The deck keeps a 0.5 ns cap,
 and takes 27 to 31 s a corner.
+
+Margin deck held at trtol 1 by the co-simulation
+------------------------------------------------
+The margin deck took 50 to 55 s a sample at ss_cold on the schematic, with 3,252
+accepted and 984 rejected time points over 19 us, about 70 points in a quiet
+half-cycle where a 50 ns step needs 10. d_cosim reduces trtol to 1 for the whole
+run ("Reducing trtol to 1 for xspice 'A' devices"). The margin deck sets
+``xtrtol=7``, which took a sample from 54.1 s to 24.2 s and moved its margin by 2 to
+3 mV. The byte, current and model decks stay at trtol 1: at ``xtrtol=7`` the model
+bench's integrated supply charge moved by -13% to +162%, and the byte deck's
+sensing time and '0' peak moved (2.25 to 0 ns, 1.06 to 0.59 V at tt). With the
+extracted slices the 30 samples at ss_cold took 40 to 87 s each, 1,950 s in all
+(``signoff sim signoff/vicra.toml margin --corner ss_cold``), against 4,296 s in
+release 1.
+
+Trip timed to the solver's steps
+--------------------------------
+In release 1's margin deck Q's edge fell between points 30 to 50 ns apart, so the
+trip read from the probe's ramp depended on the step (0.679 V at trtol 1 against
+0.635 V at trtol 7, ss_cold, schematic). The ramp now has a corner every 5 ns from
+0.3 to 0.52 VDD, which sets breakpoints, and the two trips agree within 0.2 mV.
+
+Rest current from a latch settled midway
+----------------------------------------
+The first rest-current table of the model (a DC sweep of BL through a whole slice
+with EN low) read the closed latch settled midway at the operating point, about
+4.3 uA at BL = 0 at fs_hot, and the model's FF current came out at -1621%. The
+sweep now takes the keeper alone with EN low and the output stage enabled, and the
+rerun gave 2.4% at fs_hot (schematic).
+
+Replica line on the data slice's C_R in the model
+-------------------------------------------------
+With the replica slice on its own 125 fF C_R, the model bench still took C_SR from
+the data slice's C_R, so the replica line's V_start matched but its slope used
+117 fF in place of about 190 fF (model bench at tt, extracted slices). The model
+now takes the replica slice's own coupling, measured in its block run, as c_r_r.
+
+Read charge over its budget
+---------------------------
+The first cut of release 2 read 00 at tt, 1.8 V, 1 MHz for 0.2912 uA a bit
+against the 0.28 uA budget, and 0.1564 uA against 0.15 uA at 1.5 V and 640 kHz
+(``signoff sim signoff/vicra.toml current --corner tt``, extracted slices). The
+model bench's block runs split the '0' read into C_R's coupling 79.7 fF, the
+slice's devices 21.2 fF, the timing block 54.5 fF and IREF's share. The timing
+block had grown with the 3 ns EN-to-INIT delay and with the drawn slices' wire,
+about 6 fF a line a slice against the 3.3 fF estimate. In the second attempt the
+long-channel delay devices whose gates switched every cycle became current-starved
+stages whose long tail has its gate at the rail, and the register pass pfets, the
+clock buffer and the strobe gates' pfets were sized to their loads. The timing
+block's own bench fell from 96.9 to 81.8 fC a bit at tt and the current row to
+0.2828 uA and 0.1519 uA, still 1% over both budgets. Both rows stay pending.
