@@ -428,7 +428,7 @@ def blocks_result(path, vdd):
         if not 0 < level < vdd:
             raise BenchError(f"V_start of the {name} line is {level} V")
     charge = columns["v(qrcr)"]
-    c_r_r = (value_at(time, charge, rp - WINDOW_LEAD) - value_at(time, charge, rp + START_SETTLE)) / vdd
+    c_r_r = (value_at(time, charge, rp + START_SETTLE) - value_at(time, charge, rp - WINDOW_LEAD)) / vdd
     if not c_r_r > 0:
         raise BenchError(f"blocks.sp: the replica slice's coupling is {c_r_r} F")
     out = {
