@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet of vicra: doc/datasheet.md and its plots, from one sign-off run of
-each configuration, the supply and period sweeps and the known-answer case."""
+each configuration, the supply and period sweeps, the crossings record and the
+known-answer case."""
 
 import argparse
 import csv
@@ -25,7 +26,6 @@ from wave import WaveError, crossings, first_crossing, read_table, value_at  # n
 
 GENERATOR = "doc/datasheet.py"
 BITS = 8
-NEW_BENCHES = ("model", "logic", "flow")
 LOGS = ("run.log", "post.log", "command.log")
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)")
 SIZE = (6, 3.5)
@@ -35,7 +35,7 @@ NOT_IN_RUN = "not in this run"
 NOT_RUN = "not run"
 NO_LIMIT = "none"
 SWEEP_COLUMNS = ["sweep", "vdd", "period_us", "pattern", "transistor_ua", "model_ua",
-                 "equation_ua", "read_errors_1mhz", "read_errors_125khz", "status"]
+                 "equation_ua", "read_errors_1mhz", "read_errors_125khz", "status", "run"]
 PLOTS = {
     "period": "datasheet_current_period.png",
     "vdd": "datasheet_current_vdd.png",
@@ -45,10 +45,11 @@ PLOTS = {
 }
 README = ROOT / "README.md"
 LAYOUT_PICTURE = ROOT / "doc" / "vicra_sa_layout.png"
+CROSSINGS = ROOT / "doc" / "crossings.rst"
 MARK_WORDS = {
     "extracted": "the drawn slice alone, from its extraction",
-    "extracted slices": "nine slices from the extraction of the drawn slice, other blocks "
-                        "from their schematics",
+    "extracted slices": "eight data slices from the extraction of the drawn slice, the other "
+                        "blocks from their schematics",
     "schematic": "block schematics and the bench's cell model, without the drawn slice",
     "model": "the real-number model (model/vicra_macro.sv) with the controller's RTL",
     "routed": "the controller's routed netlist, timed by the stock flow",
@@ -75,21 +76,28 @@ class Run:
         self.config = config
         self.folder = Path(signoff) / config
         self.allow_missing = allow_missing
+        self.absent = set()
         setup = load_toml(ROOT / "signoff" / f"{config}.toml")
         limits = load_toml(ROOT / setup["include"])
         self.corner_setup = {corner["name"]: corner for corner in limits["corner"]}
         self.corners = list(self.corner_setup)
         self.spec = {row["name"]: row for row in limits.get("spec", [])}
+        self.own_rows = {row["name"] for row in setup.get("spec", [])}
+        self.spec.update({row["name"]: row for row in setup.get("spec", [])})
         self.cell_names = set(setup.get("library", {}).get("cells", []))
         self.cell_names |= {cell["name"] for cell in setup.get("cell", [])}
         report = self.folder / "report.json"
-        if not report.is_file():
+        if report.is_file():
+            self.report = json.loads(report.read_text())
+        elif allow_missing:
+            print(f"datasheet: no report.json in {self.folder}, so the verdict, the open items "
+                  "and the run's figures are left out (--allow-missing)", file=sys.stderr)
+            self.report = {"verdict": None, "checks": {}, "figures": {}}
+        else:
             raise DatasheetError(f"no sign-off run of signoff/{config}.toml in {self.folder}: "
                                  "report.json is missing")
-        self.report = json.loads(report.read_text())
         self.values = self.read_values()
         self.logs = {}
-        self.absent = set()
 
     def read_values(self):
         path = self.folder / "spec" / "values.csv"
@@ -113,16 +121,19 @@ class Run:
         return self.report["verdict"]
 
     def missing(self, bench, text):
-        if self.allow_missing and bench in NEW_BENCHES:
-            if bench not in self.absent:
-                self.absent.add(bench)
-                print(f"datasheet: {text}; every figure of bench {bench} is left out "
-                      "(--allow-missing)", file=sys.stderr)
-            return None
-        raise DatasheetError(text)
+        """A figure that is not in the run: an error, or with --allow-missing a note."""
+        if not self.allow_missing:
+            raise DatasheetError(text)
+        if (bench, text) not in self.absent:
+            self.absent.add((bench, text))
+            print(f"datasheet: {text}; left out (--allow-missing)", file=sys.stderr)
+        return None
 
     def bench_of(self, row):
         return self.spec[row]["figure"].split(".")[0]
+
+    def limit_owner(self, row):
+        return "project" if row in self.own_rows else "specification"
 
     def row(self, row, where):
         entry = self.values.get(row, {}).get(where)
@@ -130,6 +141,14 @@ class Run:
             return self.missing(self.bench_of(row), f"signoff/{self.config}.toml row {row} has "
                                 f"no value at {where} in {self.folder}/spec/values.csv")
         return entry[0]
+
+    def row_values(self, row):
+        """Every value of a row, by where it was taken."""
+        found = {where: value for where, (value, _) in self.values.get(row, {}).items()}
+        if not found:
+            self.missing(self.bench_of(row), f"signoff/{self.config}.toml row {row} is not in "
+                         f"{self.folder}/spec/values.csv")
+        return found
 
     def row_corners(self, row):
         return self.spec[row].get("corners", self.corners)
@@ -143,8 +162,9 @@ class Run:
                 found[int(match[2])] = value
         expected = self.spec[row].get("samples")
         if not found or (expected and len(found) != expected):
-            raise DatasheetError(f"signoff/{self.config}.toml row {row}: {len(found)} samples in "
-                                 f"{self.folder}/spec/values.csv, the row asks for {expected}")
+            self.missing(self.bench_of(row), f"signoff/{self.config}.toml row {row}: "
+                         f"{len(found)} samples in {self.folder}/spec/values.csv, the row asks "
+                         f"for {expected}")
         return dict(sorted(found.items()))
 
     def bench_folder(self, bench, corner):
@@ -183,12 +203,23 @@ class Run:
         value = self.figures(bench, corner).get(name)
         if value is None:
             folder = self.bench_folder(bench, corner)
-            where = (f"{folder} does not exist" if not folder.is_dir()
-                     else f"no line '{name} = ...' in {folder}/{{{','.join(LOGS)}}}")
-            return self.missing(bench, f"no figure {bench}.{name} at {corner}: {where}")
+            if not folder.is_dir():
+                return self.missing(bench, f"no run of bench {bench} at {corner}: {folder} "
+                                    "does not exist")
+            return self.missing(bench, f"no figure {bench}.{name} at {corner}: no line "
+                                f"'{name} = ...' in {folder}/{{{','.join(LOGS)}}}")
         if not math.isfinite(value):
             raise DatasheetError(f"figure {bench}.{name} at {corner} is {value}")
         return value
+
+    def corner_figures(self, bench, name, corners=None):
+        """A bench's figure at every corner where it was found."""
+        found = {}
+        for corner in corners or self.corners:
+            value = self.figure(bench, corner, name)
+            if value is not None:
+                found[corner] = value
+        return found
 
     def log_lines(self, bench, corner, name):
         path = self.bench_folder(bench, corner) / name
@@ -225,12 +256,17 @@ class Run:
             return {"logic": "model", "flow": "routed"}.get(bench, word)
         return word
 
+    def signoff_word(self, row):
+        """The netlist word of a row as the sign-off's values file gives it."""
+        netlists = {netlist for _, netlist in self.values.get(row, {}).values()}
+        return netlists.pop() if len(netlists) == 1 else None
+
     def bench_mark(self, bench):
         cells = self.cells(bench)
         if cells is None:
             folder = self.bench_folder(bench, self.only_corner(bench))
-            raise DatasheetError(f"no cells file in {folder}, so the netlist of bench {bench} "
-                                 "is unknown")
+            return self.missing(bench, f"no cells file in {folder}, so the netlist of bench "
+                                f"{bench} is unknown") or NOT_IN_RUN
         return "extracted slices" if "vicra_sa" in cells[0] else "schematic"
 
     def open_items(self):
@@ -386,6 +422,19 @@ def supply_sweep(rows, path):
     return sorted(found, reverse=True)
 
 
+def sweep_commits(rows, path):
+    """Commits that the sweep's points were run on, from its run column."""
+    commits = []
+    for entry in rows:
+        match = re.fullmatch(r"commit ([0-9a-f]{7,40})", (entry.get("run") or "").strip())
+        if not match:
+            raise DatasheetError(f"{path} line {entry['line']}: the run column is "
+                                 f"{entry.get('run')!r}, not 'commit HASH'")
+        if match[1] not in commits:
+            commits.append(match[1])
+    return commits
+
+
 # waveforms
 
 def table_names(path):
@@ -411,39 +460,33 @@ def clock_rises(path, time, columns, half):
     return rises
 
 
-BYTE_COLUMNS = (["v(vdd)", "v(clk)", "v(xbyte.rpd)"] + [f"v(dout{b})" for b in range(BITS)]
-                + [f"v(bl{b})" for b in range(BITS)])
+BYTE_COLUMNS = ["v(vdd)", "v(clk)", "v(xbyte.rpd)", "v(xbyte.end)"]
+
+
+def decision_time(time, enable, half, end):
+    """EN's fall just after the CLK rise that ends a read, where the latch decides."""
+    return first_crossing(time, enable, half, False, end - 1e-9, end + schedule.DOUT_SAMPLE_DELAY)
 
 
 def read_timing(path):
-    """RP's rise after the read cycle's CLK rise, the strobe and DOUT's change after
-    the next rise, over every read of one byte run."""
+    """RP's rise after the CLK rise that starts each read cycle, and EN's fall after
+    the rise that ends it, over every read of one byte run."""
     columns, first = wave(path, BYTE_COLUMNS)
     time = columns[first]
     half = max(columns["v(vdd)"]) / 2
     rises = clock_rises(path, time, columns, half)
-    rp, strobe, dout = [], [], []
-    for index, _, rate in schedule.reads():
+    rp, decision = [], []
+    for index, _, _ in schedule.reads():
         start, end = rises[index + 1], rises[index + 2]
         rise = first_crossing(time, columns["v(xbyte.rpd)"], half, True, start, end)
-        fall = first_crossing(time, columns["v(clk)"], half, False, start, end)
+        fall = decision_time(time, columns["v(xbyte.end)"], half, end)
         if rise is None or fall is None:
-            raise DatasheetError(f"{path}: no RP rise or CLK fall in the read cycle at "
-                                 f"{start * 1e6:.3f} us")
+            raise DatasheetError(f"{path}: no RP rise, or no EN fall after the rise that ends "
+                                 f"the read cycle at {start * 1e6:.3f} us")
         rp.append(rise - start)
-        if rate == "1mhz":
-            strobe.append(fall - start)
-        for b in range(BITS):
-            line = columns[f"v(dout{b})"]
-            before = value_at(time, line, end - 1e-9) > half
-            after = value_at(time, line, end + schedule.DOUT_SAMPLE_DELAY) > half
-            if before != after:
-                change = first_crossing(time, line, half, after, end - 1e-9,
-                                        end + schedule.DOUT_SAMPLE_DELAY)
-                dout.append(change - end)
-    if not dout:
-        raise DatasheetError(f"{path}: DOUT never changes after a read")
-    return {"rp_min": min(rp), "rp_max": max(rp), "strobe": max(strobe), "dout": max(dout)}
+        decision.append(fall - end)
+    return {"rp_min": min(rp), "rp_max": max(rp), "en_min": min(decision),
+            "en_max": max(decision)}
 
 
 def first_read(rate="1mhz", word=0xA5):
@@ -454,18 +497,11 @@ def first_read(rate="1mhz", word=0xA5):
     raise DatasheetError(f"the read schedule has no {word:02X} read at {rate}")
 
 
-def plot_read(path, allow_missing):
+def plot_read(path):
     word = 0xA5
     one = next(b for b in range(BITS) if (word >> b) & 1)
     zero = next(b for b in range(BITS) if not (word >> b) & 1)
-    names = table_names(path)
-    with_q = all(f"v(q{b})" in names for b in (one, zero))
-    if not with_q and not allow_missing:
-        raise DatasheetError(f"{path} has no v(q{one}) and v(q{zero}): it was written by a byte "
-                             "deck older than the one that saves Q")
-    needed = ["v(vdd)", "v(clk)", "v(xbyte.rpd)", f"v(bl{one})", f"v(bl{zero})"]
-    if with_q:
-        needed += [f"v(q{one})", f"v(q{zero})"]
+    needed = BYTE_COLUMNS + [f"v(bl{one})", f"v(bl{zero})", f"v(q{one})", f"v(q{zero})"]
     columns, first = wave(path, needed)
     time = columns[first]
     half = max(columns["v(vdd)"]) / 2
@@ -473,38 +509,38 @@ def plot_read(path, allow_missing):
     index = first_read()
     start, end = rises[index + 1], rises[index + 2]
     rp = first_crossing(time, columns["v(xbyte.rpd)"], half, True, start, end)
-    strobe = first_crossing(time, columns["v(clk)"], half, False, start, end)
-    if rp is None or strobe is None:
-        raise DatasheetError(f"{path}: no RP rise or CLK fall in the first A5 read")
+    decision = decision_time(time, columns["v(xbyte.end)"], half, end)
+    if rp is None or decision is None:
+        raise DatasheetError(f"{path}: no RP rise or no EN fall in the first A5 read")
 
     def trace(name, low, high):
         points = [(t, v) for t, v in zip(time, columns[name]) if low <= t <= high]
         return [(t - start) * 1e9 for t, _ in points], [v for _, v in points]
 
     figure, (near, whole) = plt.subplots(1, 2, figsize=SIZE, gridspec_kw={"width_ratios": [1, 1.4]})
-    spans = ((near, rp - 5e-9, rp + 25e-9), (whole, start - 20e-9, end))
+    spans = ((near, rp - 5e-9, rp + 25e-9), (whole, start - 20e-9, end + 40e-9))
     for axis, low, high in spans:
         axis.plot(*trace("v(xbyte.rpd)", low, high), color="0.6", lw=1, label="RP")
         axis.plot(*trace(f"v(bl{one})", low, high), color="tab:blue", label=f"BL{one} ('1')")
         axis.plot(*trace(f"v(bl{zero})", low, high), color="tab:red", label=f"BL{zero} ('0')")
         axis.set_xlabel("time after the CLK rise (ns)")
         axis.grid(True, alpha=0.3)
-    if with_q:
-        whole.plot(*trace(f"v(q{one})", start - 20e-9, end), "--", color="tab:blue", label=f"Q{one}")
-        whole.plot(*trace(f"v(q{zero})", start - 20e-9, end), "--", color="tab:red", label=f"Q{zero}")
-    else:
-        whole.text(0.5, 0.3, "Q is not in this byte table", transform=whole.transAxes,
-                   ha="center", fontsize=8)
-    whole.axvline((strobe - start) * 1e9, color="k", lw=0.8, ls=":")
-    whole.text((strobe - start) * 1e9, 0.02, " strobe", fontsize=7,
+    whole.plot(*trace("v(xbyte.end)", start - 20e-9, end + 40e-9), color="tab:green", lw=0.8,
+               label="EN")
+    whole.plot(*trace(f"v(q{one})", start - 20e-9, end + 40e-9), "--", color="tab:blue",
+               label=f"Q{one}")
+    whole.plot(*trace(f"v(q{zero})", start - 20e-9, end + 40e-9), "--", color="tab:red",
+               label=f"Q{zero}")
+    whole.axvline((decision - start) * 1e9, color="k", lw=0.8, ls=":")
+    whole.text((decision - start) * 1e9, 0.02, "decision ", fontsize=7, ha="right",
                transform=whole.get_xaxis_transform())
     near.set_ylabel("V")
     near.set_title("RP rise", fontsize=10)
     whole.set_title("read cycle", fontsize=10)
-    whole.legend(fontsize=6, loc="center right")
-    return figure, {"rp": rp - start, "one": one, "zero": zero, "q": with_q,
-                    "one_level": value_at(time, columns[f"v(bl{one})"], strobe) / (2 * half),
-                    "zero_level": value_at(time, columns[f"v(bl{zero})"], strobe) / (2 * half)}
+    whole.legend(fontsize=6, loc="center left")
+    return figure, {"rp": rp - start, "decision": decision - end, "one": one, "zero": zero,
+                    "one_level": value_at(time, columns[f"v(bl{one})"], decision) / (2 * half),
+                    "zero_level": value_at(time, columns[f"v(bl{zero})"], decision) / (2 * half)}
 
 
 def trim_trace(path):
@@ -521,10 +557,12 @@ def trim_trace(path):
 
 
 def plot_calibration(cal_path, known_path):
-    figure, axes = plt.subplots(2, 2, figsize=SIZE, sharex="col",
+    panels = [(cal_path, "cal bench, tt")]
+    if known_path is not None:
+        panels.append((known_path, "known-answer case, tt"))
+    figure, axes = plt.subplots(2, len(panels), figsize=SIZE, sharex="col", squeeze=False,
                                 gridspec_kw={"height_ratios": [1.6, 1]})
-    for column, (path, title) in enumerate(((cal_path, "cal bench, tt"),
-                                            (known_path, "known-answer case, tt"))):
+    for column, (path, title) in enumerate(panels):
         time, columns, code, done = trim_trace(path)
         micro = [t * 1e6 for t in time]
         top, bottom = axes[0][column], axes[1][column]
@@ -563,13 +601,14 @@ def plot_margin(samples, limit):
 
 # known-answer case
 
-def known_answer(cases):
+def known_answer(cases, run):
     log = Path(cases) / "known_answer.log"
     trace = Path(cases) / "known_answer" / "calibrated" / "known.txt"
     if not log.is_file() or not trace.is_file():
-        raise DatasheetError(f"no finished known-answer case in {cases}: {log.name} and "
-                             "known_answer/calibrated/known.txt are made by "
-                             f"'tests/run_cases.py known_answer --keep {cases}' (make datasheet)")
+        run.missing("known_answer", f"no finished known-answer case in {cases}: {log.name} and "
+                    "known_answer/calibrated/known.txt are made by "
+                    f"'tests/run_cases.py known_answer --keep {cases}' (make datasheet)")
+        return None, None
     lines = [line[len("known_answer: "):] for line in log.read_text().splitlines()
              if line.startswith("known_answer: ")]
     text = " ".join(lines)
@@ -596,7 +635,70 @@ def known_answer(cases):
     return found, trace
 
 
+# crossings record
+
+def crossing_rp_rise(path):
+    """Earliest RP rise after the CLK rise over the crossings, with its crossing,
+    from the timing rows of the crossings record."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read the crossings record {path}: {error.strerror}") from None
+    setups, rises = {}, []
+    for line in lines:
+        match = re.match(r"^(\d+)\s+(tt|ss|ff|sf|fs)\s+([\d.]+) V\s+(\d+) C\s+(\S.*?)\s*$", line)
+        if match:
+            setups[match[1]] = (f"{match[2]}, {match[3]} V, {match[4]} C, R and C "
+                                f"{match[5].split(',')[0]}")
+        match = re.match(r"^(\d+)\s+timing\s+rp_rise_min\s+.*\s(\S+) ns\s*$", line)
+        if match:
+            try:
+                rises.append((float(match[2]), match[1]))
+            except ValueError:
+                raise DatasheetError(f"{path}: unreadable line '{line}'") from None
+    if not rises:
+        return None
+    value, crossing = min(rises)
+    if crossing not in setups:
+        raise DatasheetError(f"{path}: crossing {crossing} is not in its table of crossings")
+    return value, setups[crossing]
+
+
 # datasheet
+
+ROW_LABELS = {
+    "read_errors_typ": "Read errors, A5 5A FF 00 at 1 MHz and 125 kHz, tt",
+    "read_errors": "Read errors, the same at every corner",
+    "read_current": "Current per bit, 00 at 1.8 V and 1 MHz",
+    "sensing_time": "Sensing time, worst '0' of the byte",
+    "one_margin": "'1' margin above the trip, worst over mismatch at ss_cold",
+    "cal_cycles": "Calibration cycles after reset release",
+    "iref_low": "Calibrated I_ref over a column's leakage",
+    "iref_high": "Calibrated I_ref over max(6 x leakage, 3 LSB)",
+    "model_current": "Model current against the transistors, worst of four",
+    "logic_bench": "Logic bench failures",
+    "logic_reset": "Unknown controller outputs after reset",
+    "flow_violations": "Routing violations of the controller",
+    "flow_setup": "Worst setup slack, slow and fast corners, 5% derate",
+    "flow_hold": "Worst hold slack, slow and fast corners, 5% derate",
+    "low_supply": "Read errors at 1.2 V, tt",
+    "low_power": "Current per bit, 00 at 1.5 V and 640 kHz",
+    "en_init_gap": "EN fall to INIT rise, data and replica channels",
+    "read_current_budget": "Current per bit, 00 at 1.8 V and 1 MHz, charge budget",
+    "low_power_budget": "Current per bit, 00 at 1.5 V and 640 kHz, charge budget",
+    "slice_sensing_time": "Sensing time, drawn slice alone",
+}
+# rows measured on blocks that the bench's cells file does not show
+ROW_MARKS = {"iref_low": "schematic", "iref_high": "schematic", "model_current": "model"}
+
+CORNER_USE = {
+    "tt": "typical",
+    "ss_cold": "headroom, '1' margin and sensing time",
+    "ff_hot": "leakage and trim range",
+    "fs_hot": "lowest '1' above the trip (fs trips the inverters highest, with the low MIM)",
+    "sf_cold": "fastest nfet edges at the CLK rise and highest V_start of a '0'",
+}
+
 
 def corner_row(run, corners, values):
     return [values(corner) if corner in corners else NOT_RUN for corner in run.corners]
@@ -629,153 +731,44 @@ def log_row(run, label, limit, unit, mark, bench, name, style=".3g", scale=1.0, 
     return [label, limit, unit, mark] + cells
 
 
-def build(args):
-    out = Path(args.out)
-    main = Run(args.signoff, "vicra", args.allow_missing)
-    drawn = Run(args.signoff, "vicra_sa", args.allow_missing)
-    corners = main.corners
-    header = ["Figure", "Limit", "Unit", "Netlist"] + corners
-
-    # nothing is written until every figure is found
-    byte_mark = main.bench_mark("byte")
-    cal_mark = main.bench_mark("cal")
-    timing = {corner: read_timing(main.bench_folder("byte", corner) / "byte.txt") for corner in corners}
-    generator, sweep_rows = read_sweep(args.sweep)
-    supply = supply_sweep(sweep_rows, args.sweep)
-    known, known_trace = known_answer(args.cases)
-    slow_period = main.figure("model", "tt", "slow_period_us")
-    slow_label = (f"the slow period ({slow_period:g} us)" if slow_period is not None
-                  else "the slow period")
-    margins = main.samples("one_margin")
-
-    figures = {
-        "period": plot_period(sweep_rows, args.sweep),
-        "vdd": plot_vdd(sweep_rows, args.sweep),
-        "margin": plot_margin(margins, main.spec["one_margin"]["min"]),
-        "calibration": plot_calibration(main.bench_folder("cal", "tt") / "calibration.txt",
-                                        known_trace),
-    }
-    figures["read"], read = plot_read(main.bench_folder("byte", "tt") / "byte.txt",
-                                      args.allow_missing)
-    plots = PLOTS
-
-    def errors(corner):
-        if corner not in main.row_corners("read_errors"):
-            return NOT_RUN
-        main.row("read_errors", corner)
-        fast = main.figure("byte", corner, "read_errors_1mhz")
-        slow = main.figure("byte", corner, "read_errors_125khz")
-        return f"{number(fast, 'int')} / {number(slow, 'int')}"
-
-    electrical = [
-        ["Read errors, A5 5A FF 00 at 1 MHz / 125 kHz", limit_text(main.spec["read_errors"]),
-         "bits", main.mark("read_errors")] + [errors(corner) for corner in corners],
-        spec_row(main, "Sensing time, worst '0' of the byte", "sensing_time", "ns", ".3g"),
-        spec_row(drawn, "Sensing time, drawn slice alone", "slice_sensing_time", "ns", ".3g"),
-        log_row(main, "Lowest '1' at the strobe", NO_LIMIT, "VDD", byte_mark, "byte",
-                "one_strobe_min_share", ".3f"),
-        log_row(main, "Highest '0' after RP rises", NO_LIMIT, "VDD", byte_mark, "byte",
-                "zero_peak_share", ".2f"),
-        log_row(main, "Lowest bit line over the byte run", NO_LIMIT, "mV", byte_mark, "byte",
-                "bl_min_v", ".0f", 1000),
-        ["'1' margin above the trip, worst of "
-         f"{len(margins)} mismatch samples", limit_text(main.spec["one_margin"]), "mV",
-         main.mark("one_margin")] + corner_row(main, main.row_corners("one_margin"),
-                                               lambda corner: number(min(margins.values()), ".0f")),
-        spec_row(main, "Current per bit, 00 at 1.8 V and 1 MHz", "read_current", "uA", ".3f"),
-        spec_row(main, "Calibration cycles after reset release", "cal_cycles", "cycles", "int"),
-        log_row(main, "Calibrated code", NO_LIMIT, "code", cal_mark, "cal", "code", "int"),
-        log_row(main, "I_ref at the calibrated code", NO_LIMIT, "nA", "schematic", "cal",
-                "iref_na", ".3g"),
-        log_row(main, "DAC LSB", NO_LIMIT, "nA", "schematic", "cal", "lsb_na", ".3g"),
-        log_row(main, "Programmed leakage of a data column at BL = VDD", NO_LIMIT, "pA",
-                "schematic", "cal", "leak_na", ".3g", 1000),
-        spec_row(main, "I_ref over the leakage", "iref_low", "ratio", ".3g", mark="schematic"),
-        spec_row(main, "I_ref over max(6 x leakage, 3 LSB)", "iref_high", "ratio", ".2f",
-                 mark="schematic"),
-        log_row(main, "C_R, the MIM alone", NO_LIMIT, "fF", "schematic", "cal", "c_r_ff", ".4g"),
-        log_row(main, "C_R with the slice's own wiring", NO_LIMIT, "fF", cal_mark, "cal",
-                "c_r_slice_ff", ".4g"),
-        log_row(main, "C_S of a data line", NO_LIMIT, "fF", cal_mark, "cal", "c_s_ff", ".3g"),
-        log_row(main, "V_start on a data line", NO_LIMIT, "VDD", cal_mark, "cal",
-                "v_start_data_share", ".3f"),
-        log_row(main, "V_start on the replica line", NO_LIMIT, "VDD", cal_mark, "cal",
-                "v_start_blr_share", ".2f"),
-        log_row(main, "C_P, shared lines and timing block per bit", NO_LIMIT, "fF",
-                model_mark(main), "model", "c_p_ff", ".3g"),
-        spec_row(main, "Model current against the transistors, worst of four", "model_current",
-                 "%", ".2g", mark="model"),
-    ]
-
-    current_rows = []
-    labels = (("00_1mhz", "00 at 1 MHz"), ("ff_1mhz", "FF at 1 MHz"),
-              ("00_slow", f"00 at {slow_label}"), ("ff_slow", f"FF at {slow_label}"))
-    for key, text in labels:
-        current_rows.append(log_row(main, f"Current per bit, {text}, transistors", NO_LIMIT, "uA",
-                                    model_mark(main), "model", f"i_{key}_tr_ua", ".3f"))
-        current_rows.append(log_row(main, f"Current per bit, {text}, model", NO_LIMIT, "uA",
-                                    "model", "model", f"i_{key}_model_ua", ".3f"))
-    current_rows.append(log_row(main, "I_ref + VDD C_R / T at 1 MHz", NO_LIMIT, "uA", "equation",
-                                "model", "i_eq_1mhz_ua", ".3f"))
-    current_rows.append(log_row(main, f"I_ref + VDD C_R / T at {slow_label}", NO_LIMIT, "uA",
-                                "equation", "model", "i_eq_slow_ua", ".3f"))
-
-    stretch = []
-    for name, label, unit in (("low_supply", "Read errors at 1.2 V, tt", "bits"),
-                              ("low_power", "Current per bit at 1.5 V and 640 kHz, tt", "uA")):
-        if name not in main.spec:
-            continue
-        values = main.values.get(name, {})
-        if not values:
-            raise DatasheetError(f"stretch row {name} has no value in the run's values.csv")
-        for where, (value, _) in values.items():
-            stretch.append([label, limit_text(main.spec[name]), unit,
-                            main.mark(name), number(value, ".3g"), where])
-
-    logic_corner = main.only_corner("logic")
-    flow_corner = main.only_corner("flow")
-    logic = [
-        ["Logic bench failures", "logic_bench", logic_corner, "checks", "int"],
-        ["Unknown outputs after reset", "logic_reset", logic_corner, "outputs", "int"],
-        ["Flow violations", "flow_violations", flow_corner, "violations", "int"],
-        ["Worst setup slack", "flow_setup", flow_corner, "ns", ".3f"],
-        ["Worst hold slack", "flow_hold", flow_corner, "ns", ".3f"],
-    ]
-    logic = [[label, limit_text(main.spec[row]), unit,
-              main.mark(row) or {"logic": "model", "flow": "routed"}[main.bench_of(row)],
-              number(main.row(row, corner), style)]
-             for label, row, corner, unit, style in logic]
-    scenarios = []
-    for line in main.log_lines("logic", logic_corner, "command.log") or []:
-        match = re.match(r"logic_tb: scenario (\w+) checks (\d+) failures (\d+) unknown_outputs (\d+)",
-                         line)
-        if match:
-            scenarios.append(list(match.groups()))
-    if not scenarios:
-        folder = main.bench_folder("logic", logic_corner)
-        main.missing("logic", f"no scenario line in {folder}/command.log")
-
-    cells = {bench: main.cells(bench) for bench in ("byte", "current", "margin", "cal", "model")}
-    for bench in ("byte", "current", "margin", "cal"):
-        if cells[bench] is None:
-            raise DatasheetError(f"no cells file in {main.bench_folder(bench, main.only_corner(bench))}")
-
-    lines = write(args, main, drawn, out, header, electrical, current_rows, stretch, logic,
-                  scenarios, timing, read, known, supply, generator, plots, cells, margins)
-    out.mkdir(parents=True, exist_ok=True)
-    for key, figure in figures.items():
-        save(figure, out / PLOTS[key])
-    path = out / "datasheet.md"
-    path.write_text("\n".join(lines) + "\n")
-    return path, [out / name for name in PLOTS.values()]
+def status(values, low=None, high=None, schematic=False, stretch=False):
+    """A row's status in the sign-off's words, from its values and its limit."""
+    if not values:
+        return NOT_IN_RUN
+    met = all((low is None or value >= low) and (high is None or value <= high)
+              for value in values)
+    text = ("met on the schematic" if schematic else "met") if met else "not met"
+    return f"{text} (stretch)" if stretch else text
 
 
-def model_mark(run):
-    cells = run.cells("model")
-    if cells is None:
-        folder = run.bench_folder("model", run.only_corner("model"))
-        return run.missing("model", f"no cells file in {folder}") or NOT_IN_RUN
-    return "extracted slices" if "vicra_sa" in cells[0] else "schematic"
+def typical(found):
+    """The value taken at tt, or at tt with other settings, if there is one."""
+    for where, value in found.items():
+        if where == "tt" or where.startswith("tt "):
+            return value
+    return None
+
+
+def spread(found, style):
+    values = list(found.values())
+    if not values:
+        return [NOT_IN_RUN] * 3
+    return [number(min(values), style), number(typical(found), style) if typical(found)
+            is not None else "-", number(max(values), style)]
+
+
+def summary_row(run, row, style=".3g"):
+    spec = run.spec[row]
+    found = run.row_values(row)
+    limit = limit_text(spec)
+    if run.limit_owner(row) == "project":
+        limit += ", the project's budget"
+    label = ROW_LABELS.get(row) or spec.get("about", row)
+    label = label[0].upper() + label[1:]
+    return ([f"{label} ({row})", limit] + spread(found, style)
+            + [spec.get("unit", ""), ROW_MARKS.get(row) or run.mark(row) or NOT_IN_RUN,
+               status(list(found.values()), spec.get("min"), spec.get("max"),
+                      run.signoff_word(row) == "schematic", spec.get("stretch", False))])
 
 
 def readme_parts():
@@ -792,24 +785,97 @@ def readme_parts():
                 end += 1
             pins = lines[number_:end]
             break
+    if pins is None:
+        raise DatasheetError("README.md has no port table (a table whose first column is Port, "
+                             "Pin or Signal)")
     return diagram[1], pins
 
 
-def write(args, main, drawn, out, header, electrical, current_rows, stretch, logic, scenarios,
-          timing, read, known, supply, generator, plots, cells, margins):
+def model_mark(run):
+    cells = run.cells("model")
+    if cells is None:
+        folder = run.bench_folder("model", run.only_corner("model"))
+        return run.missing("model", f"no cells file in {folder}") or NOT_IN_RUN
+    return "extracted slices" if "vicra_sa" in cells[0] else "schematic"
+
+
+def bias_figure(run):
+    """PBIAS at tt, where the cal or model bench prints it, as (volts, bench)."""
+    for bench in ("cal", "model"):
+        for name, value in run.figures(bench, "tt").items():
+            if name.startswith("pbias") and name.endswith("_v"):
+                return value, bench
+    return None
+
+
+def build(args):
+    out = Path(args.out)
+    main = Run(args.signoff, "vicra", args.allow_missing)
+    drawn = Run(args.signoff, "vicra_sa", args.allow_missing)
+    corners = main.corners
+    header = ["Figure", "Limit", "Unit", "Netlist"] + corners
+
+    # nothing is written until every figure is found
+    byte_mark = main.bench_mark("byte")
+    cal_mark = main.bench_mark("cal")
+    timing_mark = main.bench_mark("timing")
+    byte_timing = {}
+    for corner in corners:
+        table_path = main.bench_folder("byte", corner) / "byte.txt"
+        if table_path.is_file():
+            byte_timing[corner] = read_timing(table_path)
+        else:
+            main.missing("byte", f"{table_path} is missing")
+    generator, sweep_rows = read_sweep(args.sweep)
+    supply = supply_sweep(sweep_rows, args.sweep)
+    commits = sweep_commits(sweep_rows, args.sweep)
+    known, known_trace = known_answer(args.cases, main)
+    crossing = crossing_rp_rise(args.crossings)
+    if crossing is None:
+        main.missing("crossings", f"{args.crossings} has no timing rp_rise_min row; it is "
+                     "written by the crossings script of this release")
+    margins = main.samples("one_margin")
+
+    figures = {
+        "period": plot_period(sweep_rows, args.sweep),
+        "vdd": plot_vdd(sweep_rows, args.sweep),
+        "calibration": plot_calibration(main.bench_folder("cal", "tt") / "calibration.txt",
+                                        known_trace),
+    }
+    if margins:
+        figures["margin"] = plot_margin(margins, main.spec["one_margin"]["min"])
+    figures["read"], read = plot_read(main.bench_folder("byte", "tt") / "byte.txt")
+
+    context = dict(args=args, main=main, drawn=drawn, out=out, header=header,
+                   byte_mark=byte_mark, cal_mark=cal_mark, timing_mark=timing_mark,
+                   byte_timing=byte_timing, generator=generator, supply=supply,
+                   commits=commits, known=known, crossing=crossing, margins=margins,
+                   read=read, plots=PLOTS, drawn_plots=set(figures))
+    lines = compose(context)
+    out.mkdir(parents=True, exist_ok=True)
+    for key, figure in figures.items():
+        save(figure, out / PLOTS[key])
+    path = out / "datasheet.md"
+    path.write_text("\n".join(lines) + "\n")
+    return path, [out / PLOTS[key] for key in figures]
+
+
+def compose(context):
+    args, main, drawn = context["args"], context["main"], context["drawn"]
+    header, plots, read = context["header"], context["plots"], context["read"]
+    byte_mark, cal_mark, timing_mark = (context["byte_mark"], context["cal_mark"],
+                                        context["timing_mark"])
+    margins, known, supply = context["margins"], context["known"], context["supply"]
+    corners = main.corners
     diagram, pins = readme_parts()
-    if pins is None and not args.allow_missing:
-        raise DatasheetError("README.md has no port table (a table whose first column is Port, "
-                             "Pin or Signal)")
-    layout = os.path.relpath(LAYOUT_PICTURE, out)
+    layout = os.path.relpath(LAYOUT_PICTURE, context["out"])
     if not LAYOUT_PICTURE.is_file():
         raise DatasheetError(f"{LAYOUT_PICTURE} is missing")
-    tt = "tt"
-    v_start = main.figure("cal", tt, "v_start_data_share")
-    lsb = main.figure("cal", tt, "lsb_na")
-    ok_supply = [point for point in supply if point[3] == "ok" and point[1] == 0 and point[2] == 0]
-    failing = [point for point in supply if point not in ok_supply]
-    schematic_blocks = {bench: words(found[1]) for bench, found in cells.items() if found and found[1]}
+    v_start = main.figure("cal", "tt", "v_start_data_share")
+    lsb = main.figure("cal", "tt", "lsb_na")
+    slow_period = main.figure("model", "tt", "slow_period_us")
+    slow_label = (f"the slow period ({slow_period:g} us)" if slow_period is not None
+                  else "the slow period")
 
     md = [f"<!-- Generated by {GENERATOR} from a sign-off run; do not edit by hand. -->",
           "", "# vicra datasheet", "", f"Made from: {args.run}.", ""]
@@ -822,187 +888,467 @@ def write(args, main, drawn, out, header, electrical, current_rows, stretch, log
         "",
         "Each data slice resets its bit line BL with the INIT pulse and then couples it up "
         "through the reading capacitor C_R with the read pulse RP. A line starts at "
-        f"V_start = VDD·C_R/(C_R + C_S), {v_start:.2f} VDD at tt in this run. An erased cell "
-        "discharges the line, which reads as '0'. Otherwise a keeper, limited to I_ref by a "
+        f"V_start = VDD·C_R/(C_R + C_S), {number(v_start, '.2f')} VDD at tt in this run. An erased "
+        "cell discharges the line, which reads as '0'. Otherwise a keeper, limited to I_ref by a "
         "four-bit binary-weighted pfet current DAC, holds the line against the column's "
-        "leakage, which reads as '1'. The level is taken on the CLK fall by a clocked inverter "
-        "and the INV3/INV4 latch.",
+        "leakage, which reads as '1'. EN is high through the low half of the read cycle, so the "
+        "clocked inverter follows BL, and the INV3/INV4 latch decides when EN falls just after "
+        "the CLK rise that ends the read.",
         "",
         "The DAC is fed from the IREF input (80 nA), with an LSB of "
-        f"{lsb:.1f} nA at tt in this run. After reset release the controller steps the trim code "
-        "from 0. At each code the replica slice holds a '1' for 8 us on the replica column (one "
-        "erased cell and 24 programmed cells) and then reads its '0'. The search stops at the "
-        "lowest code that passes, adds one and raises CAL_DONE. If no code passes, CAL_FAIL "
-        "rises with CAL_DONE at code 15, and reads go on at that code. RD is ignored until "
-        "CAL_DONE.",
+        f"{number(lsb, '.1f')} nA at tt in this run. After reset release the controller steps the "
+        "trim code from 0. At each code the replica slice holds a '1' for 8 us on the replica "
+        "column (one erased cell and 24 programmed cells) and then reads its '0'. The search "
+        "stops at the lowest code that passes, adds one and raises CAL_DONE. If no code passes, "
+        "CAL_FAIL rises with CAL_DONE at code 15, and reads go on at that code. RD is ignored "
+        "until CAL_DONE.",
         "",
         "## Block diagram", "", "```", diagram, "```", "",
         "## Pins", "",
     ]
-    if pins:
-        md += pins
-    else:
-        md += [f"The README holds no port table in this tree, so none is given here ({NOT_IN_RUN})."]
-    drawn_figures = drawn.report.get("figures", {})
-    for name in ("vicra_sa.area_um2", "vicra_sa.wiring_fF"):
-        if name not in drawn_figures:
-            raise DatasheetError(f"{drawn.folder}/report.json has no figure {name}")
-    md += ["", "## Layout", "",
-           "The slice vicra_sa is drawn in Magic. Its area is "
-           f"{drawn_figures['vicra_sa.area_um2']:.2f} um2, and its extraction carries "
-           f"{drawn_figures['vicra_sa.wiring_fF']:.1f} fF of wiring capacitance "
-           "(vicra_sa.toml run).", "",
-           f"![vicra_sa layout]({layout})", ""]
+    md += pins
+
+    # operating conditions
+    vdds = [corner["vdd"] for corner in main.corner_setup.values()]
+    temps = [corner["temp"] for corner in main.corner_setup.values()]
+    typ = main.corner_setup.get("tt", {})
+    bias = bias_figure(main)
+    compliance = (f"PBIAS is at {bias[0]:.3f} V at tt ({bias[1]} bench), and IREF must "
+                  "sink its current from that level" if bias else
+                  "PBIAS sits about 0.9 V below VDD at tt, and IREF must sink its current from "
+                  "that level. No bench of this run measures PBIAS")
+    md += ["", "## Operating conditions", ""]
+    md += table(["Parameter", "Min", "Typ", "Max", "Unit", "Note"], [
+        ["VDD", f"{min(vdds):g}", f"{typ.get('vdd', '-'):g}", f"{max(vdds):g}", "V", ""],
+        ["Temperature", f"{min(temps):g}", f"{typ.get('temp', '-'):g}", f"{max(temps):g}", "C", ""],
+        ["CLK, read", "", "1", "", "MHz", "calibration also runs at 1 MHz"],
+        ["CLK, low-power read", "", "0.125", "", "MHz", ""],
+        ["IREF, sunk from the IREF pin", "", "80", "", "nA", compliance],
+        ["V_CG, control gate of the erased cells", "", "1.2", "", "V", "as in the benches"],
+        ["V_CGP, control gate of the programmed cells", "", "0", "", "V",
+         "V_CG - dV_T, with dV_T = 1.2 V in the benches"],
+    ])
+    md += ["", "### Power-up order", "",
+           "VDD comes up first, then IREF and V_CG. RST_N must be released only after PBIAS "
+           "has settled, because calibration starts at its release and measures the keeper "
+           "current that PBIAS sets. PBIAS drives the gates of 153 DAC units, and with 80 nA it "
+           "takes about 12 us to settle from a supply ramp at tt. This settling time is a "
+           "design figure and is not measured by a bench of this run.", ""]
+
+    # corners
+    md += ["## Corners", "",
+           "Every bench runs at the corners of the specification, as set in "
+           "signoff/vicra.limits.toml. R and C are the kit's resistor and MIM capacitor "
+           "corners.", ""]
+    md += table(["Corner", "Process", "VDD (V)", "Temperature (C)", "R and C", "Used for"],
+                [[name, corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+                  corner.get("cap", corner.get("res", "typical")), CORNER_USE.get(name, "")]
+                 for name, corner in main.corner_setup.items()])
+
+    # summary
+    md += ["", "## Summary", "",
+           "Each row of the sign-off with its smallest value, its value at tt and its largest "
+           "over the corners, samples and settings at which it was run. A limit is the "
+           "specification's unless it is marked as the project's budget. The status follows "
+           "the sign-off's words, which are explained under Netlists.", ""]
+    rows = [summary_row(main, row) for row in main.spec]
+    rows += [summary_row(drawn, row) for row in drawn.spec]
+    md += table(["Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Netlist", "Status"], rows)
 
     # read timing
-    low = min(t["rp_min"] for t in timing.values()) * 1e9
-    high = max(t["rp_max"] for t in timing.values()) * 1e9
-    md += [
-        "## Read timing", "",
-        "A read requested by RD high at CLK rise k runs in the cycle from rise k+1 to rise k+2, "
-        "and DOUT takes the result at rise k+2. The word line must be settled before RP rises "
-        "in the read cycle and held until rise k+2. INIT and RP follow the CLK rise through "
-        "fixed delays of the timing block, and the strobe is the CLK fall.", "",
-    ]
-    md += table(["Event", "Value", "Source"], [
-        ["INIT pulse width, data channel", "20 to 60 ns",
-         "design target of the timing block, checked in its block runs (doc/crossings.rst, "
-         "schematic), not measured in this run"],
-        ["RP rise after INIT falls", "at least 2 ns", "design target, as above"],
-        ["RP rise after CLK rise k+1", f"{low:.1f} to {high:.1f} ns over the corners",
-         "byte bench, every read at the five corners"],
-        ["Strobe", f"CLK fall, {max(t['strobe'] for t in timing.values()) * 1e9:.0f} ns after "
-         "rise k+1 at 1 MHz", "byte bench clock"],
-        ["DOUT change after CLK rise k+2", f"{max(t['dout'] for t in timing.values()) * 1e9:.2f} ns "
-         "at most", "byte bench, every read. The controller is co-simulated, so this is the "
-         "delay of its bridge models, not of a netlist"],
+    timing_rows, timing_text = read_timing_rows(context)
+    md += ["", "## Read timing", "",
+           "A read requested by RD high at CLK rise k runs in the cycle from rise k+1 to rise "
+           "k+2. INIT resets the bit lines after rise k+1, and RP then couples them up. EN is "
+           "high through the low half of the cycle, and the latch decides when EN falls just "
+           "after rise k+2, where vicra_ctrl also takes Q into DOUT. The word line must be valid "
+           "before the earliest RP rise after rise k+1 and held until EN has fallen after rise "
+           "k+2.", ""]
+    md += table(["Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Status", "Source"],
+                timing_rows)
+    md += ["", timing_text, ""]
+    by_corner = context["byte_timing"]
+    md += ["RP's rise and EN's fall in the byte bench, over every read of its schedule:", ""]
+    md += table(["Figure", "Unit"] + corners, [
+        ["RP rise after CLK rise k+1, earliest", "ns"]
+        + [number(scaled(by_corner.get(c, {}).get("rp_min"), 1e9), ".1f") for c in corners],
+        ["RP rise after CLK rise k+1, latest", "ns"]
+        + [number(scaled(by_corner.get(c, {}).get("rp_max"), 1e9), ".1f") for c in corners],
+        ["EN fall after CLK rise k+2, latest", "ns"]
+        + [number(scaled(by_corner.get(c, {}).get("en_max"), 1e9), ".2f") for c in corners],
     ])
-    md += ["", "RP rise and DOUT change by corner (byte bench):", ""]
-    md += table(["Figure", "Unit"] + list(timing), [
-        ["RP rise after CLK rise k+1, fastest", "ns"]
-        + [f"{t['rp_min'] * 1e9:.1f}" for t in timing.values()],
-        ["RP rise after CLK rise k+1, slowest", "ns"]
-        + [f"{t['rp_max'] * 1e9:.1f}" for t in timing.values()],
-        ["DOUT change after CLK rise k+2, slowest", "ns"]
-        + [f"{t['dout'] * 1e9:.2f}" for t in timing.values()],
-    ])
-    md += ["", f"![Bit lines and Q of the first A5 read]({plots['read']})", "",
-           f"*First A5 read at 1 MHz at tt (byte bench, extracted slices). Bit {read['one']} "
-           f"reads '1' and bit {read['zero']} reads '0'. RP rises {read['rp'] * 1e9:.1f} ns after "
-           f"the CLK rise, and at the strobe BL{read['one']} is at {share(read['one_level'])} VDD "
-           f"and BL{read['zero']} at {share(read['zero_level'])} VDD.*"
-           + ("" if read["q"] else " *Q was not saved by the byte deck of this run.*"), ""]
+    md += ["", f"![Bit lines, EN and Q of the first A5 read]({plots['read']})", "",
+           f"*First A5 read at 1 MHz at tt (byte bench, {byte_mark}). Bit {read['one']} reads "
+           f"'1' and bit {read['zero']} reads '0'. RP rises {read['rp'] * 1e9:.1f} ns after the "
+           f"CLK rise, and EN falls {read['decision'] * 1e9:.2f} ns after the rise that ends the "
+           f"read. At that decision BL{read['one']} is at {share(read['one_level'])} VDD and "
+           f"BL{read['zero']} at {share(read['zero_level'])} VDD.*", ""]
 
     # electrical
     md += [
         "## Electrical characteristics", "",
-        "Figures are from `signoff run signoff/vicra.toml` and, for the drawn slice alone, "
-        "`signoff run signoff/vicra_sa.toml`, at the corners of the specification ("
-        + ", ".join(f"{name} {corner['vdd']:g} V {corner['temp']:g} C"
-                    for name, corner in main.corner_setup.items())
-        + "). A limit is the specification's, and 'none' marks a figure without one. "
-        "'not run' marks a corner at which the specification does not ask for the row.", "",
-    ]
-    md += table(header, electrical)
-    md += [
-        "",
-        "A '0' that its erased cell discharges while RP is still rising never reaches the "
-        "sensing level of 0.35 VDD, and is counted as sensed at once (0 ns). The '1' margin is "
-        "taken from each slice's own sensing inverter, read after the '1' has been taken at the "
-        "strobe while a probe ramps the bit line up through the trip, so it errs low.", "",
-        f"![Margin of the mismatch samples]({plots['margin']})", "",
-        f"*'1' margin above the trip of each of the {len(margins)} mismatch samples at ss_cold "
-        f"(margin bench, extracted slices), against the specification's limit of "
-        f"{main.spec['one_margin']['min']:g} mV. The worst is {min(margins.values()):.0f} mV.*", "",
+        "Figures by corner from `signoff run signoff/vicra.toml` and, for the drawn slice "
+        "alone, `signoff run signoff/vicra_sa.toml`. 'none' marks a figure without a limit, "
+        "and 'not run' a corner at which the row is not asked for.", "",
     ]
 
-    md += ["### Read current", "",
-           "The model bench reads 00 and FF at 1 MHz and at the slow period on the transistors "
-           "and on the real-number model, with the same schedule, and compares the current per "
-           "bit. The equation is the specification's I_R = I_ref + VDD·C_R/T.", ""]
+    def errors(corner):
+        if corner not in main.row_corners("read_errors"):
+            return NOT_RUN
+        main.row("read_errors", corner)
+        fast = main.figure("byte", corner, "read_errors_1mhz")
+        slow = main.figure("byte", corner, "read_errors_125khz")
+        if fast is None and slow is None:
+            return NOT_IN_RUN
+        return f"{number(fast, 'int')} / {number(slow, 'int')}"
+
+    worst_margin = min(margins.values()) if margins else None
+    electrical = [
+        ["Read errors, A5 5A FF 00 at 1 MHz / 125 kHz", limit_text(main.spec["read_errors"]),
+         "bits", main.mark("read_errors") or NOT_IN_RUN] + [errors(corner) for corner in corners],
+        spec_row(main, "Sensing time, worst '0' of the byte", "sensing_time", "ns", ".3g"),
+        spec_row(drawn, "Sensing time, drawn slice alone", "slice_sensing_time", "ns", ".3g"),
+        log_row(main, "Lowest '1' at the decision", NO_LIMIT, "VDD", byte_mark, "byte",
+                "one_decision_min_share", ".3f"),
+        log_row(main, "Highest '0' after RP rises", NO_LIMIT, "VDD", byte_mark, "byte",
+                "zero_peak_share", ".2f"),
+        log_row(main, "Lowest bit line over the byte run", NO_LIMIT, "mV", byte_mark, "byte",
+                "bl_min_v", ".0f", 1000),
+        ["'1' margin above the trip, worst of "
+         f"{len(margins)} mismatch samples", limit_text(main.spec["one_margin"]), "mV",
+         main.mark("one_margin") or NOT_IN_RUN]
+        + corner_row(main, main.row_corners("one_margin"),
+                     lambda corner: number(worst_margin, ".0f")),
+        spec_row(main, "Calibration cycles after reset release", "cal_cycles", "cycles", "int"),
+        spec_row(main, "Model current against the transistors, worst of four", "model_current",
+                 "%", ".2g", mark="model"),
+    ]
+    md += table(header, electrical)
+    md += ["",
+           "A '0' that its erased cell discharges while RP is still rising never reaches the "
+           "sensing level of 0.35 VDD, and is counted as sensed at once (0 ns). The lowest '1' is "
+           "the level of a '1' line when EN falls. The '1' margin is taken from each slice's own "
+           "sensing inverter, read after the '1' has been taken while a probe ramps the bit line "
+           "up through the trip, so it errs low.", ""]
+    if "margin" in context["drawn_plots"]:
+        md += [f"![Margin of the mismatch samples]({plots['margin']})", "",
+               f"*'1' margin above the trip of each of the {len(margins)} mismatch samples at "
+               f"ss_cold (margin bench, {main.mark('one_margin')}), against the specification's "
+               f"limit of {main.spec['one_margin']['min']:g} mV. The worst is "
+               f"{worst_margin:.0f} mV.*", ""]
+    else:
+        md += [f"The margin bench's samples are {NOT_IN_RUN}.", ""]
+
+    # read current and charge
+    md += ["### Read current and charge", "",
+           "The specification limits the current per bit to 2 uA reading '0' at 1.8 V and "
+           "1 MHz, and to 1 uA at 1.5 V and 640 kHz as a stretch row. The project's charge "
+           "budget holds the same two points to 0.28 uA and 0.15 uA, at tt. C_R is the smallest "
+           "square cap_mim_m3_1 with C_R at least 2.2 C_S at the low MIM corner. The replica "
+           "slice keeps a larger C_R of its own, so that BLR starts well above its trip.", ""]
+    charge = [
+        spec_row(main, "Current per bit, 00 at 1.8 V and 1 MHz", "read_current", "uA", ".3f"),
+        spec_row(main, "The same, charge budget", "read_current_budget", "uA", ".3f"),
+    ]
+    for row, label in (("low_power", "Current per bit, 00 at 1.5 V and 640 kHz (stretch)"),
+                       ("low_power_budget", "The same, charge budget")):
+        found = main.row_values(row)
+        charge.append([label, limit_text(main.spec[row]), "uA", main.mark(row) or NOT_IN_RUN]
+                      + corner_row(main, main.row_corners(row),
+                                   lambda corner: number(typical(found), ".3f")))
+    charge += [
+        log_row(main, "Timing block charge a bit, one read cycle", NO_LIMIT, "fC", timing_mark,
+                "timing", "q_bit_fc", ".3g"),
+        log_row(main, "C_P, shared lines and timing block per bit", NO_LIMIT, "fF",
+                model_mark(main), "model", "c_p_ff", ".3g"),
+        log_row(main, "C_R of a data slice, the MIM alone", NO_LIMIT, "fF", "schematic", "cal",
+                "c_r_ff", ".4g"),
+        log_row(main, "BL to RP coupling of the drawn slice", NO_LIMIT, "fF", cal_mark, "cal",
+                "c_r_slice_ff", ".4g"),
+        log_row(main, "C_S of a data line", NO_LIMIT, "fF", cal_mark, "cal", "c_s_ff", ".3g"),
+        log_row(main, "Coupling over C_S", ">= 2.2 at the low MIM corner, design target",
+                "ratio", cal_mark, "cal", "c_r_over_c_s", ".3g"),
+        log_row(main, "V_start on a data line", NO_LIMIT, "VDD", cal_mark, "cal",
+                "v_start_data_share", ".3f"),
+    ]
+    md += table(header, charge)
+    labels = (("00_1mhz", "00 at 1 MHz"), ("ff_1mhz", "FF at 1 MHz"),
+              ("00_slow", f"00 at {slow_label}"), ("ff_slow", f"FF at {slow_label}"))
+    current_rows = []
+    for key, label in labels:
+        current_rows.append(log_row(main, f"Current per bit, {label}, transistors", NO_LIMIT, "uA",
+                                    model_mark(main), "model", f"i_{key}_tr_ua", ".3f"))
+        current_rows.append(log_row(main, f"Current per bit, {label}, model", NO_LIMIT, "uA",
+                                    "model", "model", f"i_{key}_model_ua", ".3f"))
+    current_rows.append(log_row(main, "I_ref + VDD C_R / T at 1 MHz", NO_LIMIT, "uA", "equation",
+                                "model", "i_eq_1mhz_ua", ".3f"))
+    current_rows.append(log_row(main, f"I_ref + VDD C_R / T at {slow_label}", NO_LIMIT, "uA",
+                                "equation", "model", "i_eq_slow_ua", ".3f"))
+    md += ["", "The model bench reads 00 and FF at 1 MHz and at the slow period on the "
+           "transistors and on the real-number model, with the same schedule, and compares the "
+           "current per bit. The equation is the specification's I_R = I_ref + VDD·C_R/T.", ""]
     md += table(header, current_rows)
-    md += ["", "Stretch rows of the specification gate nothing:", ""]
-    md += table(["Figure", "Limit", "Unit", "Netlist", "Value", "Where"], stretch)
 
     # calibration
     md += ["", "## Calibration", "",
-           f"![BLR and TRIM during calibration]({plots['calibration']})", "",
-           "*Left: the replica line and the trim code from reset release to CAL_DONE at tt (cal "
-           "bench, extracted slices). Right: the known-answer case, where the replica column "
-           "leaks about 100 nA (schematic slice with estimated wire, tt).*", "",
-           "The known-answer case (tests/run_cases.py) raises the replica column's leakage to "
-           f"{known['leak']:.1f} nA and a data column's to {known['column']:.1f} nA. With a "
-           f"hold-test resolution of {known['resolution']:.1f} nA and an LSB of "
-           f"{known['lsb']:.1f} nA the predicted code is {known['predicted']:.0f}, and the "
-           f"calibration ended at code {known['code']:.0f}. The leaking data '1' read as "
-           f"{known['one']:.0f} at 125 kHz, and as {known['forced']:.0f} with its TRIM forced to "
-           f"0. The case printed '{known['outcome']}'. It was run by `make datasheet` from the "
-           "tree the datasheet was made in, not by the sign-off.", ""]
+           f"![BLR and TRIM during calibration]({plots['calibration']})", ""]
+    if known is not None:
+        md += ["*Left: the replica line and the trim code from reset release to CAL_DONE at tt "
+               f"(cal bench, {cal_mark}). Right: the known-answer case, where the replica column "
+               "leaks about 100 nA (schematic slice with estimated wire, tt).*", ""]
+    else:
+        md += ["*The replica line and the trim code from reset release to CAL_DONE at tt "
+               f"(cal bench, {cal_mark}). The known-answer case is {NOT_IN_RUN}.*", ""]
+    calibration = [
+        spec_row(main, "Calibration cycles after reset release", "cal_cycles", "cycles", "int"),
+        log_row(main, "Calibrated code", NO_LIMIT, "code", cal_mark, "cal", "code", "int"),
+        log_row(main, "I_ref at the calibrated code", NO_LIMIT, "nA", "schematic", "cal",
+                "iref_na", ".3g"),
+        log_row(main, "DAC LSB", NO_LIMIT, "nA", "schematic", "cal", "lsb_na", ".3g"),
+        log_row(main, "Hold-test resolution", NO_LIMIT, "nA", cal_mark, "cal", "resolution_na",
+                ".3g"),
+        log_row(main, "Programmed leakage of a data column at BL = VDD", NO_LIMIT, "pA",
+                "schematic", "cal", "leak_na", ".3g", 1000),
+        log_row(main, "Leakage of the replica column, 24 cells selected", NO_LIMIT, "pA",
+                "schematic", "cal", "leak_r_na", ".3g", 1000),
+        log_row(main, "Replica leakage over a data column's", NO_LIMIT, "ratio", "schematic",
+                "cal", "leak_r_over_leak", ".3g"),
+        spec_row(main, "I_ref over the leakage", "iref_low", "ratio", ".3g", mark="schematic"),
+        spec_row(main, "I_ref over max(6 x leakage, 3 LSB)", "iref_high", "ratio", ".2f",
+                 mark="schematic"),
+        log_row(main, "BL to RP coupling of the replica slice", NO_LIMIT, "fF", "schematic", "cal",
+                "c_r_replica_ff", ".4g"),
+        log_row(main, "C_SR, from V_start on BLR", NO_LIMIT, "fF", cal_mark, "cal", "c_sr_ff",
+                ".3g"),
+        log_row(main, "V_start on the replica line", NO_LIMIT, "VDD", cal_mark, "cal",
+                "v_start_blr_share", ".2f"),
+        log_row(main, "V_start on BLR above the replica slice's trip", NO_LIMIT, "mV", cal_mark,
+                "cal", "blr_start_over_trip_mv", ".0f"),
+    ]
+    md += table(header, calibration)
+    if known is not None:
+        md += ["",
+               "The known-answer case (tests/run_cases.py) raises the replica column's leakage to "
+               f"{known['leak']:.1f} nA and a data column's to {known['column']:.1f} nA. With a "
+               f"hold-test resolution of {known['resolution']:.1f} nA and an LSB of "
+               f"{known['lsb']:.1f} nA the predicted code is {known['predicted']:.0f}, and the "
+               f"calibration ended at code {known['code']:.0f}. The leaking data '1' read as "
+               f"{known['one']:.0f} at 125 kHz, and as {known['forced']:.0f} with its TRIM forced "
+               f"to 0. The case printed '{known['outcome']}'. It was run by `make datasheet` from "
+               "the tree the datasheet was made in, not by the sign-off."]
+    else:
+        md += ["", f"The known-answer case is {NOT_IN_RUN}."]
 
     # logic and flow
-    md += ["## Logic and flow", "",
+    md += ["", "## Logic and flow", "",
            "The logic bench runs the controller's RTL around the real-number model in Icarus "
            "Verilog, and the flow places and routes the controller and times it at its slow "
            "and fast corners.", ""]
+    logic_corner = main.only_corner("logic")
+    flow_corner = main.only_corner("flow")
+    logic = [
+        ["Logic bench failures", "logic_bench", logic_corner, "checks", "int"],
+        ["Unknown outputs after reset", "logic_reset", logic_corner, "outputs", "int"],
+        ["Flow violations", "flow_violations", flow_corner, "violations", "int"],
+        ["Worst setup slack", "flow_setup", flow_corner, "ns", ".3f"],
+        ["Worst hold slack", "flow_hold", flow_corner, "ns", ".3f"],
+    ]
+    logic = [[label, limit_text(main.spec[row]), unit,
+              main.mark(row) or {"logic": "model", "flow": "routed"}[main.bench_of(row)],
+              number(main.row(row, corner), style)]
+             for label, row, corner, unit, style in logic]
     md += table(["Figure", "Limit", "Unit", "Netlist", "Value"], logic)
+    scenarios = []
+    for line in main.log_lines("logic", logic_corner, "command.log") or []:
+        match = re.match(r"logic_tb: scenario (\w+) checks (\d+) failures (\d+) unknown_outputs (\d+)",
+                         line)
+        if match:
+            scenarios.append(list(match.groups()))
     if scenarios:
         md += ["", "Logic bench scenarios:", ""]
         md += table(["Scenario", "Checks", "Failures", "Unknown outputs"], scenarios)
     else:
+        main.missing("logic", "no scenario line in "
+                     f"{main.bench_folder('logic', logic_corner)}/command.log")
         md += ["", f"Logic bench scenarios: {NOT_IN_RUN}."]
 
+    # layout and views
+    drawn_figures = drawn.report.get("figures", {})
+    found = {}
+    for name in ("vicra_sa.area_um2", "vicra_sa.wiring_fF"):
+        if name in drawn_figures:
+            found[name] = drawn_figures[name]
+        else:
+            drawn.missing("layout", f"{drawn.folder}/report.json has no figure {name}")
+    if len(found) == 2:
+        size = (f"Its area is {found['vicra_sa.area_um2']:.2f} um2, and its extraction carries "
+                f"{found['vicra_sa.wiring_fF']:.1f} fF of wiring capacitance (vicra_sa.toml run).")
+    else:
+        size = f"Its area and wiring capacitance are {NOT_IN_RUN}."
+    md += ["", "## Layout", "",
+           f"The data slice vicra_sa is drawn in Magic. {size} Every bench of signoff/vicra.toml "
+           "simulates the eight data slices from that extraction.", "",
+           f"![vicra_sa layout]({layout})", ""]
+    md += table(["View", "Cells", "Where", "State"], [
+        ["SPICE schematics", "every block, the replica slice vicra_sa_replica and the byte",
+         "cells/", "in the tree"],
+        ["Layout (GDS)", "vicra_sa", "build/layout/vicra_sa.gds", "made by `make layout`"],
+        ["Extracted netlist, capacitance only", "vicra_sa", "build/extracted/vicra_sa.spice",
+         "made by `make pex`"],
+        ["Controller RTL", "vicra_ctrl", "rtl/", "in the tree"],
+        ["Controller, placed and routed", "vicra_ctrl", "build/flow", "made by `make flow`"],
+        ["Real-number model", "the analog macro", "model/", "in the tree"],
+        ["Layout of the core, the timing block and the macro, LEF", "vicra_core, vicra_timing",
+         "", "not drawn in this release"],
+    ])
+
     # sweeps
+    commits = context["commits"]
+    ok_supply = [point for point in supply if point[3] == "ok" and point[1] == 0 and point[2] == 0]
+    failing = [point for point in supply if point not in ok_supply]
     md += ["", "## Supply and read period", "",
            "The supply sweep of the byte and the two current plots below come from "
            "doc/sweep_vdd.csv, which `make sweep-vdd` writes with its record doc/sweep_vdd.rst "
-           f"(the file names its generator as '{generator}'). They are not part of the "
-           "sign-off run.", ""]
+           f"(the file names its generator as '{context['generator']}'). They were run on "
+           f"release 1's circuit, at commit{'s' if len(commits) > 1 else ''} {words(commits)}, "
+           "and are not rerun in this release. Release 1 had the 125 fF C_R in every slice and "
+           "its own timing block, so these figures do not describe the present circuit. They are "
+           "not part of the sign-off run.", ""]
     md += table(["VDD (V)", "Read errors, 1 MHz", "Read errors, 125 kHz", "Status"],
-                [[f"{v:g}", number(fast, "int"), number(slow, "int"), status]
-                 for v, fast, slow, status in supply])
+                [[f"{v:g}", number(fast, "int"), number(slow, "int"), state]
+                 for v, fast, slow, state in supply])
     if ok_supply:
-        sentence = f"The byte read without error down to {min(p[0] for p in ok_supply):g} V at tt"
-        sentence += (f", and the first failing point was {max(p[0] for p in failing):g} V."
+        sentence = (f"Release 1's byte read without error down to "
+                    f"{min(p[0] for p in ok_supply):g} V at tt")
+        sentence += (f", and its first failing point was {max(p[0] for p in failing):g} V."
                      if failing else ", the lowest supply of the sweep.")
         md += ["", sentence]
     md += ["", f"![Current per bit against read period]({plots['period']})", "",
-           "*Current per bit against the read period at 1.8 V, tt: transistors and model for 00 "
-           "and FF, and the specification's equation.*", "",
+           "*Release 1: current per bit against the read period at 1.8 V, tt, transistors and "
+           "model for 00 and FF, and the specification's equation.*", "",
            f"![Current per bit against VDD]({plots['vdd']})", "",
-           "*The same against VDD at read periods of 1 us and 8 us.*", ""]
+           "*Release 1: the same against VDD at read periods of 1 us and 8 us.*", ""]
 
     # provenance
+    marks = {row[3] for row in electrical + charge + current_rows + calibration + logic}
+    marks |= {row[-1].split(",")[0] for row in timing_rows}
+    marks -= {NOT_IN_RUN}
     md += ["## Netlists", "",
            "The Netlist column says how each figure was simulated:", ""]
-    used = sorted({row[3] for row in electrical + current_rows + stretch + logic} - {NOT_IN_RUN})
-    md += table(["Netlist", "Meaning"], [[mark, MARK_WORDS.get(mark, mark)] for mark in used])
+    md += table(["Netlist", "Meaning"], [[mark, MARK_WORDS.get(mark, mark)]
+                                         for mark in sorted(marks)])
+    cells = {bench: main.cells(bench) for bench in ("byte", "current", "margin", "model")}
     groups = {}
-    for bench in ("byte", "current", "margin", "model"):
-        if bench in schematic_blocks:
-            groups.setdefault(schematic_blocks[bench], []).append(bench)
+    for bench, found in cells.items():
+        if found and found[1]:
+            groups.setdefault(words(found[1]), []).append(bench)
     sentences = [f"The {words(benches)} {'bench takes' if len(benches) == 1 else 'benches take'} "
                  f"{blocks} from their schematics." for blocks, benches in groups.items()]
     md += ["",
-           "In the rows of signoff/vicra.toml, which its run marks as schematic, every slice is "
-           "simulated from the extraction of the drawn slice (capacitance only). "
-           + " ".join(sentences) + " The columns carry estimated wire loads. The cal bench "
+           "The sign-off's status 'met on the schematic' marks a row whose bench still holds "
+           "at least one block as a schematic. In this release the timing block, the bias, the "
+           "replica slice and the columns are schematics, and the eight data slices are "
+           "simulated from the extraction of the drawn slice (capacitance only). Every row that "
+           "simulates the byte therefore carries that label, although its data slices are "
+           "extracted. 'met' alone marks a row whose netlist holds no schematic block, such as "
+           "the drawn slice's own row.", "",
+           " ".join(sentences) + " The columns carry estimated wire loads. The cal bench "
            "calibrates on the same netlists, so the cycles, the code, C_S and V_start are marked "
-           "'extracted slices'. It measures I_LSB, I_ref and C_R of the MIM on vicra_dac and "
-           "vicra_rp alone and the leakage on a column of the bench's cell model, so those "
-           "figures and the two ratios of I_ref are marked 'schematic' (the ratios take the code "
-           "of the extracted calibration). The known-answer case simulates the slice's schematic "
-           "with an estimate of the shared lines' wire."]
+           f"'{cal_mark}'. It measures I_LSB, I_ref and C_R of the MIM on vicra_dac and vicra_rp "
+           "alone, the replica slice's coupling on vicra_sa_replica, and the leakage on columns "
+           "of the bench's cell model, so those figures and the two ratios of I_ref are marked "
+           "'schematic' (the ratios take the code of the extracted calibration). The timing "
+           "bench loads the timing block with the slices' devices and their extracted wire. The "
+           "known-answer case simulates the slice's schematic with an estimate of the shared "
+           "lines' wire."]
 
     # status
     md += ["", "## Sign-off status", ""]
     for run in (main, drawn):
-        md += [f"`signoff run signoff/{run.config}.toml` ended with SIGNOFF {run.verdict}."]
+        if run.verdict is None:
+            md += [f"`signoff run signoff/{run.config}.toml`: no report in this run."]
+        else:
+            md += [f"`signoff run signoff/{run.config}.toml` ended with SIGNOFF {run.verdict}."]
     items = [(f"{run.config}:{name}", reason)
              for run in (main, drawn) for name, reason in run.open_items()]
     if items:
         md += ["", "Open items of the run:", ""]
         md += table(["Item", "Reason"], [[name, reason] for name, reason in items])
     return md
+
+
+def read_timing_rows(context):
+    main, by_corner, crossing = context["main"], context["byte_timing"], context["crossing"]
+    timing_mark, byte_mark = context["timing_mark"], context["byte_mark"]
+
+    def over(name):
+        return main.corner_figures("timing", name)
+
+    def cells(found, style=".1f"):
+        return spread(found, style)
+
+    rp_min, rp_max = over("rp_rise_min_ns"), over("rp_rise_max_ns")
+    init, init_replica = over("init_width_ns"), over("init_width_replica_ns")
+    after = over("rp_after_init_ns")
+    gap = main.row_values("en_init_gap")
+    en_fall = {corner: t["en_max"] * 1e9 for corner, t in by_corner.items()}
+    en_fall_min = {corner: t["en_min"] * 1e9 for corner, t in by_corner.items()}
+
+    earliest = [(value, f"{corner} in the timing bench") for corner, value in rp_min.items()]
+    if crossing is not None:
+        earliest.append((crossing[0], f"{crossing[1]} in the crossings record"))
+    setup = min(earliest) if earliest else None
+    hold = max(en_fall.values()) if en_fall else None
+
+    flow = main.only_corner("flow")
+    dout = [main.figure("flow", flow, "dout_delay_min_ns"), main.figure("flow", flow,
+                                                                        "dout_delay_max_ns")]
+    done = [main.figure("flow", flow, "cal_done_delay_min_ns"),
+            main.figure("flow", flow, "cal_done_delay_max_ns")]
+
+    def low_status(found, low):
+        return status(list(found.values()), low=low, schematic=True) if found else NOT_IN_RUN
+
+    rows = [
+        ["Word line valid after CLK rise k+1", "", "", number(setup and setup[0], ".1f"), "ns",
+         "before the earliest RP rise", "-",
+         f"{timing_mark}, the earliest RP rise"
+         + (f", at {setup[1]}" if setup else "")],
+        ["Word line held after CLK rise k+2", number(hold, ".2f"), "", "", "ns",
+         "until EN has fallen", "-", f"{byte_mark}, byte bench, latest EN fall over its corners"],
+        ["RP rise after CLK rise k+1", cells(rp_min)[0], cells(rp_min)[1], cells(rp_max)[2], "ns",
+         NO_LIMIT, "-", f"{timing_mark}, timing bench, both channels"],
+        ["EN fall after CLK rise k+2", spread(en_fall_min, ".2f")[0],
+         spread(en_fall, ".2f")[1], spread(en_fall, ".2f")[2], "ns", NO_LIMIT, "-",
+         f"{byte_mark}, byte bench, every read"],
+        ["EN fall to INIT rise", *spread(gap, ".2f"), "ns",
+         limit_text(main.spec["en_init_gap"]) + ", the project's row",
+         status(list(gap.values()), low=main.spec["en_init_gap"]["min"],
+                schematic=main.signoff_word("en_init_gap") == "schematic"),
+         f"{main.mark('en_init_gap') or NOT_IN_RUN}, timing bench, both channels"],
+        ["INIT pulse, data channel", *cells(init), "ns", "20 to 60 ns, design target",
+         status(list(init.values()), 20, 60, True) if init else NOT_IN_RUN,
+         f"{timing_mark}, timing bench"],
+        ["INIT pulse, replica channel", *cells(init_replica), "ns", "20 to 60 ns, design target",
+         status(list(init_replica.values()), 20, 60, True) if init_replica else NOT_IN_RUN,
+         f"{timing_mark}, timing bench"],
+        ["RP rise after INIT falls", *cells(after, ".2f"), "ns", ">= 2 ns, design target",
+         low_status(after, 2), f"{timing_mark}, timing bench, both channels"],
+        ["DOUT valid after CLK rise k+2", number(dout[0], ".2f"), "", number(dout[1], ".2f"),
+         "ns", NO_LIMIT, "-", "routed, the flow's fast and slow Liberty corners"],
+        ["CAL_DONE valid after a CLK rise", number(done[0], ".2f"), "", number(done[1], ".2f"),
+         "ns", NO_LIMIT, "-", "routed, the flow's fast and slow Liberty corners"],
+    ]
+    setup_words = (f"The word line's setup is the earliest RP rise of {setup[0]:.1f} ns, at "
+                   f"{setup[1]}" if setup else f"The word line's setup is {NOT_IN_RUN}")
+    text = (f"{setup_words}. Its hold runs to EN's fall after the CLK rise that ends the read. "
+            "Min and max are taken over the corners of this run, and the timing bench's figures "
+            "over both channels. DOUT and CAL_DONE come from the controller's routed netlist, "
+            "the latest at the slow Liberty corner and the earliest at the fast one, and not "
+            "from the co-simulation bridges of the byte bench. 'met on the schematic' for a "
+            "design target is this datasheet's reading of the timing bench against it, which "
+            "the sign-off does not judge.")
+    return rows, text
 
 
 def main():
@@ -1012,10 +1358,12 @@ def main():
     parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"),
                         help="folder holding the vicra and vicra_sa sign-off runs")
     parser.add_argument("--sweep", default=str(ROOT / "doc" / "sweep_vdd.csv"))
+    parser.add_argument("--crossings", default=str(CROSSINGS))
     parser.add_argument("--cases", default=str(ROOT / "build" / "datasheet" / "cases"))
     parser.add_argument("--out", default=str(ROOT / "doc"))
     parser.add_argument("--allow-missing", action="store_true",
-                        help="while developing only: the model, logic and flow benches may be absent")
+                        help="while developing only: a bench, corner or report that is not in "
+                             "the run is left out and noted, not an error")
     args = parser.parse_args()
     if not args.run.strip():
         print("datasheet: --run must name the run", file=sys.stderr)
