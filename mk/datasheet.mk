@@ -1,6 +1,7 @@
 PYTHON ?= python3
 SIGNOFF_DIR ?= build/signoff
 SWEEP_CSV ?= doc/sweep_vdd.csv
+CROSSINGS_RST ?= doc/crossings.rst
 DATASHEET_CASES := build/datasheet/cases
 DATASHEET_CASE_DONE = { grep -q '^cases: ' $(DATASHEET_CASES)/known_answer.log 2>/dev/null && \
   test -s $(DATASHEET_CASES)/known_answer/calibrated/known.txt; }
@@ -26,4 +27,4 @@ datasheet:
 	    cat $(DATASHEET_CASES)/known_answer.part; \
 	    test $$status -eq 0 && mv $(DATASHEET_CASES)/known_answer.part $(DATASHEET_CASES)/known_answer.log; }; \
 	fi
-	$(PYTHON) doc/datasheet.py --run "$(RUN)" --signoff $(SIGNOFF_DIR) --sweep $(SWEEP_CSV) --cases $(DATASHEET_CASES)
+	$(PYTHON) doc/datasheet.py --run "$(RUN)" --signoff $(SIGNOFF_DIR) --sweep $(SWEEP_CSV) --crossings $(CROSSINGS_RST) --cases $(DATASHEET_CASES)

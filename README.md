@@ -3,18 +3,20 @@
 vicra is the read path of the embedded nonvolatile memory of a low-power SKY130
 microcontroller. It reads one byte through eight voltage-type sense amplifiers.
 Each slice couples its bit line up through a reading capacitor C_R (a
-cap_mim_m3_1 of 7.75 x 7.75 um), lets the selected cell discharge it or not, and
-holds a '1' against column leakage with a keeper limited to I_ref by a four-bit
-current DAC. A ninth slice on a replica column trims I_ref at power-up. vicra
-reads at 1 MHz, and at 125 kHz in low-power mode, from a 1.5 to 1.98 V supply over
-0 to 70 C.
+cap_mim_m3_1 of 6 x 6 um), lets the selected cell discharge it or not, and holds a
+'1' against column leakage with a keeper limited to I_ref by a four-bit current
+DAC. A ninth slice on a replica column trims I_ref at power-up. The replica slice
+keeps a larger C_R (7.75 x 7.75 um, 125 fF), so that its bit line starts well
+above its trip during the hold test. vicra reads at 1 MHz, and at 125 kHz in
+low-power mode, from a 1.5 to 1.98 V supply over 0 to 70 C.
 
-The analog macro is hand-written SPICE on sky130A, and its sense-amplifier slice
-is drawn in Magic and simulated from its extraction. The controller `vicra_ctrl`
-is SystemVerilog, runs inside ngspice through d_cosim and Verilator, and is placed
-and routed on sky130_fd_sc_hd by the stock OpenROAD flow. A real-number model of
-the macro in SystemVerilog carries the logic testbench and is held to the
-transistors' read current.
+The analog macro is hand-written SPICE on sky130A. The data slice is drawn in
+Magic and simulated from its extraction, while the replica slice, the timing
+block and the bias are simulated from their schematics. The controller
+`vicra_ctrl` is SystemVerilog, runs inside ngspice through d_cosim and Verilator,
+and is placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow. A
+real-number model of the macro in SystemVerilog carries the logic testbench and is
+held to the transistors' read current.
 
 ## Block diagram
 
@@ -31,52 +33,80 @@ transistors' read current.
   CLK ->| vicra_timing  |   | input        |                    |
         | registers,    |   | inverters    |--TB[3:0]--+        |
         | INIT pulse,   |   +--------------+           |        |
-        | RP, EN/ENB    |                               |        |
+        | RP, EN        |                              |        |
         +---+-------+---+      IREF -> vicra_bias -PBIAS-+        |
             |       |                                  |        |
    INIT/RP/EN (data) INIT/RP/EN (replica)              |        |
             |       |                                  |        |
-   +--------v--+  +-v----------+                       |        |
-   | vicra_sa  |  | vicra_sa   |  each slice: vicra_rp (MN, RP driver, C_R),
-   |  x 8      |  | replica    |  vicra_dac (15 units), vicra_keeper (M2, INV1),
-   +-----+-----+  +-----+------+  vicra_out (M3-M6, latch, INV2) ------> Q
-         |              |
+   +--------v--+  +-v----------------+                 |        |
+   | vicra_sa  |  | vicra_sa_replica |  each slice: vicra_rp (MN, RP driver, C_R),
+   |  x 8      |  | (125 fF C_R)     |  vicra_dac (15 units, 2 dummies),
+   +-----+-----+  +-----+------------+  vicra_keeper (M2, INV1), vicra_out (EN
+         |              |               inverter, M3-M6, latch, INV2) ------> Q
       BL[7:0]          BLR
    16-cell columns   vicra_replica: 1 erased cell (WLE), 24 programmed cells (WLP)
 ```
 
 ## Ports
 
-| Port | Direction | Description |
-| --- | --- | --- |
-| VDD, VSS | supply | 1.5 to 1.98 V |
-| CLK | input | Read clock, 1 MHz, or 125 kHz in low-power mode. Calibration runs at 1 MHz |
-| RST_N | input | Asynchronous reset, active low. Calibration starts at its release |
-| RD | input | Read request, one read a CLK cycle while high, after CAL_DONE |
-| IREF | input | Reference current sunk from vicra_bias, 80 nA (4 x I_LSB) |
-| BL[7:0] | inout | Data bit lines, one column of 16 cells each |
-| BLR | inout | Replica bit line |
-| WLE, WLP | output | Select lines of the replica's erased cell and of its 24 programmed cells |
-| DOUT[7:0] | output | Read data, updated on the CLK rise that ends a read |
-| CAL_DONE | output | Calibration finished |
-| CAL_FAIL | output | Calibration finished at full scale without a pass |
-| TRIM[3:0] | output | Calibrated code |
+| Port | Direction | Level | Description |
+| --- | --- | --- | --- |
+| VDD, VSS | supply | 1.5 to 1.98 V | Core supply and ground |
+| CLK | input | VSS to VDD | Read clock, 1 MHz, or 125 kHz in low-power mode. Calibration runs at 1 MHz |
+| RST_N | input | VSS to VDD | Asynchronous reset, active low. Calibration starts at its release |
+| RD | input | VSS to VDD | Read request, one read a CLK cycle while high, after CAL_DONE |
+| IREF | input | 80 nA sunk | Reference current drawn from vicra_bias (4 x I_LSB). The pin sits at PBIAS, about VDD - 0.9 V at tt, which no bench measures |
+| V_CG | input | 1.2 V | Control gate of the erased cells, including the replica's erased cell |
+| V_CGP | input | V_CG - dV_T, 0 V in the benches | Control gate of the programmed cells of the replica column |
+| BL[7:0] | inout | 0 to VDD | Data bit lines, one column of 16 cells each |
+| BLR | inout | 0 to VDD | Replica bit line |
+| WLE, WLP | output | VSS to VDD | Select lines of the replica's erased cell and of its 24 programmed cells |
+| DOUT[7:0] | output | VSS to VDD | Read data, updated on the CLK rise that ends a read |
+| CAL_DONE | output | VSS to VDD | Calibration finished |
+| CAL_FAIL | output | VSS to VDD | Calibration finished at full scale without a pass |
+| TRIM[3:0] | output | VSS to VDD | Calibrated code |
 
-The word lines WL[15:0] and the control-gate level V_CG come from the
-microcontroller. V_CG must be settled before RST_N is released.
+The word lines WL[15:0] of the data columns come from the microcontroller, as do
+V_CG and V_CGP.
+
+## Read timing
+
+A read requested by RD high at CLK rise k runs in the cycle from rise k+1 to rise
+k+2. INIT resets the bit lines after rise k+1, and RP then couples them up
+through C_R. EN is NOR(stb_b, CLK), so it is high through the low half of the
+read cycle, and the clocked inverter follows BL while it is high. The latch
+decides when EN falls just after rise k+2, and `vicra_ctrl` takes Q into DOUT at
+the same rise. The timing block delays INIT's start, so that EN falls at least
+3 ns before INIT rises at every corner.
+
+The word line must be valid before the earliest RP rise after rise k+1 over the
+corners and crossings, and held until EN has fallen after rise k+2. The earliest
+RP rise is 29.3 ns after the CLK rise, at ff, 1.98 V and 0 C in the timing
+block's crossing runs. The datasheet gives the timing table of the run it is
+written from, with DOUT's delay taken from the controller's routed netlist. RD is
+ignored until CAL_DONE.
+
+Power comes up in this order: VDD, then IREF and V_CG, then RST_N once PBIAS has
+settled. PBIAS drives the gates of 153 DAC units and takes about 12 us to settle
+from a supply ramp with 80 nA at tt, and calibration measures the keeper current
+that PBIAS sets, so RST_N must be released after it. No bench of the sign-off
+measures this settling time.
 
 ## Layout
 
 The slice vicra_sa is drawn by layout/vicra_sa.tcl, a Magic script that places the
-kit's own device generators and wires them with plain boxes. It is 26.90 x 17.10 um
-(459.99 um2) and carries 122.3 fF of extracted wiring capacitance (`signoff run
-signoff/vicra_sa.toml`, CI). Its transistors are turned by 90 degrees in one row of
-pfet and nfet columns in the lower half, with C_R beside the keeper so that BL stays
-short, and RP runs on C_R's bottom plate at the side away from the next slice's BL.
-The fifteen DAC units sit in one row above them in the order D 3 2 3 1 3 2 3 0 3 2 3
-1 3 2 3 D, mirrored about the group 0 unit, with a shorted dummy (D) at each end. VDD,
-VSS and the shared lines run straight across the cell, so nine slices placed side by
-side share them. BL leaves at the bottom edge and Q at the top.
+kit's own device generators and wires them with plain boxes. It is 25.54 x 17.10 um
+(436.73 um2) and carries 113.0 fF of wiring capacitance in its extraction (`signoff
+extract signoff/vicra_sa.toml vicra_sa` on this release's layout). Its transistors
+are turned by 90 degrees in one row of pfet and nfet columns in the lower half,
+with C_R beside the keeper so that BL stays short, and RP runs on C_R's bottom
+plate at the side away from the next slice's BL. A local column inverts EN for
+the slice, between gate S and M3 to M6, so only one phase of EN is shared. The
+DAC row above holds 17 identical units at a 1.45 um pitch: the fifteen units in
+the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, mirrored about the group 0 unit, and a
+dummy at each end on the units' poly with its drain tied to its source at VDD.
+VDD, VSS and the shared lines run straight across the cell, so nine slices placed
+side by side share them. BL leaves at the bottom edge and Q at the top.
 
 ![vicra_sa layout](doc/vicra_sa_layout.png)
 
@@ -85,7 +115,6 @@ side share them. BL leaves at the bottom edge and Q at the top.
 | VSS | met1 | 0 to 0.48 |
 | RPI | met2 | 3.75 |
 | INIT | met2 | 4.2 |
-| ENB | met2 | 4.65 |
 | EN | met2 | 6.0 |
 | VDD | met1 | 8.96 to 9.44 |
 | PBIAS | met2 | 10.95 |
@@ -94,7 +123,9 @@ side share them. BL leaves at the bottom edge and Q at the top.
 `make layout` writes build/layout/vicra_sa.gds, `make lvs` extracts it and matches it
 against cells/vicra_sa.spice (signoff extract, which runs Magic and netgen), and `make
 pex` checks the capacitance-only netlist that every bench simulates. `make layout-png`
-redraws the picture from the GDS with KLayout.
+redraws the picture from the GDS with KLayout. The replica slice
+cells/vicra_sa_replica.spice is a schematic variant of the slice with its larger
+C_R, and is not drawn.
 
 ## Real-number model
 
@@ -103,23 +134,29 @@ replica column in SystemVerilog reals, driven by vicra_ctrl. A read starts t_rp
 after the CLK rise, where every active line starts at V_start = VDD·C_R/(C_R +
 C_S) and moves at the net current over C_R + C_S: an erased cell's current less
 I_ref for a '0', I_ref less the column's leakage for a '1', clipped to the rails.
-The latch takes the level against the sensing inverter's trip on the CLK fall. The
-replica channel runs the same equations on C_SR, with HOLD_R skipping its resets.
+The latch takes the level against the sensing inverter's trip when EN falls after
+the CLK rise that ends the read, as the circuit does. The replica channel runs the
+same equations on its own C_R and C_SR, with HOLD_R skipping its resets.
 
 The supply charge per bit of a read is VDD·(C_R + C_P) for a '0'. A '1' costs
 C_R(VDD - V_start) at RP's rise, the C_S share of the keeper's charge, and
 c_init·V_end when INIT empties it, where the keeper's charge is I_ref times the
-time below VDD and never more than (C_R + C_S)(VDD - V_start). The static current
-of the macro, IREF's 80 nA included, flows all the time. Every parameter comes
-from block runs that the model bench makes at the same corner through the
-sign-off's netlist (benches/model.py): C_R, C_P and c_init from the timing block
-driving eight extracted slices on its own supply, C_S and C_SR from V_start, the
-DAC unit, leakages and cell currents from DC decks, the trip from a ramp, and the
-static current from an idle run of the whole macro. A '1' costs less than a '0'
-in this circuit, because the RP driver returns the keeper's charge into C_R to VDD
-(doc/failures.rst).
+time below VDD and never more than (C_R + C_S)(VDD - V_start). While a '1' rests
+near the trip, INV1 and the sensing inverter conduct, and the model adds that
+current for each '1'. The static current of the macro, IREF's 80 nA included,
+flows all the time. Every parameter comes from block runs that the model bench
+makes at the same corner through the sign-off's netlist (benches/model.py): C_R,
+C_P and c_init from the timing block driving eight extracted slices on its own
+supply, C_S and C_SR from V_start, the DAC unit, leakages and cell currents from
+DC decks, the trip from a ramp, and the static current from an idle run of the
+whole macro. A '1' costs less than a '0' in this circuit, because the RP driver
+returns the keeper's charge into C_R to VDD (doc/failures.rst).
 
 ## Results
+
+The tables of this section are release 1's, from its circuit with the 125 fF C_R in
+every slice and the corners sf_hot and fs_cold. They are replaced by the figures of
+the next CI run of this release, and the datasheet is written from that run.
 
 Figures from the CI run of commit f6b6454, .ci/run on a fresh clone with an empty
 HOME (the run of bae25d9 gave the same figures): SIGNOFF PASS for both vicra.toml
@@ -257,12 +294,16 @@ Set up and run the main job, the byte at the typical corner:
 make typ
 ```
 
-Run the tests (measurement scripts, the controller testbench, and the calibration
-cases at tt):
+`make typ` prints each word read against the expected one and the path of the
+waveform table. Run the tests (measurement scripts, the controller testbench, and
+the calibration cases at tt):
 
 ```
 make test
 ```
+
+Both stop at once with a plain message when a tool is missing, PDK_ROOT is not
+set, or the kit is not under it.
 
 `make cal` runs the cal bench at every corner and the calibration cases,
 `make corners` runs the byte at every corner, `make blocks` runs the slice, timing
@@ -276,18 +317,35 @@ and at ss_cold (doc/mc.rst), `make crossings` runs the block benches at the
 crossings beyond the five corners (doc/crossings.rst), `make sweep-vdd` finds the
 first failing supply and plots the current against supply and read period
 (doc/sweep_vdd.rst), and `make datasheet RUN='...'` writes
-[doc/datasheet.md](doc/datasheet.md) from a sign-off run and the sweeps.
+[doc/datasheet.md](doc/datasheet.md) from a sign-off run, the crossings and the
+sweeps.
 
 ## Sign-off
 
 The project is judged by `signoff`, a tool installed on the machine that the
 project needs (`signoff help`). `signoff run signoff/vicra.toml` runs every bench
-at every corner that the specification's rows name and holds each figure to its
-limit, with the drawn slice simulated from its extraction. `signoff run
-signoff/vicra_sa.toml` checks the drawn slice alone: DRC in KLayout and Magic, LVS
-against cells/vicra_sa.spice, and its sensing time at the five corners. The model,
-logic and flow benches are rows of vicra.toml. Four faults are planted, each as a
-patch to a copy of the tree:
+at the five corners of the specification and holds each figure to its limit, with
+the eight data slices simulated from their extraction. The corners are tt (1.8 V,
+27 C), ss_cold (1.5 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C),
+fs_hot (1.5 V, 70 C, low R and C) and sf_cold (1.98 V, 0 C, high R and C). fs trips
+the inverters highest, so with the low MIM fs_hot gives the lowest '1', and sf_cold
+gives the fastest nfet edges at the CLK rise and the highest V_start of a '0'.
+`signoff run signoff/vicra_sa.toml` checks the drawn slice alone: DRC in KLayout and
+Magic, LVS against cells/vicra_sa.spice, and its sensing time at the five corners.
+The model, logic, flow and timing benches are rows of vicra.toml.
+
+Besides the specification's rows, vicra.toml holds three rows of the project's
+own: the EN-to-INIT gap of at least 3 ns (timing bench, every corner), and the
+charge budget of the read current, at most 0.28 uA a bit reading '0' at 1.8 V and
+1 MHz and at most 0.15 uA at 1.5 V and 640 kHz, both at tt. The drawn core and the
+drawn timing block have locked limits of their own, which stand in
+`signoff/pending` until they are drawn.
+
+signoff marks a row "met on the schematic" while any block of its bench is still a
+schematic. In this release the timing block, the bias, the replica slice and the
+columns are schematics, so every row that simulates the byte carries that label,
+although its data slices are extracted. Four faults are planted, each as a patch
+to a copy of the tree:
 
 | Fault | Slip | Caught by |
 | --- | --- | --- |
@@ -297,22 +355,9 @@ patch to a copy of the tree:
 | trim_step_on_pass_dropped | the controller keeps the passing code instead of the next one | the logic bench |
 
 The timing fault also moves the figure that the model predicts, since the model's
-C_P comes from the timing block's own run. The model bench's timing-block deck,
-run once at tt on a patched copy (tests/faults/rp_gate_onto_init.patch), drew
-185.8 pC a cycle from the timing block against 0.93 pC on the clean tree, which
-puts C_P near 12.9 pF a bit and the model's 00 current at 1 MHz above 23 uA. The
-read-current row measured 23.3 uA on a patched copy. The model bench itself stops
-on the patched copy, because RP never rises on the data lines. Only a run whose
-last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+C_P comes from the timing block's own run. Only a run whose last line is SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
-
-## Read timing
-
-A read requested by RD high at CLK rise k runs in the cycle from rise k+1 to rise
-k+2, and DOUT takes the result at rise k+2. The word line must be settled before
-RP rises in the read cycle (about 65 ns after rise k+1 at ss_cold) and held
-until rise k+2. RD is ignored until CAL_DONE. V_CG must be settled before RST_N is
-released.
 
 ## Tools and packages
 
