@@ -81,8 +81,8 @@ the same rise. The timing block delays INIT's start, so that EN falls at least
 
 The word line must be valid before the earliest RP rise after rise k+1 over the
 corners and crossings, and held until EN has fallen after rise k+2. The earliest
-RP rise is 29.3 ns after the CLK rise, at ff, 1.98 V and 0 C in the timing
-block's crossing runs. The datasheet gives the timing table of the run it is
+RP rise is 27.6 ns after the CLK rise, at ff, 1.98 V and 0 C in the timing
+block's crossing runs (doc/crossings.rst). The datasheet gives the timing table of the run it is
 written from, with DOUT's delay taken from the controller's routed netlist. RD is
 ignored until CAL_DONE.
 
@@ -154,137 +154,100 @@ returns the keeper's charge into C_R to VDD (doc/failures.rst).
 
 ## Results
 
-The tables of this section are release 1's, from its circuit with the 125 fF C_R in
-every slice and the corners sf_hot and fs_cold. They are replaced by the figures of
-the next CI run of this release, and the datasheet is written from that run.
-
-Figures from the CI run of commit f6b6454, .ci/run on a fresh clone with an empty
-HOME (the run of bae25d9 gave the same figures): SIGNOFF PASS for both vicra.toml
-and vicra_sa.toml. The byte, current, cal, margin and model benches of `signoff run signoff/vicra.toml` simulate nine slices
-extracted from the drawn layout (capacitance only), with the timing block, bias and
-replica column as schematics and the columns' estimated wire loads. The schematic
-figures of the byte come from `signoff sim signoff/vicra.toml byte --schematic`
-(all corners, run on the cells of commit 78ce09d, which this release has not
-changed), in which the shared lines carry no wire load because the wire comes with
-the extraction. Current is the supply current of the macro. The datasheet,
+Figures from the CI run of commit 868e2b0 (.ci/run on a fresh clone with an empty
+HOME): SIGNOFF OPEN for vicra.toml, with the three rows of signoff/pending open,
+and SIGNOFF PASS for vicra_sa.toml. The byte, current, cal, margin and model
+benches simulate the eight data slices extracted from the drawn layout
+(capacitance only). The timing block, bias, replica slice and columns are
+schematics, so signoff labels these rows "met on the schematic". The datasheet,
 [doc/datasheet.md](doc/datasheet.md), is written from the same run.
 
-Each cell gives the extracted figure, then the schematic one where both were run.
+| Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_cold | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Read errors, A5 5A FF 00 at 1 MHz and 125 kHz | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Sensing time, worst '0' | 200 ns | 1.60 ns | 0 ns | 1.00 ns | 2.41 ns | 0 ns | met |
+| Lowest '1' at the decision, over VDD | | 0.799 | 0.836 | 0.776 | 0.793 | 0.822 | |
+| Highest '0' after RP, over VDD | | 0.42 | 0.34 | 0.41 | 0.46 | 0.34 | |
+| Read current a bit, 00 at 1.8 V, 1 MHz | 2 uA | 0.283 uA | | | | | met |
+| Read current a bit, charge budget (project's own) | 0.28 uA | 0.283 uA | | | | | not met, pending |
+| Current a bit at 1.5 V, 640 kHz, charge budget (project's own) | 0.15 uA | 0.152 uA | | | | | not met, pending |
+| '1' margin above the trip, worst of 30 mismatch samples | 200 mV | | 296 mV | | | | met |
+| Calibration cycles | 160 | 13 | 13 | 13 | 13 | 13 | met |
+| Calibrated I_ref over a column's leakage | >= 1.5 | 619 | 764 | 149 | 723 | 540 | met |
+| I_ref over max(6 x leakage, 3 LSB) | <= 1 | 0.33 | 0.33 | 0.33 | 0.33 | 0.33 | met |
+| EN fall to INIT rise (project's own) | >= 3 ns | 5.36 ns | 11.6 ns | 3.90 ns | 9.14 ns | 4.19 ns | met |
+| Model current against the transistors, worst of four | 10% | 2.7% | 18.1% | 4.3% | 5.4% | 3.5% | not met at ss_cold, pending |
+| Stretch: read errors at 1.2 V | 0 | 0 | | | | | met |
+| Stretch: current a bit at 1.5 V, 640 kHz | 1 uA | 0.152 uA | | | | | met |
 
-| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
-| --- | --- | --- | --- | --- | --- | --- |
-| Read errors, A5 5A FF 00 at 1 MHz and 125 kHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Sensing time, worst '0' of the byte | 200 ns | 2.60 / 2.25 ns | 4.06 / 3.47 ns | 1.77 / 1.53 ns | 0 / 0 ns | 4.12 / 3.68 ns |
-| Sensing time, drawn slice alone (vicra_sa.toml) | 200 ns | 2.28 ns | 3.55 ns | 1.58 ns | 0 ns | 3.70 ns |
-| Lowest '1' at the strobe, over VDD | | 0.839 / 0.872 | 0.860 / 0.893 | 0.817 / 0.853 | 0.834 / 0.872 | 0.841 / 0.877 |
-| Average read current per bit, 00 at 1.8 V, 1 MHz | 2 uA | 0.410 uA | | | | |
-| '1' margin above the trip, worst of 30 mismatch samples | 200 mV | | 569 mV | | | |
-| Calibration cycles after reset release | 160 | 13 | 13 | 13 | 13 | 13 |
-| Calibrated I_ref over a column's leakage | >= 1.5 | 619 | 764 | 149 | 144 | 765 |
-| I_ref over max(6 x leakage, 3 LSB) | <= 1 | 0.33 | 0.33 | 0.33 | 0.33 | 0.33 |
-| Model current against the transistors, worst of four | 10% | 4.85% | 5.27% | 4.42% | 5.26% | 4.58% |
-| Stretch: read errors at 1.2 V | 0 | 0 / 0 | | | | |
-| Stretch: current per bit at 1.5 V, 640 kHz | 1 uA | 0.214 uA | | | | |
+At ss_cold and sf_cold, and at 1.2 V, the erased cell discharges a '0' while RP
+is still rising, so the line never reaches the sensing level of 0.35 VDD and the
+'0' is counted as sensed at once (0 ns).
 
-The logic and flow rows are taken once:
+The logic and flow rows of the same run: 0 failures of the logic testbench and 0
+unknown controller outputs after reset release, 0 routing violations, a worst
+setup slack of 398.1 ns and a worst hold slack of 0.17 ns over the flow's slow and
+fast corners with the 5% derate. DOUT is valid 0.62 ns (fast) to 2.85 ns (slow)
+after the CLK rise, and CAL_DONE 0.80 to 3.77 ns, from the routed netlist.
 
-| Row | Limit | Figure |
-| --- | --- | --- |
-| Logic testbench failures (four runs, 257 checks) | 0 | 0 |
-| Unknown controller outputs after reset release | 0 | 0 |
-| Routing violations of the controller (DRC and antenna) | 0 | 0 |
-| Worst setup slack, slow and fast corners, 5% derate | >= 0 | 398.1 ns |
-| Worst hold slack, slow and fast corners, 5% derate | >= 0 | 0.17 ns |
+Other figures of the same run:
 
-The model bench's currents per bit (transistors with the extracted slices, then
-the model), at 1 MHz and at 125 kHz:
-
-| Read | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+| Figure | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- |
-| 00 at 1 MHz | 0.410 / 0.396 uA | 0.354 / 0.354 uA | 0.432 / 0.413 uA | 0.305 / 0.305 uA | 0.332 / 0.328 uA |
-| FF at 1 MHz | 0.254 / 0.257 uA | 0.209 / 0.210 uA | 0.288 / 0.292 uA | 0.205 / 0.208 uA | 0.216 / 0.218 uA |
-| 00 at 125 kHz | 60.1 / 58.3 nA | 53.0 / 53.0 nA | 63.4 / 61.0 nA | 46.9 / 47.0 nA | 50.4 / 49.8 nA |
-| FF at 125 kHz | 44.6 / 42.4 nA | 38.1 / 36.1 nA | 50.0 / 47.8 nA | 37.9 / 35.9 nA | 39.0 / 37.2 nA |
-| I_ref + VDD·C_R/T at 1 MHz (the specification's equation) | 0.256 uA | 0.243 uA | 0.247 uA | 0.192 uA | 0.216 uA |
+| C_R, the kit's MIM alone | 75.6 fF | 87.0 fF | 65.3 fF | 65.3 fF | 87.0 fF |
+| BL to RP coupling of the drawn slice | 79.5 fF | 91.1 fF | 69.2 fF | 69.1 fF | 91.1 fF |
+| C_S, from V_start on a data line | 28.4 fF | 28.0 fF | 28.1 fF | 29.1 fF | 27.3 fF |
+| V_start on a data line over VDD | 0.737 | 0.765 | 0.711 | 0.704 | 0.769 |
+| Replica slice's coupling | 128.7 fF | 146.4 fF | 112.3 fF | 112.4 fF | 146.4 fF |
+| V_start on BLR over VDD | 0.665 | 0.707 | 0.637 | 0.642 | 0.702 |
+| BLR's start above the replica slice's trip | 481 mV | 449 mV | 489 mV | 285 mV | 681 mV |
+| Replica leakage over a data column's | 3.47 | 3.25 | 1.89 | 3.40 | 3.48 |
+| INIT pulse | 31.6 ns | 56.0 ns | 25.3 ns | 52.4 ns | 24.0 ns |
+| RP rise after INIT fall | 3.53 ns | 8.29 ns | 2.47 ns | 5.74 ns | 2.88 ns |
+| RP rise after the CLK rise, earliest | 40.9 ns | 77.3 ns | 32.1 ns | 68.0 ns | 31.7 ns |
+| Timing block's charge a bit a read | 81.8 fC | 65.4 fC | 97.8 fC | 68.8 fC | 94.0 fC |
+| Lowest bit line over the byte run | -52 mV | -49 mV | -48 mV | -38 mV | -61 mV |
 
-Other figures of the same run, all with the extracted slices:
+The model bench's currents a bit, transistors then model:
 
-| Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+| Read | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- |
-| Calibrated code | 1 | 1 | 1 | 1 | 1 |
-| Highest '0' after RP rises, over VDD | 0.50 | 0.40 | 0.50 | 0.22 | 0.56 |
-| Lowest bit line over the byte run | -38 mV | -42 mV | -43 mV | -43 mV | -34 mV |
-| I_ref at the calibrated code | 19.9 nA | 19.8 nA | 20.0 nA | 19.9 nA | 19.8 nA |
-| Programmed leakage of a data column at BL = VDD | 32 pA | 26 pA | 134 pA | 138 pA | 26 pA |
-| Hold-test resolution | 11.5 nA | 11.6 nA | 10.6 nA | 9.1 nA | 8.5 nA |
-| C_R, the kit's MIM alone | 124.8 fF | 142.5 fF | 108.4 fF | 108.4 fF | 124.8 fF |
-| BL to RP coupling of the drawn slice | 130.9 fF | 148.8 fF | 114.5 fF | 114.5 fF | 131.1 fF |
-| C_S, from V_start on a data line | 29.0 fF | 28.8 fF | 28.8 fF | 27.5 fF | 29.4 fF |
-| V_start on a data line over VDD | 0.82 | 0.84 | 0.80 | 0.81 | 0.82 |
-| C_SR, from V_start on BLR | 61 fF | 56 fF | 61 fF | 56 fF | 57 fF |
-| V_start on BLR over VDD | 0.67 | 0.72 | 0.64 | 0.66 | 0.69 |
-| Idle current of the drawn slice (slice bench) | 0.03 nA | 0.02 nA | 0.43 nA | 0.00 nA | 0.02 nA |
+| 00 at 1 MHz | 0.283 / 0.282 uA | 0.247 / 0.248 uA | 0.309 / 0.305 uA | 0.221 / 0.220 uA | 0.334 / 0.332 uA |
+| FF at 1 MHz | 0.274 / 0.267 uA | 0.270 / 0.222 uA | 0.298 / 0.301 uA | 0.246 / 0.233 uA | 0.282 / 0.284 uA |
+| 00 at 125 kHz | 44.2 / 44.0 nA | 39.7 / 39.8 nA | 48.0 / 47.5 nA | 37.6 / 37.2 nA | 50.4 / 50.4 nA |
+| FF at 125 kHz | 46.6 / 45.4 nA | 39.9 / 38.6 nA | 53.2 / 50.9 nA | 43.1 / 41.6 nA | 48.8 / 47.1 nA |
 
-The schematic figures come from `signoff sim signoff/vicra.toml byte --schematic`
-at all corners, run on this release's cells before the solver was changed to KLU
-(which moved no byte figure in the CI runs before and after it).
+The timing block alone, at the fourteen crossings of `make crossings`
+(doc/crossings.rst, schematic, run on the cells of commit 868e2b0), met every
+limit: the smallest EN-to-INIT gap was 3.41 ns and the smallest RP rise after
+INIT 2.3 ns, both at ff, 1.98 V, 0 C, where RP also rises earliest, 27.6 ns after
+the CLK rise. The word line must therefore be valid 27.6 ns after the CLK rise
+that starts the read cycle.
 
-A '0' that its erased cell discharges while RP is still rising never reaches the
-sensing level of 0.35 VDD, and is counted as sensed at once (0 ns). This happens at
-sf_hot and at 1.2 V.
-
-The margin's trip is that of each slice's own sensing inverter, read after the '1'
-has been taken at the strobe, while a bench probe ramps the bit line up through it
-and Q is watched. The delay of the inverter and INV2 makes the ramp read the trip
-high, so the margin errs low.
-
-Over fixed-seed mismatch (`make mc`, ten seeds each at tt and ss_cold, extracted
-slices), every sample read the four patterns without error. The slowest '0' took
-4.34 ns at tt and 8.28 ns at ss_cold, and the lowest '1' at its strobe was
-0.833 VDD at tt and 0.855 VDD at ss_cold (doc/mc.rst). The block benches also ran
-at the twelve crossings of process, supply, temperature and passives beyond the
-five corners, and met every limit there (doc/crossings.rst, schematic).
-
-Rows that are not met or not built yet are listed, with their reasons, in
-`signoff/pending`, which CI prints.
-
-### Supply and read period
-
-`make sweep-vdd` (doc/sweep_vdd.rst, tt, extracted slices) read the byte without
-error down to 1.00 V. The first failing supply is 0.95 V at 1 MHz, where RP rises
-after the strobe, and 0.85 V at 125 kHz. Against the supply and the read period
-the model stays within 7% of the transistors from 1.2 to 1.98 V and from 1 to 8
-us. At 1.0 V, below the supply range, RP rises 445 ns after the clock rise and
-the model reads FF at 1 MHz 34% low. The specification's equation I_R = I_ref +
-VDD·C_R/T lies 34 to 39% below the transistors for 00 at 1 MHz and 1.5 to 1.98 V,
-because it leaves out C_P. It comes within 4% of FF there only because C_P, C_S
-and c_init, which a '1' costs, add up to about C_R.
+`make mc` and `make sweep-vdd` were not rerun on this release's circuit: doc/mc.rst
+and doc/sweep_vdd.rst still hold release 1's figures (125 fF C_R, commits named
+there).
 
 ### Run time
 
 Every deck prints ngspice's analysis time in its log, and CI sums them by bench
-(tests/cpu_report.py).
+(tests/cpu_report.py). In the CI run of commit 868e2b0:
 
 | Bench | Runs | ngspice time |
 | --- | --- | --- |
-| byte | 5 corners and 1.2 V | 355 to 410 s a corner, 210 s at 1.2 V, 2121 s in all |
-| current | tt, and 1.5 V at 640 kHz | 328 s and 193 s |
-| cal | 5 corners | 55 to 63 s a corner, 289 s in all |
-| margin | 30 samples at ss_cold | 118 to 213 s a sample, 4296 s in all |
-| model | 5 corners, four block decks and one byte deck each | 175 to 201 s a corner, 959 s in all |
-| logic, flow | 1 each | no ngspice time (Icarus, and the flow in 2 threads) |
-| keeper fault, clean and patched | 2 runs of the known-answer case | 298 s and 267 s |
-| timing fault | read-current row at tt | 155 s |
-| slice (vicra_sa.toml) | 5 corners | 16 to 20 s a corner, 91 s in all |
-| all | | 8997 s, against a budget of 10,000 s |
+| byte | 5 corners and 1.2 V | 1543 s |
+| current | tt, and 1.5 V at 640 kHz | 343 s |
+| cal | 5 corners | 117 s |
+| margin | 30 samples at ss_cold | 1485 s |
+| model | 5 corners | 584 s |
+| faults | keeper fault (clean and patched known-answer case), timing fault | 144 + 142 + 88 s |
+| slice (vicra_sa.toml) | 5 corners | 50 s |
+| all | | 4496 s, against a budget of 8,000 s |
 
-The whole CI run took 1507 s on an 8-core machine, with the tests running beside
-the sign-off (the run of bae25d9: 9203 s and 1574 s). The byte simulates 62 us,
-the margin bench 19 us and the model bench's byte deck 38.5 us, each with the
-calibration from reset release. The CI runs of bae25d9, f6b6454, be0a145 and
-b79b567 gave the same figures in 9203, 8997, 9464 and 8567 s of ngspice time and
-1574, 1507, 1577 and 1495 s of wall time, so the budget has 5 to 14% left, and the
-margin bench takes almost half of it.
+The timing bench (about 30 s a corner) is not in this sum, because its deck prints
+no analysis time. The whole CI run took 778 s on an 8-core machine. The margin
+deck runs with ``xtrtol=7`` (doc/failures.rst). Release 1's last CI runs took
+8,567 to 9,568 s, with 4,296 s in the margin bench and 2,121 s in the byte.
 
 ## Use
 

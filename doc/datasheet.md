@@ -2,11 +2,11 @@
 
 # vicra datasheet
 
-Made from: CI run of commit f6b6454 on 2026-12-24 (.ci/run on a fresh clone).
+Made from: CI run of commit 868e2b0 on 2026-12-24 (.ci/run on a fresh clone, empty HOME).
 
 vicra is the read path of an embedded nonvolatile memory in SKY130. It reads one byte through eight voltage-type sense amplifiers, one on each bit line, and trims their keepers with a ninth slice on a replica column at power-up. It reads at 1 MHz, or at 125 kHz in low-power mode, from a 1.5 to 1.98 V supply over 0 to 70 C.
 
-Each data slice resets its bit line BL with the INIT pulse and then couples it up through the reading capacitor C_R with the read pulse RP. A line starts at V_start = VDD·C_R/(C_R + C_S), 0.82 VDD at tt in this run. An erased cell discharges the line, which reads as '0'. Otherwise a keeper, limited to I_ref by a four-bit binary-weighted pfet current DAC, holds the line against the column's leakage, which reads as '1'. The level is taken on the CLK fall by a clocked inverter and the INV3/INV4 latch.
+Each data slice resets its bit line BL with the INIT pulse and then couples it up through the reading capacitor C_R with the read pulse RP. A line starts at V_start = VDD·C_R/(C_R + C_S), 0.74 VDD at tt in this run. An erased cell discharges the line, which reads as '0'. Otherwise a keeper, limited to I_ref by a four-bit binary-weighted pfet current DAC, holds the line against the column's leakage, which reads as '1'. EN is high through the low half of the read cycle, so the clocked inverter follows BL, and the INV3/INV4 latch decides when EN falls just after the CLK rise that ends the read.
 
 The DAC is fed from the IREF input (80 nA), with an LSB of 19.9 nA at tt in this run. After reset release the controller steps the trim code from 0. At each code the replica slice holds a '1' for 8 us on the replica column (one erased cell and 24 programmed cells) and then reads its '0'. The search stops at the lowest code that passes, adds one and raises CAL_DONE. If no code passes, CAL_FAIL rises with CAL_DONE at code 15, and reads go on at that code. RD is ignored until CAL_DONE.
 
@@ -25,125 +25,179 @@ The DAC is fed from the IREF input (80 nA), with an LSB of 19.9 nA at tt in this
   CLK ->| vicra_timing  |   | input        |                    |
         | registers,    |   | inverters    |--TB[3:0]--+        |
         | INIT pulse,   |   +--------------+           |        |
-        | RP, EN/ENB    |                               |        |
+        | RP, EN        |                              |        |
         +---+-------+---+      IREF -> vicra_bias -PBIAS-+        |
             |       |                                  |        |
    INIT/RP/EN (data) INIT/RP/EN (replica)              |        |
             |       |                                  |        |
-   +--------v--+  +-v----------+                       |        |
-   | vicra_sa  |  | vicra_sa   |  each slice: vicra_rp (MN, RP driver, C_R),
-   |  x 8      |  | replica    |  vicra_dac (15 units), vicra_keeper (M2, INV1),
-   +-----+-----+  +-----+------+  vicra_out (M3-M6, latch, INV2) ------> Q
-         |              |
+   +--------v--+  +-v----------------+                 |        |
+   | vicra_sa  |  | vicra_sa_replica |  each slice: vicra_rp (MN, RP driver, C_R),
+   |  x 8      |  | (125 fF C_R)     |  vicra_dac (15 units, 2 dummies),
+   +-----+-----+  +-----+------------+  vicra_keeper (M2, INV1), vicra_out (EN
+         |              |               inverter, M3-M6, latch, INV2) ------> Q
       BL[7:0]          BLR
    16-cell columns   vicra_replica: 1 erased cell (WLE), 24 programmed cells (WLP)
 ```
 
 ## Pins
 
-| Port | Direction | Description |
-| --- | --- | --- |
-| VDD, VSS | supply | 1.5 to 1.98 V |
-| CLK | input | Read clock, 1 MHz, or 125 kHz in low-power mode. Calibration runs at 1 MHz |
-| RST_N | input | Asynchronous reset, active low. Calibration starts at its release |
-| RD | input | Read request, one read a CLK cycle while high, after CAL_DONE |
-| IREF | input | Reference current sunk from vicra_bias, 80 nA (4 x I_LSB) |
-| BL[7:0] | inout | Data bit lines, one column of 16 cells each |
-| BLR | inout | Replica bit line |
-| WLE, WLP | output | Select lines of the replica's erased cell and of its 24 programmed cells |
-| DOUT[7:0] | output | Read data, updated on the CLK rise that ends a read |
-| CAL_DONE | output | Calibration finished |
-| CAL_FAIL | output | Calibration finished at full scale without a pass |
-| TRIM[3:0] | output | Calibrated code |
+| Port | Direction | Level | Description |
+| --- | --- | --- | --- |
+| VDD, VSS | supply | 1.5 to 1.98 V | Core supply and ground |
+| CLK | input | VSS to VDD | Read clock, 1 MHz, or 125 kHz in low-power mode. Calibration runs at 1 MHz |
+| RST_N | input | VSS to VDD | Asynchronous reset, active low. Calibration starts at its release |
+| RD | input | VSS to VDD | Read request, one read a CLK cycle while high, after CAL_DONE |
+| IREF | input | 80 nA sunk | Reference current drawn from vicra_bias (4 x I_LSB). The pin sits at PBIAS, about VDD - 0.9 V at tt, which no bench measures |
+| V_CG | input | 1.2 V | Control gate of the erased cells, including the replica's erased cell |
+| V_CGP | input | V_CG - dV_T, 0 V in the benches | Control gate of the programmed cells of the replica column |
+| BL[7:0] | inout | 0 to VDD | Data bit lines, one column of 16 cells each |
+| BLR | inout | 0 to VDD | Replica bit line |
+| WLE, WLP | output | VSS to VDD | Select lines of the replica's erased cell and of its 24 programmed cells |
+| DOUT[7:0] | output | VSS to VDD | Read data, updated on the CLK rise that ends a read |
+| CAL_DONE | output | VSS to VDD | Calibration finished |
+| CAL_FAIL | output | VSS to VDD | Calibration finished at full scale without a pass |
+| TRIM[3:0] | output | VSS to VDD | Calibrated code |
 
-## Layout
+## Operating conditions
 
-The slice vicra_sa is drawn in Magic. Its area is 459.99 um2, and its extraction carries 122.3 fF of wiring capacitance (vicra_sa.toml run).
+| Parameter | Min | Typ | Max | Unit | Note |
+| --- | --- | --- | --- | --- | --- |
+| VDD | 1.5 | 1.8 | 1.98 | V |  |
+| Temperature | 0 | 27 | 70 | C |  |
+| CLK, read |  | 1 |  | MHz | calibration also runs at 1 MHz |
+| CLK, low-power read |  | 0.125 |  | MHz |  |
+| IREF, sunk from the IREF pin |  | 80 |  | nA | PBIAS sits about 0.9 V below VDD at tt, and IREF must sink its current from that level. No bench of this run measures PBIAS |
+| V_CG, control gate of the erased cells |  | 1.2 |  | V | as in the benches |
+| V_CGP, control gate of the programmed cells |  | 0 |  | V | V_CG - dV_T, with dV_T = 1.2 V in the benches |
 
-![vicra_sa layout](vicra_sa_layout.png)
+### Power-up order
+
+VDD comes up first, then IREF and V_CG. RST_N must be released only after PBIAS has settled, because calibration starts at its release and measures the keeper current that PBIAS sets. PBIAS drives the gates of 153 DAC units, and with 80 nA it takes about 12 us to settle from a supply ramp at tt. This settling time is a design figure and is not measured by a bench of this run.
+
+## Corners
+
+Every bench runs at the corners of the specification, as set in signoff/vicra.limits.toml. R and C are the kit's resistor and MIM capacitor corners.
+
+| Corner | Process | VDD (V) | Temperature (C) | R and C | Used for |
+| --- | --- | --- | --- | --- | --- |
+| tt | tt | 1.8 | 27 | typical | typical |
+| ss_cold | ss | 1.5 | 0 | high | headroom, '1' margin and sensing time |
+| ff_hot | ff | 1.98 | 70 | low | leakage and trim range |
+| fs_hot | fs | 1.5 | 70 | low | lowest '1' above the trip (fs trips the inverters highest, with the low MIM) |
+| sf_cold | sf | 1.98 | 0 | high | fastest nfet edges at the CLK rise and highest V_start of a '0' |
+
+## Summary
+
+Each row of the sign-off with its smallest value, its value at tt and its largest over the corners, samples and settings at which it was run. A limit is the specification's unless it is marked as the project's budget. The status follows the sign-off's words, which are explained under Netlists.
+
+| Parameter | Limit | Min | Typ | Max | Unit | Netlist | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Read errors, A5 5A FF 00 at 1 MHz and 125 kHz, tt (read_errors_typ) | <= 0 | 0 | 0 | 0 |  | extracted slices | met on the schematic |
+| Read errors, the same at every corner (read_errors) | <= 0 | 0 | 0 | 0 |  | extracted slices | met on the schematic |
+| Current per bit, 00 at 1.8 V and 1 MHz (read_current) | <= 2 | 0.283 | 0.283 | 0.283 | uA | extracted slices | met on the schematic |
+| Sensing time, worst '0' of the byte (sensing_time) | <= 200 | 0 | 1.59 | 2.41 | ns | extracted slices | met on the schematic |
+| '1' margin above the trip, worst over mismatch at ss_cold (one_margin) | >= 200 | 296 | - | 759 | mV | extracted slices | met on the schematic |
+| Calibration cycles after reset release (cal_cycles) | <= 160 | 13 | 13 | 13 | cycles | extracted slices | met on the schematic |
+| Calibrated I_ref over a column's leakage (iref_low) | >= 1.5 | 149 | 619 | 764 |  | schematic | met on the schematic |
+| Calibrated I_ref over max(6 x leakage, 3 LSB) (iref_high) | <= 1 | 0.333 | 0.333 | 0.333 |  | schematic | met on the schematic |
+| Model current against the transistors, worst of four (model_current) | <= 10 | 2.65 | 2.65 | 18.1 | % | model | not met |
+| Logic bench failures (logic_bench) | <= 0 | 0 | 0 | 0 |  | model | met |
+| Unknown controller outputs after reset (logic_reset) | <= 0 | 0 | 0 | 0 |  | model | met |
+| Routing violations of the controller (flow_violations) | <= 0 | 0 | 0 | 0 |  | routed | met |
+| Worst setup slack, slow and fast corners, 5% derate (flow_setup) | >= 0 | 398 | 398 | 398 | ns | routed | met |
+| Worst hold slack, slow and fast corners, 5% derate (flow_hold) | >= 0 | 0.171 | 0.171 | 0.171 | ns | routed | met |
+| Read errors at 1.2 V, tt (low_supply) | <= 0 | 0 | 0 | 0 |  | extracted slices | met on the schematic (stretch) |
+| Current per bit, 00 at 1.5 V and 640 kHz (low_power) | <= 1 | 0.152 | 0.152 | 0.152 | uA | extracted slices | met on the schematic (stretch) |
+| EN fall to INIT rise, data and replica channels (en_init_gap) | >= 3, the project's budget | 3.9 | 5.36 | 11.6 | ns | schematic | met on the schematic |
+| Current per bit, 00 at 1.8 V and 1 MHz, charge budget (read_current_budget) | <= 0.28, the project's budget | 0.283 | 0.283 | 0.283 | uA | extracted slices | not met |
+| Current per bit, 00 at 1.5 V and 640 kHz, charge budget (low_power_budget) | <= 0.15, the project's budget | 0.152 | 0.152 | 0.152 | uA | extracted slices | not met |
+| Sensing time, drawn slice alone (slice_sensing_time) | <= 200 | 0 | 1.27 | 1.91 | ns | extracted | met |
 
 ## Read timing
 
-A read requested by RD high at CLK rise k runs in the cycle from rise k+1 to rise k+2, and DOUT takes the result at rise k+2. The word line must be settled before RP rises in the read cycle and held until rise k+2. INIT and RP follow the CLK rise through fixed delays of the timing block, and the strobe is the CLK fall.
+A read requested by RD high at CLK rise k runs in the cycle from rise k+1 to rise k+2. INIT resets the bit lines after rise k+1, and RP then couples them up. EN is high through the low half of the cycle, and the latch decides when EN falls just after rise k+2, where vicra_ctrl also takes Q into DOUT. The word line must be valid before the earliest RP rise after rise k+1 and held until EN has fallen after rise k+2.
 
-| Event | Value | Source |
-| --- | --- | --- |
-| INIT pulse width, data channel | 20 to 60 ns | design target of the timing block, checked in its block runs (doc/crossings.rst, schematic), not measured in this run |
-| RP rise after INIT falls | at least 2 ns | design target, as above |
-| RP rise after CLK rise k+1 | 29.0 to 67.8 ns over the corners | byte bench, every read at the five corners |
-| Strobe | CLK fall, 500 ns after rise k+1 at 1 MHz | byte bench clock |
-| DOUT change after CLK rise k+2 | 1.35 ns at most | byte bench, every read. The controller is co-simulated, so this is the delay of its bridge models, not of a netlist |
+| Parameter | Min | Typ | Max | Unit | Limit | Status | Source |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Word line valid after CLK rise k+1 |  |  | 27.6 | ns | before the earliest RP rise | - | schematic, the earliest RP rise, at ff, 1.98 V, 0 C, R and C typical in the crossings record |
+| Word line held after CLK rise k+2 | 1.11 |  |  | ns | until EN has fallen | - | extracted slices, byte bench, latest EN fall over its corners |
+| RP rise after CLK rise k+1 | 31.7 | 40.9 | 78.9 | ns | none | - | schematic, timing bench, both channels |
+| EN fall after CLK rise k+2 | 0.43 | 0.65 | 1.11 | ns | none | - | extracted slices, byte bench, every read |
+| EN fall to INIT rise | 3.90 | 5.36 | 11.62 | ns | >= 3, the project's row | met on the schematic | schematic, timing bench, both channels |
+| INIT pulse, data channel | 24.0 | 31.6 | 56.0 | ns | 20 to 60 ns, design target | met on the schematic | schematic, timing bench |
+| INIT pulse, replica channel | 24.3 | 31.5 | 56.4 | ns | 20 to 60 ns, design target | met on the schematic | schematic, timing bench |
+| RP rise after INIT falls | 2.47 | 3.53 | 8.29 | ns | >= 2 ns, design target | met on the schematic | schematic, timing bench, both channels |
+| DOUT valid after CLK rise k+2 | 0.62 |  | 2.85 | ns | none | - | routed, the flow's fast and slow Liberty corners |
+| CAL_DONE valid after a CLK rise | 0.80 |  | 3.77 | ns | none | - | routed, the flow's fast and slow Liberty corners |
 
-RP rise and DOUT change by corner (byte bench):
+The word line's setup is the earliest RP rise of 27.6 ns, at ff, 1.98 V, 0 C, R and C typical in the crossings record. Its hold runs to EN's fall after the CLK rise that ends the read. Min and max are taken over the corners of this run, and the timing bench's figures over both channels. DOUT and CAL_DONE come from the controller's routed netlist, the latest at the slow Liberty corner and the earliest at the fast one, and not from the co-simulation bridges of the byte bench. 'met on the schematic' for a design target is this datasheet's reading of the timing bench against it, which the sign-off does not judge.
 
-| Figure | Unit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+RP's rise and EN's fall in the byte bench, over every read of its schedule:
+
+| Figure | Unit | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| RP rise after CLK rise k+1, fastest | ns | 36.9 | 66.5 | 29.0 | 59.9 | 56.9 |
-| RP rise after CLK rise k+1, slowest | ns | 37.2 | 67.8 | 29.5 | 61.2 | 57.6 |
-| DOUT change after CLK rise k+2, slowest | ns | 1.29 | 1.35 | 1.32 | 1.35 | 1.27 |
+| RP rise after CLK rise k+1, earliest | ns | 41.5 | 78.0 | 32.4 | 68.3 | 32.1 |
+| RP rise after CLK rise k+1, latest | ns | 42.3 | 78.9 | 33.1 | 69.6 | 32.7 |
+| EN fall after CLK rise k+2, latest | ns | 0.65 | 1.11 | 0.43 | 0.97 | 0.49 |
 
-![Bit lines and Q of the first A5 read](datasheet_read.png)
+![Bit lines, EN and Q of the first A5 read](datasheet_read.png)
 
-*First A5 read at 1 MHz at tt (byte bench, extracted slices). Bit 0 reads '1' and bit 1 reads '0'. RP rises 37.2 ns after the CLK rise, and at the strobe BL0 is at 0.86 VDD and BL1 at 0.00 VDD.*
+*First A5 read at 1 MHz at tt (byte bench, extracted slices). Bit 0 reads '1' and bit 1 reads '0'. RP rises 42.0 ns after the CLK rise, and EN falls 0.65 ns after the rise that ends the read. At that decision BL0 is at 0.82 VDD and BL1 at -0.01 VDD.*
 
 ## Electrical characteristics
 
-Figures are from `signoff run signoff/vicra.toml` and, for the drawn slice alone, `signoff run signoff/vicra_sa.toml`, at the corners of the specification (tt 1.8 V 27 C, ss_cold 1.5 V 0 C, ff_hot 1.98 V 70 C, sf_hot 1.5 V 70 C, fs_cold 1.5 V 0 C). A limit is the specification's, and 'none' marks a figure without one. 'not run' marks a corner at which the specification does not ask for the row.
+Figures by corner from `signoff run signoff/vicra.toml` and, for the drawn slice alone, `signoff run signoff/vicra_sa.toml`. 'none' marks a figure without a limit, and 'not run' a corner at which the row is not asked for.
 
-| Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+| Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Read errors, A5 5A FF 00 at 1 MHz / 125 kHz | <= 0 | bits | extracted slices | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Sensing time, worst '0' of the byte | <= 200 | ns | extracted slices | 2.6 | 4.06 | 1.77 | 0 | 4.12 |
-| Sensing time, drawn slice alone | <= 200 | ns | extracted | 2.28 | 3.55 | 1.58 | 0 | 3.7 |
-| Lowest '1' at the strobe | none | VDD | extracted slices | 0.839 | 0.860 | 0.817 | 0.834 | 0.841 |
-| Highest '0' after RP rises | none | VDD | extracted slices | 0.50 | 0.40 | 0.50 | 0.22 | 0.56 |
-| Lowest bit line over the byte run | none | mV | extracted slices | -38 | -42 | -43 | -43 | -34 |
-| '1' margin above the trip, worst of 30 mismatch samples | >= 200 | mV | extracted slices | not run | 569 | not run | not run | not run |
-| Current per bit, 00 at 1.8 V and 1 MHz | <= 2 | uA | extracted slices | 0.410 | not run | not run | not run | not run |
+| Sensing time, worst '0' of the byte | <= 200 | ns | extracted slices | 1.59 | 0 | 0.997 | 2.41 | 0 |
+| Sensing time, drawn slice alone | <= 200 | ns | extracted | 1.27 | 0 | 0.793 | 1.91 | 0 |
+| Lowest '1' at the decision | none | VDD | extracted slices | 0.798 | 0.836 | 0.776 | 0.793 | 0.822 |
+| Highest '0' after RP rises | none | VDD | extracted slices | 0.42 | 0.34 | 0.41 | 0.46 | 0.34 |
+| Lowest bit line over the byte run | none | mV | extracted slices | -52 | -49 | -48 | -38 | -61 |
+| '1' margin above the trip, worst of 30 mismatch samples | >= 200 | mV | extracted slices | not run | 296 | not run | not run | not run |
 | Calibration cycles after reset release | <= 160 | cycles | extracted slices | 13 | 13 | 13 | 13 | 13 |
-| Calibrated code | none | code | extracted slices | 1 | 1 | 1 | 1 | 1 |
-| I_ref at the calibrated code | none | nA | schematic | 19.9 | 19.8 | 20 | 19.9 | 19.8 |
-| DAC LSB | none | nA | schematic | 19.9 | 19.8 | 20 | 19.9 | 19.8 |
-| Programmed leakage of a data column at BL = VDD | none | pA | schematic | 32.1 | 25.9 | 134 | 138 | 25.9 |
-| I_ref over the leakage | >= 1.5 | ratio | schematic | 619 | 764 | 149 | 144 | 765 |
-| I_ref over max(6 x leakage, 3 LSB) | <= 1 | ratio | schematic | 0.33 | 0.33 | 0.33 | 0.33 | 0.33 |
-| C_R, the MIM alone | none | fF | schematic | 124.8 | 142.5 | 108.4 | 108.4 | 124.8 |
-| C_R with the slice's own wiring | none | fF | extracted slices | 130.9 | 148.8 | 114.5 | 114.5 | 131.1 |
-| C_S of a data line | none | fF | extracted slices | 29 | 28.8 | 28.8 | 27.5 | 29.4 |
-| V_start on a data line | none | VDD | extracted slices | 0.818 | 0.838 | 0.799 | 0.806 | 0.817 |
-| V_start on the replica line | none | VDD | extracted slices | 0.67 | 0.72 | 0.64 | 0.66 | 0.69 |
-| C_P, shared lines and timing block per bit | none | fF | extracted slices | 83.3 | 80.3 | 88.5 | 81.9 | 80.9 |
-| Model current against the transistors, worst of four | <= 10 | % | model | 4.8 | 5.3 | 4.4 | 5.3 | 4.6 |
+| Model current against the transistors, worst of four | <= 10 | % | model | 2.7 | 18 | 4.3 | 5.4 | 3.5 |
 
-A '0' that its erased cell discharges while RP is still rising never reaches the sensing level of 0.35 VDD, and is counted as sensed at once (0 ns). The '1' margin is taken from each slice's own sensing inverter, read after the '1' has been taken at the strobe while a probe ramps the bit line up through the trip, so it errs low.
+A '0' that its erased cell discharges while RP is still rising never reaches the sensing level of 0.35 VDD, and is counted as sensed at once (0 ns). The lowest '1' is the level of a '1' line when EN falls. The '1' margin is taken from each slice's own sensing inverter, read after the '1' has been taken while a probe ramps the bit line up through the trip, so it errs low.
 
 ![Margin of the mismatch samples](datasheet_margin.png)
 
-*'1' margin above the trip of each of the 30 mismatch samples at ss_cold (margin bench, extracted slices), against the specification's limit of 200 mV. The worst is 569 mV.*
+*'1' margin above the trip of each of the 30 mismatch samples at ss_cold (margin bench, extracted slices), against the specification's limit of 200 mV. The worst is 296 mV.*
 
-### Read current
+### Read current and charge
+
+The specification limits the current per bit to 2 uA reading '0' at 1.8 V and 1 MHz, and to 1 uA at 1.5 V and 640 kHz as a stretch row. The project's charge budget holds the same two points to 0.28 uA and 0.15 uA, at tt. C_R is the smallest square cap_mim_m3_1 with C_R at least 2.2 C_S at the low MIM corner. The replica slice keeps a larger C_R of its own, so that BLR starts well above its trip.
+
+| Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Current per bit, 00 at 1.8 V and 1 MHz | <= 2 | uA | extracted slices | 0.283 | not run | not run | not run | not run |
+| The same, charge budget | <= 0.28 | uA | extracted slices | 0.283 | not run | not run | not run | not run |
+| Current per bit, 00 at 1.5 V and 640 kHz (stretch) | <= 1 | uA | extracted slices | 0.152 | not run | not run | not run | not run |
+| The same, charge budget | <= 0.15 | uA | extracted slices | 0.152 | not run | not run | not run | not run |
+| Timing block charge a bit, one read cycle | none | fC | schematic | 81.8 | 65.4 | 97.8 | 68.8 | 94 |
+| C_P, shared lines and timing block per bit | none | fF | extracted slices | 70.9 | 67.5 | 78.1 | 69.8 | 71.4 |
+| C_R of a data slice, the MIM alone | none | fF | schematic | 75.64 | 86.97 | 65.26 | 65.26 | 86.97 |
+| BL to RP coupling of the drawn slice | none | fF | extracted slices | 79.54 | 91.05 | 69.17 | 69.14 | 91.05 |
+| C_S of a data line | none | fF | extracted slices | 28.4 | 28 | 28.1 | 29.1 | 27.3 |
+| Coupling over C_S | >= 2.2 at the low MIM corner, design target | ratio | extracted slices | 2.8 | 3.25 | 2.46 | 2.38 | 3.34 |
+| V_start on a data line | none | VDD | extracted slices | 0.737 | 0.765 | 0.711 | 0.704 | 0.769 |
 
 The model bench reads 00 and FF at 1 MHz and at the slow period on the transistors and on the real-number model, with the same schedule, and compares the current per bit. The equation is the specification's I_R = I_ref + VDD·C_R/T.
 
-| Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+| Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Current per bit, 00 at 1 MHz, transistors | none | uA | extracted slices | 0.410 | 0.354 | 0.431 | 0.304 | 0.332 |
-| Current per bit, 00 at 1 MHz, model | none | uA | model | 0.396 | 0.354 | 0.413 | 0.305 | 0.328 |
-| Current per bit, FF at 1 MHz, transistors | none | uA | extracted slices | 0.254 | 0.209 | 0.288 | 0.205 | 0.216 |
-| Current per bit, FF at 1 MHz, model | none | uA | model | 0.257 | 0.210 | 0.292 | 0.207 | 0.218 |
-| Current per bit, 00 at the slow period (8 us), transistors | none | uA | extracted slices | 0.060 | 0.053 | 0.063 | 0.047 | 0.050 |
-| Current per bit, 00 at the slow period (8 us), model | none | uA | model | 0.058 | 0.053 | 0.061 | 0.047 | 0.050 |
-| Current per bit, FF at the slow period (8 us), transistors | none | uA | extracted slices | 0.045 | 0.038 | 0.050 | 0.038 | 0.039 |
-| Current per bit, FF at the slow period (8 us), model | none | uA | model | 0.042 | 0.036 | 0.048 | 0.036 | 0.037 |
-| I_ref + VDD C_R / T at 1 MHz | none | uA | equation | 0.256 | 0.243 | 0.247 | 0.192 | 0.216 |
-| I_ref + VDD C_R / T at the slow period (8 us) | none | uA | equation | 0.049 | 0.048 | 0.048 | 0.041 | 0.044 |
-
-Stretch rows of the specification gate nothing:
-
-| Figure | Limit | Unit | Netlist | Value | Where |
-| --- | --- | --- | --- | --- | --- |
-| Read errors at 1.2 V, tt | <= 0 | bits | extracted slices | 0 | tt vdd=1.2 |
-| Current per bit at 1.5 V and 640 kHz, tt | <= 1 | uA | extracted slices | 0.214 | tt tread=1.5625u vdd=1.5 |
+| Current per bit, 00 at 1 MHz, transistors | none | uA | extracted slices | 0.283 | 0.247 | 0.309 | 0.221 | 0.334 |
+| Current per bit, 00 at 1 MHz, model | none | uA | model | 0.282 | 0.248 | 0.304 | 0.220 | 0.332 |
+| Current per bit, FF at 1 MHz, transistors | none | uA | extracted slices | 0.274 | 0.270 | 0.298 | 0.246 | 0.282 |
+| Current per bit, FF at 1 MHz, model | none | uA | model | 0.267 | 0.222 | 0.301 | 0.233 | 0.283 |
+| Current per bit, 00 at the slow period (8 us), transistors | none | uA | extracted slices | 0.044 | 0.040 | 0.048 | 0.038 | 0.050 |
+| Current per bit, 00 at the slow period (8 us), model | none | uA | model | 0.044 | 0.040 | 0.047 | 0.037 | 0.050 |
+| Current per bit, FF at the slow period (8 us), transistors | none | uA | extracted slices | 0.047 | 0.040 | 0.053 | 0.043 | 0.049 |
+| Current per bit, FF at the slow period (8 us), model | none | uA | model | 0.045 | 0.039 | 0.051 | 0.042 | 0.047 |
+| I_ref + VDD C_R / T at 1 MHz | none | uA | equation | 0.163 | 0.156 | 0.158 | 0.124 | 0.200 |
+| I_ref + VDD C_R / T at the slow period (8 us) | none | uA | equation | 0.038 | 0.037 | 0.037 | 0.033 | 0.042 |
 
 ## Calibration
 
@@ -151,7 +205,24 @@ Stretch rows of the specification gate nothing:
 
 *Left: the replica line and the trim code from reset release to CAL_DONE at tt (cal bench, extracted slices). Right: the known-answer case, where the replica column leaks about 100 nA (schematic slice with estimated wire, tt).*
 
-The known-answer case (tests/run_cases.py) raises the replica column's leakage to 100.0 nA and a data column's to 66.7 nA. With a hold-test resolution of 11.9 nA and an LSB of 19.9 nA the predicted code is 6, and the calibration ended at code 5. The leaking data '1' read as 1 at 125 kHz, and as 0 with its TRIM forced to 0. The case printed 'pass'. It was run by `make datasheet` from the tree the datasheet was made in, not by the sign-off.
+| Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Calibration cycles after reset release | <= 160 | cycles | extracted slices | 13 | 13 | 13 | 13 | 13 |
+| Calibrated code | none | code | extracted slices | 1 | 1 | 1 | 1 | 1 |
+| I_ref at the calibrated code | none | nA | schematic | 19.9 | 19.8 | 20 | 20.2 | 19.9 |
+| DAC LSB | none | nA | schematic | 19.9 | 19.8 | 20 | 20.2 | 19.9 |
+| Hold-test resolution | none | nA | extracted slices | 11.7 | 11.7 | 10.8 | 6.25 | 17.9 |
+| Programmed leakage of a data column at BL = VDD | none | pA | schematic | 32.1 | 25.9 | 134 | 27.9 | 36.8 |
+| Leakage of the replica column, 24 cells selected | none | pA | schematic | 112 | 84.2 | 254 | 94.8 | 128 |
+| Replica leakage over a data column's | none | ratio | schematic | 3.47 | 3.25 | 1.89 | 3.4 | 3.48 |
+| I_ref over the leakage | >= 1.5 | ratio | schematic | 619 | 764 | 149 | 723 | 540 |
+| I_ref over max(6 x leakage, 3 LSB) | <= 1 | ratio | schematic | 0.33 | 0.33 | 0.33 | 0.33 | 0.33 |
+| BL to RP coupling of the replica slice | none | fF | schematic | 128.7 | 146.4 | 112.3 | 112.4 | 146.4 |
+| C_SR, from V_start on BLR | none | fF | extracted slices | 65 | 60.8 | 64 | 62.6 | 62.3 |
+| V_start on the replica line | none | VDD | extracted slices | 0.66 | 0.71 | 0.64 | 0.64 | 0.70 |
+| V_start on BLR above the replica slice's trip | none | mV | extracted slices | 481 | 449 | 488 | 285 | 681 |
+
+The known-answer case (tests/run_cases.py) raises the replica column's leakage to 100.0 nA and a data column's to 66.7 nA. With a hold-test resolution of 11.7 nA and an LSB of 19.9 nA the predicted code is 6, and the calibration ended at code 5. The leaking data '1' read as 1 at 125 kHz, and as 0 with its TRIM forced to 0. The case printed 'pass'. It was run by `make datasheet` from the tree the datasheet was made in, not by the sign-off.
 
 ## Logic and flow
 
@@ -174,9 +245,25 @@ Logic bench scenarios:
 | weak_keeper | 63 | 0 | 0 |
 | open_replica | 63 | 0 | 0 |
 
+## Layout
+
+The data slice vicra_sa is drawn in Magic. Its area is 436.73 um2, and its extraction carries 113.0 fF of wiring capacitance (vicra_sa.toml run). Every bench of signoff/vicra.toml simulates the eight data slices from that extraction.
+
+![vicra_sa layout](vicra_sa_layout.png)
+
+| View | Cells | Where | State |
+| --- | --- | --- | --- |
+| SPICE schematics | every block, the replica slice vicra_sa_replica and the byte | cells/ | in the tree |
+| Layout (GDS) | vicra_sa | build/layout/vicra_sa.gds | made by `make layout` |
+| Extracted netlist, capacitance only | vicra_sa | build/extracted/vicra_sa.spice | made by `make pex` |
+| Controller RTL | vicra_ctrl | rtl/ | in the tree |
+| Controller, placed and routed | vicra_ctrl | build/flow | made by `make flow` |
+| Real-number model | the analog macro | model/ | in the tree |
+| Layout of the core, the timing block and the macro, LEF | vicra_core, vicra_timing |  | not drawn in this release |
+
 ## Supply and read period
 
-The supply sweep of the byte and the two current plots below come from doc/sweep_vdd.csv, which `make sweep-vdd` writes with its record doc/sweep_vdd.rst (the file names its generator as 'generated by benches/sweep_vdd.py (make sweep-vdd); do not edit'). They are not part of the sign-off run.
+The supply sweep of the byte and the two current plots below come from doc/sweep_vdd.csv, which `make sweep-vdd` writes with its record doc/sweep_vdd.rst (the file names its generator as 'generated by benches/sweep_vdd.py (make sweep-vdd); do not edit'). They were run on release 1's circuit, at commits d1bb39b, f615f66, 537ed7e and 6902ea1, and are not rerun in this release. Release 1 had the 125 fF C_R in every slice and its own timing block, so these figures do not describe the present circuit. They are not part of the sign-off run.
 
 | VDD (V) | Read errors, 1 MHz | Read errors, 125 kHz | Status |
 | --- | --- | --- | --- |
@@ -197,15 +284,15 @@ The supply sweep of the byte and the two current plots below come from doc/sweep
 | 0.8 | 72 | 32 | ok |
 | 0.75 | 72 | 32 | ok |
 
-The byte read without error down to 1 V at tt, and the first failing point was 0.95 V.
+Release 1's byte read without error down to 1 V at tt, and its first failing point was 0.95 V.
 
 ![Current per bit against read period](datasheet_current_period.png)
 
-*Current per bit against the read period at 1.8 V, tt: transistors and model for 00 and FF, and the specification's equation.*
+*Release 1: current per bit against the read period at 1.8 V, tt, transistors and model for 00 and FF, and the specification's equation.*
 
 ![Current per bit against VDD](datasheet_current_vdd.png)
 
-*The same against VDD at read periods of 1 us and 8 us.*
+*Release 1: the same against VDD at read periods of 1 us and 8 us.*
 
 ## Netlists
 
@@ -215,14 +302,24 @@ The Netlist column says how each figure was simulated:
 | --- | --- |
 | equation | I_ref + VDD·C_R/T, with I_ref and C_R from the model bench's block runs |
 | extracted | the drawn slice alone, from its extraction |
-| extracted slices | nine slices from the extraction of the drawn slice, other blocks from their schematics |
+| extracted slices | eight data slices from the extraction of the drawn slice, the other blocks from their schematics |
 | model | the real-number model (model/vicra_macro.sv) with the controller's RTL |
 | routed | the controller's routed netlist, timed by the stock flow |
 | schematic | block schematics and the bench's cell model, without the drawn slice |
 
-In the rows of signoff/vicra.toml, which its run marks as schematic, every slice is simulated from the extraction of the drawn slice (capacitance only). The byte, current and margin benches take vicra_timing, vicra_bias and vicra_replica from their schematics. The model bench takes vicra_rp, vicra_dac, vicra_bias, vicra_keeper, vicra_out, vicra_replica and vicra_timing from their schematics. The columns carry estimated wire loads. The cal bench calibrates on the same netlists, so the cycles, the code, C_S and V_start are marked 'extracted slices'. It measures I_LSB, I_ref and C_R of the MIM on vicra_dac and vicra_rp alone and the leakage on a column of the bench's cell model, so those figures and the two ratios of I_ref are marked 'schematic' (the ratios take the code of the extracted calibration). The known-answer case simulates the slice's schematic with an estimate of the shared lines' wire.
+The sign-off's status 'met on the schematic' marks a row whose bench still holds at least one block as a schematic. In this release the timing block, the bias, the replica slice and the columns are schematics, and the eight data slices are simulated from the extraction of the drawn slice (capacitance only). Every row that simulates the byte therefore carries that label, although its data slices are extracted. 'met' alone marks a row whose netlist holds no schematic block, such as the drawn slice's own row.
+
+The byte, current and margin benches take vicra_timing, vicra_bias, vicra_replica, vicra_rp_replica, vicra_dac, vicra_keeper and vicra_out from their schematics. The model bench takes vicra_rp, vicra_rp_replica, vicra_dac, vicra_bias, vicra_keeper, vicra_out, vicra_replica and vicra_timing from their schematics. The columns carry estimated wire loads. The cal bench calibrates on the same netlists, so the cycles, the code, C_S and V_start are marked 'extracted slices'. It measures I_LSB, I_ref and C_R of the MIM on vicra_dac and vicra_rp alone, the replica slice's coupling on vicra_sa_replica, and the leakage on columns of the bench's cell model, so those figures and the two ratios of I_ref are marked 'schematic' (the ratios take the code of the extracted calibration). The timing bench loads the timing block with the slices' devices and their extracted wire. The known-answer case simulates the slice's schematic with an estimate of the shared lines' wire.
 
 ## Sign-off status
 
-`signoff run signoff/vicra.toml` ended with SIGNOFF PASS.
+`signoff run signoff/vicra.toml` ended with SIGNOFF OPEN.
 `signoff run signoff/vicra_sa.toml` ended with SIGNOFF PASS.
+
+Open items of the run:
+
+| Item | Reason |
+| --- | --- |
+| vicra:spec:model_current | missed at ss_cold since the data slice's C_R went to 75.6 fF: the model reads FF at 1 MHz 18.1% low (0.2215 against 0.2703 uA a bit, CI run of commit 7e197e4), while 00 at both rates and FF at 125 kHz are within 3.2% there and every read at the other four corners within 5.4%; at ss_cold the transistors draw more for FF than for 00 at 1 MHz, a charge that the model's '1' does not carry yet and whose cause is not found |
+| vicra:spec:read_current_budget | the charge budget of a read is missed by 1%: 0.2828 uA a bit against 0.28 uA (signoff sim current at tt on the tree of the charge cut, extracted slices); the first cut of release 2 gave 0.2912 uA, the second (starved delay stages, smaller registers and clock buffer in the timing block) 0.2828 uA; IREF's 80 nA (10 nA a bit) and the three data lines (about 45 fC a bit) are the largest parts left |
+| vicra:spec:low_power_budget | missed by 1.3%: 0.1519 uA a bit at 1.5 V and 640 kHz against 0.15 uA, in the same two attempts (0.1564 uA, then 0.1519 uA) |
