@@ -1,39 +1,6 @@
 vicra timing: the timing block alone, loaded with eight data slices and the replica slice
 
-* load of one slice on the shared lines
-* Channels of the load devices sit on the rail that turns them on, which gives each line
-* its largest gate load.
-.subckt timing_slice_load INIT RPI EN TB0 TB1 TB2 TB3 VDD VSS
-XMN VSS INIT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* rp driver input and its second stage
-XP1 rpb RPI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1 rpb RPI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-crpb rpb VSS 6f
-
-* gate s, m5 and the local enable inverter with its two gates
-XSP VDD EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM5 VSS EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPE enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNE enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM4 VDD enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN VSS enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* trim switches
-XS0 VDD TB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS1 VDD TB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2 VDD TB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS3 VDD TB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire of one drawn slice, per net from its extraction
-cinit INIT VSS 6.1f
-crpi RPI VSS 6.5f
-cen EN VSS 6.3f
-ctb0 TB0 VSS 5.0f
-ctb1 TB1 VSS 6.7f
-ctb2 TB2 VSS 6.7f
-ctb3 TB3 VSS 4.8f
-.ends timing_slice_load
+.include benches/timing_load.spice
 
 * supplies, the block on its own metered source
 vddt VDDT 0 {vdd}
