@@ -125,6 +125,17 @@ print rp_rise_min_ns rp_rise_max_ns
 meas tran charge integ i(vddt) from=5.05u to=6.05u
 let q_bit_fc = -charge/8*1e15
 print q_bit_fc
+
+* kicks of INIT's edges on the read-pulse lines, beyond either rail
+let vdd_level = mean(v(VDDL))
+let rpd_over_mv = (vecmax(v(RPD)) - vdd_level)*1e3
+let rpd_under_mv = -vecmin(v(RPD))*1e3
+let rpr_over_mv = (vecmax(v(RPR)) - vdd_level)*1e3
+let rpr_under_mv = -vecmin(v(RPR))*1e3
+compose kicks values rpd_over_mv rpd_under_mv rpr_over_mv rpr_under_mv
+let rp_kick_mv = vecmax(kicks)
+print rpd_over_mv rpd_under_mv rpr_over_mv rpr_under_mv rp_kick_mv
+rusage time
 .endc
 
 .end

@@ -24,9 +24,14 @@ XS2 VDD TB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=
 XS3 VDD TB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire of one drawn slice, per net from its extraction
-cinit INIT VSS 6.1f
-crpi RPI VSS 6.5f
-cen EN VSS 6.3f
+* The shared lines keep their coupling to each other, so INIT's edges kick RPI and EN
+* as they do in the byte; the rest of each net's wire goes to ground.
+cinitrpi INIT RPI 2.70f
+cinitend INIT EN 0.33f
+crpien RPI EN 0.10f
+cinit INIT VSS 3.07f
+crpi RPI VSS 3.70f
+cen EN VSS 5.87f
 ctb0 TB0 VSS 5.0f
 ctb1 TB1 VSS 6.7f
 ctb2 TB2 VSS 6.7f
