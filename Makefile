@@ -28,9 +28,12 @@ check-stimulus:
 	    cmp -s benches/$$f $$tmp/benches/$$f || { echo "benches/$$f is stale: run make stimulus"; rm -rf $$tmp; exit 1; }; \
 	  done; rm -rf $$tmp
 
-# the byte at the typical corner
+# the byte at the typical corner, then the words read and the waveform table's path
+TYP_RUN := build/signoff/vicra.sim.byte/spec/byte/tt
 typ: build
 	$(SIGNOFF) sim $(CONFIG) byte --corner tt
+	@grep -h -E '^(waveform table|read requested)' $(TYP_RUN)/post.log || \
+	  { echo "vicra: no words read in $(TYP_RUN)/post.log"; exit 1; }
 
 # the byte at every corner of the specification
 corners: build

@@ -247,7 +247,8 @@ def static_controls(reading, code):
 
 HELD = range(0, BITS // 2)
 ONES = range(BITS // 2, BITS)
-LINE_VECTORS = ["v(clk)", "v(rpd)", f"v(bl{ONES[0]})", "v(qtiming)", "v(qheld)", "v(qones)", "v(qlines)"]
+LINE_VECTORS = ["v(clk)", "v(rpd)", "v(initd)", f"v(bl{ONES[0]})", "v(qtiming)", "v(qheld)", "v(qones)",
+                "v(qlines)"]
 
 
 def lines_deck(header, netlist, code):
@@ -308,6 +309,9 @@ def lines_result(path, vdd):
     rp = [first_crossing(time, columns["v(rpd)"], half, True, rise, rise + 500e-9) for rise in clock]
     if None in rp:
         raise BenchError("lines.sp: RP does not rise in every read")
+    init = first_crossing(time, columns["v(initd)"], half, True, clock[1], rp[1])
+    if init is None:
+        raise BenchError("lines.sp: INIT does not rise between the second clock rise and RP")
 
     def drawn(name, start, stop):
         return value_at(time, columns[name], start) - value_at(time, columns[name], stop)
@@ -332,7 +336,7 @@ def lines_result(path, vdd):
         raise BenchError(f"lines.sp: C_R {c_r}, slice part {c_p_slice}, timing part {c_p_timing}, "
                          f"'1' line at {v_end} V")
     return {"c_r": c_r, "c_p_slice": c_p_slice, "c_p_timing": c_p_timing, "c_init": c_init,
-            "v_end": v_end, "t_rp": rp[1] - clock[1]}
+            "v_end": v_end, "t_rp": rp[1] - clock[1], "t_init": init - clock[1]}
 
 
 BLOCK_VECTORS = ["v(rpis)", "v(bld)", "v(blr)", "v(colcell)", "v(blrcell)", "v(qrcr)",
@@ -549,6 +553,14 @@ def idle_result(path):
     return sum(currents) / len(currents)
 
 
+def row_change_charge(parameters, code, v_end):
+    """Supply charge a bit of a '1' emptied by an erased cell of the next row, selected
+    at the word-line change of the schedule and before INIT rises, as the model takes it."""
+    gap = parameters["t_init"] * 1e-9 - schedule.COMMAND_DELAY - schedule.EDGE
+    slope = (parameters["i_cell"] - code * parameters["i_lsb"]) / (parameters["c_r"] + parameters["c_s"])
+    return parameters["c_r"] * min(v_end, max(0.0, slope * gap))
+
+
 # model run in Icarus
 def model_events(plan, t_rp_ns):
     """Timed events of the testbench in ns; edges at the middle of the deck's 1 ns ramps."""
@@ -733,6 +745,7 @@ def main():
             "i_cell_r": blocks["i_cell_r"],
             "v_trip": v_trip,
             "t_rp": lines["t_rp"] * 1e9,
+            "t_init": lines["t_init"] * 1e9,
         }
         model = run_model(folder, plan, parameters, rest_table(rest))
     except (CalError, WaveError, BenchError, OSError, subprocess.SubprocessError,
@@ -763,6 +776,8 @@ def main():
         "v_start_v": blocks["v_start"],
         "v_start_r_v": blocks["v_start_r"],
         "t_rp_ns": parameters["t_rp"],
+        "t_init_ns": parameters["t_init"],
+        "row_change_fc": row_change_charge(parameters, byte["code"], lines["v_end"]) * 1e15,
         "i_rest_start_low_na": rest_at(rest, blocks["v_start"], "low") * 1e9,
         "i_rest_start_high_na": rest_at(rest, blocks["v_start"], "high") * 1e9,
     }

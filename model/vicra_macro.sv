@@ -34,6 +34,7 @@ module vicra_macro (
     real i_cell_r;    // erased cell of the replica column
     real v_trip;      // sensing inverter
     real t_rp;        // CLK rise to RP rise
+    real t_init;      // CLK rise to INIT rise
 
     // current through INV1 and the sensing inverter against the line's level,
     // with EN low and with EN high, and its integral over the level
@@ -63,6 +64,7 @@ module vicra_macro (
         i_cell_r = parameter_value("i_cell_r");
         v_trip   = parameter_value("v_trip");
         t_rp     = parameter_value("t_rp");
+        t_init   = parameter_value("t_init");
         read_rest_table();
     end
 
@@ -212,17 +214,55 @@ module vicra_macro (
     always @(posedge en_d)
         en_since_d = $realtime;
 
+    // selection of an erased cell, per bit
+    real erased_since[8];
+
+    for (genvar b = 0; b < 8; b++) begin : selection
+        always @(posedge erased[b])
+            erased_since[b] = $realtime;
+    end
+
+    // A '1' stays on its line after the rise that ends its read, with RP high,
+    // until INIT rises. An erased cell of a row selected in that gap empties it,
+    // and the RP driver refills C_R from VDD for what the line loses.
+    real ending_level[8];
+    bit  ending_one[8];
+    real ending_rise;
+
+    task automatic end_ones();
+        real gap, drop, v_end;
+        #(t_init);
+        foreach (ending_one[b])
+            if (ending_one[b]) begin
+                v_end = ending_level[b];
+                if (erased[b]) begin
+                    gap = $realtime - ((erased_since[b] > ending_rise) ? erased_since[b] : ending_rise);
+                    drop = (i_cell - i_ref()) * gap * 1e-9 / (c_r + c_s);
+                    drop = (drop > v_end) ? v_end : (drop < 0.0) ? 0.0 : drop;
+                    q_events += c_r * drop;
+                    v_end -= drop;
+                end
+                q_events += c_init * v_end;
+            end
+    endtask
+
     always @(posedge clk) begin
         // INIT ends the last read. The keeper's charge into C_R flows back through
         // the RP driver while RP is high, so the supply keeps only the C_S share.
         // RP is still high for part of INIT's edge, which recharges c_init.
-        if (reading)
+        if (reading) begin
+            ending_rise = $realtime;
             foreach (one[b]) begin
+                ending_one[b] = one[b];
+                ending_level[b] = level(start_d[b], slope_d[b], since_d);
                 if (one[b])
-                    q_events += keeper_charge(start_d[b], slope_d[b], since_d) * c_s / (c_r + c_s)
-                                + c_init * level(start_d[b], slope_d[b], since_d);
+                    q_events += keeper_charge(start_d[b], slope_d[b], since_d) * c_s / (c_r + c_s);
                 q_events += rest_charge_of_read(start_d[b], slope_d[b]);
             end
+            fork
+                end_ones();
+            join_none
+        end
         reading = 1'b0;
         foreach (start_d[b])
             start_d[b] = 0.0;
