@@ -121,6 +121,11 @@ let rp_rise_min_ns = vecmin(rises)*1e9
 let rp_rise_max_ns = vecmax(rises)*1e9
 print rp_rise_min_ns rp_rise_max_ns
 
+* a word line held until INIT rises costs no extra charge
+compose inits values initd2_rise-clk2 initd3_rise-clk3 initd5_rise-clk5
+let init_rise_max_ns = vecmax(inits)*1e9
+print init_rise_max_ns
+
 * one read cycle of the data channel with the replica idle
 meas tran charge integ i(vddt) from=5.05u to=6.05u
 let q_bit_fc = -charge/8*1e15
