@@ -115,6 +115,7 @@ LIMITS = {
         Limit("rpr_hold_min", ">= 0.9 VDD", low=0.9, unit="V", share_of_vdd=True),
         Limit("rp_rise_min", "none, word-line setup", scale=1e9, unit="ns"),
         Limit("rp_rise_max", "none", scale=1e9, unit="ns"),
+        Limit("initd_rise_max", "none, word-line hold without extra charge", scale=1e9, unit="ns"),
     ],
     "cal": [
         Limit("cycles", "<= 160", high=160),

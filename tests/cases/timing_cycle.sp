@@ -134,6 +134,11 @@ let rp_rise_min = vecmin(rises)
 let rp_rise_max = vecmax(rises)
 print rp_rise_min rp_rise_max
 
+* init rise after the clock rise, for the word-line hold that costs no extra charge
+compose inits values initd_rise-clk5 idle_initd_rise-clk3
+let initd_rise_max = vecmax(inits)
+print initd_rise_max
+
 * one read cycle of the data channel with the replica idle
 meas tran charge integ i(vddt) from=5.05u to=6.05u
 let q_bit = -charge/8
