@@ -248,3 +248,18 @@ stages whose long tail has its gate at the rail, and the register pass pfets, th
 clock buffer and the strobe gates' pfets were sized to their loads. The timing
 block's own bench fell from 96.9 to 81.8 fC a bit at tt and the current row to
 0.2828 uA and 0.1519 uA, still 1% over both budgets. Both rows stay pending.
+
+A '1' emptied by the next row before INIT
+-----------------------------------------
+At ss_cold the model read FF at 1 MHz 18.1% low (0.2215 against 0.2703 uA a bit,
+CI run of commit 868e2b0), while every other read was within 5.4%. The byte of the
+model bench changes the word line 5 to 6 ns after the CLK rise that ends a read,
+which the read contract allows once EN has fallen, but INIT rises only about
+13 ns after that rise at ss_cold. The erased cells of the next row then empty
+each '1' while RP is still high, and the RP driver refills C_R from VDD for what
+the line loses. The model now takes the CLK-rise-to-INIT time from the lines run
+of the model bench (t_init_ns) and charges C_R times the drop of a '1' whose next
+selected cell is erased, with c_init applied to the level that is left when INIT
+rises. ``signoff sim signoff/vicra.toml model --corner ss_cold`` on commit 2a8e6f3
+gave 3.19% as its worst error and -1.58% for FF at 1 MHz (0.2660 against
+0.2703 uA), with t_init 12.85 ns and 115.9 fC a bit for the row change.
