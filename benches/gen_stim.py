@@ -66,10 +66,9 @@ def array():
 def byte_stimulus():
     rises = s.rise_times()
     clock = []
-    for i, t in enumerate(rises):
-        period = (rises[i + 1] - t) if i + 1 < len(rises) else s.SLOW_PERIOD
-        clock.append((edge_at(t), 1))
-        clock.append((edge_at(t + period / 2), 0))
+    for rise, fall in zip(rises, s.fall_times()):
+        clock.append((edge_at(rise), 1))
+        clock.append((edge_at(fall), 0))
 
     request, word = [], {r: [] for r in s.ROWS}
     for index, row, _ in s.reads():

@@ -75,9 +75,14 @@ class Plan:
                        for k, (word, label) in enumerate(SLOW_READS)]
         self.request = (self.rises[first - 2] + schedule.COMMAND_DELAY,
                         self.rises[self.reads[-1][0] - 1] + schedule.COMMAND_DELAY)
-        # the last window ends as late as RP rises after the last rise, which is
-        # before the strobe in any read that works
-        self.stop = self.rises[-1] + FAST_PERIOD / 2
+        # The last cycle runs at 1 MHz, so that DOUT takes the last slow read at
+        # its fall 0.5 us after the last rise, not 4 us. The last window ends as
+        # late as RP rises in that cycle, which is before the strobe in any read
+        # that works.
+        self.falls = [Moment((this.seconds + following.seconds) / 2, (this.slow + following.slow) / 2)
+                      for this, following in zip(self.rises, self.rises[1:])]
+        self.falls.append(self.rises[-1] + FAST_PERIOD / 2)
+        self.stop = self.falls[-1] + 2 * schedule.DOUT_SAMPLE_DELAY
 
     def t(self, moment):
         return moment.value(self.slow_period)
@@ -124,12 +129,8 @@ def step(at, rising):
 
 def stimulus(plan):
     clock = [(Moment(0.0), 0)]
-    for index, rise in enumerate(plan.rises):
-        clock += step(rise, True)
-        if index + 1 < len(plan.rises):
-            this, following = plan.rises[index], plan.rises[index + 1]
-            half = Moment((this.seconds + following.seconds) / 2, (this.slow + following.slow) / 2)
-            clock += step(half, False)
+    for rise, fall in zip(plan.rises, plan.falls):
+        clock += step(rise, True) + step(fall, False)
     out = ["vclk clks 0", pwl(clock), "rclk clks CLK 100"]
     out += ["vrstn rstns 0", pwl([(Moment(0.0), 0)] + step(Moment(schedule.RESET_RELEASE), True)),
             "rrstn rstns RST_N 1k"]
@@ -213,7 +214,10 @@ def byte_result(path, plan):
                              f"{rises[index]:.9g} s")
         if word is None:
             continue
-        sample = rises[index + 1] + schedule.DOUT_SAMPLE_DELAY
+        capture = first_crossing(time, columns["v(clk)"], half, False, rises[index + 1])
+        if capture is None:
+            raise BenchError(f"no clock fall after the rise at {rises[index + 1]:.9g} s that ends a read")
+        sample = capture + schedule.DOUT_SAMPLE_DELAY
         seen = sum(1 << b for b in range(BITS) if value_at(time, columns[f"v(dout{b})"], sample) > half)
         if seen != word:
             raise BenchError(f"read of {word:02X} in the cycle from {rises[index] * 1e6:.3f} us "
@@ -247,8 +251,8 @@ def static_controls(reading, code):
 
 HELD = range(0, BITS // 2)
 ONES = range(BITS // 2, BITS)
-LINE_VECTORS = ["v(clk)", "v(rpd)", "v(initd)", f"v(bl{ONES[0]})", "v(qtiming)", "v(qheld)", "v(qones)",
-                "v(qlines)"]
+LINE_VECTORS = ["v(clk)", "v(rpd)", "v(initd)", "v(end)", f"v(bl{ONES[0]})", "v(qtiming)", "v(qheld)",
+                "v(qones)", "v(qlines)"]
 
 
 def lines_deck(header, netlist, code):
@@ -312,6 +316,11 @@ def lines_result(path, vdd):
     init = first_crossing(time, columns["v(initd)"], half, True, clock[1], rp[1])
     if init is None:
         raise BenchError("lines.sp: INIT does not rise between the second clock rise and RP")
+    strobe = first_crossing(time, columns["v(clk)"], half, False, clock[1], clock[2])
+    en_rise = None if strobe is None else first_crossing(time, columns["v(end)"], half, True, strobe, clock[2])
+    en_fall = first_crossing(time, columns["v(end)"], half, False, clock[2], rp[2])
+    if en_rise is None or en_fall is None:
+        raise BenchError("lines.sp: EN does not rise after the second clock fall and fall after the third rise")
 
     def drawn(name, start, stop):
         return value_at(time, columns[name], start) - value_at(time, columns[name], stop)
@@ -336,7 +345,8 @@ def lines_result(path, vdd):
         raise BenchError(f"lines.sp: C_R {c_r}, slice part {c_p_slice}, timing part {c_p_timing}, "
                          f"'1' line at {v_end} V")
     return {"c_r": c_r, "c_p_slice": c_p_slice, "c_p_timing": c_p_timing, "c_init": c_init,
-            "v_end": v_end, "t_rp": rp[1] - clock[1], "t_init": init - clock[1]}
+            "v_end": v_end, "t_rp": rp[1] - clock[1], "t_init": init - clock[1],
+            "t_en_rise": en_rise - strobe, "t_en_fall": en_fall - clock[2]}
 
 
 BLOCK_VECTORS = ["v(rpis)", "v(bld)", "v(blr)", "v(colcell)", "v(blrcell)", "v(qrcr)",
@@ -570,10 +580,9 @@ def model_events(plan, t_rp_ns):
         return (plan.t(moment) + middle + extra) * 1e9
 
     events = []
-    for index, rise in enumerate(plan.rises):
+    for rise, fall in zip(plan.rises, plan.falls):
         events.append((ns(rise), "clk", "1"))
-        if index + 1 < len(plan.rises):
-            events.append(((ns(rise) + ns(plan.rises[index + 1])) / 2, "clk", "0"))
+        events.append((ns(fall), "clk", "0"))
     events.append((ns(Moment(schedule.RESET_RELEASE)), "rst_n", "1"))
     events.append((ns(plan.request[0]), "rd", "1"))
     events.append((ns(plan.request[1]), "rd", "0"))
@@ -584,7 +593,7 @@ def model_events(plan, t_rp_ns):
     # the model starts a read 1 ps after the clock rise and t_rp later
     for index, word, label, period in plan.reads:
         if word is not None:
-            events.append((ns(plan.rises[index + 1], schedule.DOUT_SAMPLE_DELAY), "dout", f"{word:02x}"))
+            events.append((ns(plan.falls[index + 1], schedule.DOUT_SAMPLE_DELAY), "dout", f"{word:02x}"))
         if label:
             start = ns(plan.rises[index]) + 0.001 + t_rp_ns - WINDOW_LEAD * 1e9
             events.append((start, "start", label))
@@ -746,6 +755,8 @@ def main():
             "v_trip": v_trip,
             "t_rp": lines["t_rp"] * 1e9,
             "t_init": lines["t_init"] * 1e9,
+            "t_en_rise": lines["t_en_rise"] * 1e9,
+            "t_en_fall": lines["t_en_fall"] * 1e9,
         }
         model = run_model(folder, plan, parameters, rest_table(rest))
     except (CalError, WaveError, BenchError, OSError, subprocess.SubprocessError,
@@ -777,6 +788,8 @@ def main():
         "v_start_r_v": blocks["v_start_r"],
         "t_rp_ns": parameters["t_rp"],
         "t_init_ns": parameters["t_init"],
+        "t_en_rise_ns": parameters["t_en_rise"],
+        "t_en_fall_ns": parameters["t_en_fall"],
         "row_change_fc": row_change_charge(parameters, byte["code"], lines["v_end"]) * 1e15,
         "i_rest_start_low_na": rest_at(rest, blocks["v_start"], "low") * 1e9,
         "i_rest_start_high_na": rest_at(rest, blocks["v_start"], "high") * 1e9,

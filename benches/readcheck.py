@@ -14,6 +14,7 @@ from wave import WaveError, crossings, first_crossing, read_table, value_at  # n
 BITS = 8
 SENSE_LEVEL = 0.35
 TABLE = "byte.txt"
+DECISION_WINDOW = 100e-9
 
 
 def column_names():
@@ -84,13 +85,17 @@ def evaluate(path, words=None):
             errors[rate] += BITS
             continue
 
-        # the latch decides when EN falls after the rise that ends the read
+        # the latch decides when EN falls after the rise that ends the read, and
+        # DOUT takes the decision at the next clock fall
         decision = first_crossing(time, col["v(xbyte.end)"], half, False, end - 1e-9,
-                                  end + schedule.DOUT_SAMPLE_DELAY)
+                                  end + DECISION_WINDOW)
         if decision is None:
             raise WaveError(f"EN does not fall after the rise at {end:.9g} s that ends a read")
+        capture = first_crossing(time, col["v(clk)"], half, False, end)
+        if capture is None:
+            raise WaveError(f"no clock fall after the rise at {end:.9g} s that ends a read")
 
-        sample = end + schedule.DOUT_SAMPLE_DELAY
+        sample = capture + schedule.DOUT_SAMPLE_DELAY
         word = 0
         for b in range(BITS):
             if value_at(time, col[f"v(dout{b})"], sample) > half:

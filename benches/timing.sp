@@ -126,6 +126,23 @@ compose inits values initd2_rise-clk2 initd3_rise-clk3 initd5_rise-clk5
 let init_rise_max_ns = vecmax(inits)*1e9
 print init_rise_max_ns
 
+* EN's rise after a strobed CLK fall, data falls 1, 2, 4 and 5, replica 2 and 3
+meas tran clkf1 when v(CLK)=half fall=1 td=1.5u
+meas tran clkf2 when v(CLK)=half fall=1 td=2.5u
+meas tran clkf3 when v(CLK)=half fall=1 td=3.5u
+meas tran clkf4 when v(CLK)=half fall=1 td=4.5u
+meas tran clkf5 when v(CLK)=half fall=1 td=5.5u
+meas tran end1_rise when v(END)=half rise=1 td=1.5u
+meas tran end2_rise when v(END)=half rise=1 td=2.5u
+meas tran end4_rise when v(END)=half rise=1 td=4.5u
+meas tran end5_rise when v(END)=half rise=1 td=5.5u
+meas tran enr2_rise when v(ENR)=half rise=1 td=2.5u
+meas tran enr3_rise when v(ENR)=half rise=1 td=3.5u
+compose enrises values end1_rise-clkf1 end2_rise-clkf2 end4_rise-clkf4 end5_rise-clkf5 enr2_rise-clkf2 enr3_rise-clkf3
+let en_rise_min_ns = vecmin(enrises)*1e9
+let en_rise_max_ns = vecmax(enrises)*1e9
+print en_rise_min_ns en_rise_max_ns
+
 * one read cycle of the data channel with the replica idle
 meas tran charge integ i(vddt) from=5.05u to=6.05u
 let q_bit_fc = -charge/8*1e15

@@ -35,6 +35,8 @@ module vicra_macro (
     real v_trip;      // sensing inverter
     real t_rp;        // CLK rise to RP rise
     real t_init;      // CLK rise to INIT rise
+    real t_en_rise;   // CLK fall to EN rise, in a strobed cycle
+    real t_en_fall;   // CLK rise to EN fall
 
     // current through INV1 and the sensing inverter against the line's level,
     // with EN low and with EN high, and its integral over the level
@@ -65,6 +67,8 @@ module vicra_macro (
         v_trip   = parameter_value("v_trip");
         t_rp     = parameter_value("t_rp");
         t_init   = parameter_value("t_init");
+        t_en_rise = parameter_value("t_en_rise");
+        t_en_fall = parameter_value("t_en_fall");
         read_rest_table();
     end
 
@@ -201,9 +205,22 @@ module vicra_macro (
             <= {act_d, stb_d, act_r, hold_r, stb_r, wle, wlp};
 
     // EN of each channel is NOR(stb_b, clock): high through the low half of a
-    // strobed cycle, falling at the rise that ends it
-    wire en_d = stb_d_l && !clk;
-    wire en_r = stb_r_l && !clk;
+    // strobed cycle, falling just after the rise that ends it. Its delays from
+    // the clock edges matter, because the controller takes Q at the fall where
+    // the next read's EN rise opens the latch again.
+    logic en_d = 1'b0, en_r = 1'b0;
+
+    always @(negedge clk) begin
+        if (stb_d_l)
+            en_d <= #(t_en_rise) 1'b1;
+        if (stb_r_l)
+            en_r <= #(t_en_rise) 1'b1;
+    end
+
+    always @(posedge clk) begin
+        en_d <= #(t_en_fall) 1'b0;
+        en_r <= #(t_en_fall) 1'b0;
+    end
 
     // data slices
     real start_d[8], slope_d[8];
@@ -319,21 +336,25 @@ module vicra_macro (
 
     // latches
     // While EN is high the clocked inverter drives the latch, so Q follows the
-    // line and flips where the line crosses the trip. EN falls at the rise that
-    // ends the read, and the latch keeps that decision, so Q is settled before
-    // the controller samples it on the same rise. The latches power up unknown,
-    // so the controller must never pass them on before a strobe.
+    // line and flips where the line crosses the trip. EN falls just after the
+    // rise that ends the read, and the latch keeps that decision until EN rises
+    // again, after the next fall at the earliest. The line's slope is taken at
+    // EN's rise, because the read's state is cleared at the rise, before EN falls.
+    // The latches power up unknown, so the controller must never pass them on
+    // before a strobe.
     initial {q, qr} = 'x;
 
     for (genvar b = 0; b < 8; b++) begin : data_latch
         real wait_ns;
+        bit  rising;
 
         always @(posedge en_d) begin
             q[b] = level(start_d[b], slope_d[b], since_d) > v_trip;
             wait_ns = crossing_delay(start_d[b], slope_d[b], since_d);
+            rising = slope_d[b] > 0.0;
             if (wait_ns >= 0.0) begin
                 fork
-                    #(wait_ns) q[b] = slope_d[b] > 0.0;
+                    #(wait_ns) q[b] = rising;
                     @(negedge en_d);
                 join_any
                 disable fork;
@@ -342,13 +363,15 @@ module vicra_macro (
     end
 
     real wait_r;
+    bit  rising_r;
 
     always @(posedge en_r) begin
         qr = level(start_r, slope_r, since_r) > v_trip;
         wait_r = crossing_delay(start_r, slope_r, since_r);
+        rising_r = slope_r > 0.0;
         if (wait_r >= 0.0) begin
             fork
-                #(wait_r) qr = slope_r > 0.0;
+                #(wait_r) qr = rising_r;
                 @(negedge en_r);
             join_any
             disable fork;

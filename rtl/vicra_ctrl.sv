@@ -27,6 +27,7 @@ module vicra_ctrl (
     logic       judge;
     logic       pass;
     logic       valid;
+    logic       capture;
 
     // reset synchroniser
     always_ff @(posedge clk or negedge rst_n)
@@ -108,20 +109,29 @@ module vicra_ctrl (
         end
 
     // read sequencer
-    // dout takes q two rises after rd is sampled, because the macro runs the
-    // read in the cycle after act_d rises. The word line must be held until then.
+    // The macro runs a read in the cycle after act_d rises, and its latch decides
+    // as EN falls just after the rise that ends it. dout takes q at the following
+    // fall, once the latch is closed, so the word line must be held until EN falls.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            act_d <= 1'b0;
-            stb_d <= 1'b0;
-            valid <= 1'b0;
-            dout  <= 8'h00;
+            act_d   <= 1'b0;
+            stb_d   <= 1'b0;
+            valid   <= 1'b0;
+            capture <= 1'b0;
         end else begin
-            act_d <= rd && cal_done;
-            stb_d <= rd && cal_done;
-            valid <= act_d;
-            if (valid)
-                dout <= q;
+            act_d   <= rd && cal_done;
+            stb_d   <= rd && cal_done;
+            valid   <= act_d;
+            capture <= valid;
         end
+
+    // dout on the fall
+    // q holds from EN's fall until EN rises again after this fall, when a read
+    // strobed in the next cycle opens the latch. The flow times that hold.
+    always_ff @(negedge clk or negedge reset_n)
+        if (!reset_n)
+            dout <= 8'h00;
+        else if (capture)
+            dout <= q;
 
 endmodule

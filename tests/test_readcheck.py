@@ -35,6 +35,7 @@ class Synthetic:
 
     def __init__(self):
         self.rises = schedule.rise_times()
+        self.falls = schedule.fall_times()
         self.done_rise = 14
         self.sense = {}
         self.wrong_bits = {}
@@ -56,9 +57,11 @@ class Synthetic:
             points.add(round(t, 12))
             t += 50e-9
         for r in self.rises:
-            for dt in (0, EDGE, 2 * EDGE, DECISION + EDGE, DECISION + INIT_DELAY, RP_DELAY, RP_DELAY + EDGE,
-                       schedule.DOUT_SAMPLE_DELAY):
+            for dt in (0, EDGE, 2 * EDGE, DECISION + EDGE, DECISION + INIT_DELAY, RP_DELAY, RP_DELAY + EDGE):
                 points.add(round(r + dt, 12))
+        for f in self.falls:
+            for dt in (0, EDGE, 2 * EDGE, schedule.DOUT_SAMPLE_DELAY):
+                points.add(round(f + dt, 12))
         for index, _, _ in schedule.reads():
             start = self.rises[index + 1] + RP_DELAY + EDGE
             for dt in (0, 10e-9, 20e-9, 40e-9, 60e-9, 80e-9, 120e-9, 160e-9):
@@ -72,10 +75,10 @@ class Synthetic:
         for i, r in enumerate(self.rises):
             if self.drop_rise and i == 20:
                 continue
-            period = self.rises[i + 1] - r if i + 1 < len(self.rises) else schedule.SLOW_PERIOD
-            if r <= t < r + period:
-                up = ramp(t, r, 0, VDD)
-                return up if t < r + period / 2 else ramp(t, r + period / 2, VDD, 0)
+            fall = self.falls[i]
+            following = self.rises[i + 1] if i + 1 < len(self.rises) else 2 * fall - r
+            if r <= t < following:
+                return ramp(t, r, 0, VDD) if t < fall else ramp(t, fall, VDD, 0)
         return level
 
     def row_of_cycle(self, t):
@@ -97,7 +100,7 @@ class Synthetic:
     def dout(self, t, bit):
         word = 0
         for number, (index, row, _) in enumerate(schedule.reads()):
-            if t >= self.rises[index + 2] + EDGE:
+            if t >= self.falls[index + 2] + EDGE:
                 word = schedule.ROWS[row] ^ self.wrong_bits.get(number, 0)
         return VDD if (word >> bit) & 1 else 0.0
 
@@ -190,7 +193,7 @@ def one_wrong_bit_at_1mhz():
 @case
 def three_wrong_bits_at_125khz():
     synthetic = Synthetic()
-    last = len(schedule.reads()) - 1
+    last = max(number for number, (_, _, rate) in enumerate(schedule.reads()) if rate == "125khz")
     synthetic.wrong_bits = {last: 0x83}
     figures = run(synthetic)
     assert figures["read_errors_125khz"] == 3 and figures["read_errors"] == 3, figures
@@ -254,8 +257,8 @@ def zero_that_stays_high_is_charged_the_cycle():
 @case
 def low_one_first_then_higher():
     synthetic = Synthetic()
-    # read 0 is A5, bit 0 is a '1'; read 9 is A5 at 125 kHz
-    synthetic.ones = {(0, 0): 0.9, (9, 2): 1.1}
+    # read 0 is A5, bit 0 is a '1'; read 8 is A5 at 125 kHz
+    synthetic.ones = {(0, 0): 0.9, (8, 2): 1.1}
     figures = run(synthetic)
     assert near(figures["one_decision_min_v"], 0.9, 1e-6), figures
     assert near(figures["one_decision_min_share"], 0.5, 1e-6), figures
@@ -264,7 +267,7 @@ def low_one_first_then_higher():
 @case
 def higher_one_first_then_low():
     synthetic = Synthetic()
-    synthetic.ones = {(0, 0): 1.1, (9, 2): 0.9}
+    synthetic.ones = {(0, 0): 1.1, (8, 2): 0.9}
     figures = run(synthetic)
     assert near(figures["one_decision_min_v"], 0.9, 1e-6), figures
 

@@ -115,15 +115,15 @@ let dout_bits = (v(dout0) gt high) + 2 * (v(dout1) gt high) + 4 * (v(dout2) gt h
 let cal_fail_bit = v(cal_fail) gt high
 meas tran trim_end find trim_bits at=29.9u
 meas tran cal_fail_end find cal_fail_bit at=29.9u
-meas tran dout_27u9 find dout_bits at=27.9u
-meas tran dout_29u9 find dout_bits at=29.9u
+meas tran dout_28u4 find dout_bits at=28.4u
+meas tran dout_28u9 find dout_bits at=28.9u
 
-* a5 must reach dout two rises after rd, not one
+* a5 must reach dout at the fall after the second rise after rd, not on that rise
 echo "cal_done_cycle = $&cal_done_cycle"
 echo "trim = $&trim_end"
 echo "cal_fail = $&cal_fail_end"
-echo "dout_before = $&dout_27u9"
-echo "dout = $&dout_29u9"
+echo "dout_before = $&dout_28u4"
+echo "dout = $&dout_28u9"
 .endc
 
 .end

@@ -74,11 +74,28 @@ module ctrl_tb;
         else
             cycle <= cycle + 1;
 
-    always @(negedge clk)
+    // dout moves on the fall and every other output on the rise, so both
+    // edges are checked once their registers have settled
+    always @(clk) begin
+        #1;
         if (rst_n === 1'b1 && $isunknown(outputs)) begin
             unknown_outputs++;
             $display("FAIL at %0t: unknown output %b", $time, outputs);
         end
+    end
+
+    // dout never moves on a rise, where the microcontroller reads it
+    int         dout_rise_changes = 0;
+    logic [7:0] dout_before_rise;
+
+    always @(posedge clk) begin
+        dout_before_rise = dout;
+        #1;
+        if (rst_n === 1'b1 && dout !== dout_before_rise) begin
+            dout_rise_changes++;
+            $display("FAIL at %0t: dout changed on a rise", $time);
+        end
+    end
 
     // expected replica outputs at rise n for a calibration that ends at final_code
     function automatic logic [4:0] replica_expected(input int n, input int final_code);
@@ -159,6 +176,7 @@ module ctrl_tb;
         rd = 1'b1;
         for (int i = 0; i < count + 2; i++) begin
             @(negedge clk);
+            #1;
             if (i == count - 1)
                 rd = 1'b0;
             check(act_d === (i < count) && stb_d === (i < count),
@@ -219,12 +237,29 @@ module ctrl_tb;
         check(act_d === 1'b1, "first read on the rise after cal_done");
         rd = 1'b0;
         repeat (4) @(negedge clk);
+        #1;
         check(dout === 8'h3c, "dout from the first read after cal_done");
 
         // reads
         burst(32'ha5, 1, "single read");
         burst(32'h5a, 1, "second single read");
         burst(32'hffa55a00, 4, "burst ending in 00");
+
+        // reset between the rise that ends a read and the fall that would take it
+        words = {8'h96};
+        @(negedge clk);
+        rd = 1'b1;
+        @(posedge clk);
+        #1 rd = 1'b0;
+        repeat (2) @(posedge clk);
+        #100 rst_n = 1'b0;
+        @(negedge clk);
+        #1;
+        check(dout === 8'h00, "dout cleared at the fall after a reset that cuts a read");
+        #200 rst_n = 1'b1;
+        repeat (3) @(negedge clk);
+        #1;
+        check(dout === 8'h00, "no read taken after the reset is released");
 
         // reset while running
         @(negedge clk);
@@ -234,6 +269,7 @@ module ctrl_tb;
         #200 rst_n = 1'b1;
         repeat (3) @(negedge clk);
 
+        check(dout_rise_changes == 0, "dout steady on every rise");
         $display("unknown_outputs = %0d", unknown_outputs);
         check(unknown_outputs == 0, "no unknown output after reset");
         $display("%0d passed, %0d failed", passed, failed);

@@ -83,8 +83,8 @@ module logic_tb;
     end
 
     // read scoreboard
-    // dout must take the selected row two rises after rd is sampled with
-    // cal_done high, and must not change otherwise.
+    // dout must take the selected row at the fall after the second rise after
+    // rd is sampled with cal_done high, and must not change otherwise.
     int         due[$];
     int         due_row[$];
     logic [7:0] due_word[$];
@@ -107,6 +107,14 @@ module logic_tb;
         if (rst_n === 1'b1) begin
             if (act_d !== act_expected || stb_d !== act_expected)
                 act_errors++;
+            if (dout !== dout_held)
+                dout_changes++;
+        end
+    end
+
+    always @(negedge clk) begin
+        #1;
+        if (rst_n === 1'b1) begin
             if (due.size() > 0 && due[0] == rise) begin
                 reads++;
                 check(dout === due_word[0],
@@ -314,7 +322,7 @@ module logic_tb;
         check(due.size() == 0, "every read answered");
         check(act_errors == 0, $sformatf("act_d and stb_d follow rd after cal_done, %0d rises wrong",
                                          act_errors));
-        check(dout_changes == 0, $sformatf("dout changes only on reads, %0d rises wrong", dout_changes));
+        check(dout_changes == 0, $sformatf("dout changes only on reads, %0d edges wrong", dout_changes));
 
         $display("logic_tb: scenario %s checks %0d failures %0d unknown_outputs %0d",
                  scenario, checks, failures, unknown_outputs);
