@@ -1,9 +1,11 @@
-contract read: one slice at trim 0 with a bench sink on its bit line
+contract read: one slice at trim 0 with a bench sink on its bit line, read through the controller
 
-* kit, corner, supply and the sink, written by the runner
+* kit, corner, supply and the sink, the controller and its stimulus, written by the runner
 .include header.spice
 .include cells.spice
 .include fgcell.spice
+.include controller.spice
+.include stimulus.spice
 
 vsupply VDD 0 {vdd}
 vcg VCG 0 1.2
@@ -13,13 +15,8 @@ xbias IREF VDD vicra_bias
 vwlsel WLSEL 0 {vdd}
 vwloff WLOFF 0 0
 
-* reads on every cycle from the first rise, trim 0 so that no keeper current flows
-vclk clks 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
-rclk clks CLK 100
-vhigh HIGHS 0 {vdd}
+* the controller's read controls, the replica idle and trim 0, so that no keeper current flows
 vlow LOWS 0 0
-ractd HIGHS ACTD 2k
-rstbd HIGHS STBD 2k
 ractr LOWS ACTR 2k
 rholdr LOWS HOLDR 2k
 rstbr LOWS STBR 2k
@@ -38,8 +35,17 @@ cinitd INITD 0 60f
 crpd RPD 0 50f
 cend END 0 60f
 
-xsa BL RPD INITD END IREF TB0 TB1 TB2 TB3 Q VDD 0 vicra_sa
-cq Q 0 5f
+xsa BL RPD INITD END IREF TB0 TB1 TB2 TB3 Q0 VDD 0 vicra_sa
+cq Q0 0 5f
+
+* the other data inputs of the controller held low
+vqlow Q1 0 0
+rq2 Q1 Q2 1
+rq3 Q1 Q3 1
+rq4 Q1 Q4 1
+rq5 Q1 Q5 1
+rq6 Q1 Q6 1
+rq7 Q1 Q7 1
 
 * column with its selected cell programmed, and the sink
 xcell0 BL WLSEL VCGP 0 fgcell
@@ -61,14 +67,14 @@ xcell15 BL WLOFF VCG 0 fgcell
 cwire BL 0 10f
 isink BL 0 {sink}
 
-.save v(vdd) v(clk) v(bl) v(q) v(end) v(rpd)
-.tran 2n 3.4u
+.save v(vdd) v(clk) v(bl) v(q0) v(end) v(rpd) v(initd) v(cal_done) v(dout0)
+.tran 2n {tstop}
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata read.txt v(vdd) v(clk) v(bl) v(q) v(end) v(rpd)
+wrdata read.txt v(vdd) v(clk) v(bl) v(q0) v(end) v(rpd) v(initd) v(cal_done) v(dout0)
 rusage time
 .endc
 .end
