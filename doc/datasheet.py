@@ -961,9 +961,9 @@ def compose(context):
            "A read requested by RD high at CLK rise k runs in the cycle from rise k+1 to rise "
            "k+2. INIT resets the bit lines after rise k+1, and RP then couples them up. EN is "
            "high through the low half of the cycle, and the latch decides when EN falls just "
-           "after rise k+2, where vicra_ctrl also takes Q into DOUT. The word line must be valid "
-           "before the earliest RP rise after rise k+1 and held until EN has fallen after rise "
-           "k+2.", ""]
+           "after rise k+2. vicra_ctrl takes Q into DOUT at the following CLK fall. The word "
+           "line must be valid before the earliest RP rise after rise k+1 and held until EN has "
+           "fallen after rise k+2.", ""]
     md += table(["Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Status", "Source"],
                 timing_rows)
     md += ["", timing_text, ""]
@@ -1299,12 +1299,15 @@ def read_timing_rows(context):
         earliest.append((crossing[0], f"{crossing[1]} in the crossings record"))
     setup = min(earliest) if earliest else None
     hold = max(en_fall.values()) if en_fall else None
+    init_rise = over("init_rise_max_ns")
+    en_rise = over("en_rise_min_ns")
 
     flow = main.only_corner("flow")
     dout = [main.figure("flow", flow, "dout_delay_min_ns"), main.figure("flow", flow,
                                                                         "dout_delay_max_ns")]
     done = [main.figure("flow", flow, "cal_done_delay_min_ns"),
             main.figure("flow", flow, "cal_done_delay_max_ns")]
+    q_hold = main.figure("flow", flow, "q_hold_slack_ns")
 
     def low_status(found, low):
         return status(list(found.values()), low=low, schematic=True) if found else NOT_IN_RUN
@@ -1316,6 +1319,9 @@ def read_timing_rows(context):
          + (f", at {setup[1]}" if setup else "")],
         ["Word line held after CLK rise k+2", number(hold, ".2f"), "", "", "ns",
          "until EN has fallen", "-", f"{byte_mark}, byte bench, latest EN fall over its corners"],
+        ["Word line held after CLK rise k+2 at no extra charge",
+         number(max(init_rise.values()) if init_rise else None, ".1f"), "", "", "ns",
+         "until INIT has risen", "-", f"{timing_mark}, timing bench, latest INIT rise over its corners"],
         ["RP rise after CLK rise k+1", cells(rp_min)[0], cells(rp_min)[1], cells(rp_max)[2], "ns",
          NO_LIMIT, "-", f"{timing_mark}, timing bench, both channels"],
         ["EN fall after CLK rise k+2", spread(en_fall_min, ".2f")[0],
@@ -1334,16 +1340,31 @@ def read_timing_rows(context):
          f"{timing_mark}, timing bench"],
         ["RP rise after INIT falls", *cells(after, ".2f"), "ns", ">= 2 ns, design target",
          low_status(after, 2), f"{timing_mark}, timing bench, both channels"],
-        ["DOUT valid after CLK rise k+2", number(dout[0], ".2f"), "", number(dout[1], ".2f"),
-         "ns", NO_LIMIT, "-", "routed, the flow's fast and slow Liberty corners"],
+        ["Q held after the CLK fall that follows rise k+2", spread(en_rise, ".2f")[0],
+         spread(en_rise, ".2f")[1], spread(en_rise, ".2f")[2], "ns",
+         "until EN rises again, timed by the flow",
+         status([q_hold], low=0) if q_hold is not None else NOT_IN_RUN,
+         f"{timing_mark}, timing bench, EN rise after a strobed CLK fall, both channels; "
+         f"Q's hold slack {number(q_hold, '.2f')} ns in the routed netlist at the fast corner"],
+        ["DOUT valid after the CLK fall that follows rise k+2", number(dout[0], ".2f"), "",
+         number(dout[1], ".2f"), "ns", NO_LIMIT, "-",
+         "routed, the flow's fast and slow Liberty corners"],
         ["CAL_DONE valid after a CLK rise", number(done[0], ".2f"), "", number(done[1], ".2f"),
          "ns", NO_LIMIT, "-", "routed, the flow's fast and slow Liberty corners"],
     ]
     setup_words = (f"The word line's setup is the earliest RP rise of {setup[0]:.1f} ns, at "
                    f"{setup[1]}" if setup else f"The word line's setup is {NOT_IN_RUN}")
     text = (f"{setup_words}. Its hold runs to EN's fall after the CLK rise that ends the read. "
+            "A word line that changes after that fall but before INIT rises lets an erased cell "
+            "of the new row empty a '1' while RP is still high, which the RP driver refills "
+            "from VDD, so a hold until INIT has risen costs no extra charge. "
+            "vicra_ctrl takes Q into DOUT at the CLK fall after rise k+2, when the latch has "
+            "closed, and the microcontroller reads DOUT at the next rise, half a period later. "
+            "Q holds until EN rises again after that fall, when a read strobed in the next "
+            "cycle opens the latch. "
             "Min and max are taken over the corners of this run, and the timing bench's figures "
             "over both channels. DOUT and CAL_DONE come from the controller's routed netlist, "
+            "DOUT after the CLK fall and CAL_DONE after the rise, "
             "the latest at the slow Liberty corner and the earliest at the fast one, and not "
             "from the co-simulation bridges of the byte bench. 'met on the schematic' for a "
             "design target is this datasheet's reading of the timing bench against it, which "

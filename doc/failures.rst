@@ -263,3 +263,28 @@ selected cell is erased, with c_init applied to the level that is left when INIT
 rises. ``signoff sim signoff/vicra.toml model --corner ss_cold`` on commit 2a8e6f3
 gave 3.19% as its worst error and -1.58% for FF at 1 MHz (0.2660 against
 0.2703 uA), with t_init 12.85 ns and 115.9 fC a bit for the row change.
+
+DOUT taken from a transparent latch
+-----------------------------------
+vicra_ctrl registered Q into DOUT at the CLK rise that ends a read, but EN falls
+and closes the latch only 0.98 ns (ff_hot) to 1.64 ns (ss_cold) after that rise.
+A line near the trip at the rise could reach DOUT mid-rail or differ from what the
+latch then holds, and the flow's input delay on Q (settled by 600 ns after the
+rise) did not describe a Q that moves after the capture edge. DOUT now takes Q at
+the CLK fall after that rise, when the latch has closed. Q must then hold until
+EN rises again after that fall for a read strobed in the next cycle, 0.52 ns at
+the earliest in the timing bench (ff_hot), so the flow times Q's setup and hold
+against the falling edge. The schedules of the byte bench, the model bench and
+the calibration cases end on a 1 MHz cycle, so that the last DOUT is taken 0.5 us
+after the last rise and not 4 us.
+
+Model latch racing the controller at the clock fall
+---------------------------------------------------
+The real-number model raised EN exactly at the CLK fall, so in Icarus its latch
+opened for the next read in the same time step as the controller's DOUT register
+sampled Q, and the read taken depended on the order of the events. The model now
+raises EN t_en_rise after the fall and lowers it t_en_fall after the rise, both
+measured in the lines run of the model bench, and the contract test takes them
+from its own transistor read. A crossing that falls between the rise and EN's fall
+keeps the direction the line had at EN's rise, because the model clears the read's
+slope at the rise.

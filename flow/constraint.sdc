@@ -9,30 +9,44 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # port groups and their drive
-set from_macro [get_ports {q[*] qr}]
+set from_data [get_ports {q[*]}]
+set from_replica [get_ports qr]
 set from_mcu [get_ports rd]
 set to_macro [get_ports {act_d stb_d act_r hold_r stb_r wle wlp trim[*]}]
 set to_mcu [get_ports {dout[*] cal_done cal_fail}]
 
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [concat $from_macro $from_mcu [get_ports rst_n]]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [concat $from_data $from_replica $from_mcu [get_ports rst_n]]
 set_load 0.02 [concat $to_macro $to_mcu]
 
 # ports of the analog macro
-# Q and QR follow their bit lines through the clocked inverter from the clock fall
-# that strobes the read. A '0' has fallen and a '1' has been lifted within the
-# sensing time, so they settle by mid-cycle (500 ns) plus 100 ns. They change only
-# after a register of the macro has switched on the rise, hence 1 ns least.
+# QR follows its bit line through the clocked inverter from the clock fall that
+# strobes the read. A '0' has fallen and a '1' has been lifted within the sensing
+# time, so it settles by mid-cycle (500 ns) plus 100 ns. It changes only after a
+# register of the macro has switched on the rise, hence 1 ns least.
+set_input_delay -clock clk -max 600.0 $from_replica
+set_input_delay -clock clk -min 1.0 $from_replica
+
+# Q is taken at the fall after the rise that ends its read, so both of its
+# delays are given against the fall. The latch closes as EN falls, at most 1.7 ns
+# after that rise, and its feedback restores a level caught near the trip within
+# a few ns, so Q is settled 10 ns after the rise, half a period after the fall
+# that launched the read. Q holds until EN rises again after the capture fall,
+# when a read strobed in the next cycle opens the latch. The timing bench puts
+# that rise 0.52 ns after the fall at the earliest (ff_hot), and the clocked
+# inverter and the latch behind it are left out as margin.
+set_input_delay -clock clk -clock_fall -max [expr {$clk_period / 2 + 10.0}] $from_data
+set_input_delay -clock clk -clock_fall -min 0.52 $from_data
+
 # The macro registers the controls on the next rise behind its input inverters and
 # clock buffer, which 50 ns covers at ss.
-set_input_delay -clock clk -max 600.0 $from_macro
-set_input_delay -clock clk -min 1.0 $from_macro
 set_output_delay -clock clk -max 50.0 $to_macro
 set_output_delay -clock clk -min 0.0 $to_macro
 
 # ports of the microcontroller
 # RD comes from a register of the microcontroller on the same clock, and DOUT,
 # CAL_DONE and CAL_FAIL are read by it on the next rise. Its bus logic is given
-# 300 ns on either side.
+# 300 ns on either side. DOUT changes on the fall, so the controller keeps 200 ns
+# of the half period for it.
 set_input_delay -clock clk -max 300.0 $from_mcu
 set_input_delay -clock clk -min 1.0 $from_mcu
 set_output_delay -clock clk -max 300.0 $to_mcu

@@ -103,11 +103,15 @@ def figures(work):
 
 
 OUTPUTS = [f"dout[{bit}]" for bit in range(8)] + ["cal_done", "cal_fail"]
+# DOUT changes on the clock fall, the calibration flags on the rise
+LAUNCH = {port: "fall" if port.startswith("dout") else "rise" for port in OUTPUTS}
 
 
 def output_delays(work, log_path):
     """Latest (slow) and earliest (fast) clock-to-output delay of every output to the
-    microcontroller, in ns, from the routed netlist with its extracted wiring."""
+    microcontroller after its launching clock edge, in ns, and the worst setup
+    (slow) and hold (fast) slack of Q at the DOUT registers, from the routed
+    netlist with its extracted wiring."""
     environment = dict(os.environ, RESULTS=str(stage_dirs(work)["results"]),
                        LIBERTY_DIR=f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/lib")
     command = ["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "output_delay.tcl")]
@@ -116,17 +120,28 @@ def output_delays(work, log_path):
     if result.returncode != 0:
         raise FlowError(f"the output delay report failed (exit {result.returncode}), see {log_path}")
     delays = {"latest": {}, "earliest": {}}
+    slacks = {}
     for line in result.stdout.splitlines():
         fields = line.split()
+        if fields[:1] == ["input"]:
+            if len(fields) != 5 or fields[1] not in ("setup", "hold"):
+                raise FlowError(f"unreadable line '{line}' in {log_path}")
+            slacks[fields[1]] = float(fields[4])
+            continue
         if fields[:1] != ["output"]:
             continue
-        if len(fields) != 5 or fields[1] not in delays:
+        if len(fields) != 6 or fields[1] not in delays:
             raise FlowError(f"unreadable line '{line}' in {log_path}")
-        delays[fields[1]][fields[3]] = float(fields[4])
+        if LAUNCH.get(fields[3]) != fields[4]:
+            raise FlowError(f"{fields[3]} is launched on the clock {fields[4]}, not the {LAUNCH.get(fields[3])}, "
+                            f"in {log_path}")
+        delays[fields[1]][fields[3]] = float(fields[5])
     for name, found in delays.items():
         if sorted(found) != sorted(OUTPUTS):
             raise FlowError(f"{name} delays found for {sorted(found)}, not for every output, in {log_path}")
-    return delays
+    if sorted(slacks) != ["hold", "setup"]:
+        raise FlowError(f"Q's setup and hold slack not both found in {log_path}")
+    return delays, slacks
 
 
 def main():
@@ -146,12 +161,14 @@ def main():
 
     run_flow(Path(flow_home).resolve(), work, log_path)
     violations, setup, hold = figures(work)
-    delays = output_delays(work, work / "output_delay.log")
+    delays, q_slacks = output_delays(work, work / "output_delay.log")
     dout = [f"dout[{bit}]" for bit in range(8)]
 
     print(f"violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    print(f"q_setup_slack_ns = {q_slacks['setup']:.4f}")
+    print(f"q_hold_slack_ns = {q_slacks['hold']:.4f}")
     print(f"dout_delay_max_ns = {max(delays['latest'][port] for port in dout):.4f}")
     print(f"dout_delay_min_ns = {min(delays['earliest'][port] for port in dout):.4f}")
     print(f"cal_done_delay_max_ns = {delays['latest']['cal_done']:.4f}")

@@ -118,14 +118,17 @@ def column_rows():
 
 
 def known_answer_deck(header, netlist, vcgp, vcgd, forced_zero):
-    """Calibration with leaking cells, then a read of a '1' on a data slice at 125 kHz."""
+    """Calibration with leaking cells, then a read of a '1' on a data slice at 125 kHz.
+    The cycle after the read runs at 1 MHz, so that its DOUT is taken 0.5 us after
+    the rise that ends it, not 4 us."""
     rises = [n * 1e-6 for n in range(1, FAST_RISES + 1)]
     rises += [FAST_RISES * 1e-6 + m * SLOW_PERIOD for m in range(1, 4)]
     clock = ["0 0"]
     for i, t in enumerate(rises):
-        half = (rises[i + 1] - t) / 2 if i + 1 < len(rises) else SLOW_PERIOD / 2
+        half = (rises[i + 1] - t) / 2 if i + 1 < len(rises) else 0.5e-6
         clock += [f"{t} 0", f"{t + 1e-9} {{vdd}}", f"{t + half} {{vdd}}", f"{t + half + 1e-9} 0"]
     request, read, result = rises[FAST_RISES], rises[FAST_RISES + 1], rises[FAST_RISES + 2]
+    capture = result + 0.5e-6
     tb = ("rtbd0 VDD TBD0 1\nrtbd1 VDD TBD1 1\nrtbd2 VDD TBD2 1\nrtbd3 VDD TBD3 1" if forced_zero
           else "rtbd0 TB0 TBD0 1\nrtbd1 TB1 TBD1 1\nrtbd2 TB2 TBD2 1\nrtbd3 TB3 TBD3 1")
     offs = "\n".join(f"xoff{i} BLD WLOFF VCG 0 fgcell" for i in range(15))
@@ -165,7 +168,7 @@ xselected BLD WLD VCGD 0 fgcell
 cwire BLD 0 10f
 
 .save v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3) v(dout0) v(bld) v(blr)
-.tran 50n {result + 0.5e-6}
+.tran 50n {capture + 0.2e-6}
 .control
 set num_threads=1
 run
@@ -175,7 +178,7 @@ wrdata known.txt v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1
 rusage time
 .endc
 .end
-""", result
+""", capture
 
 
 def known_answer(folder):
@@ -198,7 +201,7 @@ def known_answer(folder):
     def read_one(forced):
         sub = Path(folder) / ("forced" if forced else "calibrated")
         sub.mkdir()
-        deck, result = known_answer_deck(header, netlist, vcgp, vcgd, forced)
+        deck, capture = known_answer_deck(header, netlist, vcgp, vcgd, forced)
         cal.run_deck(deck, sub, "known")
         columns, first = read_table(sub / "known.txt", ["v(vdd)", "v(cal_done)", "v(dout0)",
                                                         "v(trim0)", "v(trim1)", "v(trim2)",
@@ -206,7 +209,7 @@ def known_answer(folder):
         time = columns[first]
         half = max(columns["v(vdd)"]) / 2
         code = sum(1 << i for i in range(4) if columns[f"v(trim{i})"][-1] > half)
-        bit = int(value_at(time, columns["v(dout0)"], result + 100e-9) > half)
+        bit = int(value_at(time, columns["v(dout0)"], capture + 100e-9) > half)
         return (code, bit, columns["v(cal_fail)"][-1] > half, columns["v(cal_done)"][-1] > half)
 
     with ThreadPoolExecutor(max_workers=3) as pool:
@@ -271,7 +274,7 @@ rq7 Q2 Q7 1
 
 .save v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3)
 + v(dout0) v(dout1)
-.tran 50n {request + 2.3e-6}
+.tran 50n {request + 2.7e-6}
 .control
 set num_threads=1
 run
@@ -282,7 +285,7 @@ wrdata nopass.txt v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim
 rusage time
 .endc
 .end
-""", request + 2e-6
+""", request + 2.5e-6
 
 
 def no_pass(folder):
@@ -294,7 +297,7 @@ def no_pass(folder):
     replica = ("* test copy of the replica column with its erased cell removed, a deliberate\n"
                "* defect: no code can pass the '0' test\n" + patched)
     netlist = leaf_netlist(folder, replica)
-    deck, result = no_pass_deck(header, netlist)
+    deck, capture = no_pass_deck(header, netlist)
     cal.run_deck(deck, folder, "nopass")
     names = ["v(vdd)", "v(clk)", "v(rst_n)", "v(cal_done)", "v(cal_fail)"]
     names += [f"v(trim{i})" for i in range(4)] + ["v(dout0)", "v(dout1)"]
@@ -309,7 +312,7 @@ def no_pass(folder):
     cycles = len([t for t in rises if release < t < done])
     failed = value_at(time, columns["v(cal_fail)"], done + 100e-9) > half
     code = sum(1 << i for i in range(4) if columns[f"v(trim{i})"][-1] > half)
-    bits = [int(value_at(time, columns[f"v(dout{b})"], result + 100e-9) > half) for b in (0, 1)]
+    bits = [int(value_at(time, columns[f"v(dout{b})"], capture + 100e-9) > half) for b in (0, 1)]
     lines = [f"cal_done after {cycles} cycles, cal_fail {int(failed)}, code {code}, "
              f"read bits 1 and 0 of the A5 row as {bits[1]}{bits[0]}"]
     return failed and cycles <= 148 and code == 15 and bits == [1, 0], lines
