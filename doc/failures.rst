@@ -277,14 +277,3 @@ the earliest in the timing bench (ff_hot), so the flow times Q's setup and hold
 against the falling edge. The schedules of the byte bench, the model bench and
 the calibration cases end on a 1 MHz cycle, so that the last DOUT is taken 0.5 us
 after the last rise and not 4 us.
-
-Model latch racing the controller at the clock fall
----------------------------------------------------
-The real-number model raised EN exactly at the CLK fall, so in Icarus its latch
-opened for the next read in the same time step as the controller's DOUT register
-sampled Q, and the read taken depended on the order of the events. The model now
-raises EN t_en_rise after the fall and lowers it t_en_fall after the rise, both
-measured in the lines run of the model bench, and the contract test takes them
-from its own transistor read. A crossing that falls between the rise and EN's fall
-keeps the direction the line had at EN's rise, because the model clears the read's
-slope at the rise.
