@@ -61,7 +61,7 @@ held to the transistors' read current.
 | BL[7:0] | inout | 0 to VDD | Data bit lines, one column of 16 cells each |
 | BLR | inout | 0 to VDD | Replica bit line |
 | WLE, WLP | output | VSS to VDD | Select lines of the replica's erased cell and of its 24 programmed cells |
-| DOUT[7:0] | output | VSS to VDD | Read data, updated on the CLK rise that ends a read |
+| DOUT[7:0] | output | VSS to VDD | Read data, updated on the CLK fall after the rise that ends a read |
 | CAL_DONE | output | VSS to VDD | Calibration finished |
 | CAL_FAIL | output | VSS to VDD | Calibration finished at full scale without a pass |
 | TRIM[3:0] | output | VSS to VDD | Calibrated code |
@@ -76,7 +76,8 @@ k+2. INIT resets the bit lines after rise k+1, and RP then couples them up
 through C_R. EN is NOR(stb_b, CLK), so it is high through the low half of the
 read cycle, and the clocked inverter follows BL while it is high. The latch
 decides when EN falls just after rise k+2, and `vicra_ctrl` takes Q into DOUT at
-the same rise. The timing block delays INIT's start, so that EN falls at least
+the following fall, when the latch has closed, so the microcontroller reads DOUT
+at rise k+3. Q holds until EN rises again after that fall. The timing block delays INIT's start, so that EN falls at least
 3 ns before INIT rises at every corner.
 
 The word line must be valid before the earliest RP rise after rise k+1 over the
