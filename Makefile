@@ -59,6 +59,7 @@ cal: build
 blocks: ctrl
 	ngspice -b tests/cases/slice_read.sp | grep ' = '
 	ngspice -b tests/cases/timing_cycle.sp | grep ' = '
+	ngspice -b tests/cases/bias_power_up.sp | grep ' = '
 	$(MAKE) ctrl-smoke | grep ' = '
 
 unit-test:

@@ -74,7 +74,7 @@ def calibration_deck(header, netlist, replica_file=None, dvt=1.2, stop=CAL_STOP)
 vsupply VDD 0 pwl(0 0 0.5u {{vdd}})
 vcg VCG 0 pwl(0 0 0.5u 1.2)
 vcgp VCGP 0 {1.2 - dvt}
-iref IREF 0 pwl(0 0 0.5u 80n)
+iref IREF 0 pwl(0 0 0.5u 20n)
 
 {clock_source(stop)}
 vrstn rstns 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 1e-9} {{vdd}})
@@ -148,7 +148,7 @@ def dc_deck(header, netlist, code):
 vsupply VDD 0 {{vdd}}
 vcg VCG 0 1.2
 vcgp VCGP 0 0
-iref IREF 0 80n
+iref IREF 0 20n
 xbias IREF VDD vicra_bias
 
 * dac at the lsb and at the calibrated code, lim near v_start

@@ -7,7 +7,7 @@
 vsupply VDD 0 pwl(0 0 0.5u {vdd})
 vcg VCG 0 pwl(0 0 0.5u 1.2)
 vcgp VCGP 0 0
-iref IREF 0 pwl(0 0 0.5u 80n)
+iref IREF 0 pwl(0 0 0.5u 20n)
 
 xbyte CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3 IREF
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BLR WLE WLP VCG VCGP

@@ -270,7 +270,7 @@ vother VDDO 0 {{vdd}}
 {integrator("ones", "vones")}
 vcg VCG 0 1.2
 vcgp VCGP 0 0
-iref IREF 0 80n
+iref IREF 0 20n
 vwlsel WLSEL 0 {{vdd}}
 vwloff WLOFF 0 0
 
@@ -354,7 +354,7 @@ def blocks_deck(header, netlist):
 vsupply VDD 0 {{vdd}}
 vcg VCG 0 1.2
 vcgp VCGP 0 0
-iref IREF 0 80n
+iref IREF 0 20n
 xbias IREF VDD vicra_bias
 vwlsel WLSEL 0 {{vdd}}
 vwloff WLOFF 0 0
@@ -512,13 +512,13 @@ def idle_deck(header, netlist, code):
     return f"""model idle: the whole macro with every channel idle, clock stopped
 {cal.includes(header, netlist, [ROOT / "cells" / "vicra_byte.spice", ROOT / "benches" / "array.spice"])}
 * supplies on from the operating point, because PBIAS on its 135 DAC gates takes
-* over 10 us to come down from a supply ramp with 80 nA
+* about 50 us to come down from a supply ramp with 20 nA
 vsupply VDD 0 {{vdd}}
 {integrator("supply", "vsupply")}
 .ic v(QSUPPLY)=0
 vcg VCG 0 1.2
 vcgp VCGP 0 0
-iref IREF 0 80n
+iref IREF 0 20n
 
 xbyte CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3 IREF
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BLR WLE WLP VCG VCGP

@@ -12,7 +12,7 @@ vcgp CGP 0 0
 
 * reference mirror, as in the byte, with the wire of nine slices
 xbias PBIAS VDDB vicra_bias
-iref PBIAS 0 80n
+iref PBIAS 0 20n
 cpbias PBIAS 0 30f
 
 * trim code 1 from the controller's drivers

@@ -895,7 +895,7 @@ def compose(context):
         "clocked inverter follows BL, and the INV3/INV4 latch decides when EN falls just after "
         "the CLK rise that ends the read.",
         "",
-        "The DAC is fed from the IREF input (80 nA), with an LSB of "
+        "The DAC is fed from the IREF input (20 nA, one LSB), with an LSB of "
         f"{number(lsb, '.1f')} nA at tt in this run. After reset release the controller steps the "
         "trim code from 0. At each code the replica slice holds a '1' for 8 us on the replica "
         "column (one erased cell and 24 programmed cells) and then reads its '0'. The search "
@@ -923,17 +923,20 @@ def compose(context):
         ["Temperature", f"{min(temps):g}", f"{typ.get('temp', '-'):g}", f"{max(temps):g}", "C", ""],
         ["CLK, read", "", "1", "", "MHz", "calibration also runs at 1 MHz"],
         ["CLK, low-power read", "", "0.125", "", "MHz", ""],
-        ["IREF, sunk from the IREF pin", "", "80", "", "nA", compliance],
+        ["IREF, sunk from the IREF pin", "", "20", "", "nA", compliance],
         ["V_CG, control gate of the erased cells", "", "1.2", "", "V", "as in the benches"],
         ["V_CGP, control gate of the programmed cells", "", "0", "", "V",
          "V_CG - dV_T, with dV_T = 1.2 V in the benches"],
     ])
     md += ["", "### Power-up order", "",
-           "VDD comes up first, then IREF and V_CG. RST_N must be released only after PBIAS "
-           "has settled, because calibration starts at its release and measures the keeper "
-           "current that PBIAS sets. PBIAS drives the gates of 153 DAC units, and with 80 nA it "
-           "takes about 12 us to settle from a supply ramp at tt. This settling time is a "
-           "design figure and is not measured by a bench of this run.", ""]
+           "VDD comes up first, then IREF and V_CG. RST_N must be released at least 60 us "
+           "after IREF, because calibration starts at its release and measures the keeper "
+           "current that PBIAS sets. PBIAS drives the gates of 135 DAC units and the reference "
+           "unit from 20 nA, and a unit's current comes within 1% of its final value 47 to 55 us "
+           "after a 0.5 us supply ramp at the five corners (the bias power-up deck of the block "
+           "tests, on the schematic, not a bench of this run). The benches of this run release "
+           "RST_N 2.5 us after the ramp, so their first calibration codes run on a PBIAS that is "
+           "still settling from above, with a smaller I_LSB.", ""]
 
     # corners
     md += ["## Corners", "",

@@ -138,7 +138,7 @@ vsupply VDD 0 pwl(0 0 0.5u {{vdd}})
 vcg VCG 0 pwl(0 0 0.5u 1.2)
 vcgp VCGP 0 {vcgp:.4f}
 vcgd VCGD 0 {vcgd:.4f}
-iref IREF 0 pwl(0 0 0.5u 80n)
+iref IREF 0 pwl(0 0 0.5u 20n)
 vclk clks 0 pwl({' '.join(clock)})
 rclk clks CLK 100
 vrstn rstns 0 pwl(0 0 2.5u 0 2.501u {{vdd}})
@@ -248,7 +248,7 @@ def no_pass_deck(header, netlist):
 vsupply VDD 0 pwl(0 0 0.5u {{vdd}})
 vcg VCG 0 pwl(0 0 0.5u 1.2)
 vcgp VCGP 0 0
-iref IREF 0 pwl(0 0 0.5u 80n)
+iref IREF 0 pwl(0 0 0.5u 20n)
 vclk clks 0 pulse(0 {{vdd}} 1u 1n 1n 499n 1u)
 rclk clks CLK 100
 vrstn rstns 0 pwl(0 0 2.5u 0 2.501u {{vdd}})

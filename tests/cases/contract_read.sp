@@ -8,7 +8,7 @@ contract read: one slice at trim 0 with a bench sink on its bit line
 vsupply VDD 0 {vdd}
 vcg VCG 0 1.2
 vcgp VCGP 0 0
-iref IREF 0 80n
+iref IREF 0 20n
 xbias IREF VDD vicra_bias
 vwlsel WLSEL 0 {vdd}
 vwloff WLOFF 0 0

@@ -35,7 +35,7 @@ vcgp cgp 0 {vcgp}
 
 * bias with the bench reference
 xbias pbias vddb vicra_bias
-iref pbias 0 80n
+iref pbias 0 20n
 cref pbias vddb 1p
 
 * trim code 1

@@ -55,7 +55,7 @@ held to the transistors' read current.
 | CLK | input | VSS to VDD | Read clock, 1 MHz, or 125 kHz in low-power mode. Calibration runs at 1 MHz |
 | RST_N | input | VSS to VDD | Asynchronous reset, active low. Calibration starts at its release |
 | RD | input | VSS to VDD | Read request, one read a CLK cycle while high, after CAL_DONE |
-| IREF | input | 80 nA sunk | Reference current drawn from vicra_bias (4 x I_LSB). The pin sits at PBIAS, about VDD - 0.9 V at tt, which no bench measures |
+| IREF | input | 20 nA sunk | Reference current drawn from vicra_bias, one I_LSB through a single diode-connected DAC unit. The pin sits at PBIAS, about VDD - 0.9 V at tt |
 | V_CG | input | 1.2 V | Control gate of the erased cells, including the replica's erased cell |
 | V_CGP | input | V_CG - dV_T, 0 V in the benches | Control gate of the programmed cells of the replica column |
 | BL[7:0] | inout | 0 to VDD | Data bit lines, one column of 16 cells each |
@@ -86,11 +86,14 @@ block's crossing runs (doc/crossings.rst). The datasheet gives the timing table 
 written from, with DOUT's delay taken from the controller's routed netlist. RD is
 ignored until CAL_DONE.
 
-Power comes up in this order: VDD, then IREF and V_CG, then RST_N once PBIAS has
-settled. PBIAS drives the gates of 153 DAC units and takes about 12 us to settle
-from a supply ramp with 80 nA at tt, and calibration measures the keeper current
-that PBIAS sets, so RST_N must be released after it. No bench of the sign-off
-measures this settling time.
+Power comes up in this order: VDD, then IREF and V_CG, then RST_N at least 60 us
+after IREF. PBIAS drives the gates of 135 DAC units and the reference unit from
+20 nA, and a unit's current comes within 1% of its final value 47 to 55 us after a 0.5 us supply
+ramp at the five corners (the bias power-up deck of the block tests, on the
+schematic). Calibration measures the keeper current that PBIAS sets, so it must
+not start earlier. The sign-off benches release RST_N 2.5 us after the ramp, so
+their first calibration codes run on a PBIAS that is still settling from above,
+with a smaller I_LSB.
 
 ## Layout
 
@@ -143,7 +146,7 @@ C_R(VDD - V_start) at RP's rise, the C_S share of the keeper's charge, and
 c_init·V_end when INIT empties it, where the keeper's charge is I_ref times the
 time below VDD and never more than (C_R + C_S)(VDD - V_start). While a '1' rests
 near the trip, INV1 and the sensing inverter conduct, and the model adds that
-current for each '1'. The static current of the macro, IREF's 80 nA included,
+current for each '1'. The static current of the macro, IREF's 20 nA included,
 flows all the time. Every parameter comes from block runs that the model bench
 makes at the same corner through the sign-off's netlist (benches/model.py): C_R,
 C_P and c_init from the timing block driving eight extracted slices on its own
