@@ -249,6 +249,33 @@ clock buffer and the strobe gates' pfets were sized to their loads. The timing
 block's own bench fell from 96.9 to 81.8 fC a bit at tt and the current row to
 0.2828 uA and 0.1519 uA, still 1% over both budgets. Both rows stay pending.
 
+The third attempt moved the bias to one diode unit at an IREF of 20 nA, one LSB,
+so the static current falls by 60 nA, 7.5 nA a bit. PBIAS settles more slowly on
+its 135 DAC gates: a unit's current comes within 1% of its final value 47 to 55 us
+after a 0.5 us supply ramp at the five corners (the bias power-up deck of the block
+tests, schematic), against about 12 us before, so RST_N must now follow IREF by
+60 us. ``signoff sim signoff/vicra.toml current --corner tt`` then gave 0.2754 uA a
+bit at 1 MHz and 0.1444 uA at 1.5 V and 640 kHz. Both rows are met, and the
+low-power row is 3.7% under its budget. The 1 MHz row is 1.7% under, short of the
+3% that release 3 needs for its larger C_R.
+
+A pulse tail with less gate area on the INIT chain's timing node was tried in the
+timing cycle deck at tt and at two crossings (ss, 1.5 V, 0 C, low R and C, and
+ff, 1.98 V, 0 C), and none was kept. The timing node is recharged through XA1 for
+13.0 fC a bit at tt, and the pulse width is the tail's resistance times that node's
+capacitance, with the tail already at the longest length the ss model accepts.
+Halving the pfet of the first chain inverter saved 3.9 fC a bit of the block but
+shortened the pulse by 10%, below 20 ns at ff, 1.98 V, 0 C. A pfet tail with the
+same chain gives 2.5 times the width, so the node can carry half the gate area
+(6.6 fC a bit at tt), but its width moves far more with the supply: 70.5 ns at the
+slow crossing against 19.4 ns at the fast one. Two nfet tails in series with the
+smaller inverter gave 35.2 ns at tt and 23.4 ns at the fast crossing, but 67.6 ns at
+the slow one. The present chain spans 21.3 to 56.4 ns, a ratio of 2.65 in a window
+of 3, so a cut of this kind needs a tail whose current follows the supply less. A
+tail mirrored from PBIAS would give a current set by IREF, but INIT would then
+stretch to the clock fall until PBIAS settles, and the benches release RST_N long
+before that.
+
 A '1' emptied by the next row before INIT
 -----------------------------------------
 At ss_cold the model read FF at 1 MHz 18.1% low (0.2215 against 0.2703 uA a bit,
