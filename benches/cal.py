@@ -39,6 +39,15 @@ class CalError(Exception):
     pass
 
 
+def reset_state(timing):
+    """Nodesets that start a timing block's registers and latches as a clock rise
+    in reset leaves them, where the operating point could hold either state."""
+    registers = ["xrad", "xrsd", "xrar", "xrhr", "xrsr", "xrwe", "xrwp"]
+    nodes = [f"v({timing}.{register}.slave)=0" for register in registers]
+    nodes += [f"v({timing}.act_data_late)=0", f"v({timing}.act_replica_late)=0"]
+    return ".nodeset " + " ".join(nodes)
+
+
 def includes(header, netlist, extra=()):
     """Model and cell lines; the slices' schematics join the leaf cells only
     where the netlist does not already hold them."""
@@ -70,11 +79,12 @@ def calibration_deck(header, netlist, replica_file=None, dvt=1.2, stop=CAL_STOP)
 {includes(header, netlist, extra)}
 {controller()}
 
-* supplies and references, up before reset is released
-vsupply VDD 0 pwl(0 0 0.5u {{vdd}})
-vcg VCG 0 pwl(0 0 0.5u 1.2)
+* supplies and IREF at their final values from the operating point, so PBIAS
+* has settled when reset is released, as after the power-up order
+vsupply VDD 0 {{vdd}}
+vcg VCG 0 1.2
 vcgp VCGP 0 {1.2 - dvt}
-iref IREF 0 pwl(0 0 0.5u 20n)
+iref IREF 0 20n
 
 {clock_source(stop)}
 vrstn rstns 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 1e-9} {{vdd}})
@@ -89,7 +99,8 @@ rq5 Q0 Q5 1
 rq6 Q0 Q6 1
 rq7 Q0 Q7 1
 
-{REPLICA_CHANNEL}ctb0 TB0 0 40f
+{REPLICA_CHANNEL}{reset_state("xtiming")}
+ctb0 TB0 0 40f
 ctb1 TB1 0 40f
 ctb2 TB2 0 40f
 ctb3 TB3 0 40f
@@ -98,6 +109,7 @@ ctb3 TB3 0 40f
 bdone 0 DONETIME i=v(CAL_DONE) > {{vdd/2}} ? 1u : 0
 cdone DONETIME 0 1p
 rdone DONETIME 0 1e15
+.ic v(DONETIME)=0
 
 .save v(vdd) v(clk) v(rst_n) v(cal_done) v(cal_fail) v(trim0) v(trim1) v(trim2) v(trim3) v(blr) v(rpr)
 + v(donetime)

@@ -8,6 +8,8 @@ vicra current: calibration, then 00 read back to back at the period tread
 fcharge 0 QSUPPLY vsupply 1
 ccharge QSUPPLY 0 1
 rcharge QSUPPLY 0 1e15
+* the static current at the operating point would put megavolts on the meter
+.ic v(QSUPPLY)=0
 
 .save v(vdd) v(qsupply) v(tfrom) v(tto)
 * 50 ns caps the step in quiet stretches only, where a 10 ns cap doubled the

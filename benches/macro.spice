@@ -3,11 +3,20 @@
 .include benches/array.spice
 .include benches/ctrl.spice
 
-* supplies and references, up before reset is released
-vsupply VDD 0 pwl(0 0 0.5u {vdd})
-vcg VCG 0 pwl(0 0 0.5u 1.2)
+* Supplies and IREF are held at their final values from t=0, so the run starts
+* from the operating point with PBIAS settled, as the power-up order leaves it at
+* RST_N's release. A ramp here would take PBIAS about 50 us to settle.
+vsupply VDD 0 {vdd}
+vcg VCG 0 1.2
 vcgp VCGP 0 0
-iref IREF 0 pwl(0 0 0.5u 20n)
+iref IREF 0 20n
+
+* The timing block's registers and latches hold either state at the operating
+* point, so they are set as a clock rise in reset leaves them. Their flip at the
+* first rise would move PBIAS by about 1 mV, which takes tens of us to recover.
+.nodeset v(xbyte.xtiming.xrad.slave)=0 v(xbyte.xtiming.xrsd.slave)=0 v(xbyte.xtiming.xrar.slave)=0
++ v(xbyte.xtiming.xrhr.slave)=0 v(xbyte.xtiming.xrsr.slave)=0 v(xbyte.xtiming.xrwe.slave)=0
++ v(xbyte.xtiming.xrwp.slave)=0 v(xbyte.xtiming.act_data_late)=0 v(xbyte.xtiming.act_replica_late)=0
 
 xbyte CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3 IREF
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BLR WLE WLP VCG VCGP

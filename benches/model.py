@@ -179,6 +179,7 @@ def byte_deck(header, netlist, plan):
 fcharge 0 QSUPPLY vsupply 1
 ccharge QSUPPLY 0 1
 rcharge QSUPPLY 0 1e15
+.ic v(QSUPPLY)=0
 
 {transient('50n', plan.stop.spice(), 'byte.txt', vectors)}"""
 

@@ -113,9 +113,7 @@ def evaluate(path, words=None):
             highest_zero = peak if highest_zero is None else max(highest_zero, peak)
             worst_sense = sense if worst_sense is None else max(worst_sense, sense)
 
-    settled = schedule.POWER_UP + 0.5e-6
-    lowest = min(v for b in range(BITS)
-                 for t, v in zip(time, col[f"v(bl{b})"]) if t >= settled)
+    lowest = min(min(col[f"v(bl{b})"]) for b in range(BITS))
     code = sum(1 << i for i in range(4) if col[f"v(trim{i})"][-1] > half)
 
     figures = {

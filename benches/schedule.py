@@ -14,7 +14,6 @@ a 125 kHz read would need 4 us more.
 ROWS = {0: 0xA5, 1: 0x5A, 2: 0xFF, 3: 0x00}
 
 RESET_RELEASE = 2.5e-6
-POWER_UP = 0.5e-6
 FIRST_READ_CYCLE = 17
 LAST_FAST_RISE = FIRST_READ_CYCLE + 12
 SLOW_PERIOD = 8e-6

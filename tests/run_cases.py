@@ -137,11 +137,11 @@ def known_answer_deck(header, netlist, vcgp, vcgd, forced_zero):
 .include {netlist}
 .include {ROOT}/benches/fgcell.spice
 {cal.controller()}
-vsupply VDD 0 pwl(0 0 0.5u {{vdd}})
-vcg VCG 0 pwl(0 0 0.5u 1.2)
+vsupply VDD 0 {{vdd}}
+vcg VCG 0 1.2
 vcgp VCGP 0 {vcgp:.4f}
 vcgd VCGD 0 {vcgd:.4f}
-iref IREF 0 pwl(0 0 0.5u 20n)
+iref IREF 0 20n
 vclk clks 0 pwl({' '.join(clock)})
 rclk clks CLK 100
 vrstn rstns 0 pwl(0 0 2.5u 0 2.501u {{vdd}})
@@ -159,7 +159,7 @@ rq5 Q1 Q5 1
 rq6 Q1 Q6 1
 rq7 Q1 Q7 1
 
-{cal.REPLICA_CHANNEL}
+{cal.REPLICA_CHANNEL}{cal.reset_state("xtiming")}
 * one data slice whose selected cell leaks
 xsad BLD RPD INITD END IREF TBD0 TBD1 TBD2 TBD3 Q0 VDD 0 vicra_sa
 {tb}
@@ -248,10 +248,10 @@ def no_pass_deck(header, netlist):
 .include {netlist}
 .include {ROOT}/benches/fgcell.spice
 {cal.controller()}
-vsupply VDD 0 pwl(0 0 0.5u {{vdd}})
-vcg VCG 0 pwl(0 0 0.5u 1.2)
+vsupply VDD 0 {{vdd}}
+vcg VCG 0 1.2
 vcgp VCGP 0 0
-iref IREF 0 pwl(0 0 0.5u 20n)
+iref IREF 0 20n
 vclk clks 0 pulse(0 {{vdd}} 1u 1n 1n 499n 1u)
 rclk clks CLK 100
 vrstn rstns 0 pwl(0 0 2.5u 0 2.501u {{vdd}})
@@ -268,7 +268,7 @@ rq5 Q2 Q5 1
 rq6 Q2 Q6 1
 rq7 Q2 Q7 1
 
-{cal.REPLICA_CHANNEL}
+{cal.REPLICA_CHANNEL}{cal.reset_state("xtiming")}
 * two data slices on their columns, selected cell as in row A5
 {chr(10).join(columns)}
 
