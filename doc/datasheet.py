@@ -934,9 +934,10 @@ def compose(context):
            "current that PBIAS sets. PBIAS drives the gates of 135 DAC units and the reference "
            "unit from 20 nA, and a unit's current comes within 1% of its final value 47 to 55 us "
            "after a 0.5 us supply ramp at the five corners (the bias power-up deck of the block "
-           "tests, on the schematic, not a bench of this run). The benches of this run release "
-           "RST_N 2.5 us after the ramp, so their first calibration codes run on a PBIAS that is "
-           "still settling from above, with a smaller I_LSB.", ""]
+           "tests, on the schematic, not a bench of this run). The benches of this run do not "
+           "simulate this wait. They start from the DC operating point with VDD, V_CG and IREF at "
+           "their final values and the timing block's registers as a CLK rise in reset leaves "
+           "them, which is the state the power-up order gives when RST_N is released.", ""]
 
     # corners
     md += ["## Corners", "",

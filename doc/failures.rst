@@ -273,8 +273,32 @@ smaller inverter gave 35.2 ns at tt and 23.4 ns at the fast crossing, but 67.6 n
 the slow one. The present chain spans 21.3 to 56.4 ns, a ratio of 2.65 in a window
 of 3, so a cut of this kind needs a tail whose current follows the supply less. A
 tail mirrored from PBIAS would give a current set by IREF, but INIT would then
-stretch to the clock fall until PBIAS settles, and the benches release RST_N long
-before that.
+stretch to the clock fall until PBIAS settles, about 50 us after power-up.
+
+The third attempt's figures were measured on a bias that had not settled. Every
+bench that builds the macro ramped VDD, V_CG and IREF in 0.5 us and released RST_N
+2 us later, so calibration and the current window ran with the DAC nearly off. A
+probe unit added to a copy of the current bench's deck at tt on commit f982bd1
+carried 0.22 nA at the release, 0.05 nA on average through calibration and 0.31 nA
+over the window (21 to 29 us), against 20.0 nA settled.
+
+The benches now hold the supplies and IREF at their final values from t=0, so each
+run starts from the operating point. Nodesets also start the timing block's
+registers and latches as a clock rise in reset leaves them. In the probe deck without
+them the first clock rise flipped the registers and moved PBIAS by 1.3 mV, still
+1.7% of a unit's current at the release. With both, the probe unit carried 20.005 nA at the release
+on commit 5054703, the settled figure of the bias power-up deck at tt, with PBIAS
+895.6 mV below VDD in both. It averaged 20.01 nA through calibration and 19.79 nA
+over the window, where each read's edges kick PBIAS.
+
+On commit 5054703 ``signoff sim signoff/vicra.toml current --corner tt`` gave
+0.2753 uA a bit at 1 MHz and 0.1444 uA at 1.5 V and 640 kHz, as in the third
+attempt, so both rows stay met. A read of 00 draws no keeper current, because M2
+turns off once the line falls below INV1's trip, and the budget rows do not depend
+on I_ref. The reads of a '1' do. The byte and model benches at tt, run on commit
+f982bd1 and then on 5054703, moved the lowest '1' at the decision from 0.700 to
+0.800 VDD and the FF read at 1 MHz from 0.2539 to 0.2655 uA a bit, which took that
+read's model error from 3.9% to -0.7%.
 
 A '1' emptied by the next row before INIT
 -----------------------------------------

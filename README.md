@@ -89,12 +89,15 @@ ignored until CAL_DONE.
 
 Power comes up in this order: VDD, then IREF and V_CG, then RST_N at least 60 us
 after IREF. PBIAS drives the gates of 135 DAC units and the reference unit from
-20 nA, and a unit's current comes within 1% of its final value 47 to 55 us after a 0.5 us supply
-ramp at the five corners (the bias power-up deck of the block tests, on the
-schematic). Calibration measures the keeper current that PBIAS sets, so it must
-not start earlier. The sign-off benches release RST_N 2.5 us after the ramp, so
-their first calibration codes run on a PBIAS that is still settling from above,
-with a smaller I_LSB.
+20 nA, and a unit's current comes within 1% of its final value 47 to 55 us after a
+0.5 us supply ramp at the five corners (the bias power-up deck of the block tests,
+on the schematic, commit ca687ff). Calibration measures the keeper current that
+PBIAS sets, so it must not start earlier. The sign-off benches do not simulate
+this wait. They start from the DC operating point with VDD, V_CG and IREF at their
+final values and the timing block's registers as a CLK rise in reset leaves them,
+which is the state the power-up order gives when RST_N is released. At tt a DAC
+unit then carries 20.005 nA at the release, its settled value (a probe unit in the
+current bench's deck, commit 5054703).
 
 ## Layout
 
