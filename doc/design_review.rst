@@ -391,3 +391,50 @@ Review of the release 2 plan
        of a '1'. The 250 ns timing and the PD clock rule come with the modes.
      - The cal bench's blr_start_over_trip_mv; model_current at every corner;
        the timing bench's rp_rise_max_ns at ss_cold. The flow at 250 ns later.
+
+Review of the first landing of release 2, part 1
+------------------------------------------------
+
+Read from the netlists, benches, model, contract test and layout of the landing
+after commit 41dd48a, from the outputs of a clean-clone CI run, and from one run of
+the timing block at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The model leaves out a '1' that the next row's erased cell empties before
+       INIT rises. At ss_cold, FF at 1 MHz followed by 00, the RP driver refills
+       C_R from VDD and the model reads 18.1% low.
+     - serious
+     - The model takes the CLK-rise-to-INIT time from the timing block's lines
+       run and charges C_R times the line's loss for a '1' whose next selected
+       cell is erased. The datasheet gives the charge of a 1-to-0 row change and
+       the word-line hold, until INIT has risen, that avoids it. The bench keeps
+       its 5 ns word-line change.
+     - model_current at every corner; the timing bench's init_rise_max_ns.
+   * - E2
+     - DOUT samples the latch at the CLK rise, 0.98 to 1.64 ns before EN falls,
+       while it is still transparent.
+     - serious
+     - ``vicra_ctrl`` takes Q into DOUT at the CLK fall after the rise that ends
+       the read. The co-simulation, the byte checker's sample time, the model,
+       the logic bench, the reset test and the flow's constraints follow it,
+       with Q's hold against EN's next rise timed in the flow.
+     - The logic bench, the controller testbench, the flow's setup and hold
+       slack at 1 us, and the byte bench at every corner.
+   * - E3
+     - The contract test reads the slice's Q and the model's q, never DOUT, and
+       its '1' case crosses the trip under any edge.
+     - serious
+     - Both sides are read through ``vicra_ctrl``'s DOUT, the transistors
+       through the co-simulated controller and the model through the same RTL,
+       and a third case has a '0' that crosses the trip 50 to 70 ns before the
+       rise that ends the read.
+     - ``make test`` (tests/contract.py, three cases).
