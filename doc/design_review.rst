@@ -438,3 +438,33 @@ the timing block at tt.
        and a third case has a '0' that crosses the trip 50 to 70 ns before the
        rise that ends the read.
      - ``make test`` (tests/contract.py, three cases).
+   * - E4
+     - The charge budgets were missed by 1% (0.2828 against 0.28 uA, and 0.1519
+       against 0.15 uA a bit at 1.5 V and 640 kHz).
+     - serious
+     - The bias sits on one diode-connected DAC unit at an IREF of 20 nA, and the
+       power-up order gives RST_N 60 us after IREF, with CLK running. The
+       benches start from the settled operating point. A pulse tail with less
+       gate area was tried at three crossings and not kept (Design failures,
+       third attempt).
+     - read_current_budget and low_power_budget at tt; the bias power-up deck of
+       the block tests.
+   * - E5
+     - The margin deck's trapezoidal integration at trtol 7 rang on the bit
+       lines, RPD and INITD after RP's rise, so the margin's spread over the 30
+       samples was mostly the solver's.
+     - serious
+     - The margin deck runs gear at trtol 1. Its worst and best samples at
+       ss_cold agree with trapezoidal integration at trtol 1 and reltol 1e-4
+       within 0.1 mV. The byte, current and model decks were compared under
+       gear at ss_cold and fs_hot (Design failures, margin deck ringing).
+     - The margin row at ss_cold, with the solver named beside its figure.
+   * - E-minor
+     - The timing deck printed no analysis time, and the timing bench loaded its
+       lines to ground, which hid INIT's kick on RPD.
+     - minor
+     - The timing deck prints its analysis time, and its slice loads keep the
+       extracted coupling between lines. The bench prints the worst kick on the
+       read-pulse lines.
+     - CI's ngspice time by bench; the timing bench's rp_kick_mv at every
+       corner.
