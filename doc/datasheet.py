@@ -221,6 +221,16 @@ class Run:
                 found[corner] = value
         return found
 
+    def solver(self, bench):
+        """Integration method of a bench's deck as run, with its trtol where the deck sets it."""
+        path = self.bench_folder(bench, self.only_corner(bench)) / "run.sp"
+        if not path.is_file():
+            return self.missing(bench, f"no deck {path}")
+        text = path.read_text(errors="replace")
+        method = "gear" if re.search(r"(?im)^\.options?\b.*\bmethod\s*=\s*gear", text) else "trapezoidal"
+        relaxed = re.search(r"(?im)^set\s+xtrtol\s*=\s*(\d+)", text)
+        return f"{method} at trtol {relaxed[1]}" if relaxed else method
+
     def log_lines(self, bench, corner, name):
         path = self.bench_folder(bench, corner) / name
         return path.read_text(errors="replace").splitlines() if path.is_file() else None
@@ -688,6 +698,8 @@ ROW_LABELS = {
     "low_power_budget": "Current per bit, 00 at 1.5 V and 640 kHz, charge budget",
     "slice_sensing_time": "Sensing time, drawn slice alone",
 }
+# rows whose figure moves with the solver, named beside it
+SOLVER_NAMED = {"one_margin"}
 # rows measured on blocks that the bench's cells file does not show
 ROW_MARKS = {"iref_low": "schematic", "iref_high": "schematic", "model_current": "model"}
 
@@ -765,6 +777,8 @@ def summary_row(run, row, style=".3g"):
         limit += ", the project's budget"
     label = ROW_LABELS.get(row) or spec.get("about", row)
     label = label[0].upper() + label[1:]
+    if row in SOLVER_NAMED:
+        label += f", {run.solver(run.bench_of(row)) or NOT_IN_RUN}"
     return ([f"{label} ({row})", limit] + spread(found, style)
             + [spec.get("unit", ""), ROW_MARKS.get(row) or run.mark(row) or NOT_IN_RUN,
                status(list(found.values()), spec.get("min"), spec.get("max"),
@@ -1006,6 +1020,7 @@ def compose(context):
         return f"{number(fast, 'int')} / {number(slow, 'int')}"
 
     worst_margin = min(margins.values()) if margins else None
+    margin_solver = main.solver("margin") or NOT_IN_RUN
     electrical = [
         ["Read errors, A5 5A FF 00 at 1 MHz / 125 kHz", limit_text(main.spec["read_errors"]),
          "bits", main.mark("read_errors") or NOT_IN_RUN] + [errors(corner) for corner in corners],
@@ -1018,7 +1033,7 @@ def compose(context):
         log_row(main, "Lowest bit line over the byte run", NO_LIMIT, "mV", byte_mark, "byte",
                 "bl_min_v", ".0f", 1000),
         ["'1' margin above the trip, worst of "
-         f"{len(margins)} mismatch samples", limit_text(main.spec["one_margin"]), "mV",
+         f"{len(margins)} mismatch samples, {margin_solver}", limit_text(main.spec["one_margin"]), "mV",
          main.mark("one_margin") or NOT_IN_RUN]
         + corner_row(main, main.row_corners("one_margin"),
                      lambda corner: number(worst_margin, ".0f")),
@@ -1036,7 +1051,7 @@ def compose(context):
     if "margin" in context["drawn_plots"]:
         md += [f"![Margin of the mismatch samples]({plots['margin']})", "",
                f"*'1' margin above the trip of each of the {len(margins)} mismatch samples at "
-               f"ss_cold (margin bench, {main.mark('one_margin')}), against the specification's "
+               f"ss_cold (margin bench, {main.mark('one_margin')}, {margin_solver}), against the specification's "
                f"limit of {main.spec['one_margin']['min']:g} mV. The worst is "
                f"{worst_margin:.0f} mV.*", ""]
     else:

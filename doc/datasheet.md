@@ -96,7 +96,7 @@ Each row of the sign-off with its smallest value, its value at tt and its larges
 | Read errors, the same at every corner (read_errors) | <= 0 | 0 | 0 | 0 |  | extracted slices | met on the schematic |
 | Current per bit, 00 at 1.8 V and 1 MHz (read_current) | <= 2 | 0.283 | 0.283 | 0.283 | uA | extracted slices | met on the schematic |
 | Sensing time, worst '0' of the byte (sensing_time) | <= 200 | 0 | 1.59 | 2.41 | ns | extracted slices | met on the schematic |
-| '1' margin above the trip, worst over mismatch at ss_cold (one_margin) | >= 200 | 296 | - | 759 | mV | extracted slices | met on the schematic |
+| '1' margin above the trip, worst over mismatch at ss_cold, trapezoidal at trtol 7 (one_margin) | >= 200 | 296 | - | 759 | mV | extracted slices | met on the schematic |
 | Calibration cycles after reset release (cal_cycles) | <= 160 | 13 | 13 | 13 | cycles | extracted slices | met on the schematic |
 | Calibrated I_ref over a column's leakage (iref_low) | >= 1.5 | 149 | 619 | 764 |  | schematic | met on the schematic |
 | Calibrated I_ref over max(6 x leakage, 3 LSB) (iref_high) | <= 1 | 0.333 | 0.333 | 0.333 |  | schematic | met on the schematic |
@@ -156,7 +156,7 @@ Figures by corner from `signoff run signoff/vicra.toml` and, for the drawn slice
 | Lowest '1' at the decision | none | VDD | extracted slices | 0.798 | 0.836 | 0.776 | 0.793 | 0.822 |
 | Highest '0' after RP rises | none | VDD | extracted slices | 0.42 | 0.34 | 0.41 | 0.46 | 0.34 |
 | Lowest bit line over the byte run | none | mV | extracted slices | -52 | -49 | -48 | -38 | -61 |
-| '1' margin above the trip, worst of 30 mismatch samples | >= 200 | mV | extracted slices | not run | 296 | not run | not run | not run |
+| '1' margin above the trip, worst of 30 mismatch samples, trapezoidal at trtol 7 | >= 200 | mV | extracted slices | not run | 296 | not run | not run | not run |
 | Calibration cycles after reset release | <= 160 | cycles | extracted slices | 13 | 13 | 13 | 13 | 13 |
 | Model current against the transistors, worst of four | <= 10 | % | model | 2.7 | 18 | 4.3 | 5.4 | 3.5 |
 
@@ -164,7 +164,7 @@ A '0' that its erased cell discharges while RP is still rising never reaches the
 
 ![Margin of the mismatch samples](datasheet_margin.png)
 
-*'1' margin above the trip of each of the 30 mismatch samples at ss_cold (margin bench, extracted slices), against the specification's limit of 200 mV. The worst is 296 mV.*
+*'1' margin above the trip of each of the 30 mismatch samples at ss_cold (margin bench, extracted slices, trapezoidal at trtol 7), against the specification's limit of 200 mV. The worst is 296 mV.*
 
 ### Read current and charge
 
