@@ -68,13 +68,12 @@ xfp7 FORCE FEB BL7 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * 50 ns caps the step in quiet stretches only, where a 10 ns cap doubled the
 * run time and moved no figure; edges and breakpoints set their own steps
 .tran 50n 19.05u
-* d_cosim cuts trtol to 1, and xtrtol sets it back. Gear at trtol 2 reads within
-* 2.1 mV of a tight trtol 1 run at ss_cold and fs_hot. Trapezoidal at trtol 7 rang
-* on the bit lines and RPD, and gear at trtol 7 read up to 5.6 mV low.
+* Gear at the trtol of 1 that d_cosim sets reads within 1 mV of a tight trapezoidal
+* run at ss_cold and fs_hot. Trapezoidal at trtol 7 rang on the bit lines and RPD,
+* and gear at trtol 2 or 7 left a '1' up to 5.8 mV low after RP's rise.
 .option method=gear
 .control
 set num_threads=1
-set xtrtol=2
 run
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 * the latch decides as EN falls after the rise that ends the read
