@@ -228,8 +228,11 @@ class Run:
             return self.missing(bench, f"no deck {path}")
         text = path.read_text(errors="replace")
         method = "gear" if re.search(r"(?im)^\.options?\b.*\bmethod\s*=\s*gear", text) else "trapezoidal"
+        # d_cosim cuts trtol from 7 to 1, and xtrtol sets it back after that
         relaxed = re.search(r"(?im)^set\s+xtrtol\s*=\s*(\d+)", text)
-        return f"{method} at trtol {relaxed[1]}" if relaxed else method
+        given = re.search(r"(?im)^\.options?\b.*\btrtol\s*=\s*(\d+)", text)
+        trtol = (relaxed or given)[1] if relaxed or given else "1" if "d_cosim" in text else "7"
+        return f"{method} at trtol {trtol}"
 
     def log_lines(self, bench, corner, name):
         path = self.bench_folder(bench, corner) / name
