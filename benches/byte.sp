@@ -9,6 +9,9 @@ vicra byte: calibration, then A5 5A FF 00 at 1 MHz and 125 kHz
 * 50 ns caps the step in quiet stretches only, where a 10 ns cap doubled the
 * run time and moved no figure; edges and breakpoints set their own steps
 .tran 50n {tstop}
+* Trapezoidal integration flipped closed latches at the next read's RP rise and read
+* 8 bits wrong at ss_cold, where gear and runs at reltol 1e-4 read none wrong.
+.options method=gear
 .control
 set num_threads=1
 run
