@@ -18,6 +18,8 @@ rcharge QSUPPLY 0 1e15
 vtfrom TFROM 0 {tfrom}
 vtto TTO 0 {tto}
 
+* gear reads within 0.07% of a run at reltol 1e-4 at fs_hot, trapezoidal 0.26% high
+.options method=gear
 .control
 set num_threads=1
 run
