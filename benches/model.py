@@ -106,6 +106,8 @@ def transient(step, stop, table, vectors):
     """The deck's analysis and its table of saved vectors."""
     return f""".save {vectors}
 .tran {step} {stop}
+* trapezoidal read FF at 1 MHz 0.9% high at ss_cold against a run at reltol 1e-4
+.options method=gear
 .control
 set num_threads=1
 run
