@@ -175,7 +175,7 @@ schematics, so signoff labels these rows "met on the schematic". The datasheet,
 | Read current a bit, 00 at 1.8 V, 1 MHz | 2 uA | 0.283 uA | | | | | met |
 | Read current a bit, charge budget (project's own) | 0.28 uA | 0.283 uA | | | | | not met, pending |
 | Current a bit at 1.5 V, 640 kHz, charge budget (project's own) | 0.15 uA | 0.152 uA | | | | | not met, pending |
-| '1' margin above the trip, worst of 30 mismatch samples | 200 mV | | 296 mV | | | | met |
+| '1' margin above the trip, worst of 30 mismatch samples | 200 mV | | 296 mV, trapezoidal at trtol 7 | | | | met |
 | Calibration cycles | 160 | 13 | 13 | 13 | 13 | 13 | met |
 | Calibrated I_ref over a column's leakage | >= 1.5 | 619 | 764 | 149 | 723 | 540 | met |
 | I_ref over max(6 x leakage, 3 LSB) | <= 1 | 0.33 | 0.33 | 0.33 | 0.33 | 0.33 | met |
@@ -187,6 +187,11 @@ schematics, so signoff labels these rows "met on the schematic". The datasheet,
 At ss_cold and sf_cold, and at 1.2 V, the erased cell discharges a '0' while RP
 is still rising, so the line never reaches the sensing level of 0.35 VDD and the
 '0' is counted as sensed at once (0 ns).
+
+The margin of this run was taken with trapezoidal integration at trtol 7, which
+rings on the bit lines after RP rises and moved single samples by up to 243 mV
+(Design failures, "Margin deck ringing under trapezoidal integration"). The margin
+deck now runs gear at trtol 1.
 
 The logic and flow rows of the same run: 0 failures of the logic testbench and 0
 unknown controller outputs after reset release, 0 routing violations, a worst
@@ -250,8 +255,9 @@ Every deck prints ngspice's analysis time in its log, and CI sums them by bench
 
 The timing bench (about 30 s a corner) is not in this sum, because its deck prints
 no analysis time. The whole CI run took 778 s on an 8-core machine. The margin
-deck runs with ``xtrtol=7`` (doc/failures.rst). Release 1's last CI runs took
-8,567 to 9,568 s, with 4,296 s in the margin bench and 2,121 s in the byte.
+deck of that run relaxed trtol to 7 under trapezoidal integration. Release 1's last
+CI runs took 8,567 to 9,568 s, with 4,296 s in the margin bench and 2,121 s in the
+byte.
 
 ## Use
 
@@ -271,6 +277,14 @@ make test
 
 Both stop at once with a plain message when a tool is missing, PDK_ROOT is not
 set, or the kit is not under it.
+
+After a margin run, `python3 tests/solver_check.py margin
+build/signoff/vicra.sim.margin` reruns its worst and best samples with trapezoidal
+integration at trtol 1 and reltol 1e-4, and fails when a margin moves by more than
+5 mV. `python3 tests/solver_check.py gear build/signoff/vicra.sim.BENCH FOLDER`
+reruns one corner or point of a bench under gear and prints every figure both
+ways. Both rerun the decks of the run under signoff's own .spiceinit, in
+build/solver_check.
 
 `make cal` runs the cal bench at every corner and the calibration cases,
 `make corners` runs the byte at every corner, `make blocks` runs the slice, timing
