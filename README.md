@@ -88,11 +88,14 @@ written from, with DOUT's delay taken from the controller's routed netlist. RD i
 ignored until CAL_DONE.
 
 Power comes up in this order: VDD, then IREF and V_CG, then RST_N at least 60 us
-after IREF. PBIAS drives the gates of 135 DAC units and the reference unit from
-20 nA, and a unit's current comes within 1% of its final value 47 to 55 us after a
+after IREF. PBIAS drives the gates of 135 DAC units and the reference unit from 20
+nA, and a unit's current comes within 1% of its final value 47 to 55 us after a
 0.5 us supply ramp at the five corners (the bias power-up deck of the block tests,
 on the schematic, commit ca687ff). Calibration measures the keeper current that
-PBIAS sets, so it must not start earlier. CLK must run during this wait, because the timing block's registers come up in no fixed state, and a register that flips at the first CLK rise moves PBIAS by about 1.3 mV at tt (2% of a unit's current), which takes tens of microseconds to recover. The sign-off benches do not simulate
+PBIAS sets, so it must not start earlier. CLK must run during this wait, because
+the timing block's registers come up in no fixed state, and a register that flips
+at the first CLK rise moves PBIAS by about 1.3 mV at tt (2% of a unit's current),
+which takes tens of microseconds to recover. The sign-off benches do not simulate
 this wait. They start from the DC operating point with VDD, V_CG and IREF at their
 final values and the timing block's registers as a CLK rise in reset leaves them,
 which is the state the power-up order gives when RST_N is released. At tt a DAC
