@@ -205,12 +205,118 @@ accepted and 984 rejected time points over 19 us, about 70 points in a quiet
 half-cycle where a 50 ns step needs 10. d_cosim reduces trtol to 1 for the whole
 run ("Reducing trtol to 1 for xspice 'A' devices"). The margin deck sets
 ``xtrtol=7``, which took a sample from 54.1 s to 24.2 s and moved its margin by 2 to
-3 mV. The byte, current and model decks stay at trtol 1: at ``xtrtol=7`` the model
-bench's integrated supply charge moved by -13% to +162%, and the byte deck's
-sensing time and '0' peak moved (2.25 to 0 ns, 1.06 to 0.59 V at tt). With the
+3 mV. That was one sample only, and on others trapezoidal integration at trtol 7
+moved the margin by up to 243 mV (see the next entry). The byte, current and model
+decks stay at trtol 1: at ``xtrtol=7`` the model bench's integrated supply charge
+moved by -13% to +162%, and the byte deck's sensing time and '0' peak moved (2.25
+to 0 ns, 1.06 to 0.59 V at tt). With the
 extracted slices the 30 samples at ss_cold took 40 to 87 s each, 1,950 s in all
 (``signoff sim signoff/vicra.toml margin --corner ss_cold``), against 4,296 s in
 release 1.
+
+Margin deck ringing under trapezoidal integration
+-------------------------------------------------
+In the CI run of the design review's case E5, the margin deck ran trapezoidal
+integration at ``xtrtol=7``, and at ss_cold the bit lines, RPD and INITD
+alternated from one time point to the next after RP's rise (RPD 1.213, 1.606,
+1.425, 1.542 V). Trapezoidal integration does not damp such an alternation, and at
+the relaxed trtol the step control let it stand on these stiff nodes. Rerun from
+that run's own decks with signoff's .spiceinit, sample 20 read 295.7 mV as in CI,
+498.4 mV at trtol 1 and 495.9 mV under gear at trtol 7, and sample 13 read 758.6 mV
+in CI against 515.4 mV under gear (Design review, case E5).
+
+Gear stops the ringing, but at a relaxed trtol it still takes few enough points on
+RP's rise to leave every '1' of a sample a few mV low, which the margin keeps until
+the strobe. The reference below is trapezoidal integration at trtol 1 with
+reltol 1e-4, because at the default reltol it read sample 8 at ss_cold 6.4 mV
+low (344.4 mV); gear at trtol 1 and reltol 1e-4 agreed with it within 0.1 mV on
+samples 8 and 25. Margins in mV, on the mismatch samples' own seeds:
+
+=======  ======  =============  =============  =============  =========
+Corner   Sample  Gear, trtol 7  Gear, trtol 2  Gear, trtol 1  Reference
+=======  ======  =============  =============  =============  =========
+ss_cold  3       348.5          348.1          353.0          353.9
+ss_cold  8       347.0          350.5          351.0          350.8
+ss_cold  25      374.3          378.8          379.0          379.1
+fs_hot   8       232.1          239.8          238.1          237.7
+fs_hot   25      266.3          271.8          271.2          270.9
+=======  ======  =============  =============  =============  =========
+
+The trtol 7 column comes from ``signoff sim signoff/vicra.toml margin`` on commit
+f982bd1, the trtol 2 column from the same on commit c3d3828 at ss_cold and from
+f982bd1's decks rerun with ``xtrtol=2`` at fs_hot, the trtol 1 column from
+``signoff sim`` on commit 318bc58, and the reference from the decks rerun as
+``tests/solver_check.py margin`` does. The margin deck now runs gear at the trtol
+of 1 that d_cosim sets. On commit 318bc58 the 30 samples read 348.0
+to 379.0 mV at ss_cold and 238.1 to 271.2 mV at fs_hot, and the worst and best
+samples (28 and 25 at ss_cold, 8 and 25 at fs_hot) agree with the reference within
+0.4 mV. Run side by side on one sample, gear at trtol 1 took 1.7 (ss_cold) to 2.0
+(fs_hot) times the ngspice time of gear at trtol 7. The whole bench took 3,138 s
+at ss_cold and 2,385 s at fs_hot, against 842 s and 1,635 s at trtol 7 on commit
+f982bd1, but the host carried other jobs, which moved one sample's time by up to
+two times between runs.
+
+Byte, current and model decks under trapezoidal integration
+------------------------------------------------------------
+Rerun once under gear, the byte, current and model benches moved beyond their
+printed resolution at ss_cold or fs_hot. The byte at ss_cold read 8 bits wrong
+under trapezoidal integration (the first A5 at 1 MHz and the 5A at 125 kHz both
+read FF). In the A5 read, bit 1 latched its '0' correctly, but the closed latch
+flipped to '1' about 70 ns after the rise that ends the read, as the next read's RP
+rose and before DOUT took Q at the clock fall (the deck saves Q of bits 0 and 1
+only). Under gear, and at reltol 1e-4 under either method, no bit was wrong. Gear
+also came nearer the reltol 1e-4 runs on the read current at fs_hot and on the
+model's worst error at ss_cold, so the three benches now run gear.
+
+======================================  =======  ===========  ========  ===========
+Figure                                  Corner   Trapezoidal  Gear      Reltol 1e-4
+======================================  =======  ===========  ========  ===========
+Byte, bits read wrong                   ss_cold  8            0         0
+Byte, lowest '1' at decision (V)        ss_cold  1.088        1.094     1.094
+Byte, lowest '1' at decision (V)        fs_hot   0.9989       1.006
+Byte, highest '0' after RP (V)          ss_cold  0.5152       0.5183    0.5151
+Byte, lowest bit line (V)               ss_cold  -0.04993     -0.04422  -0.04617
+Byte, lowest bit line (V)               fs_hot   -0.03786     -0.0324
+Byte, sensing time (ns)                 fs_hot   2.411        2.426
+Byte at 1.2 V, lowest '1' (V)           ss_cold  0.8773       0.8834
+Byte at 1.2 V, lowest '1' (V)           fs_hot   0.8122       0.8105
+Current a bit (uA)                      ss_cold  0.240073     0.240035
+Current a bit (uA)                      fs_hot   0.212738     0.212359  0.212179
+Current a bit, 640 kHz (uA)             ss_cold  0.154708     0.154578
+Current a bit, 640 kHz (uA)             fs_hot   0.137522     0.137360
+Model, worst error (%)                  ss_cold  5.176        6.067     6.078
+Model, worst error (%)                  fs_hot   4.870        5.015
+Model, FF at 1 MHz on transistors (uA)  ss_cold  0.2461       0.2438    0.2439
+======================================  =======  ===========  ========  ===========
+
+The trapezoidal column comes from ``signoff sim`` on commits 2214d8c (byte),
+5a6f279 (current) and 0422cc2 (model), the gear column from those runs' decks
+rerun with ``.options method=gear`` (``tests/solver_check.py gear``), and the last
+column from the same decks with ``.options reltol=1e-4``, under trapezoidal
+integration for the model and the current and under both methods for the byte
+(which agree within 0.7 mV). After the switch, ``signoff sim`` of the byte at
+ss_cold on commit 5a6f279 and of the model at ss_cold on commit 8883776 gave the
+gear column again. ``tests/solver_check.py gear`` prints every other figure. Of
+those, the model's parameters moved by up to 2% (t_en_rise at fs_hot, 1.595 against
+1.563 ns) and its other three errors by up to 0.49 points.
+
+Gear took 1.2 to 1.7 times the trapezoidal ngspice time in these reruns, with
+other jobs on the host:
+
+=======  =============================  ===========  ========
+Bench    Run                            Trapezoidal  Gear
+=======  =============================  ===========  ========
+byte     ss_cold                        99.7 s       118.1 s
+byte     ss_cold, 1.2 V                 94.1 s       129.2 s
+byte     fs_hot                         102.2 s      125.0 s
+byte     fs_hot, 1.2 V                  111.8 s      143.4 s
+current  ss_cold                        83.5 s       130.2 s
+current  ss_cold, 1.5 V, 640 kHz        79.9 s       132.1 s
+current  fs_hot                         65.7 s       88.4 s
+current  fs_hot, 1.5 V, 640 kHz         74.2 s       98.1 s
+model    ss_cold                        69.4 s       94.8 s
+model    fs_hot                         75.6 s       93.7 s
+=======  =============================  ===========  ========
 
 Trip timed to the solver's steps
 --------------------------------
