@@ -390,12 +390,12 @@ over the window (21 to 29 us), against 20.0 nA settled.
 
 The benches now hold the supplies and IREF at their final values from t=0, so each
 run starts from the operating point. Nodesets also start the timing block's
-registers and latches as a clock rise in reset leaves them. In the probe deck without
-them the first clock rise flipped the registers and moved PBIAS by 1.3 mV, still
-1.7% of a unit's current at the release. With both, the probe unit carried 20.005 nA at the release
-on commit 5054703, the settled figure of the bias power-up deck at tt, with PBIAS
-895.6 mV below VDD in both. It averaged 20.01 nA through calibration and 19.79 nA
-over the window, where each read's edges kick PBIAS.
+registers and latches as a clock rise in reset leaves them. In the probe deck
+without them the first clock rise flipped the registers and moved PBIAS by 1.3 mV,
+still 1.7% of a unit's current at the release. With both, the probe unit carried
+20.005 nA at the release on commit 5054703, the settled figure of the bias power-
+up deck at tt, with PBIAS 895.6 mV below VDD in both. It averaged 20.01 nA through
+calibration and 19.79 nA over the window, where each read's edges kick PBIAS.
 
 On commit 5054703 ``signoff sim signoff/vicra.toml current --corner tt`` gave
 0.2753 uA a bit at 1 MHz and 0.1444 uA at 1.5 V and 640 kHz, as in the third

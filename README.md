@@ -72,20 +72,25 @@ V_CG and V_CGP.
 ## Read timing
 
 A read requested by RD high at CLK rise k runs in the cycle from rise k+1 to rise
-k+2. INIT resets the bit lines after rise k+1, and RP then couples them up
-through C_R. EN is NOR(stb_b, CLK), so it is high through the low half of the
-read cycle, and the clocked inverter follows BL while it is high. The latch
-decides when EN falls just after rise k+2, and `vicra_ctrl` takes Q into DOUT at
-the following fall, when the latch has closed, so the microcontroller reads DOUT
-at rise k+3. Q holds until EN rises again after that fall. The timing block delays INIT's start, so that EN falls at least
-3 ns before INIT rises at every corner.
+k+2. INIT resets the bit lines after rise k+1, and RP then couples them up through
+C_R. EN is NOR(stb_b, CLK), so it is high through the low half of the read cycle,
+and the clocked inverter follows BL while it is high. The latch decides when EN
+falls just after rise k+2, and `vicra_ctrl` takes Q into DOUT at the following
+fall, when the latch has closed, so the microcontroller reads DOUT at rise k+3. Q
+holds until EN rises again after that fall. The timing block delays INIT's start,
+so that EN falls at least 3 ns before INIT rises at every corner.
 
 The word line must be valid before the earliest RP rise after rise k+1 over the
 corners and crossings, and held until EN has fallen after rise k+2. The earliest
-RP rise is 27.6 ns after the CLK rise, at ff, 1.98 V and 0 C in the timing
-block's crossing runs (doc/crossings.rst). The datasheet gives the timing table of the run it is
-written from, with DOUT's delay taken from the controller's routed netlist. RD is
-ignored until CAL_DONE.
+RP rise is 27.6 ns after the CLK rise, at ff, 1.98 V and 0 C in the timing block's
+crossing runs (doc/crossings.rst). A word line that changes after EN's fall but
+before INIT rises lets an erased cell of the new row empty a '1' while RP is still
+high, and the RP driver refills C_R from VDD. This costs up to 116 fC a bit at
+ss_cold, where INIT rises 13.0 ns after the CLK rise, and none at ff_hot and
+sf_cold, where INIT rises first. A word line held until INIT has risen costs
+nothing extra. The datasheet gives the timing table of the run it is written from,
+with DOUT's delay taken from the controller's routed netlist. RD is ignored until
+CAL_DONE.
 
 Power comes up in this order: VDD, then IREF and V_CG, then RST_N at least 60 us
 after IREF. PBIAS drives the gates of 135 DAC units and the reference unit from 20
@@ -151,59 +156,71 @@ same equations on its own C_R and C_SR, with HOLD_R skipping its resets.
 The supply charge per bit of a read is VDD·(C_R + C_P) for a '0'. A '1' costs
 C_R(VDD - V_start) at RP's rise, the C_S share of the keeper's charge, and
 c_init·V_end when INIT empties it, where the keeper's charge is I_ref times the
-time below VDD and never more than (C_R + C_S)(VDD - V_start). While a '1' rests
-near the trip, INV1 and the sensing inverter conduct, and the model adds that
-current for each '1'. The static current of the macro, IREF's 20 nA included,
-flows all the time. Every parameter comes from block runs that the model bench
-makes at the same corner through the sign-off's netlist (benches/model.py): C_R,
-C_P and c_init from the timing block driving eight extracted slices on its own
-supply, C_S and C_SR from V_start, the DAC unit, leakages and cell currents from
-DC decks, the trip from a ramp, and the static current from an idle run of the
-whole macro. A '1' costs less than a '0' in this circuit, because the RP driver
-returns the keeper's charge into C_R to VDD (doc/failures.rst).
+time below VDD and never more than (C_R + C_S)(VDD - V_start). When the next
+read's row has an erased cell on the line, that cell empties the '1' from the
+bench's word-line change, 5 to 6 ns after the CLK rise, until INIT rises, and the
+model charges C_R times the line's loss over that time (t_init from the timing
+block's lines run). While a '1' rests near the trip, INV1 and the sensing inverter
+conduct, and the model adds that current for each '1'. The static current of the
+macro, IREF's 20 nA included, flows all the time. Every parameter comes from block
+runs that the model bench makes at the same corner through the sign-off's netlist
+(benches/model.py): C_R, C_P, c_init and t_init from the timing block driving
+eight extracted slices on its own supply, C_S and C_SR from V_start, the DAC unit,
+leakages and cell currents from DC decks, the trip from a ramp, and the static
+current from an idle run of the whole macro. At 1 MHz a '1' costs less than a '0'
+at tt, ff_hot and sf_cold, because the RP driver returns the keeper's charge into
+C_R to VDD. At ss_cold and fs_hot FF costs more than 00 at 1 MHz, because the
+bench's next row empties each '1' before INIT rises, and at 125 kHz FF costs more
+than 00 at tt, ff_hot and fs_hot, where the keeper holds each '1' through the long
+cycle.
 
 ## Results
 
-Figures from the CI run of commit 868e2b0 (.ci/run on a fresh clone with an empty
-HOME): SIGNOFF OPEN for vicra.toml, with the three rows of signoff/pending open,
-and SIGNOFF PASS for vicra_sa.toml. The byte, current, cal, margin and model
-benches simulate the eight data slices extracted from the drawn layout
-(capacitance only). The timing block, bias, replica slice and columns are
+Figures from the CI run of commit 358ccff (.ci/run on a fresh clone with an empty
+HOME): SIGNOFF PASS for vicra.toml and for vicra_sa.toml. The byte, current, cal,
+margin and model benches simulate the eight data slices extracted from the drawn
+layout (capacitance only). The timing block, bias, replica slice and columns are
 schematics, so signoff labels these rows "met on the schematic". The datasheet,
 [doc/datasheet.md](doc/datasheet.md), is written from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_cold | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | Read errors, A5 5A FF 00 at 1 MHz and 125 kHz | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Sensing time, worst '0' | 200 ns | 1.60 ns | 0 ns | 1.00 ns | 2.41 ns | 0 ns | met |
-| Lowest '1' at the decision, over VDD | | 0.799 | 0.836 | 0.776 | 0.793 | 0.822 | |
-| Highest '0' after RP, over VDD | | 0.42 | 0.34 | 0.41 | 0.46 | 0.34 | |
-| Read current a bit, 00 at 1.8 V, 1 MHz | 2 uA | 0.283 uA | | | | | met |
-| Read current a bit, charge budget (project's own) | 0.28 uA | 0.283 uA | | | | | not met, pending |
-| Current a bit at 1.5 V, 640 kHz, charge budget (project's own) | 0.15 uA | 0.152 uA | | | | | not met, pending |
-| '1' margin above the trip, worst of 30 mismatch samples | 200 mV | | 296 mV, trapezoidal at trtol 7 | | | | met |
+| Sensing time, worst '0' | 200 ns | 1.61 ns | 0 ns | 1.01 ns | 2.43 ns | 0 ns | met |
+| Lowest '1' at the decision, over VDD | | 0.806 | 0.840 | 0.776 | 0.799 | 0.823 | |
+| Highest '0' after RP, over VDD | | 0.42 | 0.35 | 0.41 | 0.46 | 0.35 | |
+| Read current a bit, 00 at 1.8 V, 1 MHz | 2 uA | 0.275 uA | | | | | met |
+| Read current a bit, charge budget (project's own) | 0.28 uA | 0.2753 uA | | | | | met |
+| Current a bit at 1.5 V, 640 kHz, charge budget (project's own) | 0.15 uA | 0.1443 uA | | | | | met |
+| '1' margin above the trip, worst of 30 mismatch samples, gear at trtol 1 | 200 mV | | 472.8 mV | | | | met |
 | Calibration cycles | 160 | 13 | 13 | 13 | 13 | 13 | met |
 | Calibrated I_ref over a column's leakage | >= 1.5 | 619 | 764 | 149 | 723 | 540 | met |
 | I_ref over max(6 x leakage, 3 LSB) | <= 1 | 0.33 | 0.33 | 0.33 | 0.33 | 0.33 | met |
-| EN fall to INIT rise (project's own) | >= 3 ns | 5.36 ns | 11.6 ns | 3.90 ns | 9.14 ns | 4.19 ns | met |
-| Model current against the transistors, worst of four | 10% | 2.7% | 18.1% | 4.3% | 5.4% | 3.5% | not met at ss_cold, pending |
+| EN fall to INIT rise (project's own) | >= 3 ns | 5.41 ns | 11.5 ns | 3.92 ns | 9.13 ns | 4.05 ns | met |
+| Model current against the transistors, worst of four | 10% | 3.3% | 3.8% | 4.7% | 5.1% | 4.2% | met |
 | Stretch: read errors at 1.2 V | 0 | 0 | | | | | met |
-| Stretch: current a bit at 1.5 V, 640 kHz | 1 uA | 0.152 uA | | | | | met |
+| Stretch: current a bit at 1.5 V, 640 kHz | 1 uA | 0.144 uA | | | | | met |
 
-At ss_cold and sf_cold, and at 1.2 V, the erased cell discharges a '0' while RP
-is still rising, so the line never reaches the sensing level of 0.35 VDD and the
-'0' is counted as sensed at once (0 ns).
-
-The margin of this run was taken with trapezoidal integration at trtol 7, which
-rings on the bit lines after RP rises and moved single samples by up to 243 mV
-(Design failures, "Margin deck ringing under trapezoidal integration"). The margin
-deck now runs gear at trtol 1.
+The 1 MHz budget is met by 1.7% and the 640 kHz one by 3.8%. Release 3 plans 3%
+under each for its larger C_R, which the 1 MHz row does not have yet (Design
+failures, "Read charge over its budget"). At ss_cold and sf_cold, and at 1.2 V,
+the erased cell discharges a '0' while RP is still rising, so the line never
+reaches the sensing level of 0.35 VDD and the '0' is counted as sensed at once (0
+ns). The 30 margin samples at ss_cold read 472.8 to 525.2 mV under gear at trtol
+1. The earlier 296 mV (CI run of commit 868e2b0) came from trapezoidal integration
+at trtol 7, which rang on the bit lines (Design failures, "Margin deck ringing
+under trapezoidal integration"). Gear at trtol 1 read 348.0 to 379.0 mV on commit
+318bc58, whose benches still ramped the supplies, so the keeper ran on a DAC that
+had not settled. From the settled start the keeper holds each '1' through the
+read, and the lowest '1' at the decision rose accordingly.
 
 The logic and flow rows of the same run: 0 failures of the logic testbench and 0
 unknown controller outputs after reset release, 0 routing violations, a worst
-setup slack of 398.1 ns and a worst hold slack of 0.17 ns over the flow's slow and
-fast corners with the 5% derate. DOUT is valid 0.62 ns (fast) to 2.85 ns (slow)
-after the CLK rise, and CAL_DONE 0.80 to 3.77 ns, from the routed netlist.
+setup slack of 196.9 ns and a worst hold slack of 0.163 ns over the flow's slow
+and fast corners with the 5% derate. Q's setup slack to the CLK fall is 488.5 ns
+and its hold slack against EN's next rise 0.381 ns. DOUT is valid 0.59 ns (fast)
+to 2.89 ns (slow) after the CLK fall, and CAL_DONE 0.81 to 3.80 ns after the CLK
+rise, from the routed netlist.
 
 Other figures of the same run:
 
@@ -214,29 +231,34 @@ Other figures of the same run:
 | C_S, from V_start on a data line | 28.4 fF | 28.0 fF | 28.1 fF | 29.1 fF | 27.3 fF |
 | V_start on a data line over VDD | 0.737 | 0.765 | 0.711 | 0.704 | 0.769 |
 | Replica slice's coupling | 128.7 fF | 146.4 fF | 112.3 fF | 112.4 fF | 146.4 fF |
-| V_start on BLR over VDD | 0.665 | 0.707 | 0.637 | 0.642 | 0.702 |
-| BLR's start above the replica slice's trip | 481 mV | 449 mV | 489 mV | 285 mV | 681 mV |
+| V_start on BLR over VDD | 0.681 | 0.722 | 0.641 | 0.643 | 0.718 |
+| BLR's start above the replica slice's trip | 511 mV | 472 mV | 496 mV | 285 mV | 714 mV |
 | Replica leakage over a data column's | 3.47 | 3.25 | 1.89 | 3.40 | 3.48 |
-| INIT pulse | 31.6 ns | 56.0 ns | 25.3 ns | 52.4 ns | 24.0 ns |
-| RP rise after INIT fall | 3.53 ns | 8.29 ns | 2.47 ns | 5.74 ns | 2.88 ns |
-| RP rise after the CLK rise, earliest | 40.9 ns | 77.3 ns | 32.1 ns | 68.0 ns | 31.7 ns |
-| Timing block's charge a bit a read | 81.8 fC | 65.4 fC | 97.8 fC | 68.8 fC | 94.0 fC |
-| Lowest bit line over the byte run | -52 mV | -49 mV | -48 mV | -38 mV | -61 mV |
+| INIT pulse | 31.7 ns | 56.1 ns | 25.5 ns | 52.4 ns | 24.1 ns |
+| RP rise after INIT fall | 3.58 ns | 8.44 ns | 2.40 ns | 5.77 ns | 2.93 ns |
+| RP rise after the CLK rise, earliest | 40.9 ns | 77.3 ns | 32.0 ns | 68.0 ns | 31.7 ns |
+| INIT rise after the CLK rise, latest | 6.45 ns | 13.03 ns | 4.54 ns | 10.54 ns | 4.92 ns |
+| Timing block's charge a bit a read | 85.9 fC | 67.9 fC | 103.1 fC | 73.5 fC | 97.5 fC |
+| Worst kick of INIT on the read-pulse lines | 195 mV | 222 mV | 151 mV | 172 mV | 146 mV |
+| Charge a bit of a 1-to-0 row change before INIT rises (model) | 16.8 fC | 116.4 fC | 0 | 83.8 fC | 0 |
+| Lowest bit line over the byte run | -43 mV | -44 mV | -49 mV | -32 mV | -51 mV |
+| Trim code | 1 | 1 | 1 | 1 | 1 |
 
 The model bench's currents a bit, transistors then model:
 
 | Read | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- |
-| 00 at 1 MHz | 0.283 / 0.282 uA | 0.247 / 0.248 uA | 0.309 / 0.305 uA | 0.221 / 0.220 uA | 0.334 / 0.332 uA |
-| FF at 1 MHz | 0.274 / 0.267 uA | 0.270 / 0.222 uA | 0.298 / 0.301 uA | 0.246 / 0.233 uA | 0.282 / 0.284 uA |
-| 00 at 125 kHz | 44.2 / 44.0 nA | 39.7 / 39.8 nA | 48.0 / 47.5 nA | 37.6 / 37.2 nA | 50.4 / 50.4 nA |
-| FF at 125 kHz | 46.6 / 45.4 nA | 39.9 / 38.6 nA | 53.2 / 50.9 nA | 43.1 / 41.6 nA | 48.8 / 47.1 nA |
+| 00 at 1 MHz | 0.275 / 0.274 uA | 0.240 / 0.240 uA | 0.300 / 0.297 uA | 0.213 / 0.212 uA | 0.326 / 0.325 uA |
+| FF at 1 MHz | 0.264 / 0.263 uA | 0.263 / 0.259 uA | 0.291 / 0.294 uA | 0.237 / 0.231 uA | 0.274 / 0.276 uA |
+| 00 at 125 kHz | 36.6 / 36.5 nA | 32.2 / 32.3 nA | 40.4 / 39.9 nA | 30.3 / 29.6 nA | 43.0 / 42.9 nA |
+| FF at 125 kHz | 39.0 / 37.7 nA | 32.2 / 31.0 nA | 45.6 / 43.4 nA | 35.9 / 34.1 nA | 41.3 / 39.6 nA |
 
-The timing block alone, at the fourteen crossings of `make crossings`
-(doc/crossings.rst, schematic, run on the cells of commit 868e2b0), met every
-limit: the smallest EN-to-INIT gap was 3.41 ns and the smallest RP rise after
-INIT 2.3 ns, both at ff, 1.98 V, 0 C, where RP also rises earliest, 27.6 ns after
-the CLK rise. The word line must therefore be valid 27.6 ns after the CLK rise
+The blocks alone, at the fourteen crossings of `make crossings`
+(doc/crossings.rst, schematic, run on the cells of commit 63339d1), met every
+limit: the smallest EN-to-INIT gap was 3.50 ns and the smallest RP rise after
+INIT 2.32 ns, both on the replica channel at ff, 1.98 V, 0 C, where RP also rises
+earliest, 27.6 ns after the CLK rise. INIT spans 21.4 to 56.1 ns over the
+crossings, and INIT rises at most 13.0 ns after the CLK rise. The word line must therefore be valid 27.6 ns after the CLK rise
 that starts the read cycle.
 
 `make mc` and `make sweep-vdd` were not rerun on this release's circuit: doc/mc.rst
@@ -246,24 +268,25 @@ there).
 ### Run time
 
 Every deck prints ngspice's analysis time in its log, and CI sums them by bench
-(tests/cpu_report.py). In the CI run of commit 868e2b0:
+(tests/cpu_report.py). In the CI run of commit 358ccff:
 
 | Bench | Runs | ngspice time |
 | --- | --- | --- |
-| byte | 5 corners and 1.2 V | 1543 s |
-| current | tt, and 1.5 V at 640 kHz | 343 s |
-| cal | 5 corners | 117 s |
-| margin | 30 samples at ss_cold | 1485 s |
-| model | 5 corners | 584 s |
-| faults | keeper fault (clean and patched known-answer case), timing fault | 144 + 142 + 88 s |
-| slice (vicra_sa.toml) | 5 corners | 50 s |
-| all | | 4496 s, against a budget of 8,000 s |
+| byte | 5 corners and 1.2 V | 1921 s |
+| current | tt, and 1.5 V at 640 kHz | 466 s |
+| cal | 5 corners | 81 s |
+| margin | 30 samples at ss_cold | 2960 s |
+| model | 5 corners | 921 s |
+| timing | 5 corners | 175 s |
+| faults | keeper fault (clean and patched known-answer case), timing fault | 113 + 145 + 134 s |
+| slice (vicra_sa.toml) | 5 corners | 41 s |
+| all | | 6957 s, against a budget of 10,000 s |
 
-The timing bench (about 30 s a corner) is not in this sum, because its deck prints
-no analysis time. The whole CI run took 778 s on an 8-core machine. The margin
-deck of that run relaxed trtol to 7 under trapezoidal integration. Release 1's last
-CI runs took 8,567 to 9,568 s, with 4,296 s in the margin bench and 2,121 s in the
-byte.
+The whole CI run took 1,057 s on an 8-core machine. The margin deck's gear at trtol
+1 costs about twice its earlier trapezoidal run at trtol 7, and the byte, current
+and model decks run gear as well (Design failures, "Byte, current and model decks
+under trapezoidal integration"). Release 1's last CI runs took 8,567 to 9,568 s,
+with 4,296 s in the margin bench and 2,121 s in the byte.
 
 ## Use
 

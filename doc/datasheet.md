@@ -2,13 +2,13 @@
 
 # vicra datasheet
 
-Made from: CI run of commit 868e2b0 on 2026-12-24 (.ci/run on a fresh clone, empty HOME).
+Made from: CI run of commit 358ccff.
 
 vicra is the read path of an embedded nonvolatile memory in SKY130. It reads one byte through eight voltage-type sense amplifiers, one on each bit line, and trims their keepers with a ninth slice on a replica column at power-up. It reads at 1 MHz, or at 125 kHz in low-power mode, from a 1.5 to 1.98 V supply over 0 to 70 C.
 
 Each data slice resets its bit line BL with the INIT pulse and then couples it up through the reading capacitor C_R with the read pulse RP. A line starts at V_start = VDD·C_R/(C_R + C_S), 0.74 VDD at tt in this run. An erased cell discharges the line, which reads as '0'. Otherwise a keeper, limited to I_ref by a four-bit binary-weighted pfet current DAC, holds the line against the column's leakage, which reads as '1'. EN is high through the low half of the read cycle, so the clocked inverter follows BL, and the INV3/INV4 latch decides when EN falls just after the CLK rise that ends the read.
 
-The DAC is fed from the IREF input (80 nA), with an LSB of 19.9 nA at tt in this run. After reset release the controller steps the trim code from 0. At each code the replica slice holds a '1' for 8 us on the replica column (one erased cell and 24 programmed cells) and then reads its '0'. The search stops at the lowest code that passes, adds one and raises CAL_DONE. If no code passes, CAL_FAIL rises with CAL_DONE at code 15, and reads go on at that code. RD is ignored until CAL_DONE.
+The DAC is fed from the IREF input (20 nA, one LSB), with an LSB of 19.9 nA at tt in this run. After reset release the controller steps the trim code from 0. At each code the replica slice holds a '1' for 8 us on the replica column (one erased cell and 24 programmed cells) and then reads its '0'. The search stops at the lowest code that passes, adds one and raises CAL_DONE. If no code passes, CAL_FAIL rises with CAL_DONE at code 15, and reads go on at that code. RD is ignored until CAL_DONE.
 
 ## Block diagram
 
@@ -47,13 +47,13 @@ The DAC is fed from the IREF input (80 nA), with an LSB of 19.9 nA at tt in this
 | CLK | input | VSS to VDD | Read clock, 1 MHz, or 125 kHz in low-power mode. Calibration runs at 1 MHz |
 | RST_N | input | VSS to VDD | Asynchronous reset, active low. Calibration starts at its release |
 | RD | input | VSS to VDD | Read request, one read a CLK cycle while high, after CAL_DONE |
-| IREF | input | 80 nA sunk | Reference current drawn from vicra_bias (4 x I_LSB). The pin sits at PBIAS, about VDD - 0.9 V at tt, which no bench measures |
+| IREF | input | 20 nA sunk | Reference current drawn from vicra_bias, one I_LSB through a single diode-connected DAC unit. The pin sits at PBIAS, about VDD - 0.9 V at tt |
 | V_CG | input | 1.2 V | Control gate of the erased cells, including the replica's erased cell |
 | V_CGP | input | V_CG - dV_T, 0 V in the benches | Control gate of the programmed cells of the replica column |
 | BL[7:0] | inout | 0 to VDD | Data bit lines, one column of 16 cells each |
 | BLR | inout | 0 to VDD | Replica bit line |
 | WLE, WLP | output | VSS to VDD | Select lines of the replica's erased cell and of its 24 programmed cells |
-| DOUT[7:0] | output | VSS to VDD | Read data, updated on the CLK rise that ends a read |
+| DOUT[7:0] | output | VSS to VDD | Read data, updated on the CLK fall after the rise that ends a read |
 | CAL_DONE | output | VSS to VDD | Calibration finished |
 | CAL_FAIL | output | VSS to VDD | Calibration finished at full scale without a pass |
 | TRIM[3:0] | output | VSS to VDD | Calibrated code |
@@ -66,13 +66,13 @@ The DAC is fed from the IREF input (80 nA), with an LSB of 19.9 nA at tt in this
 | Temperature | 0 | 27 | 70 | C |  |
 | CLK, read |  | 1 |  | MHz | calibration also runs at 1 MHz |
 | CLK, low-power read |  | 0.125 |  | MHz |  |
-| IREF, sunk from the IREF pin |  | 80 |  | nA | PBIAS sits about 0.9 V below VDD at tt, and IREF must sink its current from that level. No bench of this run measures PBIAS |
+| IREF, sunk from the IREF pin |  | 20 |  | nA | PBIAS sits about 0.9 V below VDD at tt, and IREF must sink its current from that level. No bench of this run measures PBIAS |
 | V_CG, control gate of the erased cells |  | 1.2 |  | V | as in the benches |
 | V_CGP, control gate of the programmed cells |  | 0 |  | V | V_CG - dV_T, with dV_T = 1.2 V in the benches |
 
 ### Power-up order
 
-VDD comes up first, then IREF and V_CG. RST_N must be released only after PBIAS has settled, because calibration starts at its release and measures the keeper current that PBIAS sets. PBIAS drives the gates of 153 DAC units, and with 80 nA it takes about 12 us to settle from a supply ramp at tt. This settling time is a design figure and is not measured by a bench of this run.
+VDD comes up first, then IREF and V_CG. RST_N must be released at least 60 us after IREF, because calibration starts at its release and measures the keeper current that PBIAS sets. PBIAS drives the gates of 135 DAC units and the reference unit from 20 nA, and a unit's current comes within 1% of its final value 47 to 55 us after a 0.5 us supply ramp at the five corners (the bias power-up deck of the block tests, on the schematic, not a bench of this run). The benches of this run do not simulate this wait. They start from the DC operating point with VDD, V_CG and IREF at their final values and the timing block's registers as a CLK rise in reset leaves them, which is the state the power-up order gives when RST_N is released.
 
 ## Corners
 
@@ -94,55 +94,58 @@ Each row of the sign-off with its smallest value, its value at tt and its larges
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | Read errors, A5 5A FF 00 at 1 MHz and 125 kHz, tt (read_errors_typ) | <= 0 | 0 | 0 | 0 |  | extracted slices | met on the schematic |
 | Read errors, the same at every corner (read_errors) | <= 0 | 0 | 0 | 0 |  | extracted slices | met on the schematic |
-| Current per bit, 00 at 1.8 V and 1 MHz (read_current) | <= 2 | 0.283 | 0.283 | 0.283 | uA | extracted slices | met on the schematic |
-| Sensing time, worst '0' of the byte (sensing_time) | <= 200 | 0 | 1.59 | 2.41 | ns | extracted slices | met on the schematic |
-| '1' margin above the trip, worst over mismatch at ss_cold, trapezoidal at trtol 7 (one_margin) | >= 200 | 296 | - | 759 | mV | extracted slices | met on the schematic |
+| Current per bit, 00 at 1.8 V and 1 MHz (read_current) | <= 2 | 0.275 | 0.275 | 0.275 | uA | extracted slices | met on the schematic |
+| Sensing time, worst '0' of the byte (sensing_time) | <= 200 | 0 | 1.61 | 2.43 | ns | extracted slices | met on the schematic |
+| '1' margin above the trip, worst over mismatch at ss_cold, gear at trtol 1 (one_margin) | >= 200 | 473 | - | 525 | mV | extracted slices | met on the schematic |
 | Calibration cycles after reset release (cal_cycles) | <= 160 | 13 | 13 | 13 | cycles | extracted slices | met on the schematic |
 | Calibrated I_ref over a column's leakage (iref_low) | >= 1.5 | 149 | 619 | 764 |  | schematic | met on the schematic |
 | Calibrated I_ref over max(6 x leakage, 3 LSB) (iref_high) | <= 1 | 0.333 | 0.333 | 0.333 |  | schematic | met on the schematic |
-| Model current against the transistors, worst of four (model_current) | <= 10 | 2.65 | 2.65 | 18.1 | % | model | not met |
+| Model current against the transistors, worst of four (model_current) | <= 10 | 3.35 | 3.35 | 5.08 | % | model | met on the schematic |
 | Logic bench failures (logic_bench) | <= 0 | 0 | 0 | 0 |  | model | met |
 | Unknown controller outputs after reset (logic_reset) | <= 0 | 0 | 0 | 0 |  | model | met |
 | Routing violations of the controller (flow_violations) | <= 0 | 0 | 0 | 0 |  | routed | met |
-| Worst setup slack, slow and fast corners, 5% derate (flow_setup) | >= 0 | 398 | 398 | 398 | ns | routed | met |
-| Worst hold slack, slow and fast corners, 5% derate (flow_hold) | >= 0 | 0.171 | 0.171 | 0.171 | ns | routed | met |
+| Worst setup slack, slow and fast corners, 5% derate (flow_setup) | >= 0 | 197 | 197 | 197 | ns | routed | met |
+| Worst hold slack, slow and fast corners, 5% derate (flow_hold) | >= 0 | 0.163 | 0.163 | 0.163 | ns | routed | met |
 | Read errors at 1.2 V, tt (low_supply) | <= 0 | 0 | 0 | 0 |  | extracted slices | met on the schematic (stretch) |
-| Current per bit, 00 at 1.5 V and 640 kHz (low_power) | <= 1 | 0.152 | 0.152 | 0.152 | uA | extracted slices | met on the schematic (stretch) |
-| EN fall to INIT rise, data and replica channels (en_init_gap) | >= 3, the project's budget | 3.9 | 5.36 | 11.6 | ns | schematic | met on the schematic |
-| Current per bit, 00 at 1.8 V and 1 MHz, charge budget (read_current_budget) | <= 0.28, the project's budget | 0.283 | 0.283 | 0.283 | uA | extracted slices | not met |
-| Current per bit, 00 at 1.5 V and 640 kHz, charge budget (low_power_budget) | <= 0.15, the project's budget | 0.152 | 0.152 | 0.152 | uA | extracted slices | not met |
+| Current per bit, 00 at 1.5 V and 640 kHz (low_power) | <= 1 | 0.144 | 0.144 | 0.144 | uA | extracted slices | met on the schematic (stretch) |
+| EN fall to INIT rise, data and replica channels (en_init_gap) | >= 3, the project's budget | 3.92 | 5.41 | 11.5 | ns | schematic | met on the schematic |
+| Current per bit, 00 at 1.8 V and 1 MHz, charge budget (read_current_budget) | <= 0.28, the project's budget | 0.275 | 0.275 | 0.275 | uA | extracted slices | met on the schematic |
+| Current per bit, 00 at 1.5 V and 640 kHz, charge budget (low_power_budget) | <= 0.15, the project's budget | 0.144 | 0.144 | 0.144 | uA | extracted slices | met on the schematic |
 | Sensing time, drawn slice alone (slice_sensing_time) | <= 200 | 0 | 1.27 | 1.91 | ns | extracted | met |
 
 ## Read timing
 
-A read requested by RD high at CLK rise k runs in the cycle from rise k+1 to rise k+2. INIT resets the bit lines after rise k+1, and RP then couples them up. EN is high through the low half of the cycle, and the latch decides when EN falls just after rise k+2, where vicra_ctrl also takes Q into DOUT. The word line must be valid before the earliest RP rise after rise k+1 and held until EN has fallen after rise k+2.
+A read requested by RD high at CLK rise k runs in the cycle from rise k+1 to rise k+2. INIT resets the bit lines after rise k+1, and RP then couples them up. EN is high through the low half of the cycle, and the latch decides when EN falls just after rise k+2. vicra_ctrl takes Q into DOUT at the following CLK fall. The word line must be valid before the earliest RP rise after rise k+1 and held until EN has fallen after rise k+2.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | Word line valid after CLK rise k+1 |  |  | 27.6 | ns | before the earliest RP rise | - | schematic, the earliest RP rise, at ff, 1.98 V, 0 C, R and C typical in the crossings record |
-| Word line held after CLK rise k+2 | 1.11 |  |  | ns | until EN has fallen | - | extracted slices, byte bench, latest EN fall over its corners |
+| Word line held after CLK rise k+2 | 1.10 |  |  | ns | until EN has fallen | - | extracted slices, byte bench, latest EN fall over its corners |
+| Word line held after CLK rise k+2 at no extra charge | 13.0 |  |  | ns | until INIT has risen | - | schematic, timing bench, latest INIT rise over its corners |
+| Extra charge a bit of a 1-to-0 row change before INIT rises | 0.0 | 16.8 | 116.4 | fC | none | - | extracted slices, the model's charge for the bench's word-line change 5 to 6 ns after CLK rise k+2 |
 | RP rise after CLK rise k+1 | 31.7 | 40.9 | 78.9 | ns | none | - | schematic, timing bench, both channels |
-| EN fall after CLK rise k+2 | 0.43 | 0.65 | 1.11 | ns | none | - | extracted slices, byte bench, every read |
-| EN fall to INIT rise | 3.90 | 5.36 | 11.62 | ns | >= 3, the project's row | met on the schematic | schematic, timing bench, both channels |
-| INIT pulse, data channel | 24.0 | 31.6 | 56.0 | ns | 20 to 60 ns, design target | met on the schematic | schematic, timing bench |
-| INIT pulse, replica channel | 24.3 | 31.5 | 56.4 | ns | 20 to 60 ns, design target | met on the schematic | schematic, timing bench |
-| RP rise after INIT falls | 2.47 | 3.53 | 8.29 | ns | >= 2 ns, design target | met on the schematic | schematic, timing bench, both channels |
-| DOUT valid after CLK rise k+2 | 0.62 |  | 2.85 | ns | none | - | routed, the flow's fast and slow Liberty corners |
-| CAL_DONE valid after a CLK rise | 0.80 |  | 3.77 | ns | none | - | routed, the flow's fast and slow Liberty corners |
+| EN fall after CLK rise k+2 | 0.42 | 0.61 | 1.10 | ns | none | - | extracted slices, byte bench, every read |
+| EN fall to INIT rise | 3.92 | 5.41 | 11.53 | ns | >= 3, the project's row | met on the schematic | schematic, timing bench, both channels |
+| INIT pulse, data channel | 24.1 | 31.7 | 56.1 | ns | 20 to 60 ns, design target | met on the schematic | schematic, timing bench |
+| INIT pulse, replica channel | 24.2 | 31.7 | 56.3 | ns | 20 to 60 ns, design target | met on the schematic | schematic, timing bench |
+| RP rise after INIT falls | 2.40 | 3.58 | 8.44 | ns | >= 2 ns, design target | met on the schematic | schematic, timing bench, both channels |
+| Q held after the CLK fall that follows rise k+2 | 0.52 | 0.72 | 1.35 | ns | until EN rises again, timed by the flow | met | schematic, timing bench, EN rise after a strobed CLK fall, both channels; Q's hold slack 0.38 ns in the routed netlist at the fast corner |
+| DOUT valid after the CLK fall that follows rise k+2 | 0.59 |  | 2.89 | ns | none | - | routed, the flow's fast and slow Liberty corners |
+| CAL_DONE valid after a CLK rise | 0.81 |  | 3.80 | ns | none | - | routed, the flow's fast and slow Liberty corners |
 
-The word line's setup is the earliest RP rise of 27.6 ns, at ff, 1.98 V, 0 C, R and C typical in the crossings record. Its hold runs to EN's fall after the CLK rise that ends the read. Min and max are taken over the corners of this run, and the timing bench's figures over both channels. DOUT and CAL_DONE come from the controller's routed netlist, the latest at the slow Liberty corner and the earliest at the fast one, and not from the co-simulation bridges of the byte bench. 'met on the schematic' for a design target is this datasheet's reading of the timing bench against it, which the sign-off does not judge.
+The word line's setup is the earliest RP rise of 27.6 ns, at ff, 1.98 V, 0 C, R and C typical in the crossings record. Its hold runs to EN's fall after the CLK rise that ends the read. A word line that changes after that fall but before INIT rises lets an erased cell of the new row empty a '1' while RP is still high, which the RP driver refills from VDD, so a hold until INIT has risen costs no extra charge. vicra_ctrl takes Q into DOUT at the CLK fall after rise k+2, when the latch has closed, and the microcontroller reads DOUT at the next rise, half a period later. Q holds until EN rises again after that fall, when a read strobed in the next cycle opens the latch. Min and max are taken over the corners of this run, and the timing bench's figures over both channels. DOUT and CAL_DONE come from the controller's routed netlist, DOUT after the CLK fall and CAL_DONE after the rise, the latest at the slow Liberty corner and the earliest at the fast one, and not from the co-simulation bridges of the byte bench. 'met on the schematic' for a design target is this datasheet's reading of the timing bench against it, which the sign-off does not judge.
 
 RP's rise and EN's fall in the byte bench, over every read of its schedule:
 
 | Figure | Unit | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| RP rise after CLK rise k+1, earliest | ns | 41.5 | 78.0 | 32.4 | 68.3 | 32.1 |
-| RP rise after CLK rise k+1, latest | ns | 42.3 | 78.9 | 33.1 | 69.6 | 32.7 |
-| EN fall after CLK rise k+2, latest | ns | 0.65 | 1.11 | 0.43 | 0.97 | 0.49 |
+| RP rise after CLK rise k+1, earliest | ns | 42.1 | 77.8 | 32.9 | 69.3 | 32.5 |
+| RP rise after CLK rise k+1, latest | ns | 42.2 | 78.5 | 33.0 | 69.5 | 32.6 |
+| EN fall after CLK rise k+2, latest | ns | 0.61 | 1.10 | 0.43 | 0.97 | 0.45 |
 
 ![Bit lines, EN and Q of the first A5 read](datasheet_read.png)
 
-*First A5 read at 1 MHz at tt (byte bench, extracted slices). Bit 0 reads '1' and bit 1 reads '0'. RP rises 42.0 ns after the CLK rise, and EN falls 0.65 ns after the rise that ends the read. At that decision BL0 is at 0.82 VDD and BL1 at -0.01 VDD.*
+*First A5 read at 1 MHz at tt (byte bench, extracted slices). Bit 0 reads '1' and bit 1 reads '0'. RP rises 42.2 ns after the CLK rise, and EN falls 0.60 ns after the rise that ends the read. At that decision BL0 is at 0.83 VDD and BL1 at -0.01 VDD.*
 
 ## Electrical characteristics
 
@@ -151,20 +154,20 @@ Figures by corner from `signoff run signoff/vicra.toml` and, for the drawn slice
 | Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Read errors, A5 5A FF 00 at 1 MHz / 125 kHz | <= 0 | bits | extracted slices | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Sensing time, worst '0' of the byte | <= 200 | ns | extracted slices | 1.59 | 0 | 0.997 | 2.41 | 0 |
+| Sensing time, worst '0' of the byte | <= 200 | ns | extracted slices | 1.61 | 0 | 1 | 2.43 | 0 |
 | Sensing time, drawn slice alone | <= 200 | ns | extracted | 1.27 | 0 | 0.793 | 1.91 | 0 |
-| Lowest '1' at the decision | none | VDD | extracted slices | 0.798 | 0.836 | 0.776 | 0.793 | 0.822 |
-| Highest '0' after RP rises | none | VDD | extracted slices | 0.42 | 0.34 | 0.41 | 0.46 | 0.34 |
-| Lowest bit line over the byte run | none | mV | extracted slices | -52 | -49 | -48 | -38 | -61 |
-| '1' margin above the trip, worst of 30 mismatch samples, trapezoidal at trtol 7 | >= 200 | mV | extracted slices | not run | 296 | not run | not run | not run |
+| Lowest '1' at the decision | none | VDD | extracted slices | 0.806 | 0.840 | 0.775 | 0.799 | 0.823 |
+| Highest '0' after RP rises | none | VDD | extracted slices | 0.42 | 0.35 | 0.41 | 0.46 | 0.35 |
+| Lowest bit line over the byte run | none | mV | extracted slices | -43 | -44 | -49 | -32 | -51 |
+| '1' margin above the trip, worst of 30 mismatch samples, gear at trtol 1 | >= 200 | mV | extracted slices | not run | 473 | not run | not run | not run |
 | Calibration cycles after reset release | <= 160 | cycles | extracted slices | 13 | 13 | 13 | 13 | 13 |
-| Model current against the transistors, worst of four | <= 10 | % | model | 2.7 | 18 | 4.3 | 5.4 | 3.5 |
+| Model current against the transistors, worst of four | <= 10 | % | model | 3.3 | 3.8 | 4.7 | 5.1 | 4.2 |
 
 A '0' that its erased cell discharges while RP is still rising never reaches the sensing level of 0.35 VDD, and is counted as sensed at once (0 ns). The lowest '1' is the level of a '1' line when EN falls. The '1' margin is taken from each slice's own sensing inverter, read after the '1' has been taken while a probe ramps the bit line up through the trip, so it errs low.
 
 ![Margin of the mismatch samples](datasheet_margin.png)
 
-*'1' margin above the trip of each of the 30 mismatch samples at ss_cold (margin bench, extracted slices, trapezoidal at trtol 7), against the specification's limit of 200 mV. The worst is 296 mV.*
+*'1' margin above the trip of each of the 30 mismatch samples at ss_cold (margin bench, extracted slices, gear at trtol 1), against the specification's limit of 200 mV. The worst is 473 mV.*
 
 ### Read current and charge
 
@@ -172,12 +175,12 @@ The specification limits the current per bit to 2 uA reading '0' at 1.8 V and 1 
 
 | Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Current per bit, 00 at 1.8 V and 1 MHz | <= 2 | uA | extracted slices | 0.283 | not run | not run | not run | not run |
-| The same, charge budget | <= 0.28 | uA | extracted slices | 0.283 | not run | not run | not run | not run |
-| Current per bit, 00 at 1.5 V and 640 kHz (stretch) | <= 1 | uA | extracted slices | 0.152 | not run | not run | not run | not run |
-| The same, charge budget | <= 0.15 | uA | extracted slices | 0.152 | not run | not run | not run | not run |
-| Timing block charge a bit, one read cycle | none | fC | schematic | 81.8 | 65.4 | 97.8 | 68.8 | 94 |
-| C_P, shared lines and timing block per bit | none | fF | extracted slices | 70.9 | 67.5 | 78.1 | 69.8 | 71.4 |
+| Current per bit, 00 at 1.8 V and 1 MHz | <= 2 | uA | extracted slices | 0.275 | not run | not run | not run | not run |
+| The same, charge budget | <= 0.28 | uA | extracted slices | 0.275 | not run | not run | not run | not run |
+| Current per bit, 00 at 1.5 V and 640 kHz (stretch) | <= 1 | uA | extracted slices | 0.144 | not run | not run | not run | not run |
+| The same, charge budget | <= 0.15 | uA | extracted slices | 0.144 | not run | not run | not run | not run |
+| Timing block charge a bit, one read cycle | none | fC | schematic | 85.9 | 67.9 | 103 | 73.5 | 97.5 |
+| C_P, shared lines and timing block per bit | none | fF | extracted slices | 70.6 | 67.6 | 77.9 | 69.5 | 71.5 |
 | C_R of a data slice, the MIM alone | none | fF | schematic | 75.64 | 86.97 | 65.26 | 65.26 | 86.97 |
 | BL to RP coupling of the drawn slice | none | fF | extracted slices | 79.54 | 91.05 | 69.17 | 69.14 | 91.05 |
 | C_S of a data line | none | fF | extracted slices | 28.4 | 28 | 28.1 | 29.1 | 27.3 |
@@ -188,14 +191,14 @@ The model bench reads 00 and FF at 1 MHz and at the slow period on the transisto
 
 | Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Current per bit, 00 at 1 MHz, transistors | none | uA | extracted slices | 0.283 | 0.247 | 0.309 | 0.221 | 0.334 |
-| Current per bit, 00 at 1 MHz, model | none | uA | model | 0.282 | 0.248 | 0.304 | 0.220 | 0.332 |
-| Current per bit, FF at 1 MHz, transistors | none | uA | extracted slices | 0.274 | 0.270 | 0.298 | 0.246 | 0.282 |
-| Current per bit, FF at 1 MHz, model | none | uA | model | 0.267 | 0.222 | 0.301 | 0.233 | 0.283 |
-| Current per bit, 00 at the slow period (8 us), transistors | none | uA | extracted slices | 0.044 | 0.040 | 0.048 | 0.038 | 0.050 |
-| Current per bit, 00 at the slow period (8 us), model | none | uA | model | 0.044 | 0.040 | 0.047 | 0.037 | 0.050 |
-| Current per bit, FF at the slow period (8 us), transistors | none | uA | extracted slices | 0.047 | 0.040 | 0.053 | 0.043 | 0.049 |
-| Current per bit, FF at the slow period (8 us), model | none | uA | model | 0.045 | 0.039 | 0.051 | 0.042 | 0.047 |
+| Current per bit, 00 at 1 MHz, transistors | none | uA | extracted slices | 0.275 | 0.240 | 0.300 | 0.213 | 0.326 |
+| Current per bit, 00 at 1 MHz, model | none | uA | model | 0.274 | 0.240 | 0.297 | 0.212 | 0.325 |
+| Current per bit, FF at 1 MHz, transistors | none | uA | extracted slices | 0.264 | 0.263 | 0.291 | 0.237 | 0.274 |
+| Current per bit, FF at 1 MHz, model | none | uA | model | 0.263 | 0.259 | 0.294 | 0.231 | 0.276 |
+| Current per bit, 00 at the slow period (8 us), transistors | none | uA | extracted slices | 0.037 | 0.032 | 0.040 | 0.030 | 0.043 |
+| Current per bit, 00 at the slow period (8 us), model | none | uA | model | 0.036 | 0.032 | 0.040 | 0.030 | 0.043 |
+| Current per bit, FF at the slow period (8 us), transistors | none | uA | extracted slices | 0.039 | 0.032 | 0.046 | 0.036 | 0.041 |
+| Current per bit, FF at the slow period (8 us), model | none | uA | model | 0.038 | 0.031 | 0.043 | 0.034 | 0.040 |
 | I_ref + VDD C_R / T at 1 MHz | none | uA | equation | 0.163 | 0.156 | 0.158 | 0.124 | 0.200 |
 | I_ref + VDD C_R / T at the slow period (8 us) | none | uA | equation | 0.038 | 0.037 | 0.037 | 0.033 | 0.042 |
 
@@ -211,18 +214,18 @@ The model bench reads 00 and FF at 1 MHz and at the slow period on the transisto
 | Calibrated code | none | code | extracted slices | 1 | 1 | 1 | 1 | 1 |
 | I_ref at the calibrated code | none | nA | schematic | 19.9 | 19.8 | 20 | 20.2 | 19.9 |
 | DAC LSB | none | nA | schematic | 19.9 | 19.8 | 20 | 20.2 | 19.9 |
-| Hold-test resolution | none | nA | extracted slices | 11.7 | 11.7 | 10.8 | 6.25 | 17.9 |
+| Hold-test resolution | none | nA | extracted slices | 12.1 | 12 | 10.9 | 6.26 | 18.3 |
 | Programmed leakage of a data column at BL = VDD | none | pA | schematic | 32.1 | 25.9 | 134 | 27.9 | 36.8 |
 | Leakage of the replica column, 24 cells selected | none | pA | schematic | 112 | 84.2 | 254 | 94.8 | 128 |
 | Replica leakage over a data column's | none | ratio | schematic | 3.47 | 3.25 | 1.89 | 3.4 | 3.48 |
 | I_ref over the leakage | >= 1.5 | ratio | schematic | 619 | 764 | 149 | 723 | 540 |
 | I_ref over max(6 x leakage, 3 LSB) | <= 1 | ratio | schematic | 0.33 | 0.33 | 0.33 | 0.33 | 0.33 |
 | BL to RP coupling of the replica slice | none | fF | schematic | 128.7 | 146.4 | 112.3 | 112.4 | 146.4 |
-| C_SR, from V_start on BLR | none | fF | extracted slices | 65 | 60.8 | 64 | 62.6 | 62.3 |
-| V_start on the replica line | none | VDD | extracted slices | 0.66 | 0.71 | 0.64 | 0.64 | 0.70 |
-| V_start on BLR above the replica slice's trip | none | mV | extracted slices | 481 | 449 | 488 | 285 | 681 |
+| C_SR, from V_start on BLR | none | fF | extracted slices | 60.3 | 56.5 | 63 | 62.5 | 57.4 |
+| V_start on the replica line | none | VDD | extracted slices | 0.68 | 0.72 | 0.64 | 0.64 | 0.72 |
+| V_start on BLR above the replica slice's trip | none | mV | extracted slices | 511 | 472 | 496 | 285 | 714 |
 
-The known-answer case (tests/run_cases.py) raises the replica column's leakage to 100.0 nA and a data column's to 66.7 nA. With a hold-test resolution of 11.7 nA and an LSB of 19.9 nA the predicted code is 6, and the calibration ended at code 5. The leaking data '1' read as 1 at 125 kHz, and as 0 with its TRIM forced to 0. The case printed 'pass'. It was run by `make datasheet` from the tree the datasheet was made in, not by the sign-off.
+The known-answer case (tests/run_cases.py) raises the replica column's leakage to 100.0 nA and a data column's to 66.7 nA. With a hold-test resolution of 12.1 nA and an LSB of 19.9 nA the predicted code is 6, and the calibration ended at code 5. The leaking data '1' read as 1 at 125 kHz, and as 0 with its TRIM forced to 0. The case printed 'pass'. It was run by `make datasheet` from the tree the datasheet was made in, not by the sign-off.
 
 ## Logic and flow
 
@@ -233,8 +236,8 @@ The logic bench runs the controller's RTL around the real-number model in Icarus
 | Logic bench failures | <= 0 | checks | model | 0 |
 | Unknown outputs after reset | <= 0 | outputs | model | 0 |
 | Flow violations | <= 0 | violations | routed | 0 |
-| Worst setup slack | >= 0 | ns | routed | 398.099 |
-| Worst hold slack | >= 0 | ns | routed | 0.171 |
+| Worst setup slack | >= 0 | ns | routed | 196.859 |
+| Worst hold slack | >= 0 | ns | routed | 0.163 |
 
 Logic bench scenarios:
 
@@ -313,13 +316,5 @@ The byte, current and margin benches take vicra_timing, vicra_bias, vicra_replic
 
 ## Sign-off status
 
-`signoff run signoff/vicra.toml` ended with SIGNOFF OPEN.
+`signoff run signoff/vicra.toml` ended with SIGNOFF PASS.
 `signoff run signoff/vicra_sa.toml` ended with SIGNOFF PASS.
-
-Open items of the run:
-
-| Item | Reason |
-| --- | --- |
-| vicra:spec:model_current | missed at ss_cold since the data slice's C_R went to 75.6 fF: the model reads FF at 1 MHz 18.1% low (0.2215 against 0.2703 uA a bit, CI run of commit 7e197e4), while 00 at both rates and FF at 125 kHz are within 3.2% there and every read at the other four corners within 5.4%; at ss_cold the transistors draw more for FF than for 00 at 1 MHz, a charge that the model's '1' does not carry yet and whose cause is not found |
-| vicra:spec:read_current_budget | the charge budget of a read is missed by 1%: 0.2828 uA a bit against 0.28 uA (signoff sim current at tt on the tree of the charge cut, extracted slices); the first cut of release 2 gave 0.2912 uA, the second (starved delay stages, smaller registers and clock buffer in the timing block) 0.2828 uA; IREF's 80 nA (10 nA a bit) and the three data lines (about 45 fC a bit) are the largest parts left |
-| vicra:spec:low_power_budget | missed by 1.3%: 0.1519 uA a bit at 1.5 V and 640 kHz against 0.15 uA, in the same two attempts (0.1564 uA, then 0.1519 uA) |
