@@ -87,10 +87,11 @@ crossing runs (doc/crossings.rst). A word line that changes after EN's fall but
 before INIT rises lets an erased cell of the new row empty a '1' while RP is still
 high, and the RP driver refills C_R from VDD. This costs up to 116 fC a bit at
 ss_cold, where INIT rises 13.0 ns after the CLK rise, and none at ff_hot and
-sf_cold, where INIT rises first. A word line held until INIT has risen costs
-nothing extra. The datasheet gives the timing table of the run it is written from,
-with DOUT's delay taken from the controller's routed netlist. RD is ignored until
-CAL_DONE.
+sf_cold, where INIT rises first (the model bench's row-change charge and the
+timing bench's latest INIT rise, extracted slices and schematic timing block, CI
+run of commit 358ccff). A word line held until INIT has risen costs nothing extra.
+The datasheet gives the timing table of the run it is written from, with DOUT's
+delay taken from the controller's routed netlist. RD is ignored until CAL_DONE.
 
 Power comes up in this order: VDD, then IREF and V_CG, then RST_N at least 60 us
 after IREF. PBIAS drives the gates of 135 DAC units and the reference unit from 20
@@ -100,12 +101,13 @@ on the schematic, commit ca687ff). Calibration measures the keeper current that
 PBIAS sets, so it must not start earlier. CLK must run during this wait, because
 the timing block's registers come up in no fixed state, and a register that flips
 at the first CLK rise moves PBIAS by about 1.3 mV at tt (2% of a unit's current),
-which takes tens of microseconds to recover. The sign-off benches do not simulate
-this wait. They start from the DC operating point with VDD, V_CG and IREF at their
-final values and the timing block's registers as a CLK rise in reset leaves them,
-which is the state the power-up order gives when RST_N is released. At tt a DAC
-unit then carries 20.005 nA at the release, its settled value (a probe unit in the
-current bench's deck, commit 5054703).
+which takes tens of microseconds to recover (a probe unit in a copy of the current
+bench's deck before the nodesets of commit 5054703, extracted slices and schematic
+bias). The sign-off benches do not simulate this wait. They start from the DC
+operating point with VDD, V_CG and IREF at their final values and the timing
+block's registers as a CLK rise in reset leaves them, which is the state the
+power-up order gives when RST_N is released. At tt a DAC unit then carries 20.005
+nA at the release, its settled value (the same probe on commit 5054703).
 
 ## Layout
 
