@@ -212,17 +212,6 @@ def run_model(folder, figures, i_leak, read):
     return {"bit": int(values["dout"][0]), "crossing": fall * 1e-9 if fall >= 0 else None}
 
 
-def listed_misses():
-    path = ROOT / "signoff" / "pending"
-    keys = set()
-    if path.exists():
-        for line in path.read_text().splitlines():
-            fields = line.split()
-            if fields and fields[0].startswith("contract:"):
-                keys.add(fields[0][len("contract:"):])
-    return keys
-
-
 def crossing_text(seconds):
     return "never" if seconds is None else f"{(END_RISE - seconds) * 1e9:.1f} ns"
 
@@ -256,7 +245,7 @@ def main():
     print(f"RP rises {t_rp * 1e9:.1f} ns after the CLK rise, EN {probe['t_en_rise'] * 1e9:.2f} ns after "
           f"the strobed fall and falls {probe['t_en_fall'] * 1e9:.2f} ns after the rise that ends the read "
           f"(ngspice {probe['seconds']:.1f} s)")
-    listed = listed_misses()
+    listed = run_cases.listed_misses("contract:")
     passed = failed = 0
     broken = False
     for name, _, expected in CASES:

@@ -321,14 +321,14 @@ def no_pass(folder):
 CASES = {"known_answer": known_answer, "no_pass": no_pass}
 
 
-def listed_misses():
+def listed_misses(prefix="cases:"):
     path = ROOT / "signoff" / "pending"
     keys = set()
     if path.exists():
         for line in path.read_text().splitlines():
             fields = line.split()
-            if fields and fields[0].startswith("cases:"):
-                keys.add(fields[0][len("cases:"):])
+            if fields and fields[0].startswith(prefix):
+                keys.add(fields[0][len(prefix):])
     return keys
 
 
