@@ -20,10 +20,16 @@ LSB_CODE = 1
 LIM_SHARE = 0.7
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
 
+# the controller's mode pins: 1 MHz, awake, no recalibration
+MODES_AT_REST = """rrate0 0 RATE0 1k
+rrate1 0 RATE1 1k
+rpd 0 PD 1k
+rcal 0 CAL 1k"""
 
-REPLICA_CHANNEL = """xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
-+ INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 VDD 0 vicra_timing
-xbias IREF VDD vicra_bias
+
+REPLICA_CHANNEL = """xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI PDM TRIM0 TRIM1 TRIM2 TRIM3
++ INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 PDB VDD 0 vicra_timing
+xbias IREF PDB VDD vicra_bias
 xsar BLR RPR INITR ENR IREF TB0 TB1 TB2 TB3 QR VDD 0 vicra_sa_replica
 xreplica BLR WLE WLP VCG VCGP 0 vicra_replica
 
@@ -89,6 +95,7 @@ iref IREF 0 20n
 {clock_source(stop)}
 vrstn rstns 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 1e-9} {{vdd}})
 rrstn rstns RST_N 1k
+{MODES_AT_REST}
 vrd RD 0 0
 vq Q0 0 0
 rq1 Q0 Q1 1
@@ -161,7 +168,7 @@ vsupply VDD 0 {{vdd}}
 vcg VCG 0 1.2
 vcgp VCGP 0 0
 iref IREF 0 20n
-xbias IREF VDD vicra_bias
+xbias IREF VDD VDD vicra_bias
 
 * dac at the lsb and at the calibrated code, lim near v_start
 xdaclsb LIMLSB IREF {switches(LSB_CODE)} VDD vicra_dac

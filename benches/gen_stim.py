@@ -98,6 +98,8 @@ def controls(clock, request):
     out.append("vrstn rstns 0")
     out.append(pwl(square([(edge_at(s.RESET_RELEASE), 1)])))
     out.append("rrstn rstns RST_N 1k")
+    out.append("* modes: 1 MHz, awake, no recalibration")
+    out += [f"r{name.lower()} 0 {name} 1k" for name in ("RATE0", "RATE1", "PD", "CAL")]
     out.append("vrd rds 0")
     out.append(pwl(square(request)))
     out.append("rrd rds RD 1k")

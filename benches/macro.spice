@@ -18,7 +18,7 @@ iref IREF 0 20n
 + v(xbyte.xtiming.xrhr.slave)=0 v(xbyte.xtiming.xrsr.slave)=0 v(xbyte.xtiming.xrwe.slave)=0
 + v(xbyte.xtiming.xrwp.slave)=0 v(xbyte.xtiming.act_data_late)=0 v(xbyte.xtiming.act_replica_late)=0
 
-xbyte CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3 IREF
+xbyte CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI PDM TRIM0 TRIM1 TRIM2 TRIM3 IREF
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BLR WLE WLP VCG VCGP
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QR VDD 0 vicra_byte
 xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7

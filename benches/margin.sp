@@ -8,6 +8,11 @@ vclk clks 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
 rclk clks CLK 100
 vrstn rstns 0 pwl(0 0 2.5u 0 2.501u {vdd})
 rrstn rstns RST_N 1k
+* modes: 1 MHz, awake, no recalibration
+rrate0 0 RATE0 1k
+rrate1 0 RATE1 1k
+rpd 0 PD 1k
+rcal 0 CAL 1k
 vrd rds 0 pwl(0 0 15.005u 0 15.006u {vdd} 17.005u {vdd} 17.006u 0)
 rrd rds RD 1k
 vwl2 wls2 0 pwl(0 0 18.006u 0 18.007u {vdd} 19.005u {vdd} 19.006u 0)

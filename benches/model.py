@@ -135,7 +135,7 @@ def stimulus(plan):
         clock += step(rise, True) + step(fall, False)
     out = ["vclk clks 0", pwl(clock), "rclk clks CLK 100"]
     out += ["vrstn rstns 0", pwl([(Moment(0.0), 0)] + step(Moment(schedule.RESET_RELEASE), True)),
-            "rrstn rstns RST_N 1k"]
+            "rrstn rstns RST_N 1k", cal.MODES_AT_REST]
     out += ["vrd rds 0",
             pwl([(Moment(0.0), 0)] + step(plan.request[0], True) + step(plan.request[1], False)),
             "rrd rds RD 1k"]
@@ -247,7 +247,7 @@ def static_controls(reading, code):
     level = "HIGHS" if reading else "LOWS"
     lines = ["vhigh HIGHS 0 {vdd}", "vlow LOWS 0 0",
              f"ractd {level} ACTD 2k", f"rstbd {level} STBD 2k"]
-    lines += [f"r{name} LOWS {name.upper()} 2k" for name in ("actr", "holdr", "stbr", "wlei", "wlpi")]
+    lines += [f"r{name} LOWS {name.upper()} 2k" for name in ("actr", "holdr", "stbr", "wlei", "wlpi", "pdm")]
     lines += [f"rtrim{i} {'HIGHS' if (code >> i) & 1 else 'LOWS'} TRIM{i} 2k" for i in range(4)]
     return "\n".join(lines)
 
@@ -292,9 +292,9 @@ vclk clks 0 pulse(0 {{vdd}} 0.2u 1n 1n 499n 1u)
 rclk clks CLK 100
 {static_controls(True, code)}
 
-xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
-+ INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 VDDT 0 vicra_timing
-xbias IREF VDDO vicra_bias
+xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI PDM TRIM0 TRIM1 TRIM2 TRIM3
++ INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 PDB VDDT 0 vicra_timing
+xbias IREF PDB VDDO vicra_bias
 {held}
 {ones}
 xsar BLRH RPR INITR ENR IREF TB0 TB1 TB2 TB3 QR VDDO 0 vicra_sa_replica
@@ -368,7 +368,7 @@ vsupply VDD 0 {{vdd}}
 vcg VCG 0 1.2
 vcgp VCGP 0 0
 iref IREF 0 20n
-xbias IREF VDD vicra_bias
+xbias IREF VDD VDD vicra_bias
 vwlsel WLSEL 0 {{vdd}}
 vwloff WLOFF 0 0
 
@@ -533,7 +533,7 @@ vcg VCG 0 1.2
 vcgp VCGP 0 0
 iref IREF 0 20n
 
-xbyte CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3 IREF
+xbyte CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI PDM TRIM0 TRIM1 TRIM2 TRIM3 IREF
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BLR WLE WLP VCG VCGP
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QR VDD 0 vicra_byte
 xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 {rows} VCG VCGP 0 vicra_array

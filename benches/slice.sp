@@ -11,7 +11,7 @@ vcg CG 0 1.2
 vcgp CGP 0 0
 
 * reference mirror, as in the byte, with the wire of nine slices
-xbias PBIAS VDDB vicra_bias
+xbias PBIAS VDDB VDDB vicra_bias
 iref PBIAS 0 20n
 cpbias PBIAS 0 30f
 

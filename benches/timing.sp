@@ -37,9 +37,10 @@ rtrim0 trimhigh TRIM0 2k
 rtrim1 0 TRIM1 2k
 rtrim2 0 TRIM2 2k
 rtrim3 0 TRIM3 2k
+rpdm 0 PDM 2k
 
-xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
-+ INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 VDDT 0 vicra_timing
+xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI PDM TRIM0 TRIM1 TRIM2 TRIM3
++ INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 PDB VDDT 0 vicra_timing
 
 * eight data slices and the replica slice
 xload0 INITD RPD END TB0 TB1 TB2 TB3 VDDL 0 timing_slice_load

@@ -1,13 +1,13 @@
 .include vicra_sa_replica.spice
 
-.subckt vicra_byte CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3 IREF
+.subckt vicra_byte CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI PDM TRIM0 TRIM1 TRIM2 TRIM3 IREF
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BLR WLE WLP VCG VCGP
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QR VDD VSS
 
-xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
-+ INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 VDD VSS vicra_timing
+xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI PDM TRIM0 TRIM1 TRIM2 TRIM3
++ INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 PDB VDD VSS vicra_timing
 
-xbias IREF VDD vicra_bias
+xbias IREF PDB VDD vicra_bias
 
 * data slices
 xsa0 BL0 RPD INITD END IREF TB0 TB1 TB2 TB3 Q0 VDD VSS vicra_sa

@@ -59,8 +59,8 @@ XI held q VDD VSS vicra_timing_inv
 XK q held VDD VSS vicra_timing_inv l_n=4 l_p=4 w_p=0.42 $ weak keeper
 .ends vicra_timing_latch
 
-.subckt vicra_timing CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
-+ INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 VDD VSS
+.subckt vicra_timing CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI PDM TRIM0 TRIM1 TRIM2 TRIM3
++ INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 PDB VDD VSS
 
 * clock buffer
 XCLK0 CLK clock_b VDD VSS vicra_timing_inv $ seven registers of minimum pass devices
@@ -81,6 +81,11 @@ XINT0 TRIM0 TB0 VDD VSS vicra_timing_inv
 XINT1 TRIM1 TB1 VDD VSS vicra_timing_inv
 XINT2 TRIM2 TB2 VDD VSS vicra_timing_inv
 XINT3 TRIM3 TB3 VDD VSS vicra_timing_inv
+
+* power-down gate of the pbias pull-up
+* The controller holds every channel's controls low in power-down and the clock
+* registers them before it stops, so the channels need no gate of their own.
+XINPD PDM PDB VDD VSS vicra_timing_inv
 
 * registers
 XRAD act_data_in act_data_b clock clock_b VDD VSS vicra_timing_dff

@@ -18,6 +18,9 @@ module model_tb;
         .rd      (rd),
         .q       (q),
         .qr      (qr),
+        .rate    (2'd0),
+        .pd      (1'b0),
+        .cal     (1'b0),
         .act_d   (act_d),
         .stb_d   (stb_d),
         .act_r   (act_r),
@@ -28,7 +31,8 @@ module model_tb;
         .trim    (trim),
         .cal_done(cal_done),
         .cal_fail(cal_fail),
-        .dout    (dout)
+        .dout    (dout),
+        .pdm     ()
     );
 
     vicra_macro macro (

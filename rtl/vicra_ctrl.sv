@@ -4,6 +4,9 @@ module vicra_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       rd,
+    input  logic [1:0] rate,
+    input  logic       pd,
+    input  logic       cal,
     input  logic [7:0] q,
     input  logic       qr,
     output logic       act_d,
@@ -13,19 +16,37 @@ module vicra_ctrl (
     output logic       stb_r,
     output logic       wle,
     output logic       wlp,
+    output logic       pdm,
     output logic [3:0] trim,
     output logic       cal_done,
     output logic       cal_fail,
     output logic [7:0] dout
 );
 
+    typedef enum logic [1:0] {
+        STOPPED,
+        FIRST,
+        HOLD,
+        ZERO
+    } phase_t;
+
     logic [1:0] sync;
     logic       reset_n;
-    logic [3:0] step;
-    logic [3:0] next_step;
+    phase_t     phase;
+    phase_t     next_phase;
+    logic [5:0] count;
+    logic [5:0] next_count;
+    logic [5:0] window;
     logic       hold_ok;
     logic       judge;
     logic       pass;
+    logic       cal_last;
+    logic       cal_pending;
+    logic       cal_request;
+    logic       quiet;
+    logic       sleep;
+    logic       wake;
+    logic       restart;
     logic       valid;
     logic       capture;
 
@@ -38,17 +59,61 @@ module vicra_ctrl (
 
     assign reset_n = sync[1];
 
-    // calibration
-    // The macro registers the replica controls once more, so qr answers a strobe
-    // two rises after it was emitted. The '1' result arrives while step 9 is out
-    // and the '0' result one rise after step 1 of the next code, which the
-    // replica still runs after a pass.
-    assign next_step = (step == 4'd0 || step == 4'd9) ? 4'd1 : step + 4'd1;
-    assign pass      = hold_ok && !qr;
+    // hold window
+    // One 8 us window at every rate: cycles from the replica's first read to its strobe.
+    always_comb
+        case (rate)
+            2'd1:    window = 6'd32;
+            2'd2:    window = 6'd1;
+            default: window = 6'd8;
+        endcase
+
+    // modes
+    // A mode takes effect at the first rise at which no data read is registered
+    // into the macro, which is the rise that ends any read in flight. Its latch
+    // closes at that rise, so neither the PBIAS pull-up nor a new TRIM reaches it.
+    assign quiet       = !act_d;
+    assign cal_request = cal_pending || (cal && !cal_last);
+    assign sleep       = pd && quiet;
+    assign wake        = !pd && pdm;
+    assign restart     = !pd && quiet && (cal_request || (wake && !cal_done));
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            step     <= 4'd0;
+            pdm         <= 1'b0;
+            cal_last    <= 1'b0;
+            cal_pending <= 1'b0;
+        end else begin
+            cal_last    <= cal;
+            cal_pending <= cal_request && !restart;
+            if (sleep)
+                pdm <= 1'b1;
+            else if (!pd)
+                pdm <= 1'b0;
+        end
+
+    // calibration sequence
+    // The macro registers the replica controls once more, so qr answers a strobe
+    // two rises after it was emitted. The '1' result arrives while ZERO is out
+    // and the '0' result one rise after FIRST of the next code, which the
+    // replica still runs after a pass.
+    always_comb begin
+        next_count = 6'd1;
+        next_phase = FIRST;
+        if ((phase == FIRST && window == 6'd1) || (phase == HOLD && count >= window))
+            next_phase = ZERO;
+        else if (phase == FIRST || phase == HOLD)
+            next_phase = HOLD;
+        if (next_phase == HOLD)
+            next_count = (phase == HOLD) ? count + 6'd1 : 6'd2;
+    end
+
+    assign pass = hold_ok && !qr;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            phase    <= STOPPED;
+            count    <= 6'd1;
             hold_ok  <= 1'b0;
             judge    <= 1'b0;
             trim     <= 4'd0;
@@ -59,9 +124,33 @@ module vicra_ctrl (
             stb_r    <= 1'b0;
             wle      <= 1'b0;
             wlp      <= 1'b0;
+        end else if (pd) begin
+            // PD stops a calibration, which starts again from code 0 when PD falls
+            if (sleep) begin
+                phase  <= STOPPED;
+                judge  <= 1'b0;
+                act_r  <= 1'b0;
+                hold_r <= 1'b0;
+                stb_r  <= 1'b0;
+                wle    <= 1'b0;
+                wlp    <= 1'b0;
+            end
+        end else if (restart) begin
+            phase    <= FIRST;
+            count    <= 6'd1;
+            hold_ok  <= 1'b0;
+            judge    <= 1'b0;
+            trim     <= 4'd0;
+            cal_done <= 1'b0;
+            cal_fail <= 1'b0;
+            act_r    <= 1'b1;
+            hold_r   <= 1'b0;
+            stb_r    <= (window == 6'd1);
+            wle      <= 1'b0;
+            wlp      <= 1'b1;
         end else if (!cal_done) begin
-            judge <= (step == 4'd9);
-            if (step == 4'd9)
+            judge <= (phase == ZERO);
+            if (phase == ZERO)
                 hold_ok <= qr;
 
             if (judge)
@@ -70,41 +159,21 @@ module vicra_ctrl (
             if (judge && (pass || trim == 4'd15)) begin
                 cal_done <= 1'b1;
                 cal_fail <= !pass;
-                step     <= 4'd0;
+                phase    <= STOPPED;
                 act_r    <= 1'b0;
                 hold_r   <= 1'b0;
                 stb_r    <= 1'b0;
                 wle      <= 1'b0;
                 wlp      <= 1'b0;
             end else begin
-                step  <= next_step;
-                act_r <= 1'b1;
-                case (next_step)
-                    4'd1: begin
-                        hold_r <= 1'b0;
-                        stb_r  <= 1'b0;
-                        wle    <= 1'b0;
-                        wlp    <= 1'b1;
-                    end
-                    4'd8: begin
-                        hold_r <= 1'b1;
-                        stb_r  <= 1'b1;
-                        wle    <= 1'b0;
-                        wlp    <= 1'b1;
-                    end
-                    4'd9: begin
-                        hold_r <= 1'b0;
-                        stb_r  <= 1'b1;
-                        wle    <= 1'b1;
-                        wlp    <= 1'b0;
-                    end
-                    default: begin
-                        hold_r <= 1'b1;
-                        stb_r  <= 1'b0;
-                        wle    <= 1'b0;
-                        wlp    <= 1'b1;
-                    end
-                endcase
+                phase  <= next_phase;
+                count  <= next_count;
+                act_r  <= 1'b1;
+                hold_r <= (next_phase == HOLD);
+                stb_r  <= (next_phase == ZERO) || (next_phase == HOLD && next_count >= window)
+                          || (next_phase == FIRST && window == 6'd1);
+                wle    <= (next_phase == ZERO);
+                wlp    <= (next_phase != ZERO);
             end
         end
 
@@ -119,8 +188,8 @@ module vicra_ctrl (
             valid   <= 1'b0;
             capture <= 1'b0;
         end else begin
-            act_d   <= rd && cal_done;
-            stb_d   <= rd && cal_done;
+            act_d   <= rd && cal_done && !pd && !cal_request;
+            stb_d   <= rd && cal_done && !pd && !cal_request;
             valid   <= act_d;
             capture <= valid;
         end

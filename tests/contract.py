@@ -45,7 +45,7 @@ STOP = DOUT_SAMPLE + 50e-9
 MODEL_SOURCES = ["rtl/vicra_ctrl.sv", "model/vicra_macro.sv", "tests/cases/contract_tb.sv"]
 DECK = ROOT / "tests" / "cases" / "contract_read.sp"
 # the controller's outputs that the deck holds itself
-HELD_CONTROLS = ("rtrim", "rwlp", "rwle", "rstbr", "rholdr", "ractr")
+HELD_CONTROLS = ("rtrim", "rwlp", "rwle", "rstbr", "rholdr", "ractr", "rpdm")
 
 # (case, crossing after the CLK fall as a share of the low half, expected bit);
 # the '1' case takes half the first '0' case's sink, so its line would cross
@@ -121,6 +121,7 @@ def stimulus(folder):
             if signal == name:
                 points += [(f"{when * 1e9:.3f}n", 1 - level), (f"{(when + EDGE) * 1e9:.3f}n", level)]
         lines += [source, gen_stim.pwl(points), resistor]
+    lines.append(cal.MODES_AT_REST)
     lines.append(f".param tstop={STOP * 1e9:.3f}n")
     (Path(folder) / "stimulus.spice").write_text("\n".join(lines) + "\n")
 

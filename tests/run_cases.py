@@ -146,6 +146,7 @@ vclk clks 0 pwl({' '.join(clock)})
 rclk clks CLK 100
 vrstn rstns 0 pwl(0 0 2.5u 0 2.501u {{vdd}})
 rrstn rstns RST_N 1k
+{cal.MODES_AT_REST}
 vrd rds 0 pwl(0 0 {rises[FAST_RISES - 1] + 5e-9} 0 {rises[FAST_RISES - 1] + 6e-9} {{vdd}} {request + 5e-9} {{vdd}} {request + 6e-9} 0)
 rrd rds RD 1k
 vwl wls 0 pwl(0 0 {read + 6e-9} 0 {read + 7e-9} {{vdd}} {result + 5e-9} {{vdd}} {result + 6e-9} 0)
@@ -256,6 +257,7 @@ vclk clks 0 pulse(0 {{vdd}} 1u 1n 1n 499n 1u)
 rclk clks CLK 100
 vrstn rstns 0 pwl(0 0 2.5u 0 2.501u {{vdd}})
 rrstn rstns RST_N 1k
+{cal.MODES_AT_REST}
 vrd rds 0 pwl(0 0 {request - 0.995e-6} 0 {request - 0.994e-6} {{vdd}} {request + 5e-9} {{vdd}} {request + 6e-9} 0)
 rrd rds RD 1k
 vwl wls 0 pwl(0 0 {request + 1.006e-6} 0 {request + 1.007e-6} {{vdd}} {request + 2.005e-6} {{vdd}} {request + 2.006e-6} 0)

@@ -27,7 +27,7 @@ vsupply VDD 0 pwl(0 0 0.5u {vdd})
 iref PBIAS 0 pwl(0 0 0.5u {iref})
 cwire PBIAS 0 30f
 
-xbias PBIAS VDD vicra_bias
+xbias PBIAS VDD VDD vicra_bias
 
 * eight data slices with their switches off as in reset, and the replica slice at code 1
 xdac0 LIM0 PBIAS VDD VDD VDD VDD VDD vicra_dac

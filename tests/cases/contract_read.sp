@@ -11,7 +11,7 @@ vsupply VDD 0 {vdd}
 vcg VCG 0 1.2
 vcgp VCGP 0 0
 iref IREF 0 20n
-xbias IREF VDD vicra_bias
+xbias IREF PDB VDD vicra_bias
 vwlsel WLSEL 0 {vdd}
 vwloff WLOFF 0 0
 
@@ -26,9 +26,10 @@ rtrim0 LOWS TRIM0 2k
 rtrim1 LOWS TRIM1 2k
 rtrim2 LOWS TRIM2 2k
 rtrim3 LOWS TRIM3 2k
+rpdm LOWS PDM 2k
 
-xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI TRIM0 TRIM1 TRIM2 TRIM3
-+ INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 VDD 0 vicra_timing
+xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI PDM TRIM0 TRIM1 TRIM2 TRIM3
++ INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 PDB VDD 0 vicra_timing
 
 * the other seven slices and the wire on the data lines
 cinitd INITD 0 60f

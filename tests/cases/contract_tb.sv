@@ -21,6 +21,9 @@ module contract_tb;
         .rd      (rd),
         .q       (q),
         .qr      (qr),
+        .rate    (2'd0),
+        .pd      (1'b0),
+        .cal     (1'b0),
         .act_d   (act_d),
         .stb_d   (stb_d),
         .act_r   (act_r),
@@ -31,7 +34,8 @@ module contract_tb;
         .trim    (trim),
         .cal_done(cal_done),
         .cal_fail(cal_fail),
-        .dout    (dout)
+        .dout    (dout),
+        .pdm     ()
     );
 
     // replica idle and trim 0, as the deck holds them

@@ -39,6 +39,12 @@ rrd rd_src rd 1k
 vqr qr_src 0 pwl(0 0 22.5u 0 22.5005u {vdd} 23.5u {vdd} 23.5005u 0)
 rqr qr_src qr 1k
 
+* modes: 1 MHz, awake, no recalibration
+rrate0 0 rate0 1k
+rrate1 0 rate1 1k
+rpd 0 pd 1k
+rcal 0 cal 1k
+
 * data word a5
 vhigh high 0 {vdd}
 rq7 high q7 1k
@@ -51,21 +57,21 @@ rq1 0 q1 1k
 rq0 high q0 1k
 
 * controller
-abridge_in [qr q7 q6 q5 q4 q3 q2 q1 q0 rd rst_n clk]
-+ [qr_dig q7_dig q6_dig q5_dig q4_dig q3_dig q2_dig q1_dig q0_dig rd_dig rst_n_dig clk_dig] adc
+abridge_in [cal pd rate1 rate0 qr q7 q6 q5 q4 q3 q2 q1 q0 rd rst_n clk]
++ [cal_dig pd_dig rate1_dig rate0_dig qr_dig q7_dig q6_dig q5_dig q4_dig q3_dig q2_dig q1_dig q0_dig rd_dig rst_n_dig clk_dig] adc
 .model adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.5n fall_delay=0.5n
 
-* d_cosim takes each vector msb first, so in[11] (qr) and out[20] (dout7) lead
-actrl [qr_dig q7_dig q6_dig q5_dig q4_dig q3_dig q2_dig q1_dig q0_dig rd_dig rst_n_dig clk_dig]
-+ [dout7_dig dout6_dig dout5_dig dout4_dig dout3_dig dout2_dig dout1_dig dout0_dig
+* d_cosim takes each vector msb first, so in[15] (cal) and out[21] (pdm) lead
+actrl [cal_dig pd_dig rate1_dig rate0_dig qr_dig q7_dig q6_dig q5_dig q4_dig q3_dig q2_dig q1_dig q0_dig rd_dig rst_n_dig clk_dig]
++ [pdm_dig dout7_dig dout6_dig dout5_dig dout4_dig dout3_dig dout2_dig dout1_dig dout0_dig
 + cal_fail_dig cal_done_dig trim3_dig trim2_dig trim1_dig trim0_dig
 + wlp_dig wle_dig stb_r_dig hold_r_dig act_r_dig stb_d_dig act_d_dig] ctrl
 .model ctrl d_cosim simulation="build/ctrl/vicra_ctrl_cosim.so" delay=0.5n
 
-abridge_out [dout7_dig dout6_dig dout5_dig dout4_dig dout3_dig dout2_dig dout1_dig dout0_dig
+abridge_out [pdm_dig dout7_dig dout6_dig dout5_dig dout4_dig dout3_dig dout2_dig dout1_dig dout0_dig
 + cal_fail_dig cal_done_dig trim3_dig trim2_dig trim1_dig trim0_dig
 + wlp_dig wle_dig stb_r_dig hold_r_dig act_r_dig stb_d_dig act_d_dig]
-+ [dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 cal_fail cal_done trim3 trim2 trim1 trim0
++ [pdm dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 cal_fail cal_done trim3 trim2 trim1 trim0
 + wlp wle stb_r hold_r act_r stb_d act_d] dac
 .model dac dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
 
@@ -91,6 +97,7 @@ xload_hold_r hold_r hold_r_b vdd 0 input_inverter
 xload_act_r act_r act_r_b vdd 0 input_inverter
 xload_stb_d stb_d stb_d_b vdd 0 input_inverter
 xload_act_d act_d act_d_b vdd 0 input_inverter
+xload_pdm pdm pdm_b vdd 0 input_inverter
 
 .control
 set num_threads=1

@@ -10,6 +10,10 @@ module logic_tb;
     logic       act_d, stb_d, act_r, hold_r, stb_r, wle, wlp;
     logic [3:0] trim;
     logic       cal_done, cal_fail;
+    logic [1:0] rate = 2'd0;
+    logic       pd = 1'b0;
+    logic       cal = 1'b0;
+    logic       pdm;
     logic [7:0] dout;
     logic [7:0] erased;
 

@@ -34,7 +34,7 @@ vcg cg 0 {vcg}
 vcgp cgp 0 {vcgp}
 
 * bias with the bench reference
-xbias pbias vddb vicra_bias
+xbias pbias vddb vddb vicra_bias
 iref pbias 0 20n
 cref pbias vddb 1p
 
