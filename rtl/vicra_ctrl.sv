@@ -72,6 +72,9 @@ module vicra_ctrl (
     // A mode takes effect at the first rise at which no data read is registered
     // into the macro, which is the rise that ends any read in flight. Its latch
     // closes at that rise, so neither the PBIAS pull-up nor a new TRIM reaches it.
+    // CLK must run for two more rises after PD rises, and may then stop low. A
+    // read registered just before PD ends at the second rise, and its DOUT is
+    // taken at the fall after it.
     assign quiet       = !act_d;
     assign cal_request = cal_pending || (cal && !cal_last);
     assign sleep       = pd && quiet;
