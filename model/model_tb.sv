@@ -44,6 +44,7 @@ module model_tb;
         .stb_r (stb_r),
         .wle   (wle),
         .wlp   (wlp),
+        .pdm   (1'b0),
         .trim  (trim),
         .erased(erased),
         .q     (q),

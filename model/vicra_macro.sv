@@ -2,7 +2,9 @@
 
 // Real-number model of the analog macro: nine slices, their timing and bias,
 // and the replica column. Levels are in volts, charges in coulombs, currents in
-// amperes and times in ns. Every parameter comes from a plusarg.
+// amperes and times in ns. Every parameter comes from a plusarg, and those of
+// power-down are read at the first power-down, so that a bench which never
+// powers down need not give them.
 module vicra_macro (
     input  logic       clk,
     input  logic       act_d,
@@ -12,6 +14,7 @@ module vicra_macro (
     input  logic       stb_r,
     input  logic       wle,
     input  logic       wlp,
+    input  logic       pdm,
     input  logic [3:0] trim,
     input  logic [7:0] erased,
     output logic [7:0] q,
@@ -37,6 +40,8 @@ module vicra_macro (
     real t_init;      // CLK rise to INIT rise
     real t_en_rise;   // CLK fall to EN rise, in a strobed cycle
     real t_en_fall;   // CLK rise to EN fall
+    real i_pd;        // whole macro in power-down
+    real t_settle;    // PDM fall to a settled PBIAS
 
     // current through INV1 and the sensing inverter against the line's level,
     // with EN low and with EN high, and its integral over the level
@@ -115,8 +120,11 @@ module vicra_macro (
         return vdd * c_r_r / (c_r_r + c_sr);
     endfunction
 
+    // no DAC unit conducts from PDM's rise until PBIAS has settled after its fall
+    bit bias_settled = 1'b1;
+
     function automatic real i_ref();
-        return trim * i_lsb;
+        return bias_settled ? trim * i_lsb : 0.0;
     endfunction
 
     // A line starts at V_start and moves with the net current into C_R + C_S.
@@ -190,11 +198,52 @@ module vicra_macro (
     endfunction
 
     // supply charge, events plus the static current
-    real q_events = 0.0;
+    real     q_events = 0.0;
+    real     q_static = 0.0;
+    realtime static_since = 0.0;
+    bit      powered_down = 1'b0;
+
+    function automatic real static_current();
+        return powered_down ? i_pd : i_static;
+    endfunction
 
     function automatic real supply_charge();
-        return q_events + i_static * $realtime * 1e-9;
+        return q_events + q_static + static_current() * ($realtime - static_since) * 1e-9;
     endfunction
+
+    // power-down
+    // The keeper current of a read is the one at its RP rise. No read is in
+    // flight when PDM rises, and after PDM falls the DAC counts as off until
+    // PBIAS has settled from VDD, t_settle later, so a read or a hold test
+    // that starts in that time runs with no keeper.
+    bit   power_down_read = 1'b0;
+    event woken;
+
+    always @(pdm) begin
+        q_static += static_current() * ($realtime - static_since) * 1e-9;
+        static_since = $realtime;
+        if (pdm === 1'b1 && !powered_down) begin
+            if (!power_down_read) begin
+                i_pd     = parameter_value("i_pd");
+                t_settle = parameter_value("t_settle");
+                power_down_read = 1'b1;
+            end
+            powered_down = 1'b1;
+            bias_settled = 1'b0;
+        end else if (pdm !== 1'b1 && powered_down) begin
+            powered_down = 1'b0;
+            -> woken;
+        end
+    end
+
+    always begin
+        @(woken);
+        fork
+            #(t_settle) bias_settled = 1'b1;
+            @(posedge pdm);
+        join_any
+        disable fork;
+    end
 
     // controls, latched while CLK is low
     logic act_d_l = 1'b0, stb_d_l = 1'b0;

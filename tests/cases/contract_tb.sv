@@ -48,6 +48,7 @@ module contract_tb;
         .stb_r (1'b0),
         .wle   (1'b0),
         .wlp   (1'b0),
+        .pdm   (1'b0),
         .trim  (4'd0),
         .erased(8'h00),
         .q     (q),
