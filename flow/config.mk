@@ -19,8 +19,10 @@ export FAST_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 
 # floorplan
-export DIE_AREA  = 0 0 60 60
-export CORE_AREA = 5.52 5.44 54.28 54.4
+# The modes grew the synthesised controller from 1251 to 1889 um2, which filled
+# the old 48.8 um core to 94% after placement. The core is 128 sites by 22 rows.
+export DIE_AREA  = 0 0 70 70
+export CORE_AREA = 5.52 5.44 64.4 65.28
 export PLACE_DENSITY = 0.70
 
 # tie cell padding before each legalisation

@@ -1,5 +1,11 @@
 # clock
+# The flow builds the controller at 1 us, and flow/sta.tcl times the routed
+# result again at 250 ns (RATE = 1) by setting clock_period_ns first. The
+# flow's synthesis takes the period from the first line below.
 set clk_period 1000.0
+if {[info exists ::clock_period_ns]} {
+    set clk_period $::clock_period_ns
+}
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.25 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
@@ -11,8 +17,8 @@ set_timing_derate -late 1.05
 # port groups and their drive
 set from_data [get_ports {q[*]}]
 set from_replica [get_ports qr]
-set from_mcu [get_ports rd]
-set to_macro [get_ports {act_d stb_d act_r hold_r stb_r wle wlp trim[*]}]
+set from_mcu [get_ports {rd rate[*] pd cal}]
+set to_macro [get_ports {act_d stb_d act_r hold_r stb_r wle wlp pdm trim[*]}]
 set to_mcu [get_ports {dout[*] cal_done cal_fail}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [concat $from_data $from_replica $from_mcu [get_ports rst_n]]
@@ -21,9 +27,9 @@ set_load 0.02 [concat $to_macro $to_mcu]
 # ports of the analog macro
 # QR follows its bit line through the clocked inverter from the clock fall that
 # strobes the read. A '0' has fallen and a '1' has been lifted within the sensing
-# time, so it settles by mid-cycle (500 ns) plus 100 ns. It changes only after a
-# register of the macro has switched on the rise, hence 1 ns least.
-set_input_delay -clock clk -max 600.0 $from_replica
+# time, so it settles by mid-cycle plus 100 ns at any period. It changes only
+# after a register of the macro has switched on the rise, hence 1 ns least.
+set_input_delay -clock clk -max [expr {$clk_period / 2 + 100.0}] $from_replica
 set_input_delay -clock clk -min 1.0 $from_replica
 
 # Q is taken at the fall after the rise that ends its read, so both of its
@@ -38,18 +44,19 @@ set_input_delay -clock clk -clock_fall -max [expr {$clk_period / 2 + 10.0}] $fro
 set_input_delay -clock clk -clock_fall -min 0.52 $from_data
 
 # The macro registers the controls on the next rise behind its input inverters and
-# clock buffer, which 50 ns covers at ss.
+# clock buffer, which 50 ns covers at ss. PDM drives the PBIAS pull-up through one
+# inverter and is given the same.
 set_output_delay -clock clk -max 50.0 $to_macro
 set_output_delay -clock clk -min 0.0 $to_macro
 
 # ports of the microcontroller
-# RD comes from a register of the microcontroller on the same clock, and DOUT,
-# CAL_DONE and CAL_FAIL are read by it on the next rise. Its bus logic is given
-# 300 ns on either side. DOUT changes on the fall, so the controller keeps 200 ns
-# of the half period for it.
-set_input_delay -clock clk -max 300.0 $from_mcu
+# RD, RATE, PD and CAL come from registers of the microcontroller on the same
+# clock, and DOUT, CAL_DONE and CAL_FAIL are read by it on the next rise. Its bus
+# logic is given 30% of the period on either side (300 ns at 1 us). DOUT changes
+# on the fall, so the controller keeps a fifth of the period for it.
+set_input_delay -clock clk -max [expr {0.3 * $clk_period}] $from_mcu
 set_input_delay -clock clk -min 1.0 $from_mcu
-set_output_delay -clock clk -max 300.0 $to_mcu
+set_output_delay -clock clk -max [expr {0.3 * $clk_period}] $to_mcu
 set_output_delay -clock clk -min 0.0 $to_mcu
 
 # rst_n clears the synchroniser asynchronously and is released through its two

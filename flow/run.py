@@ -105,43 +105,76 @@ def figures(work):
 OUTPUTS = [f"dout[{bit}]" for bit in range(8)] + ["cal_done", "cal_fail"]
 # DOUT changes on the clock fall, the calibration flags on the rise
 LAUNCH = {port: "fall" if port.startswith("dout") else "rise" for port in OUTPUTS}
+CORNERS = ("slow", "fast")
+# 1 MHz and 125 kHz share the 1 us timing, since 125 kHz only lengthens the period
+PERIODS_NS = {"1us": 1000.0, "250ns": 250.0}
 
 
-def output_delays(work, log_path):
-    """Latest (slow) and earliest (fast) clock-to-output delay of every output to the
-    microcontroller after its launching clock edge, in ns, and the worst setup
-    (slow) and hold (fast) slack of Q at the DOUT registers, from the routed
-    netlist with its extracted wiring."""
+def timing(work, period_ns, log_path):
+    """Setup and hold slack of each corner at one clock period, the latest (slow)
+    and earliest (fast) clock-to-output delay of every output to the
+    microcontroller after its launching clock edge, and the setup and hold slack
+    of Q at the DOUT registers at each corner, in ns, from the routed netlist
+    with its extracted wiring."""
     environment = dict(os.environ, RESULTS=str(stage_dirs(work)["results"]),
-                       LIBERTY_DIR=f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/lib")
-    command = ["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "output_delay.tcl")]
-    result = subprocess.run(command, capture_output=True, text=True, env=environment, timeout=600)
+                       LIBERTY_DIR=f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/lib",
+                       PERIOD_NS=f"{period_ns}", SDC_FILE=str(ROOT / "flow" / "constraint.sdc"))
+    command = ["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "sta.tcl")]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, env=environment, timeout=600)
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"the timing run at {period_ns:g} ns ran over 600 s")
     log_path.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise FlowError(f"the output delay report failed (exit {result.returncode}), see {log_path}")
+        raise FlowError(f"the timing run at {period_ns:g} ns failed (exit {result.returncode}), see {log_path}")
+
+    period = None
+    slacks = {"setup": {}, "hold": {}}
     delays = {"latest": {}, "earliest": {}}
-    slacks = {}
+    q_slacks = {"setup": {}, "hold": {}}
     for line in result.stdout.splitlines():
         fields = line.split()
-        if fields[:1] == ["input"]:
-            if len(fields) != 5 or fields[1] not in ("setup", "hold"):
+        kind = fields[0] if fields else ""
+        if kind == "period":
+            if len(fields) != 2:
                 raise FlowError(f"unreadable line '{line}' in {log_path}")
-            slacks[fields[1]] = float(fields[4])
-            continue
-        if fields[:1] != ["output"]:
-            continue
-        if len(fields) != 6 or fields[1] not in delays:
-            raise FlowError(f"unreadable line '{line}' in {log_path}")
-        if LAUNCH.get(fields[3]) != fields[4]:
-            raise FlowError(f"{fields[3]} is launched on the clock {fields[4]}, not the {LAUNCH.get(fields[3])}, "
-                            f"in {log_path}")
-        delays[fields[1]][fields[3]] = float(fields[5])
+            period = float(fields[1])
+        elif kind == "slack":
+            if len(fields) != 5 or fields[1] not in slacks or fields[2] not in CORNERS:
+                raise FlowError(f"unreadable line '{line}' in {log_path}")
+            slacks[fields[1]][fields[2]] = float(fields[4])
+        elif kind == "input":
+            if len(fields) != 5 or fields[1] not in q_slacks or fields[2] not in CORNERS:
+                raise FlowError(f"unreadable line '{line}' in {log_path}")
+            q_slacks[fields[1]][fields[2]] = float(fields[4])
+        elif kind == "output":
+            if len(fields) != 6 or fields[1] not in delays:
+                raise FlowError(f"unreadable line '{line}' in {log_path}")
+            if LAUNCH.get(fields[3]) != fields[4]:
+                raise FlowError(f"{fields[3]} is launched on the clock {fields[4]}, not the "
+                                f"{LAUNCH.get(fields[3])}, in {log_path}")
+            delays[fields[1]][fields[3]] = float(fields[5])
+
+    if period is None or abs(period - period_ns) > 1e-6 * period_ns:
+        raise FlowError(f"the clock period in {log_path} is {period}, not {period_ns:g} ns")
+    for check in ("setup", "hold"):
+        for name, found in ((check, slacks[check]), (f"Q's {check}", q_slacks[check])):
+            if sorted(found) != sorted(CORNERS):
+                raise FlowError(f"{name} slack found at {sorted(found)}, not at every corner, in {log_path}")
     for name, found in delays.items():
         if sorted(found) != sorted(OUTPUTS):
             raise FlowError(f"{name} delays found for {sorted(found)}, not for every output, in {log_path}")
-    if sorted(slacks) != ["hold", "setup"]:
-        raise FlowError(f"Q's setup and hold slack not both found in {log_path}")
-    return delays, slacks
+    return slacks, delays, q_slacks
+
+
+def check_retiming(own, retimed, tolerance_ns=0.002):
+    # The timing run reads the flow's constraints at 1 us on the routed result,
+    # so it must give the flow's own worst slacks, or the 250 ns run means nothing.
+    for check in ("setup", "hold"):
+        worst = min(retimed[check].values())
+        if abs(worst - own[check]) > tolerance_ns:
+            raise FlowError(f"the timing run gives a worst {check} slack of {worst:.4f} ns at 1 us "
+                            f"against the flow's own {own[check]:.4f} ns")
 
 
 def main():
@@ -161,14 +194,28 @@ def main():
 
     run_flow(Path(flow_home).resolve(), work, log_path)
     violations, setup, hold = figures(work)
-    delays, q_slacks = output_delays(work, work / "output_delay.log")
+    results = {name: timing(work, period, work / f"sta_{name}.log") for name, period in PERIODS_NS.items()}
+    check_retiming({"setup": setup, "hold": hold}, results["1us"][0])
+    delays = results["1us"][1]
     dout = [f"dout[{bit}]" for bit in range(8)]
 
+    def worst(check):
+        return min(min(slacks[check].values()) for slacks, _, _ in results.values())
+
+    def worst_q(check):
+        return min(min(q_slacks[check].values()) for _, _, q_slacks in results.values())
+
     print(f"violations = {violations}")
-    print(f"setup_slack_ns = {setup:.4f}")
-    print(f"hold_slack_ns = {hold:.4f}")
-    print(f"q_setup_slack_ns = {q_slacks['setup']:.4f}")
-    print(f"q_hold_slack_ns = {q_slacks['hold']:.4f}")
+    print(f"setup_slack_ns = {worst('setup'):.4f}")
+    print(f"hold_slack_ns = {worst('hold'):.4f}")
+    print(f"q_setup_slack_ns = {worst_q('setup'):.4f}")
+    print(f"q_hold_slack_ns = {worst_q('hold'):.4f}")
+    for name, (slacks, _, q_slacks) in results.items():
+        for check in ("setup", "hold"):
+            print(f"{check}_slack_{name}_ns = {min(slacks[check].values()):.4f}")
+            for corner in CORNERS:
+                print(f"{check}_slack_{name}_{corner}_ns = {slacks[check][corner]:.4f}")
+            print(f"q_{check}_slack_{name}_ns = {min(q_slacks[check].values()):.4f}")
     print(f"dout_delay_max_ns = {max(delays['latest'][port] for port in dout):.4f}")
     print(f"dout_delay_min_ns = {min(delays['earliest'][port] for port in dout):.4f}")
     print(f"cal_done_delay_max_ns = {delays['latest']['cal_done']:.4f}")
