@@ -434,3 +434,33 @@ the earliest in the timing bench (ff_hot), so the flow times Q's setup and hold
 against the falling edge. The schedules of the byte bench, the model bench and
 the calibration cases end on a 1 MHz cycle, so that the last DOUT is taken 0.5 us
 after the last rise and not 4 us.
+
+Controller core full after the modes
+------------------------------------
+With RATE, PD and CAL, synthesis gave the controller 1889 um2 of cells against
+1251 um2 before, and the timing repair during placement filled the 48.8 by 49.0 um
+core to 94%. Clock tree synthesis then left three cells unplaced (DPL-0036) and the
+flow bench stopped (``signoff sim signoff/vicra.toml flow`` with the controller of
+commit cd801d2). The core is now 128 sites by 22 rows (58.9 by 59.8 um), and the
+routed result fills 67% of it with no routing or antenna violation (the same
+command on commit f0ddec2).
+
+Q's hold timed at one corner
+----------------------------
+The flow reported Q's hold at the DOUT registers at the fast corner only, where it
+was 0.371 ns. The slow corner is closer, 0.154 ns, because its clock tree and the
+register's hold time are the longer ones. The timing run now reports Q's setup and
+hold at both corners and the flow's figures take the worst (``signoff sim
+signoff/vicra.toml flow`` on commit f0ddec2, at 1 us and at 250 ns).
+
+Recalibration on an unsettled bias
+----------------------------------
+PD during a calibration restarts it at the rise that samples PD low, while PBIAS is
+still settling from VDD. The model counts the DAC as off for t_settle (60 us in
+logic.args) after PDM falls, so with 100 nA of replica leakage the codes tested in
+that time all fail, and the calibration passed at code 7 and ended with TRIM at 8
+instead of 6 (the logic bench on commit 071e7da with the leaky replica added to
+that case). The worst leakage of the corners is under 1 nA, which the hold test
+cannot tell from zero, so code 1 is still the result there. The controller is
+unchanged, and the logic bench leaves the leaky replica out of that case. Waiting
+for PBIAS before the restart would need the settling time in cycles at each RATE.
