@@ -460,7 +460,8 @@ still settling from VDD. The model counts the DAC as off for t_settle (60 us in
 logic.args) after PDM falls, so with 100 nA of replica leakage the codes tested in
 that time all fail, and the calibration passed at code 7 and ended with TRIM at 8
 instead of 6 (the logic bench on commit 071e7da with the leaky replica added to
-that case). The worst leakage of the corners is under 1 nA, which the hold test
-cannot tell from zero, so code 1 is still the result there. The controller is
-unchanged, and the logic bench leaves the leaky replica out of that case. Waiting
-for PBIAS before the restart would need the settling time in cycles at each RATE.
+that case). The corners' own replica leakage is far under the hold test's
+resolution of about 10 nA, so code 0 passes with no keeper and the result stays
+code 1 there. The controller is unchanged, and the logic bench leaves the leaky
+replica out of that case. Waiting for PBIAS before the restart would need the
+settling time in cycles at each RATE.
