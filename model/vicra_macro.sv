@@ -192,9 +192,12 @@ module vicra_macro (
     endfunction
 
     // The keeper lifts C_R + C_S from V_start with I_ref less the leakage, and
-    // never by more than (C_R + C_S)(VDD - V_start).
+    // never by more than (C_R + C_S)(VDD - V_start). A line that the leakage
+    // lowers while PBIAS settles draws nothing from the supply.
     function automatic real keeper_charge(input real start, input real slope, input real since);
-        return (c_r + c_s) * (level(start, slope, since) - start);
+        real lift;
+        lift = level(start, slope, since) - start;
+        return (lift > 0.0) ? (c_r + c_s) * lift : 0.0;
     endfunction
 
     // supply charge, events plus the static current
