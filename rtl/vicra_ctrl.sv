@@ -47,6 +47,8 @@ module vicra_ctrl (
     logic       sleep;
     logic       wake;
     logic       restart;
+    logic [7:0] settle;
+    logic       settling;
     logic       valid;
     logic       capture;
 
@@ -80,12 +82,14 @@ module vicra_ctrl (
     assign sleep       = pd && quiet;
     assign wake        = !pd && pdm;
     assign restart     = !pd && quiet && (cal_request || (wake && !cal_done));
+    assign settling    = wake || settle != 8'd0;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             pdm         <= 1'b0;
             cal_last    <= 1'b0;
             cal_pending <= 1'b0;
+            settle      <= 8'd0;
         end else begin
             cal_last    <= cal;
             cal_pending <= cal_request && !restart;
@@ -93,6 +97,13 @@ module vicra_ctrl (
                 pdm <= 1'b1;
             else if (!pd)
                 pdm <= 1'b0;
+
+            // PBIAS settles for about 50 us after PDM falls, so the first replica
+            // step of a calibration waits eight hold windows (64 us) from then.
+            if (wake)
+                settle <= 8'({window, 3'b000} - 9'd1);
+            else if (settle != 8'd0)
+                settle <= settle - 8'd1;
         end
 
     // calibration sequence
@@ -146,12 +157,14 @@ module vicra_ctrl (
             trim     <= 4'd0;
             cal_done <= 1'b0;
             cal_fail <= 1'b0;
-            act_r    <= 1'b1;
+            act_r    <= !settling;
             hold_r   <= 1'b0;
-            stb_r    <= (window == 6'd1);
+            stb_r    <= !settling && (window == 6'd1);
             wle      <= 1'b0;
-            wlp      <= 1'b1;
-        end else if (!cal_done) begin
+            wlp      <= !settling;
+            if (settling)
+                phase <= STOPPED;
+        end else if (!cal_done && !(phase == STOPPED && settling)) begin
             judge <= (phase == ZERO);
             if (phase == ZERO)
                 hold_ok <= qr;
