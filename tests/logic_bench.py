@@ -26,7 +26,7 @@ SCENARIOS = {
 
 SUMMARY = re.compile(r"^logic_tb: scenario (\S+) checks (\d+) failures (\d+) unknown_outputs (\d+)$",
                      re.MULTILINE)
-CALIBRATION = re.compile(r"^(\S+): RATE (\d) cal_done at rise (\d+) after the CAL rise,", re.MULTILINE)
+CALIBRATION = re.compile(r"^(\S+): RATE (\d) cal_done at rise (\d+) after the (CAL rise|PD fall),", re.MULTILINE)
 
 
 class BenchError(Exception):
@@ -86,8 +86,8 @@ def run_scenario(image, folder, name, values):
         raise BenchError(f"{name}: no check ran")
     failed = [line for line in result.stdout.splitlines() if line.startswith("FAIL")]
     summary = f"logic_tb: scenario {name} checks {checks} failures {failures} unknown_outputs {unknown}"
-    recalibrations = [(int(rate), int(rises)) for scenario, rate, rises in CALIBRATION.findall(result.stdout)
-                      if scenario == name]
+    recalibrations = [(start, int(rate), int(rises))
+                      for scenario, rate, rises, start in CALIBRATION.findall(result.stdout) if scenario == name]
     return summary, failed, failures, unknown, recalibrations
 
 
@@ -112,14 +112,17 @@ def main():
     print(f"failures = {sum(result[2] for result in results)}")
     print(f"unknown_outputs = {sum(result[3] for result in results)}")
 
-    # rises from the one that samples CAL to cal_done, first and last code, at each RATE
-    for rate in (0, 1, 2):
-        rises = [count for result in results for found, count in result[4] if found == rate]
-        if not rises:
-            print(f"logic: no recalibration at RATE {rate} was reported", file=sys.stderr)
-            return 1
-        print(f"recal_rises_rate{rate}_min = {min(rises)}")
-        print(f"recal_rises_rate{rate}_max = {max(rises)}")
+    # rises to cal_done, first and last code, at each RATE: from the one that
+    # samples CAL, and from the one that samples PD low, wake-up wait included
+    for start, prefix in (("CAL rise", "recal_rises"), ("PD fall", "recal_pd_rises")):
+        for rate in (0, 1, 2):
+            rises = [count for result in results for found, at, count in result[4]
+                     if found == start and at == rate]
+            if not rises:
+                print(f"logic: no recalibration after the {start} at RATE {rate} was reported", file=sys.stderr)
+                return 1
+            print(f"{prefix}_rate{rate}_min = {min(rises)}")
+            print(f"{prefix}_rate{rate}_max = {max(rises)}")
     return 0
 
 

@@ -111,12 +111,15 @@ module logic_tb;
     // selected row at the fall after the second rise after that, and must not
     // change otherwise. PDM rises at the first rise with PD high and no read in
     // flight, and then every control of the macro is low, as are the macro's
-    // own latched controls and its keeper current a rise later.
+    // own latched controls and its keeper current a rise later. The rise at
+    // which PDM falls starts the wake-up wait, and no calibration may put out
+    // its first replica step before eight hold windows of rises have passed.
     int         due[$];
     int         due_row[$];
     logic [7:0] due_word[$];
     int         rise = 0;
     int         since_release = 0;
+    int         settle_end = 0;
     int         reads = 0;
     int         dout_changes = 0;
     int         act_errors = 0;
@@ -151,6 +154,8 @@ module logic_tb;
                 act_errors++;
             if (dout !== dout_held)
                 dout_changes++;
+            if (pdm_before === 1'b1 && pdm === 1'b0)
+                settle_end = rise + 8 * window_of(rate);
             if (pdm !== pdm_expected) begin
                 pdm_errors++;
                 if (pdm_errors <= 5)
@@ -186,9 +191,22 @@ module logic_tb;
         due       = {};
         due_row   = {};
         due_word  = {};
-        dout_held = 8'h00;
-        cal_asked = 1'b0;
+        dout_held  = 8'h00;
+        cal_asked  = 1'b0;
+        settle_end = 0;
     end
+
+    // replica reads on a settled bias
+    // A replica read that the macro registers at the rise where PDM rises is
+    // stopped by PD and its result dropped, so only reads with PDM low count.
+    int unsettled_reads = 0;
+
+    always @(macro.since_r)
+        if (!macro.bias_settled && pdm !== 1'b1) begin
+            unsettled_reads++;
+            if (unsettled_reads <= 5)
+                $display("%s: at %t a replica read while PBIAS settles", scenario, $realtime);
+        end
 
     // hold window
     // Every hold test must decide exactly 8 us after the rise that starts the
@@ -267,13 +285,21 @@ module logic_tb;
     endfunction
 
     // Follows a calibration at the current RATE from the rise n = first,
-    // until cal_done or for at most `rises` rises. The count of rises to
-    // cal_done is printed from the rise n = origin, the one named by `start`.
+    // until cal_done or for at most `rises` rises. Rise n = 0 puts out the
+    // first step, or the end of the wake-up wait if that comes later, and every
+    // rise before it must leave the replica idle, TRIM at 0 and cal_done low.
+    // The count of rises to cal_done is printed from the rise n = origin, the
+    // one named by `start`, and takes in any wait.
     task automatic follow_calibration(input int first, input int origin, input string start,
                                       input int rises = -1);
         int code_errors[17];
+        int early_errors = 0;
         int later_errors = 0;
-        int done_rise = -1;
+        int done = -1;
+        int n;
+        int restart_rise;
+        int first_step;
+        int from_origin;
         int window;
         int windows_before;
         int window_errors_before;
@@ -286,22 +312,33 @@ module logic_tb;
         foreach (code_errors[c])
             code_errors[c] = 0;
 
-        for (int n = first; done_rise < 0 && n < first + 600 && (rises < 0 || n < first + rises); n++) begin
+        restart_rise = rise + 1 - first;
+        first_step = restart_rise;
+        for (int k = 0; done < 0 && k < 800 && (rises < 0 || k < rises); k++) begin
             @(posedge clk);
             #2;
+            first_step = (settle_end > restart_rise) ? settle_end : restart_rise;
+            n = rise - first_step;
             if ({act_r, hold_r, stb_r, wle, wlp} !== replica_expected(n, window)
                 || trim !== trim_expected(n, window)
                 || cal_done !== (n >= judged_at(last_code, window))) begin
-                if (code_errors[code_of(n, window)] == 0)
+                if ((n < 0) ? early_errors == 0 : code_errors[code_of(n, window)] == 0)
                     $display("%s: RATE %0d rise %0d replica %b trim %0d cal_done %b, expected %b trim %0d",
                              scenario, rate, n, {act_r, hold_r, stb_r, wle, wlp}, trim, cal_done,
                              replica_expected(n, window), trim_expected(n, window));
-                code_errors[code_of(n, window)]++;
+                if (n < 0)
+                    early_errors++;
+                else
+                    code_errors[code_of(n, window)]++;
             end
             if (cal_done === 1'b1)
-                done_rise = n;
+                done = n;
         end
 
+        if (first_step > restart_rise + first)
+            check(early_errors == 0,
+                  $sformatf("RATE %0d: replica idle, trim 0 and cal_done low for the %0d rises before the first step",
+                            rate, first_step - restart_rise - first));
         for (int c = 0; c <= last_code; c++)
             check(code_errors[c] == 0, $sformatf("RATE %0d code %0d: replica steps, trim and cal_done",
                                                  rate, c));
@@ -312,18 +349,19 @@ module logic_tb;
         if (rises >= 0)
             return;
 
-        check(done_rise == judged_at(last_code, window),
-              $sformatf("RATE %0d: cal_done at rise %0d, expected %0d", rate, done_rise - origin,
-                        judged_at(last_code, window) - origin));
+        from_origin = first_step - restart_rise - origin;
+        check(done == judged_at(last_code, window),
+              $sformatf("RATE %0d: cal_done at rise %0d, expected %0d", rate, done + from_origin,
+                        judged_at(last_code, window) + from_origin));
         check(hold_windows - windows_before >= last_code + 1,
               $sformatf("RATE %0d: %0d hold tests for %0d codes", rate, hold_windows - windows_before,
                         last_code + 1));
         check(trim === final_trim, $sformatf("trim %0d, expected %0d", trim, final_trim));
         check(cal_fail === fail, $sformatf("cal_fail %b, expected %b", cal_fail, fail));
         if (start == "release" && rate == 2'd0)
-            check(done_rise - origin <= 160, "cal_done within 160 rises of the release at 1 MHz");
-        $display("%s: RATE %0d cal_done at rise %0d after the %s, trim %0d, cal_fail %b", scenario, rate,
-                 done_rise - origin, start, trim, cal_fail);
+            check(done + from_origin <= 160, "cal_done within 160 rises of the release at 1 MHz");
+        $display("%s: RATE %0d cal_done at rise %0d after the %s, trim %0d, cal_fail %b, first step at rise %0d",
+                 scenario, rate, done + from_origin, start, trim, cal_fail, from_origin);
 
         repeat (3) @(negedge clk);
         check({act_r, hold_r, stb_r, wle, wlp} === 5'b00000, "replica stopped after cal_done");
@@ -475,6 +513,7 @@ module logic_tb;
         row = 4'd3;
         stop_rd();
         read_all();
+        check(rise < settle_end, "PD low: reads taken through the wake-up wait");
         if ($realtime < woke + macro.t_settle + 1.0)
             #(woke + macro.t_settle + 1.0 - $realtime);
         check(macro.i_ref() == trim * macro.i_lsb, "PD low: the keeper current back once PBIAS has settled");
@@ -498,10 +537,46 @@ module logic_tb;
         stop_rd();
     endtask
 
-    // PD during a calibration stops it at rise n = stop, and the calibration
-    // starts again from code 0 at the rise that samples PD low.
-    task automatic pd_during_calibration(input int stop);
+    // The wake-up wait at 4 MHz: reads run through it, and a CAL rise in it
+    // starts the calibration at once on the pins while its first replica step
+    // waits for the end of the wait.
+    task automatic cal_in_wait();
+        pd_while_idle();
+        read_all();
+        check(rise < settle_end, "reads taken through the wake-up wait");
+        pulse_cal();
+        follow_calibration(0, 0, "CAL rise in the wait");
+    endtask
+
+    // A reset clears the wake-up wait. The reset is held until PBIAS has
+    // settled, as the power-up order holds it, and the calibration of the reset
+    // must then run as after any other.
+    task automatic reset_in_wait();
+        @(negedge clk);
+        pd = 1'b1;
+        repeat (3) @(negedge clk);
+        pd = 1'b0;
+        repeat (3) @(negedge clk);
+        check(rise < settle_end, "reset in the wake-up wait");
+        reset_mid_run();
+        #(macro.t_settle);
+        calibrate_after_reset();
+    endtask
+
+    // PD during a calibration stops it after code 3, or within code 0 where
+    // code 0 passes. The calibration starts again from code 0 on the pins at
+    // the rise that samples PD low, and its first replica step comes eight
+    // hold windows later.
+    task automatic pd_during_calibration();
         logic [3:0] kept;
+        int         window;
+        int         stop;
+
+        window = window_of(rate);
+        if (last_code > 0)
+            stop = judged_at(3, window) + (window + 1) / 2;
+        else
+            stop = (window > 1) ? window - 1 : 1;
 
         singles("0");
         pulse_cal();
@@ -527,7 +602,8 @@ module logic_tb;
         stop_rd();
     endtask
 
-    // A CAL rise in power-down waits for PD to fall.
+    // A CAL rise in power-down waits for PD to fall, and its first replica
+    // step for the end of the wake-up wait.
     task automatic cal_during_power_down();
         singles("2");
         @(negedge clk);
@@ -640,20 +716,22 @@ module logic_tb;
         calibrate_on_request();
         read_all();
 
-        // The restarted calibration runs while PBIAS settles, which the model
-        // counts as no keeper, so a leaky replica passes at a later code and is
-        // left out. The others are stopped after code 3, or within code 0
-        // where code 0 passes.
-        if (scenario != "leaky") begin
-            pd_during_calibration((last_code == 0) ? 7 : judged_at(3, 8) + 4);
-            read_all();
-        end
+        // PD during calibration at each rate
+        pd_during_calibration();
+        read_all();
+        set_rate(2'd1);
+        pd_during_calibration();
+        read_all();
+        set_rate(2'd2);
+        pd_during_calibration();
+        read_all();
+        set_rate(2'd0);
 
         if (scenario == "nominal") begin
             cal_during_read();
             pd_during_read();
             set_rate(2'd1);
-            pd_while_idle();
+            cal_in_wait();
             read_all();
             set_rate(2'd0);
             cal_during_power_down();
@@ -665,6 +743,8 @@ module logic_tb;
             read_all();
             set_rate(2'd0);
             modes_across_reset();
+            read_all();
+            reset_in_wait();
             read_all();
 
             // reset during a burst, then the calibration of a reset at 4 MHz and 125 kHz
@@ -698,6 +778,7 @@ module logic_tb;
         check(idle_errors == 0, $sformatf("every channel idle in power-down, %0d rises wrong", idle_errors));
         check(hold_windows > 0 && hold_window_errors == 0,
               $sformatf("%0d hold tests, %0d not 8 us", hold_windows, hold_window_errors));
+        check(unsettled_reads == 0, $sformatf("every replica read on a settled bias, %0d not", unsettled_reads));
 
         $display("logic_tb: scenario %s reads %0d hold_tests %0d", scenario, reads, hold_windows);
         $display("logic_tb: scenario %s checks %0d failures %0d unknown_outputs %0d",
