@@ -455,13 +455,28 @@ signoff/vicra.toml flow`` on commit f0ddec2, at 1 us and at 250 ns).
 
 Recalibration on an unsettled bias
 ----------------------------------
-PD during a calibration restarts it at the rise that samples PD low, while PBIAS is
-still settling from VDD. The model counts the DAC as off for t_settle (60 us in
-logic.args) after PDM falls, so with 100 nA of replica leakage the codes tested in
-that time all fail, and the calibration passed at code 7 and ended with TRIM at 8
-instead of 6 (the logic bench on commit 071e7da with the leaky replica added to
-that case). The corners' own replica leakage is far under the hold test's
-resolution of about 10 nA, so code 0 passes with no keeper and the result stays
-code 1 there. The controller is unchanged, and the logic bench leaves the leaky
-replica out of that case. Waiting for PBIAS before the restart would need the
-settling time in cycles at each RATE.
+PD during a calibration restarted it at the rise that samples PD low, while PBIAS
+was still settling from VDD, and a CAL kept pending through PD or PD held across
+the reset release did the same. The model counts the DAC as off for t_settle
+(60 us in logic.args) after PDM falls, so with 100 nA of replica leakage the codes
+tested in that time all failed, and the calibration passed at code 7 and ended
+with TRIM at 8 instead of 6 (the logic bench on commit 071e7da with the leaky
+replica added to that case). The corners' own replica leakage is far under the
+hold test's resolution of about 10 nA, so code 0 passes with no keeper and the
+result stays code 1 there.
+
+The controller now counts eight hold windows (64 us) from the rise at which PDM
+falls, in cycles of the RATE set at that rise: 64 at 1 MHz, 256 at 4 MHz and 8 at
+125 kHz. A calibration requested in that time starts at once on the pins (CAL_DONE
+low, TRIM at 0, RD ignored, DOUT held), and its first replica step comes when the
+count has run out. Reads do not wait, and a reset clears the count. t_settle must
+stay under the 64 us. The logic bench now stops a calibration with PD at every
+RATE, the leaky replica included, and fails any replica read that starts before
+the model's bias has settled. ``signoff sim signoff/vicra.toml logic`` on commit
+a3cd07f gave no failure, with TRIM 6 for the leaky replica after PD as without
+it. CAL_DONE rose 74, 290 and 11 rises after the PD fall at RATE 0, 1 and 2 when
+code 0 passes, and 209, 785 and 41 rises when every code fails.
+The count adds 444 um2 of cells to the synthesised controller (2333 um2), and
+``signoff sim signoff/vicra.toml flow`` on commit d1655ef routed it to 82% of the
+same core with no violation, a worst setup slack of 21.53 ns and a worst hold
+slack of 0.1175 ns over 1 us and 250 ns.
