@@ -70,27 +70,39 @@ def byte_stimulus():
         clock.append((edge_at(rise), 1))
         clock.append((edge_at(fall), 0))
 
-    request, word = [], {r: [] for r in s.ROWS}
+    request, word = [], {}
     for index, row, _ in s.reads():
         request.append((edge_at(rises[index - 1] + s.COMMAND_DELAY), 1))
         request.append((edge_at(rises[index] + s.COMMAND_DELAY), 0))
-        word[row].append((edge_at(rises[index + 1] + s.COMMAND_DELAY + s.EDGE), 1))
+        word.setdefault(row, []).append((edge_at(rises[index + 1] + s.COMMAND_DELAY + s.EDGE), 1))
         word[row].append((edge_at(rises[index + 2] + s.COMMAND_DELAY), 0))
 
-    out = controls(clock, merge(request))
+    # RATE follows the period of the cycle that each change starts
+    rate = {0: [], 1: []}
+    for index, label in s.rate_changes():
+        code = s.RATE_CODES[label]
+        for bit in rate:
+            rate[bit].append((edge_at(rises[index] + s.COMMAND_DELAY), (code >> bit) & 1))
+
+    out = controls(clock, merge(request), rate)
     for row in sorted(word):
         out.append(f"vwl{row} wls{row} 0")
         out.append(pwl(square(merge(word[row]))))
         out.append(f"rwl{row} wls{row} WL{row} 200")
-    for row in range(len(s.ROWS), ROWS_PER_COLUMN):
-        out.append(f"rwl{row} WLOFF WL{row} 200")
-    out.append("vwloff WLOFF 0 0")
+    out += word_line_ties(word)
     out.append(f".param tstop={fmt(s.stop_time())}")
     return "\n".join(out) + "\n"
 
 
-def controls(clock, request):
-    """Clock, reset and read request of the microcontroller, each through its source impedance."""
+def word_line_ties(driven):
+    """Every word line that no source drives, held low."""
+    out = [f"rwl{row} WLOFF WL{row} 200" for row in range(ROWS_PER_COLUMN) if row not in driven]
+    out.append("vwloff WLOFF 0 0")
+    return out
+
+
+def controls(clock, request, rate=None):
+    """Clock, reset, read request and RATE of the microcontroller, each through its source impedance."""
     out = [HEADER]
     out.append("vclk clks 0")
     out.append(pwl(square(clock)))
@@ -98,8 +110,17 @@ def controls(clock, request):
     out.append("vrstn rstns 0")
     out.append(pwl(square([(edge_at(s.RESET_RELEASE), 1)])))
     out.append("rrstn rstns RST_N 1k")
-    out.append("* modes: 1 MHz, awake, no recalibration")
-    out += [f"r{name.lower()} 0 {name} 1k" for name in ("RATE0", "RATE1", "PD", "CAL")]
+    if rate is None:
+        out.append("* modes: 1 MHz, awake, no recalibration")
+        held = ["RATE0", "RATE1", "PD", "CAL"]
+    else:
+        for bit, edges in sorted(rate.items()):
+            out.append(f"vrate{bit} rate{bit}s 0")
+            out.append(pwl(square(edges)))
+            out.append(f"rrate{bit} rate{bit}s RATE{bit} 1k")
+        out.append("* modes: awake, no recalibration")
+        held = ["PD", "CAL"]
+    out += [f"r{name.lower()} 0 {name} 1k" for name in held]
     out.append("vrd rds 0")
     out.append(pwl(square(request)))
     out.append("rrd rds RD 1k")
@@ -131,13 +152,11 @@ def current_stimulus():
         clock.append(((f"{{{base}}}", f"{{{base}+1n}}"), 1))
         clock.append(((f"{{{base}+tread/2}}", f"{{{base}+tread/2+1n}}"), 0))
     out = controls(clock, [((f"{first - 1}.005u", f"{first - 1}.006u"), 1)])
-    out.append("vwl3 wls3 0")
+    row = next(r for r, value in s.ROWS.items() if value == 0x00)
+    out.append(f"vwl{row} wls{row} 0")
     out.append(pwl(square([((f"{{{first - 1}u+tread+6n}}", f"{{{first - 1}u+tread+7n}}"), 1)])))
-    out.append("rwl3 wls3 WL3 200")
-    for row in range(ROWS_PER_COLUMN):
-        if row != 3:
-            out.append(f"rwl{row} WLOFF WL{row} 200")
-    out.append("vwloff WLOFF 0 0")
+    out.append(f"rwl{row} wls{row} WL{row} 200")
+    out += word_line_ties({row})
     # whole read cycles in steady state, after the first four reads
     out.append(f".param tfrom={{{first - 1}u+5*tread}} tto={{{first - 1}u+{reads - 1}*tread}}")
     out.append(f".param tstop={{{first - 1}u+{reads}*tread}}")

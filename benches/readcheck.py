@@ -15,10 +15,12 @@ BITS = 8
 SENSE_LEVEL = 0.35
 TABLE = "byte.txt"
 DECISION_WINDOW = 100e-9
+PERIOD_TOLERANCE = 5e-9
 
 
 def column_names():
-    names = ["v(vdd)", "v(clk)", "v(rst_n)", "v(cal_done)", "v(cal_fail)", "v(xbyte.rpd)", "v(xbyte.end)"]
+    names = ["v(vdd)", "v(clk)", "v(rst_n)", "v(cal_done)", "v(cal_fail)", "v(xbyte.rpd)", "v(xbyte.end)",
+             "v(rate0)", "v(rate1)"]
     names += [f"v(trim{i})" for i in range(4)]
     names += [f"v(dout{b})" for b in range(BITS)]
     names += [f"v(bl{b})" for b in range(BITS)]
@@ -66,16 +68,27 @@ def evaluate(path, words=None):
     else:
         cal_cycles = len([t for t in rises if release < t < done])
 
-    errors = {"1mhz": 0, "125khz": 0}
+    errors = {}
     worst_sense = None
     lowest_one = None
     highest_zero = None
     for index, row, rate in schedule.reads():
         request = rises[index]
+        start, end = rises[index + 1], rises[index + 2]
+        if rate not in schedule.PERIODS or rate not in schedule.RATE_CODES:
+            raise WaveError(f"the read requested at {request:.9g} s is labelled {rate}, "
+                            "which has no period or RATE code")
+        if abs(end - start - schedule.PERIODS[rate]) > PERIOD_TOLERANCE:
+            raise WaveError(f"the {rate} read cycle from {start:.9g} s lasts {end - start:.9g} s")
+        middle = (start + end) / 2
+        code = sum(1 << bit for bit in range(2) if value_at(time, col[f"v(rate{bit})"], middle) > half)
+        if code != schedule.RATE_CODES[rate]:
+            raise WaveError(f"RATE is {code} in the {rate} read cycle from {start:.9g} s")
+        errors.setdefault(rate, 0)
+
         if value_at(time, col["v(cal_done)"], request - 10e-9) < half:
             errors[rate] += BITS
             continue
-        start, end = rises[index + 1], rises[index + 2]
         strobe = first_crossing(time, col["v(clk)"], half, False, start, end)
         if strobe is None:
             raise WaveError(f"no clock fall in the read cycle at {start:.9g} s")
@@ -116,15 +129,14 @@ def evaluate(path, words=None):
     lowest = min(min(col[f"v(bl{b})"]) for b in range(BITS))
     code = sum(1 << i for i in range(4) if col[f"v(trim{i})"][-1] > half)
 
-    figures = {
-        "read_errors": errors["1mhz"] + errors["125khz"],
-        "read_errors_1mhz": errors["1mhz"],
-        "read_errors_125khz": errors["125khz"],
+    figures = {"read_errors": sum(errors.values())}
+    figures.update({f"read_errors_{rate}": count for rate, count in errors.items()})
+    figures.update({
         "bl_min_v": lowest,
         "cal_cycles": cal_cycles,
         "trim_code": code,
         "cal_fail": int(col["v(cal_fail)"][-1] > half),
-    }
+    })
     # no '0' was sensed after calibration: the sensing time stays unmeasured
     if worst_sense is not None:
         figures["t_sense_ns"] = worst_sense * 1e9

@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import gen_stim  # noqa: E402
 import readcheck  # noqa: E402
 import schedule  # noqa: E402
 from wave import WaveError  # noqa: E402
@@ -45,6 +46,7 @@ class Synthetic:
         self.late_ones = {}
         self.zero_peak = {}
         self.rp_delay = RP_DELAY
+        self.rate_changes = schedule.rate_changes()
 
     def fall_time(self, read, bit):
         return self.sense.get((read, bit), 20e-9)
@@ -104,6 +106,13 @@ class Synthetic:
                 word = schedule.ROWS[row] ^ self.wrong_bits.get(number, 0)
         return VDD if (word >> bit) & 1 else 0.0
 
+    def rate(self, t, bit):
+        code = 0
+        for index, label in self.rate_changes:
+            if t >= self.rises[index] + schedule.COMMAND_DELAY:
+                code = schedule.RATE_CODES[label]
+        return VDD if (code >> bit) & 1 else 0.0
+
     def rpd(self, t):
         if self.row_of_cycle(t) is None:
             return 0.0
@@ -149,11 +158,16 @@ class Synthetic:
                     "v(xbyte.rpd)": self.rpd(t),
                     "v(xbyte.end)": self.enable(t),
                     "v(trim0)": VDD, "v(trim1)": 0.0, "v(trim2)": 0.0, "v(trim3)": 0.0,
+                    "v(rate0)": self.rate(t, 0), "v(rate1)": self.rate(t, 1),
                 }
                 for b in range(8):
                     row[f"v(dout{b})"] = self.dout(t, b)
                     row[f"v(bl{b})"] = self.bitline(t, b)
                 handle.write(f"{t:.12e} " + " ".join(f"{row[n]:.6e}" for n in names) + "\n")
+
+
+def reads_at(rate):
+    return [number for number, (_, _, label) in enumerate(schedule.reads()) if label == rate]
 
 
 def run(synthetic):
@@ -200,6 +214,16 @@ def three_wrong_bits_at_125khz():
 
 
 @case
+def four_wrong_bits_at_4mhz():
+    synthetic = Synthetic()
+    first = reads_at("4mhz")[0]
+    synthetic.wrong_bits = {first: 0x0F}
+    figures = run(synthetic)
+    assert figures["read_errors_4mhz"] == 4 and figures["read_errors"] == 4, figures
+    assert figures["read_errors_1mhz"] == 0 and figures["read_errors_125khz"] == 0, figures
+
+
+@case
 def slow_bit_first_then_fast():
     synthetic = Synthetic()
     synthetic.sense = {(3, 0): 40e-9, (8, 6): 10e-9}
@@ -237,7 +261,7 @@ def zero_that_never_reaches_the_level():
 @case
 def low_zero_peaks_everywhere():
     synthetic = Synthetic()
-    synthetic.zero_peak = {(n, b): 0.3 * VDD - 0.01 * n for n in range(13) for b in range(8)}
+    synthetic.zero_peak = {(n, b): 0.3 * VDD - 0.01 * n for n in range(len(schedule.reads())) for b in range(8)}
     figures = run(synthetic)
     # read 0 is the highest of the planted peaks
     assert near(figures["zero_peak_v"], 0.3 * VDD, 0.005), figures
@@ -257,8 +281,8 @@ def zero_that_stays_high_is_charged_the_cycle():
 @case
 def low_one_first_then_higher():
     synthetic = Synthetic()
-    # read 0 is A5, bit 0 is a '1'; read 8 is A5 at 125 kHz
-    synthetic.ones = {(0, 0): 0.9, (8, 2): 1.1}
+    # read 0 is A5, bit 0 is a '1'; the first 125 kHz read is A5 as well
+    synthetic.ones = {(0, 0): 0.9, (reads_at("125khz")[0], 2): 1.1}
     figures = run(synthetic)
     assert near(figures["one_decision_min_v"], 0.9, 1e-6), figures
     assert near(figures["one_decision_min_share"], 0.5, 1e-6), figures
@@ -267,7 +291,7 @@ def low_one_first_then_higher():
 @case
 def higher_one_first_then_low():
     synthetic = Synthetic()
-    synthetic.ones = {(0, 0): 1.1, (8, 2): 0.9}
+    synthetic.ones = {(0, 0): 1.1, (reads_at("125khz")[0], 2): 0.9}
     figures = run(synthetic)
     assert near(figures["one_decision_min_v"], 0.9, 1e-6), figures
 
@@ -330,12 +354,12 @@ def lost_clock_rise_fails():
 
 
 def late_read_pulse(delay):
-    """RP this late after every rise misses each 1 MHz strobe and no 125 kHz one."""
+    """RP this late after every rise misses each 1 MHz and 4 MHz strobe and no 125 kHz one."""
     synthetic = Synthetic()
     synthetic.rp_delay = delay
     figures = run(synthetic)
-    fast = sum(1 for _, _, rate in schedule.reads() if rate == "1mhz")
-    assert figures["read_errors_1mhz"] == 8 * fast, figures
+    assert figures["read_errors_1mhz"] == 8 * len(reads_at("1mhz")), figures
+    assert figures["read_errors_4mhz"] == 8 * len(reads_at("4mhz")), figures
     assert figures["read_errors_125khz"] == 0, figures
 
 
@@ -349,7 +373,6 @@ def read_pulse_outside_the_cycle_counts_eight():
     late_read_pulse(1.5e-6)
 
 
-
 @case
 def one_that_droops_after_the_clock_fall():
     synthetic = Synthetic()
@@ -357,6 +380,109 @@ def one_that_droops_after_the_clock_fall():
     synthetic.late_ones = {(2, 5): 0.95}
     figures = run(synthetic)
     assert near(figures["one_decision_min_v"], 0.95, 1e-6), figures
+
+
+def relabelled(change):
+    """The schedule's reads with change(number, label) as each read's label."""
+    original = schedule.reads()
+    return lambda: [(index, row, change(number, label))
+                    for number, (index, row, label) in enumerate(original)]
+
+
+def fails_with(synthetic, reads, said):
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "byte.txt"
+        synthetic.write(path)
+        original = schedule.reads
+        schedule.reads = reads
+        try:
+            readcheck.evaluate(path)
+        except WaveError as error:
+            assert said in str(error), error
+            return
+        finally:
+            schedule.reads = original
+    raise AssertionError(f"a run that should fail with '{said}' passed")
+
+
+@case
+def every_label_is_counted():
+    figures = run(Synthetic())
+    labels = {rate for _, _, rate in schedule.reads()}
+    assert {f"read_errors_{rate}" for rate in labels} <= set(figures), figures
+    assert figures["read_errors"] == sum(figures[f"read_errors_{rate}"] for rate in labels), figures
+
+
+@case
+def unknown_rate_label_fails():
+    last = len(schedule.reads()) - 1
+    fails_with(Synthetic(), relabelled(lambda number, label: "2mhz" if number == last else label),
+               "labelled 2mhz")
+
+
+@case
+def label_against_the_clock_fails():
+    # a 4 MHz read cycle checked as 1 MHz
+    first = reads_at("4mhz")[0]
+    fails_with(Synthetic(), relabelled(lambda number, label: "1mhz" if number == first else label),
+               "1mhz read cycle")
+
+
+@case
+def rate_left_at_1mhz_fails():
+    synthetic = Synthetic()
+    synthetic.rate_changes = []
+    try:
+        run(synthetic)
+    except WaveError as error:
+        assert "RATE is 0" in str(error), error
+        return
+    raise AssertionError("a run with RATE tied low passed")
+
+
+def elements(text):
+    """(name, nodes) of every element line of a deck, continuation lines ignored."""
+    out = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] not in "*+.":
+            out.append((fields[0].lower(), [f.upper() for f in fields[1:]]))
+    return out
+
+
+def word_line_drivers(text):
+    """Number of elements on each word line of a stimulus."""
+    count = {row: 0 for row in range(gen_stim.ROWS_PER_COLUMN)}
+    for _, nodes in elements(text):
+        for row in count:
+            if f"WL{row}" in nodes:
+                count[row] += 1
+    return count
+
+
+@case
+def word_lines_of_rows_not_first():
+    rows = {5: 0xA5, 9: 0x5A, 12: 0xFF, 14: 0x00, 15: 0x3C}
+    moved = dict(zip(range(4), (5, 9, 12, 14)))
+    original_rows, original_reads = schedule.ROWS, schedule.reads
+    reads = [(index, moved[row], rate) for index, row, rate in original_reads()]
+    schedule.ROWS, schedule.reads = rows, lambda: reads
+    try:
+        for name, text in (("byte", gen_stim.byte_stimulus()), ("current", gen_stim.current_stimulus())):
+            names = [element for element, _ in elements(text)]
+            assert len(names) == len(set(names)), f"{name}: an element name is written twice"
+            assert set(word_line_drivers(text).values()) == {1}, (name, word_line_drivers(text))
+        byte = gen_stim.byte_stimulus()
+        # row 15 is programmed and never read, so it is tied off like an empty row
+        assert "rwl15 WLOFF WL15 200" in byte.splitlines(), byte
+        assert all(f"vwl{row} " in byte for row in moved.values()), byte
+        current = gen_stim.current_stimulus()
+        assert "vwl14 " in current and "vwl3 " not in current, current
+        array = gen_stim.array()
+        assert "xcell0_5 BL0 WL5 VCGP VSS fgcell" in array.splitlines(), array
+        assert "xcell0_0 BL0 WL0 VCG VSS fgcell" in array.splitlines(), array
+    finally:
+        schedule.ROWS, schedule.reads = original_rows, original_reads
 
 
 if __name__ == "__main__":
