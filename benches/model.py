@@ -19,8 +19,9 @@ from cal import CalError, run_deck  # noqa: E402
 from wave import WaveError, crossings, first_crossing, read_table, value_at  # noqa: E402
 
 BITS = 8
-FAST_PERIOD = 1e-6
-SLOW_PERIOD = 8e-6
+FAST_PERIOD = schedule.FAST_PERIOD
+QUICK_PERIOD = schedule.QUICK_PERIOD
+SLOW_PERIOD = schedule.SLOW_PERIOD
 WINDOW_LEAD = 2e-9
 START_SETTLE = 50e-9
 IVERILOG = os.environ.get("IVERILOG", "iverilog")
@@ -30,11 +31,13 @@ MODEL_SOURCES = ["model/model_tb.sv", "rtl/vicra_ctrl.sv", "model/vicra_macro.sv
 WORD_ROW = {word: row for row, word in schedule.ROWS.items()}
 
 # read cycles after calibration: (word, window label or None), the first at FIRST_READ_CYCLE + 1
-# Each measured read follows one of the same word, and each 1 MHz window ends in the
-# next read's INIT. The first slow cycle follows the last 1 MHz read.
+# Each measured read follows one of the same word, and each 1 MHz and 4 MHz window
+# ends in the next read's INIT. The 4 MHz cycles follow the last 1 MHz read, and the
+# first slow cycle follows the last 4 MHz read.
 FAST_READS = [(0xFF, None), (0xFF, "ff_1mhz"), (0x00, None), (0x00, "00_1mhz")]
+QUICK_READS = [(0xFF, None), (0xFF, "ff_4mhz"), (0x00, None), (0x00, "00_4mhz")]
 SLOW_READS = [(0x00, "00_slow"), (0xFF, "ff_slow"), (None, None)]
-LABELS = ["00_1mhz", "ff_1mhz", "00_slow", "ff_slow"]
+LABELS = ["00_1mhz", "ff_1mhz", "00_4mhz", "ff_4mhz", "00_slow", "ff_slow"]
 
 
 class BenchError(Exception):
@@ -66,13 +69,23 @@ class Plan:
         self.slow_period = slow_period
         last_fast = schedule.FIRST_READ_CYCLE + len(FAST_READS) + 1
         self.rises = [Moment(n * FAST_PERIOD) for n in range(1, last_fast + 1)]
-        self.rises += [Moment(last_fast * FAST_PERIOD, k) for k in range(1, len(SLOW_READS))]
+        self.rises += [Moment(last_fast * FAST_PERIOD + m * QUICK_PERIOD)
+                       for m in range(1, len(QUICK_READS) + 1)]
+        last_quick = self.rises[-1].seconds
+        self.rises += [Moment(last_quick, k) for k in range(1, len(SLOW_READS))]
         first = schedule.FIRST_READ_CYCLE
+        quick = first + len(FAST_READS)
+        slow = quick + len(QUICK_READS)
         # (index of the cycle's rise, word, label, period)
         self.reads = [(first + k, word, label, FAST_PERIOD)
                       for k, (word, label) in enumerate(FAST_READS)]
-        self.reads += [(first + len(FAST_READS) + k, word, label, slow_period)
+        self.reads += [(quick + k, word, label, QUICK_PERIOD)
+                       for k, (word, label) in enumerate(QUICK_READS)]
+        self.reads += [(slow + k, word, label, slow_period)
                        for k, (word, label) in enumerate(SLOW_READS)]
+        # RATE is 1 from the first 4 MHz cycle to the first slow one, and 0 elsewhere
+        self.rate = [(self.rises[quick] + schedule.COMMAND_DELAY, 1),
+                     (self.rises[slow] + schedule.COMMAND_DELAY, 0)]
         self.request = (self.rises[first - 2] + schedule.COMMAND_DELAY,
                         self.rises[self.reads[-1][0] - 1] + schedule.COMMAND_DELAY)
         # The last cycle runs at 1 MHz, so that DOUT takes the last slow read at
@@ -135,7 +148,12 @@ def stimulus(plan):
         clock += step(rise, True) + step(fall, False)
     out = ["vclk clks 0", pwl(clock), "rclk clks CLK 100"]
     out += ["vrstn rstns 0", pwl([(Moment(0.0), 0)] + step(Moment(schedule.RESET_RELEASE), True)),
-            "rrstn rstns RST_N 1k", cal.MODES_AT_REST]
+            "rrstn rstns RST_N 1k"]
+    rate = [(Moment(0.0), 0)]
+    for at, code in plan.rate:
+        rate += step(at, bool(code & 1))
+    out += ["vrate0 rate0s 0", pwl(rate), "rrate0 rate0s RATE0 1k",
+            "rrate1 0 RATE1 1k", "rpd 0 PD 1k", "rcal 0 CAL 1k"]
     out += ["vrd rds 0",
             pwl([(Moment(0.0), 0)] + step(plan.request[0], True) + step(plan.request[1], False)),
             "rrd rds RD 1k"]
@@ -169,7 +187,7 @@ BYTE_VECTORS = (["v(vdd)", "v(clk)", "v(cal_done)", "v(cal_fail)", "v(xbyte.rpd)
 
 def byte_deck(header, netlist, plan):
     vectors = " ".join(BYTE_VECTORS)
-    return f"""model byte: calibration, then 00 and FF at 1 MHz and at the slow period
+    return f"""model byte: calibration, then 00 and FF at 1 MHz, 4 MHz and the slow period
 {cal.includes(header, netlist)}
 .param tslow={plan.slow_period}
 
@@ -589,6 +607,8 @@ def model_events(plan, t_rp_ns):
     events.append((ns(Moment(schedule.RESET_RELEASE)), "rst_n", "1"))
     events.append((ns(plan.request[0]), "rd", "1"))
     events.append((ns(plan.request[1]), "rd", "0"))
+    for at, code in plan.rate:
+        events.append((ns(at), "rate", str(code)))
     for row, on, off in plan.word_lines():
         erased = ~schedule.ROWS[row] & 0xFF
         events.append((ns(on), "erased", f"{erased:02x}"))
@@ -805,9 +825,14 @@ def main():
         figures[f"i_{label}_model_ua"] = modelled * 1e6
         errors[label] = (modelled - transistor) / transistor * 100
         figures[f"error_{label}_pct"] = errors[label]
+    # charge a bit a read less the static current, which the model takes as fixed at any period
+    for label, period in (("00_1mhz", FAST_PERIOD), ("ff_1mhz", FAST_PERIOD),
+                          ("00_4mhz", QUICK_PERIOD), ("ff_4mhz", QUICK_PERIOD)):
+        figures[f"q_{label}_tr_fc"] = (byte["currents"][label] - i_static / BITS) * period * 1e15
     figures["current_error_pct"] = max(abs(e) for e in errors.values())
     i_ref = byte["code"] * parameters["i_lsb"]
     figures["i_eq_1mhz_ua"] = (i_ref + vdd * parameters["c_r"] / FAST_PERIOD) * 1e6
+    figures["i_eq_4mhz_ua"] = (i_ref + vdd * parameters["c_r"] / QUICK_PERIOD) * 1e6
     figures["i_eq_slow_ua"] = (i_ref + vdd * parameters["c_r"] / plan.slow_period) * 1e6
     print(f"code = {byte['code']}")
     print(f"code_model = {model['code']}")

@@ -5,6 +5,7 @@ module model_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       rd = 1'b0;
+    logic [1:0] rate = 2'd0;
     logic [7:0] erased = 8'h00;
 
     logic       act_d, stb_d, act_r, hold_r, stb_r, wle, wlp;
@@ -18,7 +19,7 @@ module model_tb;
         .rd      (rd),
         .q       (q),
         .qr      (qr),
-        .rate    (2'd0),
+        .rate    (rate),
         .pd      (1'b0),
         .cal     (1'b0),
         .act_d   (act_d),
@@ -77,6 +78,11 @@ module model_tb;
                 rst_n = (value == "1");
             else if (kind == "rd")
                 rd = (value == "1");
+            else if (kind == "rate") begin
+                if ($sscanf(value, "%d", word) != 1 || word < 0 || word > 3)
+                    $fatal(1, "model_tb: unreadable rate %s", value);
+                rate = word[1:0];
+            end
             else if (kind == "erased") begin
                 if ($sscanf(value, "%h", word) != 1)
                     $fatal(1, "model_tb: unreadable word %s", value);
