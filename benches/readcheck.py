@@ -81,9 +81,9 @@ def evaluate(path, words=None):
         if abs(end - start - schedule.PERIODS[rate]) > PERIOD_TOLERANCE:
             raise WaveError(f"the {rate} read cycle from {start:.9g} s lasts {end - start:.9g} s")
         middle = (start + end) / 2
-        code = sum(1 << bit for bit in range(2) if value_at(time, col[f"v(rate{bit})"], middle) > half)
-        if code != schedule.RATE_CODES[rate]:
-            raise WaveError(f"RATE is {code} in the {rate} read cycle from {start:.9g} s")
+        rate_code = sum(1 << bit for bit in range(2) if value_at(time, col[f"v(rate{bit})"], middle) > half)
+        if rate_code != schedule.RATE_CODES[rate]:
+            raise WaveError(f"RATE is {rate_code} in the {rate} read cycle from {start:.9g} s")
         errors.setdefault(rate, 0)
 
         if value_at(time, col["v(cal_done)"], request - 10e-9) < half:
@@ -109,6 +109,9 @@ def evaluate(path, words=None):
             raise WaveError(f"no clock fall after the rise at {end:.9g} s that ends a read")
 
         sample = capture + schedule.DOUT_SAMPLE_DELAY
+        # past the next rise, a read in that cycle may already have replaced DOUT
+        if any(capture < rise <= sample for rise in rises):
+            raise WaveError(f"DOUT is sampled at {sample:.9g} s, after the next clock rise")
         word = 0
         for b in range(BITS):
             if value_at(time, col[f"v(dout{b})"], sample) > half:

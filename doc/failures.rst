@@ -434,3 +434,15 @@ the earliest in the timing bench (ff_hot), so the flow times Q's setup and hold
 against the falling edge. The schedules of the byte bench, the model bench and
 the calibration cases end on a 1 MHz cycle, so that the last DOUT is taken 0.5 us
 after the last rise and not 4 us.
+
+4 MHz reads at 1.2 V
+--------------------
+Every 4 MHz read of the byte bench was wrong in its 1.2 V runs (48 bits at tt and
+at ss_cold, ``signoff sim signoff/vicra.toml byte`` on commit 3ae159c), while every
+1 MHz and 125 kHz read at 1.2 V was right. At 1.2 V RP rises 155 ns (tt) and 174 ns
+(ss models) after the CLK rise, after the CLK fall at 125 ns that strobes a 4 MHz
+read, so no line is coupled up before EN rises. At 1.5 V and ss_cold RP rises 78.4 ns after the CLK rise and
+every 4 MHz read is right in the same runs. The circuit was not changed, since the
+4 MHz mode is planned at the corners, inside the supply range of 1.5 to 1.98 V. The stretch
+row low_supply counts every read of the schedule, so it now prints 48 at 1.2 V,
+and read_errors_1mhz and read_errors_125khz give the reads that it covered before.

@@ -440,6 +440,24 @@ def rate_left_at_1mhz_fails():
     raise AssertionError("a run with RATE tied low passed")
 
 
+@case
+def dout_sampled_after_the_next_rise_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "byte.txt"
+        Synthetic().write(path)
+        original = schedule.DOUT_SAMPLE_DELAY
+        # a 4 MHz read's next rise comes 125 ns after its DOUT fall
+        schedule.DOUT_SAMPLE_DELAY = 130e-9
+        try:
+            readcheck.evaluate(path)
+        except WaveError as error:
+            assert "after the next clock rise" in str(error), error
+            return
+        finally:
+            schedule.DOUT_SAMPLE_DELAY = original
+    raise AssertionError("a DOUT sample past the next rise passed")
+
+
 def elements(text):
     """(name, nodes) of every element line of a deck, continuation lines ignored."""
     out = []
