@@ -480,3 +480,18 @@ The count adds 444 um2 of cells to the synthesised controller (2333 um2), and
 ``signoff sim signoff/vicra.toml flow`` on commit d1655ef routed it to 82% of the
 same core with no violation, a worst setup slack of 21.53 ns and a worst hold
 slack of 0.1175 ns over 1 us and 250 ns.
+
+4 MHz reads at 1.2 V
+--------------------
+Every 4 MHz read of the byte bench was wrong in its 1.2 V runs (48 bits at tt and
+at ss_cold, ``signoff sim signoff/vicra.toml byte`` on commit 3ae159c), while every
+1 MHz and 125 kHz read at 1.2 V was right. At 1.2 V RP rises 155 ns (tt) and 174 ns
+(ss models) after the CLK rise, after the CLK fall at 125 ns that strobes a 4 MHz
+read, so no line is coupled up before EN rises. At 1.5 V and ss_cold RP rises 78.4 ns after the CLK rise and
+every 4 MHz read is right in the same runs. The circuit was not changed, since the
+4 MHz mode is planned at the corners, inside the supply range of 1.5 to 1.98 V. The byte
+checker's read_errors counts the 1 MHz and 125 kHz reads, the reads that the
+specification's read_errors rows and the stretch row low_supply name, and the 4 MHz
+reads are counted apart in read_errors_4mhz, which the project's own row holds at
+the five corners. The 1.2 V run still reads at 4 MHz and prints its count. The
+datasheet gives 4 MHz from 1.5 V up.
