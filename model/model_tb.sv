@@ -11,6 +11,7 @@ module model_tb;
     logic       act_d, stb_d, act_r, hold_r, stb_r, wle, wlp;
     logic [3:0] trim;
     logic [7:0] q, dout;
+    logic       pdm;
     logic       qr, cal_done, cal_fail;
 
     vicra_ctrl ctrl (
@@ -33,7 +34,7 @@ module model_tb;
         .cal_done(cal_done),
         .cal_fail(cal_fail),
         .dout    (dout),
-        .pdm     ()
+        .pdm     (pdm)
     );
 
     vicra_macro macro (
@@ -45,7 +46,7 @@ module model_tb;
         .stb_r (stb_r),
         .wle   (wle),
         .wlp   (wlp),
-        .pdm   (1'b0),
+        .pdm   (pdm),
         .trim  (trim),
         .erased(erased),
         .q     (q),

@@ -13,6 +13,7 @@ module contract_tb;
     logic [3:0] trim;
     logic       cal_done, cal_fail;
     logic [7:0] q, dout;
+    logic       pdm;
     logic       qr_model;
 
     vicra_ctrl ctrl (
@@ -35,7 +36,7 @@ module contract_tb;
         .cal_done(cal_done),
         .cal_fail(cal_fail),
         .dout    (dout),
-        .pdm     ()
+        .pdm     (pdm)
     );
 
     // replica idle and trim 0, as the deck holds them
@@ -48,7 +49,7 @@ module contract_tb;
         .stb_r (1'b0),
         .wle   (1'b0),
         .wlp   (1'b0),
-        .pdm   (1'b0),
+        .pdm   (pdm),
         .trim  (4'd0),
         .erased(8'h00),
         .q     (q),
