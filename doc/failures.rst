@@ -434,3 +434,36 @@ the earliest in the timing bench (ff_hot), so the flow times Q's setup and hold
 against the falling edge. The schedules of the byte bench, the model bench and
 the calibration cases end on a 1 MHz cycle, so that the last DOUT is taken 0.5 us
 after the last rise and not 4 us.
+
+Power-down current read before it settled
+-----------------------------------------
+The first cut of the power-down bench took the supply current 2 to 6 us after IREF
+stopped, and at tt its two halves read 2.27 and 1.70 nA, still falling. Lifting
+PBIAS by 0.9 V couples the floating DAC drains and LIM of every slice about 0.2 V
+above VDD, and the supply current reaches its floor only as they relax. A longer
+run at tt with the clock stopped gave 1.24 nA from 6 to 12 us after IREF stopped,
+0.73 nA from 22 to 42 us, 0.59 nA from 82 to 132 us and 0.556 nA at 380 us. The
+window now runs from 82 to 132 us after IREF stops, and the bench stops with an
+error unless its halves agree within 5% or 10 pA. ``signoff sim signoff/vicra.toml
+pd --corner tt`` on commit 1abb24f gave 0.5981 and 0.5853 nA in the halves.
+
+DAC reference taken after the trim step
+---------------------------------------
+The PBIAS settling time compares a DAC unit's current with its value before
+power-down. Taken at PD's rise, that value read 25.7 nA at tt against 19.88 nA
+through calibration, because the trim step at the calibration's last rise kicks
+PBIAS just before PD and it is still 1% off when PDM rises. The reference is now
+the unit's current at the start of the run, where PBIAS is settled.
+
+Wrong-phase pull-up escapes the current row
+-------------------------------------------
+With the PBIAS pull-up's gate on PDM instead of PDB, the pull-up is on while the
+macro reads and off in power-down. Calibration still ends at rise 15 at code 1,
+because a '1' holds for the 8 us window without keeper current, and the four
+reads after power-down are right. The power-down bench gave 0.553 nA at tt (deck
+of commit 1abb24f on a patched copy), inside the 1 nA row. With the pull-up held
+off instead, it gave 0.561 nA, so at tt the idle channels, not the pull-up, keep
+the current low once IREF has stopped. The bench now stops with an error when a
+DAC unit carries less than 80% or more than 120% of IREF before power-down, which
+the wrong phase trips (0.001 nA). The planted fault is the pull-up's source on
+ground instead, which draws 8.006 nA at tt and fails the current row.
