@@ -441,8 +441,9 @@ The first cut of the power-down bench took the supply current 2 to 6 us after IR
 stopped, and at tt its two halves read 2.27 and 1.70 nA, still falling. Lifting
 PBIAS by 0.9 V couples the floating DAC drains and LIM of every slice about 0.2 V
 above VDD, and the supply current reaches its floor only as they relax. A longer
-run at tt with the clock stopped gave 1.24 nA from 6 to 12 us after IREF stopped,
-0.73 nA from 22 to 42 us, 0.59 nA from 82 to 132 us and 0.556 nA at 380 us. The
+run at tt with the clock stopped (500 ns step cap) gave 1.24 nA from 6 to 12 us
+after IREF stopped, 0.73 nA from 22 to 42 us, 0.59 nA from 82 to 132 us and
+0.556 nA from 332 to 382 us. The
 window now runs from 82 to 132 us after IREF stops, and the bench stops with an
 error unless its halves agree within 5% or 10 pA. ``signoff sim signoff/vicra.toml
 pd --corner tt`` on commit 1abb24f gave 0.5981 and 0.5853 nA in the halves.
