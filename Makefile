@@ -60,6 +60,7 @@ blocks: ctrl
 	ngspice -b tests/cases/slice_read.sp | grep ' = '
 	ngspice -b tests/cases/timing_cycle.sp | grep ' = '
 	ngspice -b tests/cases/bias_power_up.sp | grep ' = '
+	ngspice -b tests/cases/bias_pullup_ff_hot.sp | grep ' = '
 	$(MAKE) ctrl-smoke | grep ' = '
 
 unit-test:
