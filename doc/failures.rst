@@ -481,6 +481,17 @@ The count adds 444 um2 of cells to the synthesised controller (2333 um2), and
 same core with no violation, a worst setup slack of 21.53 ns and a worst hold
 slack of 0.1175 ns over 1 us and 250 ns.
 
+The power-down bench then measured PBIAS settling 59.4 to 68.2 us after PD falls,
+to 1% of a DAC unit's current (``signoff sim signoff/vicra.toml pd`` at the five
+corners on commit 1abb24f), longer than the 64 us wait at tt, ss_cold and sf_cold.
+The wait is now twelve hold windows (96 us), 96, 384 and 12 cycles, and t_settle in
+logic.args is the slowest corner's 68.2 us. The logic bench then gave no failure
+(``python3 tests/logic_bench.py`` on the tree of this note), with CAL_DONE 106, 418
+and 15 rises after the PD fall at RATE 0, 1 and 2 when code 0 passes, and 241, 913
+and 45 when every code fails. The flow routed the controller with no violation, a
+worst setup slack of 21.86 ns and a worst hold slack of 0.162 ns over 1 us and 250
+ns (``signoff sim signoff/vicra.toml flow`` on the same tree).
+
 4 MHz reads at 1.2 V
 --------------------
 Every 4 MHz read of the byte bench was wrong in its 1.2 V runs (48 bits at tt and

@@ -47,7 +47,7 @@ module vicra_ctrl (
     logic       sleep;
     logic       wake;
     logic       restart;
-    logic [7:0] settle;
+    logic [8:0] settle;
     logic       settling;
     logic       valid;
     logic       capture;
@@ -82,14 +82,14 @@ module vicra_ctrl (
     assign sleep       = pd && quiet;
     assign wake        = !pd && pdm;
     assign restart     = !pd && quiet && (cal_request || (wake && !cal_done));
-    assign settling    = wake || settle != 8'd0;
+    assign settling    = wake || settle != 9'd0;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             pdm         <= 1'b0;
             cal_last    <= 1'b0;
             cal_pending <= 1'b0;
-            settle      <= 8'd0;
+            settle      <= 9'd0;
         end else begin
             cal_last    <= cal;
             cal_pending <= cal_request && !restart;
@@ -98,12 +98,12 @@ module vicra_ctrl (
             else if (!pd)
                 pdm <= 1'b0;
 
-            // PBIAS settles for about 50 us after PDM falls, so the first replica
-            // step of a calibration waits eight hold windows (64 us) from then.
+            // PBIAS takes up to 68 us to settle after PDM falls, so the first replica
+            // step of a calibration waits twelve hold windows (96 us) from then.
             if (wake)
-                settle <= 8'({window, 3'b000} - 9'd1);
-            else if (settle != 8'd0)
-                settle <= settle - 8'd1;
+                settle <= 9'({window, 3'b000} + {window, 2'b00} - 10'd1);
+            else if (settle != 9'd0)
+                settle <= settle - 9'd1;
         end
 
     // calibration sequence

@@ -113,7 +113,7 @@ module logic_tb;
     // flight, and then every control of the macro is low, as are the macro's
     // own latched controls and its keeper current a rise later. The rise at
     // which PDM falls starts the wake-up wait, and no calibration may put out
-    // its first replica step before eight hold windows of rises have passed.
+    // its first replica step before twelve hold windows of rises have passed.
     int         due[$];
     int         due_row[$];
     logic [7:0] due_word[$];
@@ -155,7 +155,7 @@ module logic_tb;
             if (dout !== dout_held)
                 dout_changes++;
             if (pdm_before === 1'b1 && pdm === 1'b0)
-                settle_end = rise + 8 * window_of(rate);
+                settle_end = rise + 12 * window_of(rate);
             if (pdm !== pdm_expected) begin
                 pdm_errors++;
                 if (pdm_errors <= 5)
@@ -314,7 +314,7 @@ module logic_tb;
 
         restart_rise = rise + 1 - first;
         first_step = restart_rise;
-        for (int k = 0; done < 0 && k < 800 && (rises < 0 || k < rises); k++) begin
+        for (int k = 0; done < 0 && k < 1000 && (rises < 0 || k < rises); k++) begin
             @(posedge clk);
             #2;
             first_step = (settle_end > restart_rise) ? settle_end : restart_rise;
@@ -565,7 +565,7 @@ module logic_tb;
 
     // PD during a calibration stops it after code 3, or within code 0 where
     // code 0 passes. The calibration starts again from code 0 on the pins at
-    // the rise that samples PD low, and its first replica step comes eight
+    // the rise that samples PD low, and its first replica step comes twelve
     // hold windows later.
     task automatic pd_during_calibration();
         logic [3:0] kept;
