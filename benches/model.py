@@ -37,7 +37,8 @@ WORD_ROW = {word: row for row, word in schedule.ROWS.items()}
 FAST_READS = [(0xFF, None), (0xFF, "ff_1mhz"), (0x00, None), (0x00, "00_1mhz")]
 QUICK_READS = [(0xFF, None), (0xFF, "ff_4mhz"), (0x00, None), (0x00, "00_4mhz")]
 SLOW_READS = [(0x00, "00_slow"), (0xFF, "ff_slow"), (None, None)]
-LABELS = ["00_1mhz", "ff_1mhz", "00_4mhz", "ff_4mhz", "00_slow", "ff_slow"]
+# the 4 MHz mode runs from 1.5 V up; below it RP rises after the 4 MHz strobe
+QUICK_LOWEST_VDD = 1.5
 
 
 class BenchError(Exception):
@@ -65,27 +66,30 @@ class Moment:
 
 
 class Plan:
-    def __init__(self, slow_period):
+    def __init__(self, slow_period, quick_reads=QUICK_READS):
         self.slow_period = slow_period
         last_fast = schedule.FIRST_READ_CYCLE + len(FAST_READS) + 1
         self.rises = [Moment(n * FAST_PERIOD) for n in range(1, last_fast + 1)]
         self.rises += [Moment(last_fast * FAST_PERIOD + m * QUICK_PERIOD)
-                       for m in range(1, len(QUICK_READS) + 1)]
+                       for m in range(1, len(quick_reads) + 1)]
         last_quick = self.rises[-1].seconds
         self.rises += [Moment(last_quick, k) for k in range(1, len(SLOW_READS))]
         first = schedule.FIRST_READ_CYCLE
         quick = first + len(FAST_READS)
-        slow = quick + len(QUICK_READS)
+        slow = quick + len(quick_reads)
         # (index of the cycle's rise, word, label, period)
         self.reads = [(first + k, word, label, FAST_PERIOD)
                       for k, (word, label) in enumerate(FAST_READS)]
         self.reads += [(quick + k, word, label, QUICK_PERIOD)
-                       for k, (word, label) in enumerate(QUICK_READS)]
+                       for k, (word, label) in enumerate(quick_reads)]
         self.reads += [(slow + k, word, label, slow_period)
                        for k, (word, label) in enumerate(SLOW_READS)]
         # RATE is 1 from the first 4 MHz cycle to the first slow one, and 0 elsewhere
-        self.rate = [(self.rises[quick] + schedule.COMMAND_DELAY, 1),
-                     (self.rises[slow] + schedule.COMMAND_DELAY, 0)]
+        self.rate = []
+        if quick_reads:
+            self.rate = [(self.rises[quick] + schedule.COMMAND_DELAY, 1),
+                         (self.rises[slow] + schedule.COMMAND_DELAY, 0)]
+        self.labels = [label for _, _, label, _ in self.reads if label]
         self.request = (self.rises[first - 2] + schedule.COMMAND_DELAY,
                         self.rises[self.reads[-1][0] - 1] + schedule.COMMAND_DELAY)
         # The last cycle runs at 1 MHz, so that DOUT takes the last slow read at
@@ -665,7 +669,7 @@ def model_result(text, plan, t_rp_ns):
                 status[fields[1]] = int(fields[2])
         except (IndexError, ValueError):
             raise BenchError(f"model: unreadable line '{line}'") from None
-    if set(currents) != set(LABELS) or set(since) != set(LABELS):
+    if set(currents) != set(plan.labels) or set(since) != set(plan.labels):
         raise BenchError("model: a window's current or read start is missing")
     if len(words) != sum(1 for _, word, _, _ in plan.reads if word is not None):
         raise BenchError("model: a read's DOUT is missing")
@@ -742,7 +746,8 @@ def main():
         if slow_period < FAST_PERIOD:
             raise BenchError("the slow period must be at least 1 us")
         header = header_at(header, folder, args.vdd)
-        plan = Plan(slow_period)
+        # the 4 MHz windows are left out only below the 4 MHz mode's supply range, as in the supply sweep
+        plan = Plan(slow_period, QUICK_READS if vdd >= QUICK_LOWEST_VDD else [])
 
         # the byte runs beside the small decks; the lines and the idle macro take its trim code
         byte_done = in_background(run_deck, byte_deck(header, netlist, plan), folder, "byte")
@@ -818,7 +823,7 @@ def main():
         "i_rest_start_high_na": rest_at(rest, blocks["v_start"], "high") * 1e9,
     }
     errors = {}
-    for label in LABELS:
+    for label in plan.labels:
         transistor = byte["currents"][label]
         modelled = model["currents"][label]
         figures[f"i_{label}_tr_ua"] = transistor * 1e6
@@ -828,11 +833,15 @@ def main():
     # charge a bit a read less the static current, which the model takes as fixed at any period
     for label, period in (("00_1mhz", FAST_PERIOD), ("ff_1mhz", FAST_PERIOD),
                           ("00_4mhz", QUICK_PERIOD), ("ff_4mhz", QUICK_PERIOD)):
+        if label not in plan.labels:
+            continue
         figures[f"q_{label}_tr_fc"] = (byte["currents"][label] - i_static / BITS) * period * 1e15
     figures["current_error_pct"] = max(abs(e) for e in errors.values())
     i_ref = byte["code"] * parameters["i_lsb"]
     figures["i_eq_1mhz_ua"] = (i_ref + vdd * parameters["c_r"] / FAST_PERIOD) * 1e6
     figures["i_eq_4mhz_ua"] = (i_ref + vdd * parameters["c_r"] / QUICK_PERIOD) * 1e6
+    if "00_4mhz" not in plan.labels:
+        print(f"note: no 4 MHz window at {vdd:g} V, below the 4 MHz mode's {QUICK_LOWEST_VDD:g} V")
     figures["i_eq_slow_ua"] = (i_ref + vdd * parameters["c_r"] / plan.slow_period) * 1e6
     print(f"code = {byte['code']}")
     print(f"code_model = {model['code']}")
