@@ -688,7 +688,13 @@ ROW_LABELS = {
     "cal_cycles": "Calibration cycles after reset release",
     "iref_low": "Calibrated I_ref over a column's leakage",
     "iref_high": "Calibrated I_ref over max(6 x leakage, 3 LSB)",
-    "model_current": "Model current against the transistors, worst of four",
+    "model_current": "Model current against the transistors, worst of six windows",
+    "read_errors_4mhz": "Read errors, A5 5A FF 00 at 4 MHz",
+    "read_current_4mhz_typ": "Current per bit, 00 at 1.8 V and 4 MHz, tt",
+    "read_current_4mhz": "Current per bit, 00 at 4 MHz, every corner",
+    "pd_current_typ": "Macro current in power-down, IREF off, tt",
+    "pd_current_hot": "Macro current in power-down, IREF off, ff_hot",
+    "pd_read_errors": "Read errors of the first reads after power-down, 125 kHz",
     "logic_bench": "Logic bench failures",
     "logic_reset": "Unknown controller outputs after reset",
     "flow_violations": "Routing violations of the controller",
@@ -705,6 +711,23 @@ ROW_LABELS = {
 SOLVER_NAMED = {"one_margin"}
 # rows measured on blocks that the bench's cells file does not show
 ROW_MARKS = {"iref_low": "schematic", "iref_high": "schematic", "model_current": "model"}
+
+MODES = [
+    ["Read, 1 MHz", "RATE = 0", "One read a cycle while RD is high. The hold test lasts 8 cycles."],
+    ["Fast read, 4 MHz", "RATE = 1", "The same read cycle at 250 ns, from a VDD of 1.5 V. The hold "
+     "test lasts 32 cycles."],
+    ["Low power, 125 kHz", "RATE = 2", "The same read cycle at 8 us. The hold test lasts one cycle."],
+    ["Power-down", "PD high", "Every channel idle (INIT high, RP low, EN low) and PBIAS pulled to "
+     "VDD, so that no DAC unit conducts and IREF may stop. TRIM and DOUT are kept and RD is "
+     "ignored. CLK must run two more rises after PD rises and may then stop low."],
+    ["Wake-up", "PD low", "Reads run from the rise that samples PD low at the kept code, with no "
+     "wait, while the keeper current returns as PBIAS settles. A calibration waits twelve hold "
+     "windows (96 us) from PDM's fall before its first replica step."],
+    ["Recalibration", "CAL rise, or RST_N", "The calibration of a reset without the reset. "
+     "CAL_DONE falls at its start and rises at its end, TRIM starts again at 0, DOUT holds and RD "
+     "is ignored meanwhile. A CAL in power-down runs when PD falls."],
+]
+RATES = [(0, "1 MHz", 1.0), (1, "4 MHz", 0.25), (2, "125 kHz", 8.0)]
 
 CORNER_USE = {
     "tt": "typical",
@@ -900,8 +923,10 @@ def compose(context):
     md += [
         "vicra is the read path of an embedded nonvolatile memory in SKY130. It reads one byte "
         "through eight voltage-type sense amplifiers, one on each bit line, and trims their "
-        "keepers with a ninth slice on a replica column at power-up. It reads at 1 MHz, or at "
-        "125 kHz in low-power mode, from a 1.5 to 1.98 V supply over 0 to 70 C.",
+        "keepers with a ninth slice on a replica column at power-up. It reads at 1 MHz, at 4 MHz "
+        "when the microcontroller runs fast, or at 125 kHz in low-power mode, from a 1.5 to "
+        "1.98 V supply over 0 to 70 C. It powers down with IREF stopped and recalibrates on "
+        "request without a reset.",
         "",
         "Each data slice resets its bit line BL with the INIT pulse and then couples it up "
         "through the reading capacitor C_R with the read pulse RP. A line starts at "
@@ -938,8 +963,9 @@ def compose(context):
     md += table(["Parameter", "Min", "Typ", "Max", "Unit", "Note"], [
         ["VDD", f"{min(vdds):g}", f"{typ.get('vdd', '-'):g}", f"{max(vdds):g}", "V", ""],
         ["Temperature", f"{min(temps):g}", f"{typ.get('temp', '-'):g}", f"{max(temps):g}", "C", ""],
-        ["CLK, read", "", "1", "", "MHz", "calibration also runs at 1 MHz"],
-        ["CLK, low-power read", "", "0.125", "", "MHz", ""],
+        ["CLK, read (RATE = 0)", "", "1", "", "MHz", "calibration runs at the RATE set"],
+        ["CLK, fast read (RATE = 1)", "", "4", "", "MHz", "VDD of 1.5 V and more"],
+        ["CLK, low-power read (RATE = 2)", "", "0.125", "", "MHz", ""],
         ["IREF, sunk from the IREF pin", "", "20", "", "nA", compliance],
         ["V_CG, control gate of the erased cells", "", "1.2", "", "V", "as in the benches"],
         ["V_CGP, control gate of the programmed cells", "", "0", "", "V",
@@ -1018,15 +1044,16 @@ def compose(context):
             return NOT_RUN
         main.row("read_errors", corner)
         fast = main.figure("byte", corner, "read_errors_1mhz")
+        quick = main.figure("byte", corner, "read_errors_4mhz")
         slow = main.figure("byte", corner, "read_errors_125khz")
-        if fast is None and slow is None:
+        if fast is None and quick is None and slow is None:
             return NOT_IN_RUN
-        return f"{number(fast, 'int')} / {number(slow, 'int')}"
+        return f"{number(fast, 'int')} / {number(quick, 'int')} / {number(slow, 'int')}"
 
     worst_margin = min(margins.values()) if margins else None
     margin_solver = main.solver("margin") or NOT_IN_RUN
     electrical = [
-        ["Read errors, A5 5A FF 00 at 1 MHz / 125 kHz", limit_text(main.spec["read_errors"]),
+        ["Read errors, A5 5A FF 00 at 1 MHz / 4 MHz / 125 kHz", limit_text(main.spec["read_errors"]),
          "bits", main.mark("read_errors") or NOT_IN_RUN] + [errors(corner) for corner in corners],
         spec_row(main, "Sensing time, worst '0' of the byte", "sensing_time", "ns", ".3g"),
         spec_row(drawn, "Sensing time, drawn slice alone", "slice_sensing_time", "ns", ".3g"),
@@ -1042,10 +1069,13 @@ def compose(context):
         + corner_row(main, main.row_corners("one_margin"),
                      lambda corner: number(worst_margin, ".0f")),
         spec_row(main, "Calibration cycles after reset release", "cal_cycles", "cycles", "int"),
-        spec_row(main, "Model current against the transistors, worst of four", "model_current",
-                 "%", ".2g", mark="model"),
+        spec_row(main, "Model current against the transistors, worst of six windows",
+                 "model_current", "%", ".2g", mark="model"),
     ]
     md += table(header, electrical)
+    md += ["", "The specification's read_errors rows count the 1 MHz and 125 kHz reads, and the "
+           "project's read_errors_4mhz row the 4 MHz reads, which must also be 0 at every "
+           "corner."]
     md += ["",
            "A '0' that its erased cell discharges while RP is still rising never reaches the "
            "sensing level of 0.35 VDD, and is counted as sensed at once (0 ns). The lowest '1' is "
@@ -1095,6 +1125,7 @@ def compose(context):
     ]
     md += table(header, charge)
     labels = (("00_1mhz", "00 at 1 MHz"), ("ff_1mhz", "FF at 1 MHz"),
+              ("00_4mhz", "00 at 4 MHz"), ("ff_4mhz", "FF at 4 MHz"),
               ("00_slow", f"00 at {slow_label}"), ("ff_slow", f"FF at {slow_label}"))
     current_rows = []
     for key, label in labels:
@@ -1104,9 +1135,11 @@ def compose(context):
                                     "model", "model", f"i_{key}_model_ua", ".3f"))
     current_rows.append(log_row(main, "I_ref + VDD C_R / T at 1 MHz", NO_LIMIT, "uA", "equation",
                                 "model", "i_eq_1mhz_ua", ".3f"))
+    current_rows.append(log_row(main, "I_ref + VDD C_R / T at 4 MHz", NO_LIMIT, "uA", "equation",
+                                "model", "i_eq_4mhz_ua", ".3f"))
     current_rows.append(log_row(main, f"I_ref + VDD C_R / T at {slow_label}", NO_LIMIT, "uA",
                                 "equation", "model", "i_eq_slow_ua", ".3f"))
-    md += ["", "The model bench reads 00 and FF at 1 MHz and at the slow period on the "
+    md += ["", "The model bench reads 00 and FF at 1 MHz, at 4 MHz and at the slow period on the "
            "transistors and on the real-number model, with the same schedule, and compares the "
            "current per bit. The equation is the specification's I_R = I_ref + VDD·C_R/T.", ""]
     md += table(header, current_rows)
@@ -1161,6 +1194,54 @@ def compose(context):
     else:
         md += ["", f"The known-answer case is {NOT_IN_RUN}."]
 
+    # modes
+    md += ["", "## Modes", "",
+           "RATE[1:0] gives the controller the clock period, so that the hold test of a "
+           "calibration lasts one 8 us window at every rate. RATE = 3 acts as 0. PD and CAL are "
+           "sampled on the CLK rise and take effect at the first rise at which no read is taken "
+           "into the macro, which is the rise that ends any read in flight. That read's DOUT is "
+           "updated at the following fall.", ""]
+    md += table(["Mode", "Entry", "Behaviour"], MODES)
+    pd_mark = main.bench_mark("pd")
+    modes = [
+        spec_row(main, "Read errors, A5 5A FF 00 at 4 MHz", "read_errors_4mhz", "bits", "int"),
+        spec_row(main, "Current per bit, 00 at 4 MHz, transistors", "read_current_4mhz", "uA",
+                 ".3f"),
+        log_row(main, "Current per bit, 00 at 4 MHz, model", NO_LIMIT, "uA", "model", "model",
+                "i_00_4mhz_model_ua", ".3f"),
+        log_row(main, "Current per bit, FF at 4 MHz, transistors", NO_LIMIT, "uA",
+                model_mark(main), "model", "i_ff_4mhz_tr_ua", ".3f"),
+        log_row(main, "Macro current in power-down, IREF off",
+                f"{limit_text(main.spec['pd_current_typ'])} at tt, "
+                f"{limit_text(main.spec['pd_current_hot'])} at ff_hot", "nA",
+                pd_mark, "pd", "i_pd_na", ".3g"),
+        spec_row(main, "Read errors of the first reads after power-down, 125 kHz",
+                 "pd_read_errors", "bits", "int"),
+        log_row(main, "PBIAS settled after PD falls, a DAC unit within 1%", NO_LIMIT, "us",
+                pd_mark, "pd", "pbias_settle_us", ".3g"),
+    ]
+    md += ["", "Figures of the modes by corner. The 4 MHz reads are part of the byte bench's "
+           "schedule and the 4 MHz currents of the model bench's, after calibration at 1 MHz. The "
+           "power-down bench calibrates at 1 MHz, enters power-down with IREF stopped, measures "
+           "the supply current once it has settled, and reads A5, 5A, FF and 00 at 125 kHz from "
+           "the first rise after PD falls, while PBIAS is still settling.", ""]
+    md += table(header, modes)
+    recal = []
+    logic_at = main.only_corner("logic")
+    for code, label, period in RATES:
+        found = [main.figure("logic", logic_at, f"recal_{kind}rises_rate{code}_{end}")
+                 for kind in ("", "pd_") for end in ("min", "max")]
+        cells = []
+        for value in found:
+            cells.append(NOT_IN_RUN if value is None
+                         else f"{value:.0f} ({number(value * period, '.4g')} us)")
+        recal.append([f"{code} ({label})"] + cells)
+    md += ["", "Rises from the CAL rise, and from the fall of PD, to CAL_DONE in the logic bench, "
+           "when code 0 passes and when every code fails. The count from PD's fall takes in the "
+           "wake-up wait.", ""]
+    md += table(["RATE", "From CAL, code 0 passes", "From CAL, every code fails",
+                 "From PD's fall, code 0 passes", "From PD's fall, every code fails"], recal)
+
     # logic and flow
     md += ["", "## Logic and flow", "",
            "The logic bench runs the controller's RTL around the real-number model in Icarus "
@@ -1180,6 +1261,16 @@ def compose(context):
               number(main.row(row, corner), style)]
              for label, row, corner, unit, style in logic]
     md += table(["Figure", "Limit", "Unit", "Netlist", "Value"], logic)
+    periods = []
+    for name, label in (("setup_slack", "Setup slack"), ("hold_slack", "Hold slack"),
+                        ("q_setup_slack", "Q's setup slack to the CLK fall"),
+                        ("q_hold_slack", "Q's hold slack against EN's next rise")):
+        periods.append([label] + [number(main.figure("flow", flow_corner, f"{name}_{period}_ns"), ".3f")
+                                  for period in ("1us", "250ns")])
+    md += ["", "The routed controller is timed at a 1 us and a 250 ns clock period, with the "
+           "microcontroller's and the macro's budgets scaled to the period. Worst over the slow "
+           "and fast corners, in ns:", ""]
+    md += table(["Slack", "1 us", "250 ns"], periods)
     scenarios = []
     for line in main.log_lines("logic", logic_corner, "command.log") or []:
         match = re.match(r"logic_tb: scenario (\w+) checks (\d+) failures (\d+) unknown_outputs (\d+)",

@@ -492,6 +492,13 @@ and 45 when every code fails. The flow routed the controller with no violation, 
 worst setup slack of 21.86 ns and a worst hold slack of 0.162 ns over 1 us and 250
 ns (``signoff sim signoff/vicra.toml flow`` on the same tree).
 
+The first clean-clone CI run after that change stopped in ``make build``. Verilator
+treats a width warning as an error in the controller's library build, and the load
+of the wait count added a 10-bit difference to an 8-bit concatenation. Icarus, the
+logic bench and the flow had taken it without a word. Every term of the sum is now
+written at 10 bits, and ``make build`` builds the library on the commit that
+carries this note.
+
 4 MHz reads at 1.2 V
 --------------------
 Every 4 MHz read of the byte bench was wrong in its 1.2 V runs (48 bits at tt and

@@ -101,7 +101,7 @@ module vicra_ctrl (
             // PBIAS takes up to 68 us to settle after PDM falls, so the first replica
             // step of a calibration waits twelve hold windows (96 us) from then.
             if (wake)
-                settle <= 9'({window, 3'b000} + {window, 2'b00} - 10'd1);
+                settle <= 9'({1'b0, window, 3'b000} + {2'b00, window, 2'b00} - 10'd1);
             else if (settle != 9'd0)
                 settle <= settle - 9'd1;
         end

@@ -5,10 +5,12 @@ microcontroller. It reads one byte through eight voltage-type sense amplifiers.
 Each slice couples its bit line up through a reading capacitor C_R (a
 cap_mim_m3_1 of 6 x 6 um), lets the selected cell discharge it or not, and holds a
 '1' against column leakage with a keeper limited to I_ref by a four-bit current
-DAC. A ninth slice on a replica column trims I_ref at power-up. The replica slice
-keeps a larger C_R (7.75 x 7.75 um, 125 fF), so that its bit line starts well
-above its trip during the hold test. vicra reads at 1 MHz, and at 125 kHz in
-low-power mode, from a 1.5 to 1.98 V supply over 0 to 70 C.
+DAC. A ninth slice on a replica column trims I_ref at power-up and again on
+request. The replica slice keeps a larger C_R (7.75 x 7.75 um, 125 fF), so that
+its bit line starts well above its trip during the hold test. vicra reads at 1
+MHz, at 4 MHz when the microcontroller runs fast, and at 125 kHz in low-power mode,
+from a 1.5 to 1.98 V supply over 0 to 70 C. In power-down every channel is idle
+and IREF may stop.
 
 The analog macro is hand-written SPICE on sky130A. The data slice is drawn in
 Magic and simulated from its extraction, while the replica slice, the timing
@@ -21,24 +23,24 @@ held to the transistors' read current.
 ## Block diagram
 
 ```
-                 CLK  RST_N  RD                          DOUT[7:0] CAL_DONE CAL_FAIL
-                  |     |     |                                ^
-             +----v-----v-----v--------------------------------+------+
-             |  vicra_ctrl: reset synchroniser, calibration FSM,       |
-             |  read sequencer, output register (all on the CLK rise)  |
-             +--+-------------------+---------------+-----------^------+
-       ACT/STB/HOLD, WLE/WLP     TRIM[3:0]          Q[7:0], QR  |
-                |                   |                           |
-        +-------v-------+   +-------v------+                    |
-  CLK ->| vicra_timing  |   | input        |                    |
-        | registers,    |   | inverters    |--TB[3:0]--+        |
-        | INIT pulse,   |   +--------------+           |        |
-        | RP, EN        |                              |        |
-        +---+-------+---+      IREF -> vicra_bias -PBIAS-+        |
-            |       |                                  |        |
-   INIT/RP/EN (data) INIT/RP/EN (replica)              |        |
-            |       |                                  |        |
-   +--------v--+  +-v----------------+                 |        |
+        CLK  RST_N  RD  RATE[1:0]  PD  CAL           DOUT[7:0] CAL_DONE CAL_FAIL
+         |     |     |      |       |   |                      ^
+        +v-----v-----v------v-------v---v----------------------+--------+
+        | vicra_ctrl: reset synchroniser, calibration FSM, modes,       |
+        | read sequencer (CLK rise), output register (CLK fall)         |
+        +--+-------------+----------------+-----------------------^-----+
+  ACT/STB/HOLD, WLE/WLP  PDM          TRIM[3:0]              Q[7:0], QR
+           |             |                |                       |
+        +--v-------------v-+      +-------v------+                |
+  CLK ->| vicra_timing     |      | input        |--TB[3:0]---+   |
+        | registers, INIT  |      | inverters    |            |   |
+        | pulse, RP, EN    |      +--------------+            |   |
+        | PDB inverter     |--PDB--> vicra_bias: IREF diode,  |   |
+        +--+-----------+---+         PBIAS pull-up --PBIAS----+   |
+           |           |                                      |   |
+   INIT/RP/EN (data)  INIT/RP/EN (replica)                    |   |
+           |           |                                      |   |
+   +-------v---+  +----v-------------+                        |   |
    | vicra_sa  |  | vicra_sa_replica |  each slice: vicra_rp (MN, RP driver, C_R),
    |  x 8      |  | (125 fF C_R)     |  vicra_dac (15 units, 2 dummies),
    +-----+-----+  +-----+------------+  vicra_keeper (M2, INV1), vicra_out (EN
@@ -52,10 +54,13 @@ held to the transistors' read current.
 | Port | Direction | Level | Description |
 | --- | --- | --- | --- |
 | VDD, VSS | supply | 1.5 to 1.98 V | Core supply and ground |
-| CLK | input | VSS to VDD | Read clock, 1 MHz, or 125 kHz in low-power mode. Calibration runs at 1 MHz |
+| CLK | input | VSS to VDD | Read clock at 1 MHz, 4 MHz or 125 kHz, as RATE gives it. Calibration runs at the same clock |
 | RST_N | input | VSS to VDD | Asynchronous reset, active low. Calibration starts at its release |
-| RD | input | VSS to VDD | Read request, one read a CLK cycle while high, after CAL_DONE |
-| IREF | input | 20 nA sunk | Reference current drawn from vicra_bias, one I_LSB through a single diode-connected DAC unit. The pin sits at PBIAS, about VDD - 0.9 V at tt |
+| RD | input | VSS to VDD | Read request, one read a CLK cycle while high, after CAL_DONE and outside power-down |
+| RATE[1:0] | input | VSS to VDD | Clock period: 0 for 1 MHz, 1 for 4 MHz, 2 for 125 kHz (3 acts as 0). Changed between reads |
+| PD | input | VSS to VDD | Power-down, sampled on the CLK rise. CLK must run two more rises after PD rises |
+| CAL | input | VSS to VDD | Recalibration request, taken at a sampled rise of CAL |
+| IREF | input | 20 nA sunk | Reference current drawn from vicra_bias, one I_LSB through a single diode-connected DAC unit. The pin sits at PBIAS, about VDD - 0.9 V at tt. It may stop while PDM is high |
 | V_CG | input | 1.2 V | Control gate of the erased cells, including the replica's erased cell |
 | V_CGP | input | V_CG - dV_T, 0 V in the benches | Control gate of the programmed cells of the replica column |
 | BL[7:0] | inout | 0 to VDD | Data bit lines, one column of 16 cells each |
