@@ -1205,8 +1205,10 @@ def compose(context):
     pd_mark = main.bench_mark("pd")
     modes = [
         spec_row(main, "Read errors, A5 5A FF 00 at 4 MHz", "read_errors_4mhz", "bits", "int"),
-        spec_row(main, "Current per bit, 00 at 4 MHz, transistors", "read_current_4mhz", "uA",
-                 ".3f"),
+        log_row(main, "Current per bit, 00 at 4 MHz, transistors",
+                f"{limit_text(main.spec['read_current_4mhz_typ'])} at tt, "
+                f"{limit_text(main.spec['read_current_4mhz'])}", "uA", model_mark(main), "model",
+                "i_00_4mhz_tr_ua", ".3f"),
         log_row(main, "Current per bit, 00 at 4 MHz, model", NO_LIMIT, "uA", "model", "model",
                 "i_00_4mhz_model_ua", ".3f"),
         log_row(main, "Current per bit, FF at 4 MHz, transistors", NO_LIMIT, "uA",

@@ -357,8 +357,8 @@ Review of the release 2 plan
      - serious
      - The power-down budget is at most 1 nA at tt and 10 nA at ff_hot, with
        IREF off.
-     - Later: the power-down deck of the modes, which are not built in this
-       release.
+     - The power-down bench (pd) at every corner, rows pd_current_typ (tt)
+       and pd_current_hot (ff_hot), CI run of commit 0fede41.
    * - P2
      - Halving the pulse generator's gate area halves INIT, and RP then rises
        before a word line that keeps to the old contract has settled.
@@ -374,13 +374,17 @@ Review of the release 2 plan
      - serious
      - The skewed corners are replaced, not added. The 4 MHz reads join the
        existing schedules in the next release.
-     - CI's ngspice time by bench; the 4 MHz reads later, with the modes.
+     - CI's ngspice time by bench. The 4 MHz reads are part of the byte and
+       model schedules (read_errors_4mhz, read_current_4mhz), and the whole
+       run's time is in the README, CI run of commit 0fede41.
    * - P4
      - A read during a wake-up wait would be dropped without a sign.
      - serious
      - No wait after power-down; reads run from the first rise after PD falls.
-     - Later: the first read after power-down at 125 kHz, ff_hot, with the
-       modes.
+     - The power-down bench's first reads at 125 kHz from the rise after PD
+       falls (pd_read_errors, every corner, ff_hot included), CI run of commit
+       0fede41. A calibration after PD does wait, 96 us, because it measures
+       the keeper current (the logic bench).
    * - P-minor
      - The replica slice needs its own C_R, the model must carry the current
        through INV1 and the sensing inverter while a '1' rests near the trip,
@@ -388,9 +392,11 @@ Review of the release 2 plan
        rises, and the 3 ns gap moves RP at ss_cold later.
      - minor
      - The replica slice keeps the 125 fF C_R. The model adds the rest current
-       of a '1'. The 250 ns timing and the PD clock rule come with the modes.
+       of a '1'. The flow times the controller at 250 ns as well, and the
+       controller states that CLK must run two rises after PD rises.
      - The cal bench's blr_start_over_trip_mv; model_current at every corner;
-       the timing bench's rp_rise_max_ns at ss_cold. The flow at 250 ns later.
+       the timing bench's rp_rise_max_ns at ss_cold; the flow's slacks at
+       1 us and 250 ns, CI run of commit 0fede41.
 
 Review of the first landing of release 2, part 1
 ------------------------------------------------

@@ -532,7 +532,7 @@ DAC reference taken after the trim step
 The PBIAS settling time compares a DAC unit's current with its value before
 power-down. Taken at PD's rise, that value read 25.7 nA at tt against 19.88 nA
 through calibration, because the trim step at the calibration's last rise kicks
-PBIAS just before PD and it is still 1% off when PDM rises. The reference is now
+PBIAS just before PD, and PBIAS has not come back by the time PDM rises. The reference is now
 the unit's current at the start of the run, where PBIAS is settled.
 
 Wrong-phase pull-up escapes the current row

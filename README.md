@@ -114,6 +114,57 @@ block's registers as a CLK rise in reset leaves them, which is the state the
 power-up order gives when RST_N is released. At tt a DAC unit then carries 20.005
 nA at the release, its settled value (the same probe on commit 5054703).
 
+## Modes
+
+| Mode | Entry | Behaviour |
+| --- | --- | --- |
+| Read, 1 MHz | RATE = 0 | One read a cycle while RD is high |
+| Fast read, 4 MHz | RATE = 1 | The same read cycle at 250 ns, from a VDD of 1.5 V |
+| Low power, 125 kHz | RATE = 2 | The same read cycle at 8 us |
+| Power-down | PD high | Every channel idle (INIT high, RP low, EN low), PBIAS pulled to VDD, so that no DAC unit conducts and IREF may stop. TRIM and DOUT are kept, RD is ignored |
+| Wake-up | PD low | Reads run from the rise that samples PD low, at the kept code and with no wait |
+| Recalibration | CAL rise, or RST_N | The calibration of a reset without the reset. CAL_DONE falls at its start and rises at its end, DOUT holds and RD is ignored meanwhile |
+
+RATE gives the controller the clock period, so that the hold test of a
+calibration lasts one 8 us window at every rate: 8 cycles at 1 MHz, 32 at 4 MHz
+and 1 at 125 kHz. RATE = 3 acts as 0. RATE may change between reads, and a
+calibration runs at the RATE set while it runs.
+
+PD and CAL are sampled on the CLK rise. Either takes effect at the first rise at
+which no read is taken into the macro, which is the rise that ends a read in
+flight, and that read's DOUT is updated at the following fall. A read requested
+at the rise that samples PD or CAL is not taken. CLK must run two more rises after
+PD rises and may then stop low, as a clock gate leaves it. The controller then
+raises PDM, the timing block drives PDB low, and a pfet in vicra_bias (0.42/1 um)
+pulls PBIAS to VDD. IREF may then stop. The macro draws only leakage in
+power-down, most of it the slices' own, which PBIAS does not set: 0.59 nA at tt and
+5.17 nA at ff_hot with IREF off (the power-down bench, CI run of commit 0fede41).
+
+When PD falls, the rise that samples it low takes a read if RD is high. PBIAS
+settles back from VDD on its 135 DAC gates at 20 nA, and the keeper current is
+within 1% of its value before power-down 59.4 to 68.2 us after PD falls (the same
+run, fs_hot to sf_cold). Reads do not
+wait for it (design review, case P4). A '1' needs the keeper only against column
+leakage, and the first reads after power-down at 125 kHz read without error at
+every corner (the same run). A calibration does wait. A calibration that PD stopped
+starts again from code 0 when PD falls, and a CAL that arrived in power-down runs
+then. Both show at once on the pins (CAL_DONE low, TRIM at 0), but the first
+replica step waits twelve hold windows (96 us) from PDM's fall, so that the hold
+test measures a settled keeper current.
+
+Calibration takes these numbers of CLK rises to CAL_DONE in the logic bench (the
+same run), when code 0 passes and when every code fails. From PD's fall the count
+takes in the wake-up wait.
+
+| RATE | From the CAL rise | From PD's fall |
+| --- | --- | --- |
+| 0 (1 MHz) | 10 to 145 (10 to 145 us) | 106 to 241 (106 to 241 us) |
+| 1 (4 MHz) | 34 to 529 (8.5 to 132 us) | 418 to 913 (105 to 228 us) |
+| 2 (125 kHz) | 3 to 33 (24 to 264 us) | 15 to 45 (120 to 360 us) |
+
+After a reset the calibration takes 13 cycles at 1 MHz at every corner, where code
+0 passes (the cal bench).
+
 ## Layout
 
 The slice vicra_sa is drawn by layout/vicra_sa.tcl, a Magic script that places the
@@ -181,55 +232,76 @@ bench's next row empties each '1' before INIT rises, and at 125 kHz FF costs mor
 than 00 at tt, ff_hot and fs_hot, where the keeper holds each '1' through the long
 cycle.
 
+The model takes PDM from the controller. While PDM is high no keeper current flows
+and the macro draws i_pd. After PDM falls the keeper current stays off for
+t_settle, the time PBIAS takes to settle, which the logic bench sets to the power-down
+bench's slowest corner, and then returns at the calibrated code. The model knows no
+clock period of its own, so RATE reaches it only through the controller's hold
+windows and the testbench's clock.
+
 ## Results
 
-Figures from the CI run of commit 358ccff (.ci/run on a fresh clone with an empty
+Figures from the CI run of commit 0fede41 (.ci/run on a fresh clone with an empty
 HOME): SIGNOFF PASS for vicra.toml and for vicra_sa.toml. The byte, current, cal,
-margin and model benches simulate the eight data slices extracted from the drawn
-layout (capacitance only). The timing block, bias, replica slice and columns are
-schematics, so signoff labels these rows "met on the schematic". The datasheet,
-[doc/datasheet.md](doc/datasheet.md), is written from the same run.
+margin, model and pd benches simulate the eight data slices extracted from the
+drawn layout (capacitance only). The timing block, bias, replica slice and columns
+are schematics, so signoff labels these rows "met on the schematic". The
+datasheet, [doc/datasheet.md](doc/datasheet.md), is written from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_cold | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | Read errors, A5 5A FF 00 at 1 MHz and 125 kHz | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Read errors, A5 5A FF 00 at 4 MHz (project's own) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Sensing time, worst '0' | 200 ns | 1.61 ns | 0 ns | 1.01 ns | 2.43 ns | 0 ns | met |
-| Lowest '1' at the decision, over VDD | | 0.806 | 0.840 | 0.776 | 0.799 | 0.823 | |
+| Lowest '1' at the decision, over VDD, every read | | 0.732 | 0.762 | 0.703 | 0.702 | 0.762 | |
 | Highest '0' after RP, over VDD | | 0.42 | 0.35 | 0.41 | 0.46 | 0.35 | |
 | Read current a bit, 00 at 1.8 V, 1 MHz | 2 uA | 0.275 uA | | | | | met |
-| Read current a bit, charge budget (project's own) | 0.28 uA | 0.2753 uA | | | | | met |
+| Read current a bit, charge budget (project's own) | 0.28 uA | 0.2751 uA | | | | | met |
 | Current a bit at 1.5 V, 640 kHz, charge budget (project's own) | 0.15 uA | 0.1443 uA | | | | | met |
-| '1' margin above the trip, worst of 30 mismatch samples, gear at trtol 1 | 200 mV | | 472.8 mV | | | | met |
+| Read current a bit, 00 at 4 MHz (project's own) | 1.2 uA at tt, 2 uA | 1.093 uA | 0.952 uA | 1.189 uA | 0.837 uA | 1.296 uA | met |
+| Macro current in power-down, IREF off (project's own) | 1 nA at tt, 10 nA at ff_hot | 0.592 nA | 0.372 nA | 5.17 nA | 7.05 nA | 0.869 nA | met |
+| Read errors of the first reads after power-down, 125 kHz (project's own) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| '1' margin above the trip, worst of 30 mismatch samples, gear at trtol 1 | 200 mV | | 478.4 mV | | | | met |
 | Calibration cycles | 160 | 13 | 13 | 13 | 13 | 13 | met |
 | Calibrated I_ref over a column's leakage | >= 1.5 | 619 | 764 | 149 | 723 | 540 | met |
 | I_ref over max(6 x leakage, 3 LSB) | <= 1 | 0.33 | 0.33 | 0.33 | 0.33 | 0.33 | met |
 | EN fall to INIT rise (project's own) | >= 3 ns | 5.41 ns | 11.5 ns | 3.92 ns | 9.13 ns | 4.05 ns | met |
-| Model current against the transistors, worst of four | 10% | 3.3% | 3.8% | 4.7% | 5.1% | 4.2% | met |
-| Stretch: read errors at 1.2 V | 0 | 0 | | | | | met |
+| Model current against the transistors, worst of six windows | 10% | 3.3% | 3.8% | 4.8% | 3.2% | 4.1% | met |
+| Stretch: read errors at 1.2 V, 1 MHz and 125 kHz | 0 | 0 | | | | | met |
 | Stretch: current a bit at 1.5 V, 640 kHz | 1 uA | 0.144 uA | | | | | met |
 
-The 1 MHz budget is met by 1.7% and the 640 kHz one by 3.8%. Release 3 plans 3%
+The power-down current is taken with the clock stopped, 82 to 132 us after IREF
+stops, once the DAC drains that the pull-up lifts above VDD have relaxed. At fs_hot,
+where no row applies, the idle slices leak 7.05 nA. The 4 MHz reads at 1.8 V cost
+1.093 uA a bit at tt, 4.0 times the 1 MHz figure, because the charge of a read is
+the same at both rates (272.4 and 272.5 fC a bit for 00). The lowest '1' at the
+decision is now that of a 4 MHz read, which the keeper has had only 125 ns to lift.
+The byte's 1.2 V run also reads at 4 MHz and gets every 4 MHz read wrong (48 bits),
+because RP rises 155 ns after the CLK rise there, after the strobe. 4 MHz is
+therefore given from 1.5 V, and the stretch row counts the 1 MHz and 125 kHz reads
+that it names (Design failures, "4 MHz reads at 1.2 V").
+
+The 1 MHz budget is met by 1.8% and the 640 kHz one by 3.8%. Release 3 plans 3%
 under each for its larger C_R, which the 1 MHz row does not have yet (Design
 failures, "Read charge over its budget"). At ss_cold and sf_cold, and at 1.2 V,
 the erased cell discharges a '0' while RP is still rising, so the line never
 reaches the sensing level of 0.35 VDD and the '0' is counted as sensed at once (0
-ns). The 30 margin samples at ss_cold read 472.8 to 525.2 mV under gear at trtol
+ns). The 30 margin samples at ss_cold read from 478.4 mV up under gear at trtol
 1. The earlier 296 mV (CI run of commit 868e2b0) came from trapezoidal integration
 at trtol 7, which rang on the bit lines (Design failures, "Margin deck ringing
-under trapezoidal integration"). Gear at trtol 1 read 348.0 to 379.0 mV on commit
-318bc58, whose benches still ramped the supplies, so the keeper ran on a DAC that
-had not settled. From the settled start the keeper holds each '1' through the
-read, and the lowest '1' at the decision rose accordingly.
+under trapezoidal integration").
 
-The logic and flow rows of the same run: 0 failures of the logic testbench and 0
-unknown controller outputs after reset release, 0 routing violations, a worst
-setup slack of 196.9 ns and a worst hold slack of 0.163 ns over the flow's slow
-and fast corners with the 5% derate. Q's setup slack to the CLK fall is 488.5 ns
-and its hold slack against EN's next rise 0.381 ns. DOUT is valid 0.59 ns (fast)
-to 2.89 ns (slow) after the CLK fall, and CAL_DONE 0.81 to 3.80 ns after the CLK
-rise, from the routed netlist.
+The logic and flow rows of the same run: 0 failures in 1,650 checks of the logic
+testbench (nominal 535, leaky 305, weak keeper 405, open replica 405) and 0
+unknown controller outputs after reset release, 0 routing violations, and a worst
+setup slack of 21.86 ns and a worst hold slack of 0.162 ns over the flow's slow and
+fast corners with the 5% derate, at 1 us and 250 ns. At 1 us the worst setup slack
+is 196.58 ns. Q's setup slack to the CLK fall is 486.37 ns at 1 us and 111.37 ns
+at 250 ns, and its hold slack against EN's next rise 0.716 ns. DOUT is valid 0.63
+ns (fast) to 3.17 ns (slow) after the CLK fall, and CAL_DONE 0.74 to 3.32 ns after
+the CLK rise, from the routed netlist.
 
-Other figures of the same run:
+Other figures of the same run, on circuits that the modes left as they were:
 
 | Figure | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -255,10 +327,12 @@ The model bench's currents a bit, transistors then model:
 
 | Read | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- |
-| 00 at 1 MHz | 0.275 / 0.274 uA | 0.240 / 0.240 uA | 0.300 / 0.297 uA | 0.213 / 0.212 uA | 0.326 / 0.325 uA |
-| FF at 1 MHz | 0.264 / 0.263 uA | 0.263 / 0.259 uA | 0.291 / 0.294 uA | 0.237 / 0.231 uA | 0.274 / 0.276 uA |
-| 00 at 125 kHz | 36.6 / 36.5 nA | 32.2 / 32.3 nA | 40.4 / 39.9 nA | 30.3 / 29.6 nA | 43.0 / 42.9 nA |
-| FF at 125 kHz | 39.0 / 37.7 nA | 32.2 / 31.0 nA | 45.6 / 43.4 nA | 35.9 / 34.1 nA | 41.3 / 39.6 nA |
+| 00 at 1 MHz | 0.275 / 0.274 uA | 0.240 / 0.240 uA | 0.301 / 0.297 uA | 0.213 / 0.213 uA | 0.326 / 0.325 uA |
+| FF at 1 MHz | 0.264 / 0.263 uA | 0.263 / 0.259 uA | 0.291 / 0.294 uA | 0.237 / 0.231 uA | 0.273 / 0.276 uA |
+| 00 at 4 MHz | 1.093 / 1.087 uA | 0.952 / 0.954 uA | 1.189 / 1.177 uA | 0.837 / 0.838 uA | 1.296 / 1.293 uA |
+| FF at 4 MHz | 1.012 / 0.998 uA | 0.991 / 0.968 uA | 1.107 / 1.112 uA | 0.873 / 0.853 uA | 1.063 / 1.056 uA |
+| 00 at 125 kHz | 36.7 / 36.5 nA | 32.2 / 32.3 nA | 40.4 / 39.9 nA | 30.0 / 30.1 nA | 43.0 / 42.9 nA |
+| FF at 125 kHz | 39.0 / 37.7 nA | 32.2 / 31.0 nA | 45.6 / 43.4 nA | 35.6 / 34.4 nA | 41.3 / 39.6 nA |
 
 The blocks alone, at the fourteen crossings of `make crossings`
 (doc/crossings.rst, schematic, run on the cells of commit 63339d1), met every
@@ -351,17 +425,26 @@ gives the fastest nfet edges at the CLK rise and the highest V_start of a '0'.
 Magic, LVS against cells/vicra_sa.spice, and its sensing time at the five corners.
 The model, logic, flow and timing benches are rows of vicra.toml.
 
-Besides the specification's rows, vicra.toml holds three rows of the project's
-own: the EN-to-INIT gap of at least 3 ns (timing bench, every corner), and the
-charge budget of the read current, at most 0.28 uA a bit reading '0' at 1.8 V and
-1 MHz and at most 0.15 uA at 1.5 V and 640 kHz, both at tt. The drawn core and the
+Besides the specification's rows, vicra.toml holds rows of the project's own:
+
+| Row | Figure | Limit | Corners |
+| --- | --- | --- | --- |
+| en_init_gap | EN fall to INIT rise, timing bench | at least 3 ns | every corner |
+| read_current_budget | current a bit, 00 at 1.8 V and 1 MHz | at most 0.28 uA | tt |
+| low_power_budget | current a bit, 00 at 1.5 V and 640 kHz | at most 0.15 uA | tt |
+| read_errors_4mhz | read errors of the byte bench's 4 MHz reads | 0 | every corner |
+| read_current_4mhz_typ | current a bit, 00 at 4 MHz, the model bench's transistor run | at most 1.2 uA | tt |
+| read_current_4mhz | the same | at most 2 uA | every corner |
+| pd_current_typ | macro current in power-down, IREF off | at most 1 nA | tt |
+| pd_current_hot | the same | at most 10 nA | ff_hot |
+| pd_read_errors | read errors of the first reads after power-down, 125 kHz | 0 | every corner | The drawn core and the
 drawn timing block have locked limits of their own, which stand in
 `signoff/pending` until they are drawn.
 
 signoff marks a row "met on the schematic" while any block of its bench is still a
 schematic. In this release the timing block, the bias, the replica slice and the
 columns are schematics, so every row that simulates the byte carries that label,
-although its data slices are extracted. Four faults are planted, each as a patch
+although its data slices are extracted. Six faults are planted, each as a patch
 to a copy of the tree:
 
 | Fault | Slip | Caught by |
@@ -370,6 +453,8 @@ to a copy of the tree:
 | keeper_gate_on_vdd | the keeper's M2 with its gate on VDD | the known-answer calibration case |
 | rp_gate_onto_init | the data read-pulse gate's output written as INITD, so it fights the INIT driver and RPD floats | the read-current row at tt |
 | trim_step_on_pass_dropped | the controller keeps the passing code instead of the next one | the logic bench |
+| rd_taken_in_power_down | the controller takes RD while PD is high | the logic bench |
+| pd_pullup_source_on_ground | the PBIAS pull-up's source on VSS, so in power-down it pulls PBIAS down and the reference unit conducts | the power-down current row at tt |
 
 The timing fault also moves the figure that the model predicts, since the model's
 C_P comes from the timing block's own run. Only a run whose last line is SIGNOFF

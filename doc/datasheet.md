@@ -2,9 +2,9 @@
 
 # vicra datasheet
 
-Made from: CI run of commit 358ccff.
+Made from: CI run of commit 0fede41.
 
-vicra is the read path of an embedded nonvolatile memory in SKY130. It reads one byte through eight voltage-type sense amplifiers, one on each bit line, and trims their keepers with a ninth slice on a replica column at power-up. It reads at 1 MHz, or at 125 kHz in low-power mode, from a 1.5 to 1.98 V supply over 0 to 70 C.
+vicra is the read path of an embedded nonvolatile memory in SKY130. It reads one byte through eight voltage-type sense amplifiers, one on each bit line, and trims their keepers with a ninth slice on a replica column at power-up. It reads at 1 MHz, at 4 MHz when the microcontroller runs fast, or at 125 kHz in low-power mode, from a 1.5 to 1.98 V supply over 0 to 70 C. It powers down with IREF stopped and recalibrates on request without a reset.
 
 Each data slice resets its bit line BL with the INIT pulse and then couples it up through the reading capacitor C_R with the read pulse RP. A line starts at V_start = VDD·C_R/(C_R + C_S), 0.74 VDD at tt in this run. An erased cell discharges the line, which reads as '0'. Otherwise a keeper, limited to I_ref by a four-bit binary-weighted pfet current DAC, holds the line against the column's leakage, which reads as '1'. EN is high through the low half of the read cycle, so the clocked inverter follows BL, and the INV3/INV4 latch decides when EN falls just after the CLK rise that ends the read.
 
@@ -13,24 +13,24 @@ The DAC is fed from the IREF input (20 nA, one LSB), with an LSB of 19.9 nA at t
 ## Block diagram
 
 ```
-                 CLK  RST_N  RD                          DOUT[7:0] CAL_DONE CAL_FAIL
-                  |     |     |                                ^
-             +----v-----v-----v--------------------------------+------+
-             |  vicra_ctrl: reset synchroniser, calibration FSM,       |
-             |  read sequencer, output register (all on the CLK rise)  |
-             +--+-------------------+---------------+-----------^------+
-       ACT/STB/HOLD, WLE/WLP     TRIM[3:0]          Q[7:0], QR  |
-                |                   |                           |
-        +-------v-------+   +-------v------+                    |
-  CLK ->| vicra_timing  |   | input        |                    |
-        | registers,    |   | inverters    |--TB[3:0]--+        |
-        | INIT pulse,   |   +--------------+           |        |
-        | RP, EN        |                              |        |
-        +---+-------+---+      IREF -> vicra_bias -PBIAS-+        |
-            |       |                                  |        |
-   INIT/RP/EN (data) INIT/RP/EN (replica)              |        |
-            |       |                                  |        |
-   +--------v--+  +-v----------------+                 |        |
+        CLK  RST_N  RD  RATE[1:0]  PD  CAL           DOUT[7:0] CAL_DONE CAL_FAIL
+         |     |     |      |       |   |                      ^
+        +v-----v-----v------v-------v---v----------------------+--------+
+        | vicra_ctrl: reset synchroniser, calibration FSM, modes,       |
+        | read sequencer (CLK rise), output register (CLK fall)         |
+        +--+-------------+----------------+-----------------------^-----+
+  ACT/STB/HOLD, WLE/WLP  PDM          TRIM[3:0]              Q[7:0], QR
+           |             |                |                       |
+        +--v-------------v-+      +-------v------+                |
+  CLK ->| vicra_timing     |      | input        |--TB[3:0]---+   |
+        | registers, INIT  |      | inverters    |            |   |
+        | pulse, RP, EN    |      +--------------+            |   |
+        | PDB inverter     |--PDB--> vicra_bias: IREF diode,  |   |
+        +--+-----------+---+         PBIAS pull-up --PBIAS----+   |
+           |           |                                      |   |
+   INIT/RP/EN (data)  INIT/RP/EN (replica)                    |   |
+           |           |                                      |   |
+   +-------v---+  +----v-------------+                        |   |
    | vicra_sa  |  | vicra_sa_replica |  each slice: vicra_rp (MN, RP driver, C_R),
    |  x 8      |  | (125 fF C_R)     |  vicra_dac (15 units, 2 dummies),
    +-----+-----+  +-----+------------+  vicra_keeper (M2, INV1), vicra_out (EN
@@ -44,10 +44,13 @@ The DAC is fed from the IREF input (20 nA, one LSB), with an LSB of 19.9 nA at t
 | Port | Direction | Level | Description |
 | --- | --- | --- | --- |
 | VDD, VSS | supply | 1.5 to 1.98 V | Core supply and ground |
-| CLK | input | VSS to VDD | Read clock, 1 MHz, or 125 kHz in low-power mode. Calibration runs at 1 MHz |
+| CLK | input | VSS to VDD | Read clock at 1 MHz, 4 MHz or 125 kHz, as RATE gives it. Calibration runs at the same clock |
 | RST_N | input | VSS to VDD | Asynchronous reset, active low. Calibration starts at its release |
-| RD | input | VSS to VDD | Read request, one read a CLK cycle while high, after CAL_DONE |
-| IREF | input | 20 nA sunk | Reference current drawn from vicra_bias, one I_LSB through a single diode-connected DAC unit. The pin sits at PBIAS, about VDD - 0.9 V at tt |
+| RD | input | VSS to VDD | Read request, one read a CLK cycle while high, after CAL_DONE and outside power-down |
+| RATE[1:0] | input | VSS to VDD | Clock period: 0 for 1 MHz, 1 for 4 MHz, 2 for 125 kHz (3 acts as 0). Changed between reads |
+| PD | input | VSS to VDD | Power-down, sampled on the CLK rise. CLK must run two more rises after PD rises |
+| CAL | input | VSS to VDD | Recalibration request, taken at a sampled rise of CAL |
+| IREF | input | 20 nA sunk | Reference current drawn from vicra_bias, one I_LSB through a single diode-connected DAC unit. The pin sits at PBIAS, about VDD - 0.9 V at tt. It may stop while PDM is high |
 | V_CG | input | 1.2 V | Control gate of the erased cells, including the replica's erased cell |
 | V_CGP | input | V_CG - dV_T, 0 V in the benches | Control gate of the programmed cells of the replica column |
 | BL[7:0] | inout | 0 to VDD | Data bit lines, one column of 16 cells each |
@@ -64,8 +67,9 @@ The DAC is fed from the IREF input (20 nA, one LSB), with an LSB of 19.9 nA at t
 | --- | --- | --- | --- | --- | --- |
 | VDD | 1.5 | 1.8 | 1.98 | V |  |
 | Temperature | 0 | 27 | 70 | C |  |
-| CLK, read |  | 1 |  | MHz | calibration also runs at 1 MHz |
-| CLK, low-power read |  | 0.125 |  | MHz |  |
+| CLK, read (RATE = 0) |  | 1 |  | MHz | calibration runs at the RATE set |
+| CLK, fast read (RATE = 1) |  | 4 |  | MHz | VDD of 1.5 V and more |
+| CLK, low-power read (RATE = 2) |  | 0.125 |  | MHz |  |
 | IREF, sunk from the IREF pin |  | 20 |  | nA | PBIAS sits about 0.9 V below VDD at tt, and IREF must sink its current from that level. No bench of this run measures PBIAS |
 | V_CG, control gate of the erased cells |  | 1.2 |  | V | as in the benches |
 | V_CGP, control gate of the programmed cells |  | 0 |  | V | V_CG - dV_T, with dV_T = 1.2 V in the benches |
@@ -96,19 +100,25 @@ Each row of the sign-off with its smallest value, its value at tt and its larges
 | Read errors, the same at every corner (read_errors) | <= 0 | 0 | 0 | 0 |  | extracted slices | met on the schematic |
 | Current per bit, 00 at 1.8 V and 1 MHz (read_current) | <= 2 | 0.275 | 0.275 | 0.275 | uA | extracted slices | met on the schematic |
 | Sensing time, worst '0' of the byte (sensing_time) | <= 200 | 0 | 1.61 | 2.43 | ns | extracted slices | met on the schematic |
-| '1' margin above the trip, worst over mismatch at ss_cold, gear at trtol 1 (one_margin) | >= 200 | 473 | - | 525 | mV | extracted slices | met on the schematic |
+| '1' margin above the trip, worst over mismatch at ss_cold, gear at trtol 1 (one_margin) | >= 200 | 478 | - | 533 | mV | extracted slices | met on the schematic |
 | Calibration cycles after reset release (cal_cycles) | <= 160 | 13 | 13 | 13 | cycles | extracted slices | met on the schematic |
 | Calibrated I_ref over a column's leakage (iref_low) | >= 1.5 | 149 | 619 | 764 |  | schematic | met on the schematic |
 | Calibrated I_ref over max(6 x leakage, 3 LSB) (iref_high) | <= 1 | 0.333 | 0.333 | 0.333 |  | schematic | met on the schematic |
-| Model current against the transistors, worst of four (model_current) | <= 10 | 3.35 | 3.35 | 5.08 | % | model | met on the schematic |
+| Model current against the transistors, worst of six windows (model_current) | <= 10 | 3.19 | 3.34 | 4.76 | % | model | met on the schematic |
 | Logic bench failures (logic_bench) | <= 0 | 0 | 0 | 0 |  | model | met |
 | Unknown controller outputs after reset (logic_reset) | <= 0 | 0 | 0 | 0 |  | model | met |
 | Routing violations of the controller (flow_violations) | <= 0 | 0 | 0 | 0 |  | routed | met |
-| Worst setup slack, slow and fast corners, 5% derate (flow_setup) | >= 0 | 197 | 197 | 197 | ns | routed | met |
-| Worst hold slack, slow and fast corners, 5% derate (flow_hold) | >= 0 | 0.163 | 0.163 | 0.163 | ns | routed | met |
+| Worst setup slack, slow and fast corners, 5% derate (flow_setup) | >= 0 | 21.9 | 21.9 | 21.9 | ns | routed | met |
+| Worst hold slack, slow and fast corners, 5% derate (flow_hold) | >= 0 | 0.162 | 0.162 | 0.162 | ns | routed | met |
 | Read errors at 1.2 V, tt (low_supply) | <= 0 | 0 | 0 | 0 |  | extracted slices | met on the schematic (stretch) |
 | Current per bit, 00 at 1.5 V and 640 kHz (low_power) | <= 1 | 0.144 | 0.144 | 0.144 | uA | extracted slices | met on the schematic (stretch) |
+| Read errors, A5 5A FF 00 at 4 MHz (read_errors_4mhz) | <= 0, the project's budget | 0 | 0 | 0 |  | extracted slices | met on the schematic |
+| Current per bit, 00 at 1.8 V and 4 MHz, tt (read_current_4mhz_typ) | <= 1.2, the project's budget | 1.09 | 1.09 | 1.09 | uA | extracted slices | met on the schematic |
+| Current per bit, 00 at 4 MHz, every corner (read_current_4mhz) | <= 2, the project's budget | 0.837 | 1.09 | 1.3 | uA | extracted slices | met on the schematic |
 | EN fall to INIT rise, data and replica channels (en_init_gap) | >= 3, the project's budget | 3.92 | 5.41 | 11.5 | ns | schematic | met on the schematic |
+| Macro current in power-down, IREF off, tt (pd_current_typ) | <= 1, the project's budget | 0.592 | 0.592 | 0.592 | nA | extracted slices | met on the schematic |
+| Macro current in power-down, IREF off, ff_hot (pd_current_hot) | <= 10, the project's budget | 5.17 | - | 5.17 | nA | extracted slices | met on the schematic |
+| Read errors of the first reads after power-down, 125 kHz (pd_read_errors) | <= 0, the project's budget | 0 | 0 | 0 |  | extracted slices | met on the schematic |
 | Current per bit, 00 at 1.8 V and 1 MHz, charge budget (read_current_budget) | <= 0.28, the project's budget | 0.275 | 0.275 | 0.275 | uA | extracted slices | met on the schematic |
 | Current per bit, 00 at 1.5 V and 640 kHz, charge budget (low_power_budget) | <= 0.15, the project's budget | 0.144 | 0.144 | 0.144 | uA | extracted slices | met on the schematic |
 | Sensing time, drawn slice alone (slice_sensing_time) | <= 200 | 0 | 1.27 | 1.91 | ns | extracted | met |
@@ -129,9 +139,9 @@ A read requested by RD high at CLK rise k runs in the cycle from rise k+1 to ris
 | INIT pulse, data channel | 24.1 | 31.7 | 56.1 | ns | 20 to 60 ns, design target | met on the schematic | schematic, timing bench |
 | INIT pulse, replica channel | 24.2 | 31.7 | 56.3 | ns | 20 to 60 ns, design target | met on the schematic | schematic, timing bench |
 | RP rise after INIT falls | 2.40 | 3.58 | 8.44 | ns | >= 2 ns, design target | met on the schematic | schematic, timing bench, both channels |
-| Q held after the CLK fall that follows rise k+2 | 0.52 | 0.72 | 1.35 | ns | until EN rises again, timed by the flow | met | schematic, timing bench, EN rise after a strobed CLK fall, both channels; Q's hold slack 0.38 ns in the routed netlist at the fast corner |
-| DOUT valid after the CLK fall that follows rise k+2 | 0.59 |  | 2.89 | ns | none | - | routed, the flow's fast and slow Liberty corners |
-| CAL_DONE valid after a CLK rise | 0.81 |  | 3.80 | ns | none | - | routed, the flow's fast and slow Liberty corners |
+| Q held after the CLK fall that follows rise k+2 | 0.52 | 0.72 | 1.35 | ns | until EN rises again, timed by the flow | met | schematic, timing bench, EN rise after a strobed CLK fall, both channels; Q's hold slack 0.72 ns in the routed netlist at the fast corner |
+| DOUT valid after the CLK fall that follows rise k+2 | 0.63 |  | 3.17 | ns | none | - | routed, the flow's fast and slow Liberty corners |
+| CAL_DONE valid after a CLK rise | 0.74 |  | 3.32 | ns | none | - | routed, the flow's fast and slow Liberty corners |
 
 The word line's setup is the earliest RP rise of 27.6 ns, at ff, 1.98 V, 0 C, R and C typical in the crossings record. Its hold runs to EN's fall after the CLK rise that ends the read. A word line that changes after that fall but before INIT rises lets an erased cell of the new row empty a '1' while RP is still high, which the RP driver refills from VDD, so a hold until INIT has risen costs no extra charge. vicra_ctrl takes Q into DOUT at the CLK fall after rise k+2, when the latch has closed, and the microcontroller reads DOUT at the next rise, half a period later. Q holds until EN rises again after that fall, when a read strobed in the next cycle opens the latch. Min and max are taken over the corners of this run, and the timing bench's figures over both channels. DOUT and CAL_DONE come from the controller's routed netlist, DOUT after the CLK fall and CAL_DONE after the rise, the latest at the slow Liberty corner and the earliest at the fast one, and not from the co-simulation bridges of the byte bench. 'met on the schematic' for a design target is this datasheet's reading of the timing bench against it, which the sign-off does not judge.
 
@@ -139,13 +149,13 @@ RP's rise and EN's fall in the byte bench, over every read of its schedule:
 
 | Figure | Unit | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| RP rise after CLK rise k+1, earliest | ns | 42.1 | 77.8 | 32.9 | 69.3 | 32.5 |
+| RP rise after CLK rise k+1, earliest | ns | 42.0 | 77.8 | 32.9 | 69.0 | 32.5 |
 | RP rise after CLK rise k+1, latest | ns | 42.2 | 78.5 | 33.0 | 69.5 | 32.6 |
 | EN fall after CLK rise k+2, latest | ns | 0.61 | 1.10 | 0.43 | 0.97 | 0.45 |
 
 ![Bit lines, EN and Q of the first A5 read](datasheet_read.png)
 
-*First A5 read at 1 MHz at tt (byte bench, extracted slices). Bit 0 reads '1' and bit 1 reads '0'. RP rises 42.2 ns after the CLK rise, and EN falls 0.60 ns after the rise that ends the read. At that decision BL0 is at 0.83 VDD and BL1 at -0.01 VDD.*
+*First A5 read at 1 MHz at tt (byte bench, extracted slices). Bit 0 reads '1' and bit 1 reads '0'. RP rises 42.1 ns after the CLK rise, and EN falls 0.60 ns after the rise that ends the read. At that decision BL0 is at 0.83 VDD and BL1 at -0.01 VDD.*
 
 ## Electrical characteristics
 
@@ -153,21 +163,23 @@ Figures by corner from `signoff run signoff/vicra.toml` and, for the drawn slice
 
 | Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Read errors, A5 5A FF 00 at 1 MHz / 125 kHz | <= 0 | bits | extracted slices | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Read errors, A5 5A FF 00 at 1 MHz / 4 MHz / 125 kHz | <= 0 | bits | extracted slices | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
 | Sensing time, worst '0' of the byte | <= 200 | ns | extracted slices | 1.61 | 0 | 1 | 2.43 | 0 |
 | Sensing time, drawn slice alone | <= 200 | ns | extracted | 1.27 | 0 | 0.793 | 1.91 | 0 |
-| Lowest '1' at the decision | none | VDD | extracted slices | 0.806 | 0.840 | 0.775 | 0.799 | 0.823 |
+| Lowest '1' at the decision | none | VDD | extracted slices | 0.732 | 0.762 | 0.703 | 0.702 | 0.762 |
 | Highest '0' after RP rises | none | VDD | extracted slices | 0.42 | 0.35 | 0.41 | 0.46 | 0.35 |
 | Lowest bit line over the byte run | none | mV | extracted slices | -43 | -44 | -49 | -32 | -51 |
-| '1' margin above the trip, worst of 30 mismatch samples, gear at trtol 1 | >= 200 | mV | extracted slices | not run | 473 | not run | not run | not run |
+| '1' margin above the trip, worst of 30 mismatch samples, gear at trtol 1 | >= 200 | mV | extracted slices | not run | 478 | not run | not run | not run |
 | Calibration cycles after reset release | <= 160 | cycles | extracted slices | 13 | 13 | 13 | 13 | 13 |
-| Model current against the transistors, worst of four | <= 10 | % | model | 3.3 | 3.8 | 4.7 | 5.1 | 4.2 |
+| Model current against the transistors, worst of six windows | <= 10 | % | model | 3.3 | 3.8 | 4.8 | 3.2 | 4.1 |
+
+The specification's read_errors rows count the 1 MHz and 125 kHz reads, and the project's read_errors_4mhz row the 4 MHz reads, which must also be 0 at every corner.
 
 A '0' that its erased cell discharges while RP is still rising never reaches the sensing level of 0.35 VDD, and is counted as sensed at once (0 ns). The lowest '1' is the level of a '1' line when EN falls. The '1' margin is taken from each slice's own sensing inverter, read after the '1' has been taken while a probe ramps the bit line up through the trip, so it errs low.
 
 ![Margin of the mismatch samples](datasheet_margin.png)
 
-*'1' margin above the trip of each of the 30 mismatch samples at ss_cold (margin bench, extracted slices, gear at trtol 1), against the specification's limit of 200 mV. The worst is 473 mV.*
+*'1' margin above the trip of each of the 30 mismatch samples at ss_cold (margin bench, extracted slices, gear at trtol 1), against the specification's limit of 200 mV. The worst is 478 mV.*
 
 ### Read current and charge
 
@@ -180,26 +192,31 @@ The specification limits the current per bit to 2 uA reading '0' at 1.8 V and 1 
 | Current per bit, 00 at 1.5 V and 640 kHz (stretch) | <= 1 | uA | extracted slices | 0.144 | not run | not run | not run | not run |
 | The same, charge budget | <= 0.15 | uA | extracted slices | 0.144 | not run | not run | not run | not run |
 | Timing block charge a bit, one read cycle | none | fC | schematic | 85.9 | 67.9 | 103 | 73.5 | 97.5 |
-| C_P, shared lines and timing block per bit | none | fF | extracted slices | 70.6 | 67.6 | 77.9 | 69.5 | 71.5 |
+| C_P, shared lines and timing block per bit | none | fF | extracted slices | 70.7 | 67.5 | 77.9 | 69.6 | 71.5 |
 | C_R of a data slice, the MIM alone | none | fF | schematic | 75.64 | 86.97 | 65.26 | 65.26 | 86.97 |
 | BL to RP coupling of the drawn slice | none | fF | extracted slices | 79.54 | 91.05 | 69.17 | 69.14 | 91.05 |
-| C_S of a data line | none | fF | extracted slices | 28.4 | 28 | 28.1 | 29.1 | 27.3 |
-| Coupling over C_S | >= 2.2 at the low MIM corner, design target | ratio | extracted slices | 2.8 | 3.25 | 2.46 | 2.38 | 3.34 |
-| V_start on a data line | none | VDD | extracted slices | 0.737 | 0.765 | 0.711 | 0.704 | 0.769 |
+| C_S of a data line | none | fF | extracted slices | 28.4 | 28 | 28.1 | 29.1 | 27.5 |
+| Coupling over C_S | >= 2.2 at the low MIM corner, design target | ratio | extracted slices | 2.8 | 3.25 | 2.46 | 2.38 | 3.31 |
+| V_start on a data line | none | VDD | extracted slices | 0.737 | 0.765 | 0.711 | 0.704 | 0.768 |
 
-The model bench reads 00 and FF at 1 MHz and at the slow period on the transistors and on the real-number model, with the same schedule, and compares the current per bit. The equation is the specification's I_R = I_ref + VDD·C_R/T.
+The model bench reads 00 and FF at 1 MHz, at 4 MHz and at the slow period on the transistors and on the real-number model, with the same schedule, and compares the current per bit. The equation is the specification's I_R = I_ref + VDD·C_R/T.
 
 | Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Current per bit, 00 at 1 MHz, transistors | none | uA | extracted slices | 0.275 | 0.240 | 0.300 | 0.213 | 0.326 |
+| Current per bit, 00 at 1 MHz, transistors | none | uA | extracted slices | 0.275 | 0.240 | 0.300 | 0.212 | 0.326 |
 | Current per bit, 00 at 1 MHz, model | none | uA | model | 0.274 | 0.240 | 0.297 | 0.212 | 0.325 |
-| Current per bit, FF at 1 MHz, transistors | none | uA | extracted slices | 0.264 | 0.263 | 0.291 | 0.237 | 0.274 |
+| Current per bit, FF at 1 MHz, transistors | none | uA | extracted slices | 0.264 | 0.263 | 0.291 | 0.236 | 0.273 |
 | Current per bit, FF at 1 MHz, model | none | uA | model | 0.263 | 0.259 | 0.294 | 0.231 | 0.276 |
+| Current per bit, 00 at 4 MHz, transistors | none | uA | extracted slices | 1.093 | 0.952 | 1.189 | 0.837 | 1.296 |
+| Current per bit, 00 at 4 MHz, model | none | uA | model | 1.087 | 0.954 | 1.177 | 0.838 | 1.293 |
+| Current per bit, FF at 4 MHz, transistors | none | uA | extracted slices | 1.012 | 0.991 | 1.107 | 0.873 | 1.063 |
+| Current per bit, FF at 4 MHz, model | none | uA | model | 0.998 | 0.968 | 1.112 | 0.853 | 1.056 |
 | Current per bit, 00 at the slow period (8 us), transistors | none | uA | extracted slices | 0.037 | 0.032 | 0.040 | 0.030 | 0.043 |
 | Current per bit, 00 at the slow period (8 us), model | none | uA | model | 0.036 | 0.032 | 0.040 | 0.030 | 0.043 |
 | Current per bit, FF at the slow period (8 us), transistors | none | uA | extracted slices | 0.039 | 0.032 | 0.046 | 0.036 | 0.041 |
 | Current per bit, FF at the slow period (8 us), model | none | uA | model | 0.038 | 0.031 | 0.043 | 0.034 | 0.040 |
 | I_ref + VDD C_R / T at 1 MHz | none | uA | equation | 0.163 | 0.156 | 0.158 | 0.124 | 0.200 |
+| I_ref + VDD C_R / T at 4 MHz | none | uA | equation | 0.594 | 0.566 | 0.570 | 0.436 | 0.741 |
 | I_ref + VDD C_R / T at the slow period (8 us) | none | uA | equation | 0.038 | 0.037 | 0.037 | 0.033 | 0.042 |
 
 ## Calibration
@@ -227,6 +244,39 @@ The model bench reads 00 and FF at 1 MHz and at the slow period on the transisto
 
 The known-answer case (tests/run_cases.py) raises the replica column's leakage to 100.0 nA and a data column's to 66.7 nA. With a hold-test resolution of 12.1 nA and an LSB of 19.9 nA the predicted code is 6, and the calibration ended at code 5. The leaking data '1' read as 1 at 125 kHz, and as 0 with its TRIM forced to 0. The case printed 'pass'. It was run by `make datasheet` from the tree the datasheet was made in, not by the sign-off.
 
+## Modes
+
+RATE[1:0] gives the controller the clock period, so that the hold test of a calibration lasts one 8 us window at every rate. RATE = 3 acts as 0. PD and CAL are sampled on the CLK rise and take effect at the first rise at which no read is taken into the macro, which is the rise that ends any read in flight. That read's DOUT is updated at the following fall.
+
+| Mode | Entry | Behaviour |
+| --- | --- | --- |
+| Read, 1 MHz | RATE = 0 | One read a cycle while RD is high. The hold test lasts 8 cycles. |
+| Fast read, 4 MHz | RATE = 1 | The same read cycle at 250 ns, from a VDD of 1.5 V. The hold test lasts 32 cycles. |
+| Low power, 125 kHz | RATE = 2 | The same read cycle at 8 us. The hold test lasts one cycle. |
+| Power-down | PD high | Every channel idle (INIT high, RP low, EN low) and PBIAS pulled to VDD, so that no DAC unit conducts and IREF may stop. TRIM and DOUT are kept and RD is ignored. CLK must run two more rises after PD rises and may then stop low. |
+| Wake-up | PD low | Reads run from the rise that samples PD low at the kept code, with no wait, while the keeper current returns as PBIAS settles. A calibration waits twelve hold windows (96 us) from PDM's fall before its first replica step. |
+| Recalibration | CAL rise, or RST_N | The calibration of a reset without the reset. CAL_DONE falls at its start and rises at its end, TRIM starts again at 0, DOUT holds and RD is ignored meanwhile. A CAL in power-down runs when PD falls. |
+
+Figures of the modes by corner. The 4 MHz reads are part of the byte bench's schedule and the 4 MHz currents of the model bench's, after calibration at 1 MHz. The power-down bench calibrates at 1 MHz, enters power-down with IREF stopped, measures the supply current once it has settled, and reads A5, 5A, FF and 00 at 125 kHz from the first rise after PD falls, while PBIAS is still settling.
+
+| Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Read errors, A5 5A FF 00 at 4 MHz | <= 0 | bits | extracted slices | 0 | 0 | 0 | 0 | 0 |
+| Current per bit, 00 at 4 MHz, transistors | <= 1.2 at tt, <= 2 | uA | extracted slices | 1.093 | 0.952 | 1.189 | 0.837 | 1.296 |
+| Current per bit, 00 at 4 MHz, model | none | uA | model | 1.087 | 0.954 | 1.177 | 0.838 | 1.293 |
+| Current per bit, FF at 4 MHz, transistors | none | uA | extracted slices | 1.012 | 0.991 | 1.107 | 0.873 | 1.063 |
+| Macro current in power-down, IREF off | <= 1 at tt, <= 10 at ff_hot | nA | extracted slices | 0.592 | 0.372 | 5.17 | 7.05 | 0.869 |
+| Read errors of the first reads after power-down, 125 kHz | <= 0 | bits | extracted slices | 0 | 0 | 0 | 0 | 0 |
+| PBIAS settled after PD falls, a DAC unit within 1% | none | us | extracted slices | 64.3 | 66.3 | 60.8 | 59.4 | 68.2 |
+
+Rises from the CAL rise, and from the fall of PD, to CAL_DONE in the logic bench, when code 0 passes and when every code fails. The count from PD's fall takes in the wake-up wait.
+
+| RATE | From CAL, code 0 passes | From CAL, every code fails | From PD's fall, code 0 passes | From PD's fall, every code fails |
+| --- | --- | --- | --- | --- |
+| 0 (1 MHz) | 10 (10 us) | 145 (145 us) | 106 (106 us) | 241 (241 us) |
+| 1 (4 MHz) | 34 (8.5 us) | 529 (132.2 us) | 418 (104.5 us) | 913 (228.2 us) |
+| 2 (125 kHz) | 3 (24 us) | 33 (264 us) | 15 (120 us) | 45 (360 us) |
+
 ## Logic and flow
 
 The logic bench runs the controller's RTL around the real-number model in Icarus Verilog, and the flow places and routes the controller and times it at its slow and fast corners.
@@ -236,17 +286,26 @@ The logic bench runs the controller's RTL around the real-number model in Icarus
 | Logic bench failures | <= 0 | checks | model | 0 |
 | Unknown outputs after reset | <= 0 | outputs | model | 0 |
 | Flow violations | <= 0 | violations | routed | 0 |
-| Worst setup slack | >= 0 | ns | routed | 196.859 |
-| Worst hold slack | >= 0 | ns | routed | 0.163 |
+| Worst setup slack | >= 0 | ns | routed | 21.858 |
+| Worst hold slack | >= 0 | ns | routed | 0.162 |
+
+The routed controller is timed at a 1 us and a 250 ns clock period, with the microcontroller's and the macro's budgets scaled to the period. Worst over the slow and fast corners, in ns:
+
+| Slack | 1 us | 250 ns |
+| --- | --- | --- |
+| Setup slack | 196.576 | 21.858 |
+| Hold slack | 0.162 | 0.162 |
+| Q's setup slack to the CLK fall | 486.371 | 111.371 |
+| Q's hold slack against EN's next rise | 0.716 | 0.716 |
 
 Logic bench scenarios:
 
 | Scenario | Checks | Failures | Unknown outputs |
 | --- | --- | --- | --- |
-| nominal | 78 | 0 | 0 |
-| leaky | 53 | 0 | 0 |
-| weak_keeper | 63 | 0 | 0 |
-| open_replica | 63 | 0 | 0 |
+| nominal | 535 | 0 | 0 |
+| leaky | 305 | 0 | 0 |
+| weak_keeper | 405 | 0 | 0 |
+| open_replica | 405 | 0 | 0 |
 
 ## Layout
 
