@@ -358,7 +358,7 @@ Review of the release 2 plan
      - The power-down budget is at most 1 nA at tt and 10 nA at ff_hot, with
        IREF off.
      - The power-down bench (pd) at every corner, rows pd_current_typ (tt)
-       and pd_current_hot (ff_hot), CI run of commit 0fede41.
+       and pd_current_hot (ff_hot), CI run of commit 220efed.
    * - P2
      - Halving the pulse generator's gate area halves INIT, and RP then rises
        before a word line that keeps to the old contract has settled.
@@ -376,14 +376,14 @@ Review of the release 2 plan
        existing schedules in the next release.
      - CI's ngspice time by bench. The 4 MHz reads are part of the byte and
        model schedules (read_errors_4mhz, read_current_4mhz), and the whole
-       run's time is in the README, CI run of commit 0fede41.
+       run's time is in the README, CI run of commit 220efed.
    * - P4
      - A read during a wake-up wait would be dropped without a sign.
      - serious
      - No wait after power-down; reads run from the first rise after PD falls.
      - The power-down bench's first reads at 125 kHz from the rise after PD
        falls (pd_read_errors, every corner, ff_hot included), CI run of commit
-       0fede41. A calibration after PD does wait, 96 us, because it measures
+       220efed. A calibration after PD does wait, 96 us, because it measures
        the keeper current (the logic bench).
    * - P-minor
      - The replica slice needs its own C_R, the model must carry the current
@@ -396,7 +396,7 @@ Review of the release 2 plan
        controller states that CLK must run two rises after PD rises.
      - The cal bench's blr_start_over_trip_mv; model_current at every corner;
        the timing bench's rp_rise_max_ns at ss_cold; the flow's slacks at
-       1 us and 250 ns, CI run of commit 0fede41.
+       1 us and 250 ns, CI run of commit 220efed.
 
 Review of the first landing of release 2, part 1
 ------------------------------------------------

@@ -547,3 +547,18 @@ the current low once IREF has stopped. The bench now stops with an error when a
 DAC unit carries less than 80% or more than 120% of IREF before power-down, which
 the wrong phase trips (0.001 nA). The planted fault is the pull-up's source on
 ground instead, which draws 8.006 nA at tt and fails the current row.
+
+Run time over budget with the tests beside the sign-off
+-------------------------------------------------------
+The first whole CI run with the modes (commit 0fede41) summed 14,720 s of ngspice
+analysis time and took 2,150 s, over the budgets of 10,000 s and 30 minutes. The
+timing, cal and margin benches, which the modes left unchanged, took 1.85 to 1.97
+times as long as in the CI run of commit 358ccff, and one margin sample that took
+246 s in that run took 58 s when its deck ran alone on the idle machine. Eight
+copies of the timing deck at once took 34 to 44 s each and twelve took 78 to 83 s,
+against 23 s alone, so a deck's analysis time grows with every process that shares
+the cores. CI ran ``make test`` beside the sign-off's eight jobs, and its contract
+and calibration cases added up to three ngspice runs more. The tests now run at the
+lowest priority, so they take only cores that the sign-off leaves idle. The CI run
+of commit 220efed then summed 8,272 s and took 1,273 s.
+

@@ -138,7 +138,7 @@ PD rises and may then stop low, as a clock gate leaves it. The controller then
 raises PDM, the timing block drives PDB low, and a pfet in vicra_bias (0.42/1 um)
 pulls PBIAS to VDD. IREF may then stop. The macro draws only leakage in
 power-down, most of it the slices' own, which PBIAS does not set: 0.59 nA at tt and
-5.17 nA at ff_hot with IREF off (the power-down bench, CI run of commit 0fede41).
+5.17 nA at ff_hot with IREF off (the power-down bench, CI run of commit 220efed).
 
 When PD falls, the rise that samples it low takes a read if RD is high. PBIAS
 settles back from VDD on its 135 DAC gates at 20 nA, and the keeper current is
@@ -241,7 +241,7 @@ windows and the testbench's clock.
 
 ## Results
 
-Figures from the CI run of commit 0fede41 (.ci/run on a fresh clone with an empty
+Figures from the CI run of commit 220efed (.ci/run on a fresh clone with an empty
 HOME): SIGNOFF PASS for vicra.toml and for vicra_sa.toml. The byte, current, cal,
 margin, model and pd benches simulate the eight data slices extracted from the
 drawn layout (capacitance only). The timing block, bias, replica slice and columns
@@ -349,25 +349,29 @@ there).
 ### Run time
 
 Every deck prints ngspice's analysis time in its log, and CI sums them by bench
-(tests/cpu_report.py). In the CI run of commit 358ccff:
+(tests/cpu_report.py). The time is that of the deck while it shares the machine,
+so it grows with the load. In the CI run of commit 220efed, with the run of commit
+0fede41 (the same benches, with the tests at normal priority beside the sign-off)
+and that of commit 358ccff, before the modes:
 
-| Bench | Runs | ngspice time |
-| --- | --- | --- |
-| byte | 5 corners and 1.2 V | 1921 s |
-| current | tt, and 1.5 V at 640 kHz | 466 s |
-| cal | 5 corners | 81 s |
-| margin | 30 samples at ss_cold | 2960 s |
-| model | 5 corners | 921 s |
-| timing | 5 corners | 175 s |
-| faults | keeper fault (clean and patched known-answer case), timing fault | 113 + 145 + 134 s |
-| slice (vicra_sa.toml) | 5 corners | 41 s |
-| all | | 6957 s, against a budget of 10,000 s |
+| Bench | Runs | 220efed | 0fede41 | 358ccff |
+| --- | --- | --- | --- | --- |
+| byte | 5 corners and 1.2 V | 1891 s | 3582 s | 1921 s |
+| current | tt, and 1.5 V at 640 kHz | 380 s | 831 s | 466 s |
+| cal | 5 corners | 85 s | 150 s | 81 s |
+| margin | 30 samples at ss_cold | 3416 s | 5834 s | 2960 s |
+| model | 5 corners | 896 s | 1998 s | 921 s |
+| pd | 5 corners | 945 s | 1363 s | |
+| timing | 5 corners | 115 s | 328 s | 175 s |
+| faults | keeper fault (clean and patched known-answer case), timing fault, power-down fault | 111 + 145 + 100 + 139 s | 152 + 127 + 138 + 159 s | 113 + 145 + 134 s |
+| slice (vicra_sa.toml) | 5 corners | 49 s | 59 s | 41 s |
+| all | | 8,272 s | 14,720 s | 6,957 s |
 
-The whole CI run took 1,057 s on an 8-core machine. The margin deck's gear at trtol
-1 costs about twice its earlier trapezoidal run at trtol 7, and the byte, current
-and model decks run gear as well (Design failures, "Byte, current and model decks
-under trapezoidal integration"). Release 1's last CI runs took 8,567 to 9,568 s,
-with 4,296 s in the margin bench and 2,121 s in the byte.
+The CI run of commit 220efed took 1,273 s on an 8-core machine, within the budgets
+of 10,000 s of ngspice time and 30 minutes. The run of commit 0fede41 took 2,150 s
+and 14,720 s, over both (Design failures, "Run time over budget with the tests
+beside the sign-off"). Release 1's last CI runs took 8,567 to 9,568 s, with 4,296 s
+in the margin bench and 2,121 s in the byte.
 
 ## Use
 
@@ -398,7 +402,7 @@ build/solver_check.
 
 `make cal` runs the cal bench at every corner and the calibration cases,
 `make corners` runs the byte at every corner, `make blocks` runs the slice, timing
-and controller decks of tests/cases at tt, and `make signoff` runs the whole
+and controller decks of tests/cases at tt and the PBIAS pull-up's deck at ff_hot, and `make signoff` runs the whole
 sign-off of both configurations. `make layout`, `make lvs`, `make pex` and `make
 layout-png` draw, check, extract and picture the slice. `make model` runs the model
 bench at tt, `make logic` the logic testbench, and `make flow` takes the
@@ -423,7 +427,7 @@ the inverters highest, so with the low MIM fs_hot gives the lowest '1', and sf_c
 gives the fastest nfet edges at the CLK rise and the highest V_start of a '0'.
 `signoff run signoff/vicra_sa.toml` checks the drawn slice alone: DRC in KLayout and
 Magic, LVS against cells/vicra_sa.spice, and its sensing time at the five corners.
-The model, logic, flow and timing benches are rows of vicra.toml.
+The model, power-down (pd), logic, flow and timing benches are rows of vicra.toml.
 
 Besides the specification's rows, vicra.toml holds rows of the project's own:
 
