@@ -85,7 +85,7 @@ XINT3 TRIM3 TB3 VDD VSS vicra_timing_inv
 * power-down gate of the pbias pull-up
 * The controller holds every channel's controls low in power-down and the clock
 * registers them before it stops, so the channels need no gate of their own.
-XINPD PDM PDB VDD VSS vicra_timing_inv
+XINPD PDM PDB VDD VSS vicra_timing_inv $ one pull-up gate and its wire across the core
 
 * registers
 XRAD act_data_in act_data_b clock clock_b VDD VSS vicra_timing_dff

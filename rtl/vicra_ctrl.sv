@@ -34,6 +34,7 @@ module vicra_ctrl (
     logic       reset_n;
     phase_t     phase;
     phase_t     next_phase;
+    phase_t     start_phase;
     logic [5:0] count;
     logic [5:0] next_count;
     logic [5:0] window;
@@ -120,9 +121,24 @@ module vicra_ctrl (
             next_phase = HOLD;
         if (next_phase == HOLD)
             next_count = (phase == HOLD) ? count + 6'd1 : 6'd2;
+
+        start_phase = FIRST;
+        if (settling)
+            start_phase = STOPPED;
     end
 
     assign pass = hold_ok && !qr;
+
+    // replica controls of a step: {act_r, hold_r, stb_r, wle, wlp}
+    function automatic logic [4:0] replica_step(input phase_t step, input logic [5:0] step_count,
+                                                input logic [5:0] step_window);
+        case (step)
+            FIRST:   return {1'b1, 1'b0, step_window == 6'd1, 1'b0, 1'b1};
+            HOLD:    return {1'b1, 1'b1, step_count >= step_window, 1'b0, 1'b1};
+            ZERO:    return 5'b10110;
+            default: return 5'b00000;
+        endcase
+    endfunction
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -133,37 +149,23 @@ module vicra_ctrl (
             trim     <= 4'd0;
             cal_done <= 1'b0;
             cal_fail <= 1'b0;
-            act_r    <= 1'b0;
-            hold_r   <= 1'b0;
-            stb_r    <= 1'b0;
-            wle      <= 1'b0;
-            wlp      <= 1'b0;
+            {act_r, hold_r, stb_r, wle, wlp} <= 5'b00000;
         end else if (pd) begin
             // PD stops a calibration, which starts again from code 0 when PD falls
             if (sleep) begin
-                phase  <= STOPPED;
-                judge  <= 1'b0;
-                act_r  <= 1'b0;
-                hold_r <= 1'b0;
-                stb_r  <= 1'b0;
-                wle    <= 1'b0;
-                wlp    <= 1'b0;
+                phase <= STOPPED;
+                judge <= 1'b0;
+                {act_r, hold_r, stb_r, wle, wlp} <= 5'b00000;
             end
         end else if (restart) begin
-            phase    <= FIRST;
+            phase    <= start_phase;
             count    <= 6'd1;
             hold_ok  <= 1'b0;
             judge    <= 1'b0;
             trim     <= 4'd0;
             cal_done <= 1'b0;
             cal_fail <= 1'b0;
-            act_r    <= !settling;
-            hold_r   <= 1'b0;
-            stb_r    <= !settling && (window == 6'd1);
-            wle      <= 1'b0;
-            wlp      <= !settling;
-            if (settling)
-                phase <= STOPPED;
+            {act_r, hold_r, stb_r, wle, wlp} <= replica_step(start_phase, 6'd1, window);
         end else if (!cal_done && !(phase == STOPPED && settling)) begin
             judge <= (phase == ZERO);
             if (phase == ZERO)
@@ -176,20 +178,11 @@ module vicra_ctrl (
                 cal_done <= 1'b1;
                 cal_fail <= !pass;
                 phase    <= STOPPED;
-                act_r    <= 1'b0;
-                hold_r   <= 1'b0;
-                stb_r    <= 1'b0;
-                wle      <= 1'b0;
-                wlp      <= 1'b0;
+                {act_r, hold_r, stb_r, wle, wlp} <= 5'b00000;
             end else begin
-                phase  <= next_phase;
-                count  <= next_count;
-                act_r  <= 1'b1;
-                hold_r <= (next_phase == HOLD);
-                stb_r  <= (next_phase == ZERO) || (next_phase == HOLD && next_count >= window)
-                          || (next_phase == FIRST && window == 6'd1);
-                wle    <= (next_phase == ZERO);
-                wlp    <= (next_phase != ZERO);
+                phase <= next_phase;
+                count <= next_count;
+                {act_r, hold_r, stb_r, wle, wlp} <= replica_step(next_phase, next_count, window);
             end
         end
 

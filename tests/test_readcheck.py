@@ -433,12 +433,7 @@ def label_against_the_clock_fails():
 def rate_left_at_1mhz_fails():
     synthetic = Synthetic()
     synthetic.rate_changes = []
-    try:
-        run(synthetic)
-    except WaveError as error:
-        assert "RATE is 0" in str(error), error
-        return
-    raise AssertionError("a run with RATE tied low passed")
+    fails_with(synthetic, schedule.reads, "RATE is 0")
 
 
 @case

@@ -394,6 +394,13 @@ module logic_tb;
     endtask
 
     // reads
+    task automatic stop_rd();
+        @(negedge clk);
+        rd       = 1'b0;
+        selected = 1'b0;
+        repeat (3) @(negedge clk);
+    endtask
+
     // One read per row in the list, a hex digit each or '-' for no row, with
     // rd high for as many rises.
     task automatic burst(input string rows);
@@ -405,10 +412,7 @@ module logic_tb;
             selected = digit != "-";
             row      = digit.atohex();
         end
-        @(negedge clk);
-        rd       = 1'b0;
-        selected = 1'b0;
-        repeat (3) @(negedge clk);
+        stop_rd();
     endtask
 
     task automatic singles(input string rows);
@@ -420,13 +424,6 @@ module logic_tb;
         singles("0123");
         burst("0123309c2");
         singles("-3");
-    endtask
-
-    task automatic stop_rd();
-        @(negedge clk);
-        rd       = 1'b0;
-        selected = 1'b0;
-        repeat (3) @(negedge clk);
     endtask
 
     // power-down

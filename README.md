@@ -138,7 +138,8 @@ PD rises and may then stop low, as a clock gate leaves it. The controller then
 raises PDM, the timing block drives PDB low, and a pfet in vicra_bias (0.42/1 um)
 pulls PBIAS to VDD. IREF may then stop. The macro draws only leakage in
 power-down, most of it the slices' own, which PBIAS does not set: 0.59 nA at tt and
-5.17 nA at ff_hot with IREF off (the power-down bench, CI run of commit 220efed).
+5.17 nA at ff_hot with IREF off (the power-down bench, extracted slices with the
+schematic timing block and bias, CI run of commit 220efed).
 
 When PD falls, the rise that samples it low takes a read if RD is high. PBIAS
 settles back from VDD on its 135 DAC gates at 20 nA, and the keeper current is
@@ -152,8 +153,8 @@ then. Both show at once on the pins (CAL_DONE low, TRIM at 0), but the first
 replica step waits twelve hold windows (96 us) from PDM's fall, so that the hold
 test measures a settled keeper current.
 
-Calibration takes these numbers of CLK rises to CAL_DONE in the logic bench (the
-same run), when code 0 passes and when every code fails. From PD's fall the count
+Calibration takes these numbers of CLK rises to CAL_DONE in the logic bench, on
+the real-number model (the same run), when code 0 passes and when every code fails. From PD's fall the count
 takes in the wake-up wait.
 
 | RATE | From the CAL rise | From PD's fall |
@@ -163,7 +164,7 @@ takes in the wake-up wait.
 | 2 (125 kHz) | 3 to 33 (24 to 264 us) | 15 to 45 (120 to 360 us) |
 
 After a reset the calibration takes 13 cycles at 1 MHz at every corner, where code
-0 passes (the cal bench).
+0 passes (the cal bench, extracted slices, the same run).
 
 ## Layout
 
@@ -274,7 +275,8 @@ The power-down current is taken with the clock stopped, 82 to 132 us after IREF
 stops, once the DAC drains that the pull-up lifts above VDD have relaxed. At fs_hot,
 where no row applies, the idle slices leak 7.05 nA. The 4 MHz reads at 1.8 V cost
 1.093 uA a bit at tt, 4.0 times the 1 MHz figure, because the charge of a read is
-the same at both rates (272.4 and 272.5 fC a bit for 00). The lowest '1' at the
+the same at both rates (272.4 and 272.5 fC a bit for 00, the model bench's
+transistor run). The lowest '1' at the
 decision is now that of a 4 MHz read, which the keeper has had only 125 ns to lift.
 The byte's 1.2 V run also reads at 4 MHz and gets every 4 MHz read wrong (48 bits),
 because RP rises 155 ns after the CLK rise there, after the strobe. 4 MHz is
