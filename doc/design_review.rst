@@ -358,7 +358,7 @@ Review of the release 2 plan
      - The power-down budget is at most 1 nA at tt and 10 nA at ff_hot, with
        IREF off.
      - The power-down bench (pd) at every corner, rows pd_current_typ (tt)
-       and pd_current_hot (ff_hot), CI run of commit 220efed.
+       and pd_current_hot (ff_hot), CI run of commit 220e3fe.
    * - P2
      - Halving the pulse generator's gate area halves INIT, and RP then rises
        before a word line that keeps to the old contract has settled.
@@ -376,14 +376,14 @@ Review of the release 2 plan
        existing schedules in the next release.
      - CI's ngspice time by bench. The 4 MHz reads are part of the byte and
        model schedules (read_errors_4mhz, read_current_4mhz), and the whole
-       run's time is in the README, CI run of commit 220efed.
+       run's time is in the README, CI run of commit 220e3fe.
    * - P4
      - A read during a wake-up wait would be dropped without a sign.
      - serious
      - No wait after power-down; reads run from the first rise after PD falls.
      - The power-down bench's first reads at 125 kHz from the rise after PD
        falls (pd_read_errors, every corner, ff_hot included), CI run of commit
-       220efed. A calibration after PD does wait, 96 us, because it measures
+       220e3fe. A calibration after PD does wait, 96 us, because it measures
        the keeper current (the logic bench).
    * - P-minor
      - The replica slice needs its own C_R, the model must carry the current
@@ -396,7 +396,7 @@ Review of the release 2 plan
        controller states that CLK must run two rises after PD rises.
      - The cal bench's blr_start_over_trip_mv; model_current at every corner;
        the timing bench's rp_rise_max_ns at ss_cold; the flow's slacks at
-       1 us and 250 ns, CI run of commit 220efed.
+       1 us and 250 ns, CI run of commit 220e3fe.
 
 Review of the first landing of release 2, part 1
 ------------------------------------------------
@@ -474,3 +474,35 @@ the timing block at tt.
        read-pulse lines.
      - CI's ngspice time by bench; the timing bench's rp_kick_mv at every
        corner.
+
+Findings left open after the modes
+----------------------------------
+
+Read from the controller's RTL and the power-down bench's runs of the modes'
+landing. Neither is a row, and neither is mended in that landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Finding
+     - Why it stays
+   * - M1
+     - QR is sampled at the CLK rise at which the replica latch closes, while
+       the latch is still transparent, so a '1' that crosses the trip within the
+       register's setup of that rise can be taken either way. DOUT has a capture
+       on the following fall, QR has not.
+     - The hold test is then at its resolution, where either result is a fair
+       one. Moving QR to the fall shifts the calibration's pipeline by half a
+       cycle and is left to a later change.
+   * - M2
+     - The PBIAS pull-up with its gate on PDM instead of PDB (the wrong phase)
+       keeps the DAC off while the macro reads, and no figure row moves: the
+       power-down current stays at 0.553 nA at tt, and calibration passes at
+       code 0 without keeper current.
+     - The power-down bench stops with an error when a DAC unit does not carry
+       IREF within 20% before power-down, which this slip trips. The planted
+       power-down fault is the pull-up's source on VSS, which the current row
+       catches.
+

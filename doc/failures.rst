@@ -560,5 +560,6 @@ against 23 s alone, so a deck's analysis time grows with every process that shar
 the cores. CI ran ``make test`` beside the sign-off's eight jobs, and its contract
 and calibration cases added up to three ngspice runs more. The tests now run at the
 lowest priority, so they take only cores that the sign-off leaves idle. The CI run
-of commit 220efed then summed 8,272 s and took 1,273 s.
+of commit 220efed then summed 8,272 s and took 1,273 s, and that of commit
+220e3fe 6,030 s and 933 s.
 

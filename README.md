@@ -139,7 +139,7 @@ raises PDM, the timing block drives PDB low, and a pfet in vicra_bias (0.42/1 um
 pulls PBIAS to VDD. IREF may then stop. The macro draws only leakage in
 power-down, most of it the slices' own, which PBIAS does not set: 0.59 nA at tt and
 5.17 nA at ff_hot with IREF off (the power-down bench, extracted slices with the
-schematic timing block and bias, CI run of commit 220efed).
+schematic timing block and bias, CI run of commit 220e3fe).
 
 When PD falls, the rise that samples it low takes a read if RD is high. PBIAS
 settles back from VDD on its 135 DAC gates at 20 nA, and the keeper current is
@@ -242,7 +242,7 @@ windows and the testbench's clock.
 
 ## Results
 
-Figures from the CI run of commit 220efed (.ci/run on a fresh clone with an empty
+Figures from the CI run of commit 220e3fe (.ci/run on a fresh clone with an empty
 HOME): SIGNOFF PASS for vicra.toml and for vicra_sa.toml. The byte, current, cal,
 margin, model and pd benches simulate the eight data slices extracted from the
 drawn layout (capacitance only). The timing block, bias, replica slice and columns
@@ -296,11 +296,11 @@ under trapezoidal integration").
 The logic and flow rows of the same run: 0 failures in 1,650 checks of the logic
 testbench (nominal 535, leaky 305, weak keeper 405, open replica 405) and 0
 unknown controller outputs after reset release, 0 routing violations, and a worst
-setup slack of 21.86 ns and a worst hold slack of 0.162 ns over the flow's slow and
+setup slack of 21.95 ns and a worst hold slack of 0.106 ns over the flow's slow and
 fast corners with the 5% derate, at 1 us and 250 ns. At 1 us the worst setup slack
-is 196.58 ns. Q's setup slack to the CLK fall is 486.37 ns at 1 us and 111.37 ns
-at 250 ns, and its hold slack against EN's next rise 0.716 ns. DOUT is valid 0.63
-ns (fast) to 3.17 ns (slow) after the CLK fall, and CAL_DONE 0.74 to 3.32 ns after
+is 196.49 ns. Q's setup slack to the CLK fall is 486.78 ns at 1 us and 111.78 ns
+at 250 ns, and its hold slack against EN's next rise 0.680 ns. DOUT is valid 0.64
+ns (fast) to 3.26 ns (slow) after the CLK fall, and CAL_DONE 0.77 to 3.46 ns after
 the CLK rise, from the routed netlist.
 
 Other figures of the same run, on circuits that the modes left as they were:
@@ -352,28 +352,29 @@ there).
 
 Every deck prints ngspice's analysis time in its log, and CI sums them by bench
 (tests/cpu_report.py). The time is that of the deck while it shares the machine,
-so it grows with the load. In the CI run of commit 220efed, with the run of commit
+so it grows with the load. In the CI run of commit 220e3fe, with the run of commit
 0fede41 (the same benches, with the tests at normal priority beside the sign-off)
 and that of commit 358ccff, before the modes:
 
-| Bench | Runs | 220efed | 0fede41 | 358ccff |
+| Bench | Runs | 220e3fe | 0fede41 | 358ccff |
 | --- | --- | --- | --- | --- |
-| byte | 5 corners and 1.2 V | 1891 s | 3582 s | 1921 s |
-| current | tt, and 1.5 V at 640 kHz | 380 s | 831 s | 466 s |
-| cal | 5 corners | 85 s | 150 s | 81 s |
-| margin | 30 samples at ss_cold | 3416 s | 5834 s | 2960 s |
-| model | 5 corners | 896 s | 1998 s | 921 s |
-| pd | 5 corners | 945 s | 1363 s | |
-| timing | 5 corners | 115 s | 328 s | 175 s |
-| faults | keeper fault (clean and patched known-answer case), timing fault, power-down fault | 111 + 145 + 100 + 139 s | 152 + 127 + 138 + 159 s | 113 + 145 + 134 s |
-| slice (vicra_sa.toml) | 5 corners | 49 s | 59 s | 41 s |
-| all | | 8,272 s | 14,720 s | 6,957 s |
+| byte | 5 corners and 1.2 V | 1197 s | 3582 s | 1921 s |
+| current | tt, and 1.5 V at 640 kHz | 248 s | 831 s | 466 s |
+| cal | 5 corners | 88 s | 150 s | 81 s |
+| margin | 30 samples at ss_cold | 2634 s | 5834 s | 2960 s |
+| model | 5 corners | 739 s | 1998 s | 921 s |
+| pd | 5 corners | 620 s | 1363 s | |
+| timing | 5 corners | 102 s | 328 s | 175 s |
+| faults | keeper fault (clean and patched known-answer case), timing fault, power-down fault | 97 + 95 + 86 + 95 s | 152 + 127 + 138 + 159 s | 113 + 145 + 134 s |
+| slice (vicra_sa.toml) | 5 corners | 29 s | 59 s | 41 s |
+| all | | 6,030 s | 14,720 s | 6,957 s |
 
-The CI run of commit 220efed took 1,273 s on an 8-core machine, within the budgets
+The CI run of commit 220e3fe took 933 s on an 8-core machine, within the budgets
 of 10,000 s of ngspice time and 30 minutes. The run of commit 0fede41 took 2,150 s
 and 14,720 s, over both (Design failures, "Run time over budget with the tests
-beside the sign-off"). Release 1's last CI runs took 8,567 to 9,568 s, with 4,296 s
-in the margin bench and 2,121 s in the byte.
+beside the sign-off"), and that of commit 220efed, the first with the tests at the
+lowest priority, 1,273 s and 8,272 s. Release 1's last CI runs took 8,567 to 9,568
+s, with 4,296 s in the margin bench and 2,121 s in the byte.
 
 ## Use
 

@@ -2,7 +2,7 @@
 
 # vicra datasheet
 
-Made from: CI run of commit 220efed.
+Made from: CI run of commit 220e3fe.
 
 vicra is the read path of an embedded nonvolatile memory in SKY130. It reads one byte through eight voltage-type sense amplifiers, one on each bit line, and trims their keepers with a ninth slice on a replica column at power-up. It reads at 1 MHz, at 4 MHz when the microcontroller runs fast, or at 125 kHz in low-power mode, from a 1.5 to 1.98 V supply over 0 to 70 C. It powers down with IREF stopped and recalibrates on request without a reset.
 
@@ -109,7 +109,7 @@ Each row of the sign-off with its smallest value, its value at tt and its larges
 | Unknown controller outputs after reset (logic_reset) | <= 0 | 0 | 0 | 0 |  | model | met |
 | Routing violations of the controller (flow_violations) | <= 0 | 0 | 0 | 0 |  | routed | met |
 | Worst setup slack, slow and fast corners, 5% derate (flow_setup) | >= 0 | 21.9 | 21.9 | 21.9 | ns | routed | met |
-| Worst hold slack, slow and fast corners, 5% derate (flow_hold) | >= 0 | 0.162 | 0.162 | 0.162 | ns | routed | met |
+| Worst hold slack, slow and fast corners, 5% derate (flow_hold) | >= 0 | 0.105 | 0.105 | 0.105 | ns | routed | met |
 | Read errors at 1.2 V, tt (low_supply) | <= 0 | 0 | 0 | 0 |  | extracted slices | met on the schematic (stretch) |
 | Current per bit, 00 at 1.5 V and 640 kHz (low_power) | <= 1 | 0.144 | 0.144 | 0.144 | uA | extracted slices | met on the schematic (stretch) |
 | Read errors, A5 5A FF 00 at 4 MHz (read_errors_4mhz) | <= 0, the project's budget | 0 | 0 | 0 |  | extracted slices | met on the schematic |
@@ -139,9 +139,9 @@ A read requested by RD high at CLK rise k runs in the cycle from rise k+1 to ris
 | INIT pulse, data channel | 24.1 | 31.7 | 56.1 | ns | 20 to 60 ns, design target | met on the schematic | schematic, timing bench |
 | INIT pulse, replica channel | 24.2 | 31.7 | 56.3 | ns | 20 to 60 ns, design target | met on the schematic | schematic, timing bench |
 | RP rise after INIT falls | 2.40 | 3.58 | 8.44 | ns | >= 2 ns, design target | met on the schematic | schematic, timing bench, both channels |
-| Q held after the CLK fall that follows rise k+2 | 0.52 | 0.72 | 1.35 | ns | until EN rises again, timed by the flow | met | schematic, timing bench, EN rise after a strobed CLK fall, both channels; Q's hold slack 0.72 ns in the routed netlist at the fast corner |
-| DOUT valid after the CLK fall that follows rise k+2 | 0.63 |  | 3.17 | ns | none | - | routed, the flow's fast and slow Liberty corners |
-| CAL_DONE valid after a CLK rise | 0.74 |  | 3.32 | ns | none | - | routed, the flow's fast and slow Liberty corners |
+| Q held after the CLK fall that follows rise k+2 | 0.52 | 0.72 | 1.35 | ns | until EN rises again, timed by the flow | met | schematic, timing bench, EN rise after a strobed CLK fall, both channels; Q's hold slack 0.68 ns in the routed netlist at the fast corner |
+| DOUT valid after the CLK fall that follows rise k+2 | 0.64 |  | 3.26 | ns | none | - | routed, the flow's fast and slow Liberty corners |
+| CAL_DONE valid after a CLK rise | 0.77 |  | 3.46 | ns | none | - | routed, the flow's fast and slow Liberty corners |
 
 The word line's setup is the earliest RP rise of 27.6 ns, at ff, 1.98 V, 0 C, R and C typical in the crossings record. Its hold runs to EN's fall after the CLK rise that ends the read. A word line that changes after that fall but before INIT rises lets an erased cell of the new row empty a '1' while RP is still high, which the RP driver refills from VDD, so a hold until INIT has risen costs no extra charge. vicra_ctrl takes Q into DOUT at the CLK fall after rise k+2, when the latch has closed, and the microcontroller reads DOUT at the next rise, half a period later. Q holds until EN rises again after that fall, when a read strobed in the next cycle opens the latch. Min and max are taken over the corners of this run, and the timing bench's figures over both channels. DOUT and CAL_DONE come from the controller's routed netlist, DOUT after the CLK fall and CAL_DONE after the rise, the latest at the slow Liberty corner and the earliest at the fast one, and not from the co-simulation bridges of the byte bench. 'met on the schematic' for a design target is this datasheet's reading of the timing bench against it, which the sign-off does not judge.
 
@@ -286,17 +286,17 @@ The logic bench runs the controller's RTL around the real-number model in Icarus
 | Logic bench failures | <= 0 | checks | model | 0 |
 | Unknown outputs after reset | <= 0 | outputs | model | 0 |
 | Flow violations | <= 0 | violations | routed | 0 |
-| Worst setup slack | >= 0 | ns | routed | 21.858 |
-| Worst hold slack | >= 0 | ns | routed | 0.162 |
+| Worst setup slack | >= 0 | ns | routed | 21.946 |
+| Worst hold slack | >= 0 | ns | routed | 0.105 |
 
 The routed controller is timed at a 1 us and a 250 ns clock period, with the microcontroller's and the macro's budgets scaled to the period. Worst over the slow and fast corners, in ns:
 
 | Slack | 1 us | 250 ns |
 | --- | --- | --- |
-| Setup slack | 196.576 | 21.858 |
-| Hold slack | 0.162 | 0.162 |
-| Q's setup slack to the CLK fall | 486.371 | 111.371 |
-| Q's hold slack against EN's next rise | 0.716 | 0.716 |
+| Setup slack | 196.488 | 21.946 |
+| Hold slack | 0.105 | 0.105 |
+| Q's setup slack to the CLK fall | 486.776 | 111.776 |
+| Q's hold slack against EN's next rise | 0.680 | 0.680 |
 
 Logic bench scenarios:
 
