@@ -14,9 +14,9 @@ iref IREF 0 20n
 * The timing block's registers and latches hold either state at the operating
 * point, so they are set as a clock rise in reset leaves them. Their flip at the
 * first rise would move PBIAS by about 1.3 mV, which takes tens of us to recover.
-.nodeset v(xbyte.xtiming.xrad.slave)=0 v(xbyte.xtiming.xrsd.slave)=0 v(xbyte.xtiming.xrar.slave)=0
-+ v(xbyte.xtiming.xrhr.slave)=0 v(xbyte.xtiming.xrsr.slave)=0 v(xbyte.xtiming.xrwe.slave)=0
-+ v(xbyte.xtiming.xrwp.slave)=0 v(xbyte.xtiming.act_data_late)=0 v(xbyte.xtiming.act_replica_late)=0
+.nodeset v(xbyte.xmacro.xtiming.xrad.slave)=0 v(xbyte.xmacro.xtiming.xrsd.slave)=0 v(xbyte.xmacro.xtiming.xrar.slave)=0
++ v(xbyte.xmacro.xtiming.xrhr.slave)=0 v(xbyte.xmacro.xtiming.xrsr.slave)=0 v(xbyte.xmacro.xtiming.xrwe.slave)=0
++ v(xbyte.xmacro.xtiming.xrwp.slave)=0 v(xbyte.xmacro.xtiming.act_data_late)=0 v(xbyte.xmacro.xtiming.act_replica_late)=0
 
 xbyte CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI PDM TRIM0 TRIM1 TRIM2 TRIM3 IREF
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BLR WLE WLP VCG VCGP

@@ -69,7 +69,7 @@ xfp6 FORCE FEB BL6 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xfn7 FORCE FE BL7 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfp7 FORCE FEB BL7 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-.save v(vdd) v(xbyte.end) v(bl0) v(q0) v(bl1) v(q1) v(bl2) v(q2) v(bl3) v(q3) v(bl4) v(q4) v(bl5) v(q5) v(bl6) v(q6) v(bl7) v(q7)
+.save v(vdd) v(xbyte.xmacro.end) v(bl0) v(q0) v(bl1) v(q1) v(bl2) v(q2) v(bl3) v(q3) v(bl4) v(q4) v(bl5) v(q5) v(bl6) v(q6) v(bl7) v(q7)
 * 50 ns caps the step in quiet stretches only, where a 10 ns cap doubled the
 * run time and moved no figure; edges and breakpoints set their own steps
 .tran 50n 19.05u
@@ -82,8 +82,8 @@ set num_threads=1
 run
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 * the latch decides as EN falls after the rise that ends the read
-meas tran tprobe when v(xbyte.end)=$&half rise=1 td=17.2u
-meas tran tstrobe when v(xbyte.end)=$&half fall=1 td=18.9u
+meas tran tprobe when v(xbyte.xmacro.end)=$&half rise=1 td=17.2u
+meas tran tstrobe when v(xbyte.xmacro.end)=$&half fall=1 td=18.9u
 meas tran one0 find v(bl0) at=$&tstrobe
 meas tran trip0 find v(bl0) when v(q0)=$&half rise=1 td=17.6u
 meas tran one1 find v(bl1) at=$&tstrobe

@@ -185,7 +185,7 @@ def macro_text():
     return "\n".join(lines)
 
 
-BYTE_VECTORS = (["v(vdd)", "v(clk)", "v(cal_done)", "v(cal_fail)", "v(xbyte.rpd)", "v(qsupply)"]
+BYTE_VECTORS = (["v(vdd)", "v(clk)", "v(cal_done)", "v(cal_fail)", "v(xbyte.xmacro.rpd)", "v(qsupply)"]
                 + [f"v(trim{i})" for i in range(4)] + [f"v(dout{b})" for b in range(BITS)])
 
 
@@ -232,7 +232,7 @@ def byte_result(path, plan):
     currents = {}
     charge = columns["v(qsupply)"]
     for index, word, label, period in plan.reads:
-        rp = first_crossing(time, columns["v(xbyte.rpd)"], half, True, rises[index],
+        rp = first_crossing(time, columns["v(xbyte.xmacro.rpd)"], half, True, rises[index],
                             rises[index] + period / 2)
         if rp is None:
             raise BenchError(f"RP does not rise before the strobe in the read cycle from "

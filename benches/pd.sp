@@ -82,7 +82,7 @@ vtfrom TFROM 0 {tfrom}
 vtto TTO 0 {tto}
 
 .save v(vdd) v(clk) v(pd) v(pdm) v(rd) v(cal_done) v(cal_fail) v(iref) i(vprobed) v(qsupply)
-+ v(tfrom) v(tto) v(xbyte.rpd) v(xbyte.end)
++ v(tfrom) v(tto) v(xbyte.xmacro.rpd) v(xbyte.xmacro.end)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7)
 * 50 ns caps the step in quiet stretches, as in the byte bench. A 500 ns cap saved only 17 s
@@ -95,7 +95,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata pd.txt v(vdd) v(clk) v(pd) v(pdm) v(rd) v(cal_done) v(cal_fail) v(iref) i(vprobed) v(qsupply)
-+ v(tfrom) v(tto) v(xbyte.rpd) v(xbyte.end)
++ v(tfrom) v(tto) v(xbyte.xmacro.rpd) v(xbyte.xmacro.end)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7)
 rusage time

@@ -35,7 +35,7 @@ PBIAS_HELD = 20e-6
 
 def column_names():
     names = ["v(vdd)", "v(clk)", "v(pd)", "v(pdm)", "v(rd)", "v(cal_done)", "v(cal_fail)", "v(iref)",
-             "i(vprobed)", "v(qsupply)", "v(tfrom)", "v(tto)", "v(xbyte.rpd)", "v(xbyte.end)"]
+             "i(vprobed)", "v(qsupply)", "v(tfrom)", "v(tto)", "v(xbyte.xmacro.rpd)", "v(xbyte.xmacro.end)"]
     names += [f"v(dout{b})" for b in range(BITS)]
     names += [f"v(bl{b})" for b in range(BITS)]
     return names
@@ -115,12 +115,12 @@ def evaluate(path, words=None, notes=None):
             raise WaveError(f"RD is low at the rise at {request * 1e6:.3f} us")
         begin, end = slow[2 + k], slow[3 + k]
         strobe = first_crossing(time, col["v(clk)"], half, False, begin, end)
-        rp_rise = first_crossing(time, col["v(xbyte.rpd)"], half, True, begin, end)
+        rp_rise = first_crossing(time, col["v(xbyte.xmacro.rpd)"], half, True, begin, end)
         # a line coupled up after the strobe, or never, was not read
         if strobe is None or rp_rise is None or rp_rise >= strobe:
             errors += BITS
             continue
-        decision = first_crossing(time, col["v(xbyte.end)"], half, False, end - 1e-9, end + DECISION_WINDOW)
+        decision = first_crossing(time, col["v(xbyte.xmacro.end)"], half, False, end - 1e-9, end + DECISION_WINDOW)
         capture = first_crossing(time, col["v(clk)"], half, False, end)
         if decision is None or capture is None:
             raise WaveError(f"EN or the clock does not fall after the rise at {end * 1e6:.3f} us")

@@ -19,7 +19,7 @@ PERIOD_TOLERANCE = 5e-9
 
 
 def column_names():
-    names = ["v(vdd)", "v(clk)", "v(rst_n)", "v(cal_done)", "v(cal_fail)", "v(xbyte.rpd)", "v(xbyte.end)",
+    names = ["v(vdd)", "v(clk)", "v(rst_n)", "v(cal_done)", "v(cal_fail)", "v(xbyte.xmacro.rpd)", "v(xbyte.xmacro.end)",
              "v(rate0)", "v(rate1)"]
     names += [f"v(trim{i})" for i in range(4)]
     names += [f"v(dout{b})" for b in range(BITS)]
@@ -93,14 +93,14 @@ def evaluate(path, words=None):
         if strobe is None:
             raise WaveError(f"no clock fall in the read cycle at {start:.9g} s")
         # a line coupled up after the strobe, or never, was not read, whatever DOUT shows
-        rp_rise = first_crossing(time, col["v(xbyte.rpd)"], half, True, start, end)
+        rp_rise = first_crossing(time, col["v(xbyte.xmacro.rpd)"], half, True, start, end)
         if rp_rise is None or rp_rise >= strobe:
             errors[rate] += BITS
             continue
 
         # the latch decides when EN falls after the rise that ends the read, and
         # DOUT takes the decision at the next clock fall
-        decision = first_crossing(time, col["v(xbyte.end)"], half, False, end - 1e-9,
+        decision = first_crossing(time, col["v(xbyte.xmacro.end)"], half, False, end - 1e-9,
                                   end + DECISION_WINDOW)
         if decision is None:
             raise WaveError(f"EN does not fall after the rise at {end:.9g} s that ends a read")

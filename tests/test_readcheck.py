@@ -155,8 +155,8 @@ class Synthetic:
                     "v(rst_n)": ramp(t, schedule.RESET_RELEASE, 0, VDD),
                     "v(cal_done)": ramp(t, done, 0, VDD),
                     "v(cal_fail)": 0.0,
-                    "v(xbyte.rpd)": self.rpd(t),
-                    "v(xbyte.end)": self.enable(t),
+                    "v(xbyte.xmacro.rpd)": self.rpd(t),
+                    "v(xbyte.xmacro.end)": self.enable(t),
                     "v(trim0)": VDD, "v(trim1)": 0.0, "v(trim2)": 0.0, "v(trim3)": 0.0,
                     "v(rate0)": self.rate(t, 0), "v(rate1)": self.rate(t, 1),
                 }
