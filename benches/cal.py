@@ -29,15 +29,19 @@ rcal 0 CAL 1k"""
 
 REPLICA_CHANNEL = """xtiming CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI PDM TRIM0 TRIM1 TRIM2 TRIM3
 + INITD RPD END INITR RPR ENR WLE WLP TB0 TB1 TB2 TB3 PDB VDD 0 vicra_timing
-xbias IREF PDB VDD vicra_bias
-xsar BLR RPR INITR ENR IREF TB0 TB1 TB2 TB3 QR VDD 0 vicra_sa_replica
+xcore BLD0 BLD1 BLD2 BLD3 BLD4 BLD5 BLD6 BLD7 BLR INITD RPD END INITR RPR ENR
++ IREF PDB TB0 TB1 TB2 TB3 QD0 QD1 QD2 QD3 QD4 QD5 QD6 QD7 QR VDD 0 vicra_core
 xreplica BLR WLE WLP VCG VCGP 0 vicra_replica
 
-* data channel lines: eight slices and the wire
-cinitd INITD 0 60f
-crpd RPD 0 50f
-cend END 0 60f
-cpbias IREF 0 30f
+* idle data lines, each with its column's wire; the controller sees Q0 to Q7 low
+cbld0 BLD0 0 10f
+cbld1 BLD1 0 10f
+cbld2 BLD2 0 10f
+cbld3 BLD3 0 10f
+cbld4 BLD4 0 10f
+cbld5 BLD5 0 10f
+cbld6 BLD6 0 10f
+cbld7 BLD7 0 10f
 """
 
 
@@ -107,10 +111,6 @@ rq6 Q0 Q6 1
 rq7 Q0 Q7 1
 
 {REPLICA_CHANNEL}{reset_state("xtiming")}
-ctb0 TB0 0 40f
-ctb1 TB1 0 40f
-ctb2 TB2 0 40f
-ctb3 TB3 0 40f
 
 * bench timer, 1 V a microsecond from cal_done, so the run ends two cycles after it
 bdone 0 DONETIME i=v(CAL_DONE) > {{vdd/2}} ? 1u : 0
