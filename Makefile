@@ -9,6 +9,7 @@ all: build
 
 include mk/tools.mk
 include mk/ctrl.mk
+include mk/vicra.mk
 include mk/layout.mk
 include mk/logic.mk
 include mk/model.mk
@@ -16,7 +17,7 @@ include mk/flow.mk
 include mk/contract.mk
 include mk/datasheet.mk
 
-build: tools ctrl check-stimulus layout
+build: tools ctrl vicra-lint check-stimulus layout
 
 # generated bench files
 stimulus:

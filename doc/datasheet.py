@@ -32,6 +32,7 @@ SIZE = (6, 3.5)
 DPI = 100
 PNG_LIMIT = 80_000
 NOT_IN_RUN = "not in this run"
+NETLIST_TABLE = "<netlist table>"
 NOT_RUN = "not run"
 NO_LIMIT = "none"
 SWEEP_COLUMNS = ["sweep", "vdd", "period_us", "pattern", "transistor_ua", "model_ua",
@@ -42,14 +43,21 @@ PLOTS = {
     "read": "datasheet_read.png",
     "margin": "datasheet_margin.png",
     "calibration": "datasheet_calibration.png",
+    "corners": "datasheet_current_corners.png",
 }
 README = ROOT / "README.md"
 LAYOUT_PICTURE = ROOT / "doc" / "vicra_sa_layout.png"
 CROSSINGS = ROOT / "doc" / "crossings.rst"
+CONSTRAINTS = ROOT / "flow" / "constraint.sdc"
+# drawn blocks whose own configurations may not have run yet
+DRAWN_LATER = ("vicra_core", "vicra_timing")
+DRAWN_NAMES = {"vicra_sa": "slice", "vicra_core": "core", "vicra_timing": "timing block"}
 MARK_WORDS = {
-    "extracted": "the drawn slice alone, from its extraction",
+    "extracted": "a drawn block alone, from its extraction",
     "extracted slices": "eight data slices from the extraction of the drawn slice, the other "
                         "blocks from their schematics",
+    "extracted core": "the drawn core from its extraction, the other blocks from their schematics",
+    "extracted macro": "the drawn core and timing block from their extraction",
     "schematic": "block schematics and the bench's cell model, without the drawn slice",
     "model": "the real-number model (model/vicra_macro.sv) with the controller's RTL",
     "routed": "the controller's routed netlist, timed by the stock flow",
@@ -101,6 +109,8 @@ class Run:
 
     def read_values(self):
         path = self.folder / "spec" / "values.csv"
+        if not path.is_file() and not self.spec:
+            return {}
         if not path.is_file():
             raise DatasheetError(f"{path} is missing")
         values = {}
@@ -280,7 +290,7 @@ class Run:
             folder = self.bench_folder(bench, self.only_corner(bench))
             return self.missing(bench, f"no cells file in {folder}, so the netlist of bench "
                                 f"{bench} is unknown") or NOT_IN_RUN
-        return "extracted slices" if "vicra_sa" in cells[0] else "schematic"
+        return extracted_mark(cells[0])
 
     def open_items(self):
         items = []
@@ -449,14 +459,6 @@ def sweep_commits(rows, path):
 
 
 # waveforms
-
-def table_names(path):
-    try:
-        with open(path) as handle:
-            return [name.lower() for name in handle.readline().split()]
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
-
 
 def wave(path, needed):
     try:
@@ -742,12 +744,6 @@ def corner_row(run, corners, values):
     return [values(corner) if corner in corners else NOT_RUN for corner in run.corners]
 
 
-def spec_row(run, label, row, unit, style=".3g", scale=1.0, mark=None):
-    corners = run.row_corners(row)
-    cells = corner_row(run, corners, lambda corner: number(scaled(run.row(row, corner), scale), style))
-    return [label, limit_text(run.spec[row], scale), unit, mark or run.mark(row) or NOT_IN_RUN] + cells
-
-
 def share(value):
     text = f"{value:.2f}"
     return "0.00" if text == "-0.00" else text
@@ -795,48 +791,30 @@ def spread(found, style):
             is not None else "-", number(max(values), style)]
 
 
-def summary_row(run, row, style=".3g"):
-    spec = run.spec[row]
-    found = run.row_values(row)
-    limit = limit_text(spec)
-    if run.limit_owner(row) == "project":
-        limit += ", the project's budget"
-    label = ROW_LABELS.get(row) or spec.get("about", row)
-    label = label[0].upper() + label[1:]
-    if row in SOLVER_NAMED:
-        label += f", {run.solver(run.bench_of(row)) or NOT_IN_RUN}"
-    return ([f"{label} ({row})", limit] + spread(found, style)
-            + [spec.get("unit", ""), ROW_MARKS.get(row) or run.mark(row) or NOT_IN_RUN,
-               status(list(found.values()), spec.get("min"), spec.get("max"),
-                      run.signoff_word(row) == "schematic", spec.get("stretch", False))])
-
-
-def readme_parts():
+def readme_diagram():
     text = README.read_text()
     diagram = re.search(r"^## Block diagram\s*\n+```\n(.*?)\n```", text, re.S | re.M)
     if not diagram:
         raise DatasheetError("README.md has no block diagram (a code block under '## Block diagram')")
-    pins = None
-    lines = text.splitlines()
-    for number_, line in enumerate(lines):
-        if re.match(r"^\|\s*(Port|Pin|Signal)s?\s*\|", line, re.I):
-            end = number_
-            while end < len(lines) and lines[end].startswith("|"):
-                end += 1
-            pins = lines[number_:end]
-            break
-    if pins is None:
-        raise DatasheetError("README.md has no port table (a table whose first column is Port, "
-                             "Pin or Signal)")
-    return diagram[1], pins
+    return diagram[1]
+
+
+def extracted_mark(extracted):
+    """The datasheet's word for a netlist with these cells extracted."""
+    drawn = set(extracted)
+    if not drawn:
+        return "schematic"
+    if drawn == {"vicra_sa"}:
+        return "extracted slices"
+    if {"vicra_core", "vicra_timing"} <= drawn:
+        return "extracted macro"
+    if "vicra_core" in drawn:
+        return "extracted core"
+    return "extracted " + words(sorted(drawn))
 
 
 def model_mark(run):
-    cells = run.cells("model")
-    if cells is None:
-        folder = run.bench_folder("model", run.only_corner("model"))
-        return run.missing("model", f"no cells file in {folder}") or NOT_IN_RUN
-    return "extracted slices" if "vicra_sa" in cells[0] else "schematic"
+    return run.bench_mark("model")
 
 
 def bias_figure(run):
@@ -848,10 +826,85 @@ def bias_figure(run):
     return None
 
 
+def drawn_runs(signoff, allow_missing):
+    """The analog configurations of the drawn blocks, by name, with None for one
+    that has no run in the sign-off folder."""
+    runs = {"vicra_sa": Run(signoff, "vicra_sa", allow_missing)}
+    for config in DRAWN_LATER:
+        if (Path(signoff) / config / "report.json").is_file():
+            runs[config] = Run(signoff, config, allow_missing)
+        else:
+            runs[config] = None
+    return runs
+
+
+def mcu_budget(path):
+    """The microcontroller's input budget of the flow's constraints, as the
+    fraction of the period by which RD, RATE, PD and CAL may arrive after the
+    rise and the least delay after it."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read the flow's constraints {path}: {error.strerror}") from None
+    late = re.search(r"set_input_delay -clock clk -max \[expr \{([\d.]+) \* \$clk_period\}\] \$from_mcu",
+                     text)
+    early = re.search(r"set_input_delay -clock clk -min ([\d.]+) \$from_mcu", text)
+    if not late or not early:
+        raise DatasheetError(f"{path}: no -max and -min input delay of $from_mcu")
+    return float(late[1]), float(early[1])
+
+
+def logic_calibrations(run):
+    """Rises to CAL_DONE in the logic bench, by start and RATE, over its scenarios,
+    as {(start, rate): (lowest, highest, scenarios)}."""
+    corner = run.only_corner("logic")
+    folder = run.bench_folder("logic", corner)
+    found = {}
+    for path in sorted(folder.glob("*.log")):
+        if path.name in LOGS:
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            match = re.match(r"^(\S+): RATE (\d) cal_done at rise (\d+) after the (release|CAL rise|PD fall),",
+                             line)
+            if match:
+                found.setdefault((match[4], int(match[2])), {}).setdefault(match[1], []).append(int(match[3]))
+    return {key: (min(min(v) for v in scenarios.values()), max(max(v) for v in scenarios.values()),
+                  sorted(scenarios))
+            for key, scenarios in found.items()}
+
+
+def macro_footprint(folder):
+    """Width and height of vicra_macro in um, from its GDS, or else its LEF."""
+    gds = Path(folder) / "vicra_macro.gds"
+    lef = Path(folder) / "vicra_macro.lef"
+    if gds.is_file():
+        try:
+            import klayout.db as kdb
+        except ImportError:
+            kdb = None
+        if kdb is not None:
+            layout = kdb.Layout()
+            layout.read(str(gds))
+            cell = layout.cell("vicra_macro")
+            if cell is None:
+                raise DatasheetError(f"{gds} has no cell vicra_macro")
+            box = cell.dbbox()
+            return box.width(), box.height(), f"the bounding box of {gds.name}"
+    if lef.is_file():
+        match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", lef.read_text(), re.M)
+        if not match:
+            raise DatasheetError(f"{lef} has no SIZE line")
+        return float(match[1]), float(match[2]), f"the SIZE of {lef.name}"
+    if gds.is_file():
+        raise DatasheetError(f"{gds} exists, but neither the klayout module nor {lef.name} is "
+                             "there to measure it")
+    return None
+
+
 def build(args):
     out = Path(args.out)
     main = Run(args.signoff, "vicra", args.allow_missing)
-    drawn = Run(args.signoff, "vicra_sa", args.allow_missing)
+    drawn = drawn_runs(args.signoff, args.allow_missing)
     corners = main.corners
     header = ["Figure", "Limit", "Unit", "Netlist"] + corners
 
@@ -875,6 +928,7 @@ def build(args):
         main.missing("crossings", f"{args.crossings} has no timing rp_rise_min row; it is "
                      "written by the crossings script of this release")
     margins = main.samples("one_margin")
+    corner_currents = model_currents(main)
 
     figures = {
         "period": plot_period(sweep_rows, args.sweep),
@@ -882,6 +936,8 @@ def build(args):
         "calibration": plot_calibration(main.bench_folder("cal", "tt") / "calibration.txt",
                                         known_trace),
     }
+    if corner_currents:
+        figures["corners"] = plot_corner_currents(corner_currents)
     if margins:
         figures["margin"] = plot_margin(margins, main.spec["one_margin"]["min"])
     figures["read"], read = plot_read(main.bench_folder("byte", "tt") / "byte.txt")
@@ -890,7 +946,11 @@ def build(args):
                    byte_mark=byte_mark, cal_mark=cal_mark, timing_mark=timing_mark,
                    byte_timing=byte_timing, generator=generator, supply=supply,
                    commits=commits, known=known, crossing=crossing, margins=margins,
-                   read=read, plots=PLOTS, drawn_plots=set(figures))
+                   read=read, plots=PLOTS, drawn_plots=set(figures),
+                   corner_currents=corner_currents,
+                   budget=mcu_budget(args.constraints),
+                   calibrations=logic_calibrations(main),
+                   footprint=macro_footprint(args.layout))
     lines = compose(context)
     out.mkdir(parents=True, exist_ok=True)
     for key, figure in figures.items():
@@ -900,27 +960,95 @@ def build(args):
     return path, [out / PLOTS[key] for key in figures]
 
 
-def compose(context):
-    args, main, drawn = context["args"], context["main"], context["drawn"]
-    header, plots, read = context["header"], context["plots"], context["read"]
-    byte_mark, cal_mark, timing_mark = (context["byte_mark"], context["cal_mark"],
-                                        context["timing_mark"])
-    margins, known, supply = context["margins"], context["known"], context["supply"]
-    corners = main.corners
-    diagram, pins = readme_parts()
-    layout = os.path.relpath(LAYOUT_PICTURE, context["out"])
-    if not LAYOUT_PICTURE.is_file():
-        raise DatasheetError(f"{LAYOUT_PICTURE} is missing")
-    v_start = main.figure("cal", "tt", "v_start_data_share")
-    lsb = main.figure("cal", "tt", "lsb_na")
-    slow_period = main.figure("model", "tt", "slow_period_us")
-    slow_label = (f"the slow period ({slow_period:g} us)" if slow_period is not None
-                  else "the slow period")
+# current against the read period, every corner
 
+CURRENT_READS = (("1mhz", 1.0), ("4mhz", 0.25), ("slow", None))
+
+
+def model_currents(run):
+    """The model bench's current per bit at each corner, as
+    {corner: {(pattern, period_us): (transistors, model, equation)}}."""
+    found = {}
+    for corner in run.corners:
+        slow = run.figure("model", corner, "slow_period_us")
+        entry = {}
+        for key, period in CURRENT_READS:
+            period = slow if period is None else period
+            equation = run.figure("model", corner, f"i_eq_{key}_ua")
+            for pattern in ("00", "ff"):
+                transistors = run.figure("model", corner, f"i_{pattern}_{key}_tr_ua")
+                model = run.figure("model", corner, f"i_{pattern}_{key}_model_ua")
+                if None not in (period, transistors, model, equation):
+                    entry[(pattern, period)] = (transistors, model, equation)
+        if entry:
+            found[corner] = entry
+    return found
+
+
+def plot_corner_currents(found):
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    corners = list(found)
+    for axis, pattern in zip(axes, ("00", "ff")):
+        periods = sorted({period for entry in found.values() for p, period in entry if p == pattern})
+        for index, (label, style, colour, shift) in enumerate((
+                ("transistors", "o-", "tab:blue", 1.0),
+                ("model", "s--", "tab:orange", 1.06),
+                ("I_ref + VDD C_R / T", "^:", "k", 0.94))):
+            typ, low, high = [], [], []
+            for period in periods:
+                values = [found[c][(pattern, period)][index] for c in corners
+                          if (pattern, period) in found[c]]
+                middle = (found["tt"][(pattern, period)][index]
+                          if "tt" in found and (pattern, period) in found["tt"] else values[0])
+                typ.append(middle)
+                low.append(middle - min(values))
+                high.append(max(values) - middle)
+            axis.errorbar([p * shift for p in periods], typ, yerr=[low, high], fmt=style,
+                          color=colour, ms=3, capsize=3, lw=1, label=label)
+        axis.set_xscale("log")
+        axis.set_yscale("log")
+        axis.xaxis.set_minor_locator(NullLocator())
+        axis.set_xticks(periods)
+        axis.set_xticklabels([f"{p:g}" for p in periods])
+        axis.set_xlabel("read period (us)")
+        axis.set_title(f"reading {pattern.upper()}", fontsize=10)
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("current per bit (uA)")
+    axes[0].legend(fontsize=6)
+    return figure
+
+
+# datasheet
+
+def compose(context):
+    args = context["args"]
     md = [f"<!-- Generated by {GENERATOR} from a sign-off run; do not edit by hand. -->",
           "", "# vicra datasheet", "", f"Made from: {args.run}.", ""]
+    for section in (description, operating_conditions, pins, corner_table, modes, timing,
+                    electrical, power_down, area, read_current, deliverables, sign_off,
+                    read_cycle, bit_line_figures, calibration, logic_and_flow, sweeps):
+        md += section(context)
 
-    md += [
+    # the netlist words that the tables use
+    marks = set()
+    for line in md:
+        if line.startswith("|"):
+            for cell in line.strip("|").split("|"):
+                cell = cell.strip()
+                for word in (cell, cell.split(",")[0]):
+                    if word in MARK_WORDS:
+                        marks.add(word)
+    where = md.index(NETLIST_TABLE)
+    md[where:where + 1] = table(["Netlist", "Meaning"], [[mark, MARK_WORDS[mark]]
+                                                         for mark in sorted(marks)])
+    return md
+
+
+def description(context):
+    main = context["main"]
+    v_start = main.figure("cal", "tt", "v_start_data_share")
+    lsb = main.figure("cal", "tt", "lsb_na")
+    return [
         "vicra is the read path of an embedded nonvolatile memory in SKY130. It reads one byte "
         "through eight voltage-type sense amplifiers, one on each bit line, and trims their "
         "keepers with a ninth slice on a replica column at power-up. It reads at 1 MHz, at 4 MHz "
@@ -945,21 +1073,27 @@ def compose(context):
         "CAL_FAIL rises with CAL_DONE at code 15, and reads go on at that code. RD is ignored "
         "until CAL_DONE.",
         "",
-        "## Block diagram", "", "```", diagram, "```", "",
-        "## Pins", "",
+        "The IP is delivered as two parts. The analog macro vicra_macro contains the timing "
+        "block vicra_timing and the core vicra_core (nine slices and the bias). The controller "
+        "vicra_ctrl is synthesised logic on sky130_fd_sc_hd. The SystemVerilog top vicra joins "
+        "the controller to the macro's real-number model for logic simulation.",
+        "",
+        "## Block diagram", "", "```", readme_diagram(), "```", "",
     ]
-    md += pins
 
-    # operating conditions
+
+def operating_conditions(context):
+    main = context["main"]
     vdds = [corner["vdd"] for corner in main.corner_setup.values()]
     temps = [corner["temp"] for corner in main.corner_setup.values()]
     typ = main.corner_setup.get("tt", {})
     bias = bias_figure(main)
-    compliance = (f"PBIAS is at {bias[0]:.3f} V at tt ({bias[1]} bench), and IREF must "
-                  "sink its current from that level" if bias else
-                  "PBIAS sits about 0.9 V below VDD at tt, and IREF must sink its current from "
-                  "that level. No bench of this run measures PBIAS")
-    md += ["", "## Operating conditions", ""]
+    compliance = (f"PBIAS is at {bias[0]:.3f} V at tt ({bias[1]} bench), and the sink must work "
+                  "from that level up to VDD" if bias else
+                  "the pin sits at PBIAS, about 0.9 V below VDD at tt, and is pulled to VDD in "
+                  "power-down, so the sink must work from that level up to VDD. No bench of this "
+                  "run measures PBIAS")
+    md = ["## Operating conditions", ""]
     md += table(["Parameter", "Min", "Typ", "Max", "Unit", "Note"], [
         ["VDD", f"{min(vdds):g}", f"{typ.get('vdd', '-'):g}", f"{max(vdds):g}", "V", ""],
         ["Temperature", f"{min(temps):g}", f"{typ.get('temp', '-'):g}", f"{max(temps):g}", "C", ""],
@@ -977,45 +1111,403 @@ def compose(context):
            "current that PBIAS sets. PBIAS drives the gates of 135 DAC units and the reference "
            "unit from 20 nA, and a unit's current comes within 1% of its final value 47 to 55 us "
            "after a 0.5 us supply ramp at the five corners (the bias power-up deck of the block "
-           "tests, on the schematic, not a bench of this run). The benches of this run do not "
-           "simulate this wait. They start from the DC operating point with VDD, V_CG and IREF at "
-           "their final values and the timing block's registers as a CLK rise in reset leaves "
-           "them, which is the state the power-up order gives when RST_N is released.", ""]
+           "tests, on the schematic, not a bench of this run). CLK must run during the wait, "
+           "because the timing block's registers come up in no fixed state. The benches of this "
+           "run do not simulate the wait. They start from the DC operating point with VDD, V_CG "
+           "and IREF at their final values and the timing block's registers as a CLK rise in "
+           "reset leaves them, which is the state the power-up order gives when RST_N is "
+           "released.", ""]
+    return md
 
-    # corners
-    md += ["## Corners", "",
-           "Every bench runs at the corners of the specification, as set in "
-           "signoff/vicra.limits.toml. R and C are the kit's resistor and MIM capacitor "
-           "corners.", ""]
+
+MACRO_PINS = [
+    ["VDD", "supply", "1.5", "1.98", "Core supply"],
+    ["VSS", "supply", "0", "0", "Ground"],
+    ["CLK", "input", "0", "VDD", "Read clock, the same clock as vicra_ctrl's"],
+    ["ACTD, STBD", "input", "0", "VDD", "Data channel active, and strobed in this cycle, from vicra_ctrl"],
+    ["ACTR, HOLDR, STBR", "input", "0", "VDD", "Replica channel active, its reset skipped, and "
+     "strobed in this cycle, from vicra_ctrl"],
+    ["WLEI, WLPI", "input", "0", "VDD", "Replica select lines from vicra_ctrl, registered onto WLE and WLP"],
+    ["PDM", "input", "0", "VDD", "Power-down from vicra_ctrl. Every channel idles and PBIAS is pulled to VDD"],
+    ["TRIM0 to TRIM3", "input", "0", "VDD", "Keeper code from vicra_ctrl"],
+    ["IREF", "input", "PBIAS", "VDD", "Reference current, 20 nA sunk through one diode-connected DAC unit. "
+     "It may stop while PDM is high"],
+    ["BL0 to BL7", "inout", "{bl_min}", "VDD", "Data bit lines, one column of 16 cells each"],
+    ["BLR", "inout", "0", "VDD", "Replica bit line"],
+    ["WLE, WLP", "output", "0", "VDD", "Select lines of the replica's erased cell and of its 24 "
+     "programmed cells"],
+    ["Q0 to Q7", "output", "0", "VDD", "Data latches, to vicra_ctrl"],
+    ["QR", "output", "0", "VDD", "Replica latch, to vicra_ctrl"],
+]
+
+TOP_PINS = [
+    ["clk", "input", "0", "VDD", "Read clock at 1 MHz, 4 MHz or 125 kHz, as rate gives it"],
+    ["rst_n", "input", "0", "VDD", "Asynchronous reset, active low. Calibration starts at its release"],
+    ["rd", "input", "0", "VDD", "Read request, one read a cycle while high, after cal_done and "
+     "outside power-down"],
+    ["rate[1:0]", "input", "0", "VDD", "Clock period: 0 for 1 MHz, 1 for 4 MHz, 2 for 125 kHz (3 acts as 0)"],
+    ["pd", "input", "0", "VDD", "Power-down, sampled on the clock rise"],
+    ["cal", "input", "0", "VDD", "Recalibration, taken at a sampled rise"],
+    ["erased[7:0]", "input", "-", "-", "Behavioural view only. A bit is high while the selected "
+     "cell of its column is erased, standing in for the bit lines"],
+    ["dout[7:0]", "output", "0", "VDD", "Read data, updated on the clock fall after the rise that "
+     "ends a read"],
+    ["cal_done", "output", "0", "VDD", "Calibration finished"],
+    ["cal_fail", "output", "0", "VDD", "Calibration finished at full scale without a pass"],
+]
+
+
+def pins(context):
+    main = context["main"]
+    lows = main.corner_figures("byte", "bl_min_v")
+    bl_min = f"{min(lows.values()):.3f}" if lows else "0"
+    md = ["## Pins", "",
+          "vicra_macro is the drawn analog macro, whose SPICE top is cells/vicra_macro.spice. "
+          "Its logic pins connect to vicra_ctrl by name, and every logic input drives an input "
+          "inverter of the macro. VDD in the level columns is the macro's supply. The word lines "
+          "of the data columns, V_CG and V_CGP belong to the memory array and are not pins of "
+          "the macro.", ""]
+    rows = [[cell.replace("{bl_min}", bl_min) for cell in row] for row in MACRO_PINS]
+    md += table(["Pin", "Direction", "Min (V)", "Max (V)", "Description"], rows)
+    if lows:
+        md += ["", f"The least of BL0 to BL7 is the lowest bit line over the byte run at the "
+               f"corners of this run ({words(sorted(lows))}, byte bench, {context['byte_mark']}). "
+               "The limit is -0.3 V."]
+    md += ["", "vicra is the SystemVerilog top, rtl/vicra.sv. It contains vicra_ctrl and "
+           "vicra_macro, whose behavioural view is the real-number model, so its pins are the "
+           "controller's and the model's stand-in for the bit lines.", ""]
+    md += table(["Pin", "Direction", "Min (V)", "Max (V)", "Description"], TOP_PINS)
+    return md + [""]
+
+
+def corner_table(context):
+    main = context["main"]
+    md = ["## Corners", "",
+          "Every bench runs at the five corners of the specification. R and C are the kit's "
+          "resistor and MIM capacitor corners.", ""]
     md += table(["Corner", "Process", "VDD (V)", "Temperature (C)", "R and C", "Used for"],
                 [[name, corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
                   corner.get("cap", corner.get("res", "typical")), CORNER_USE.get(name, "")]
                  for name, corner in main.corner_setup.items()])
+    return md + [""]
 
-    # summary
-    md += ["", "## Summary", "",
-           "Each row of the sign-off with its smallest value, its value at tt and its largest "
-           "over the corners, samples and settings at which it was run. A limit is the "
-           "specification's unless it is marked as the project's budget. The status follows "
-           "the sign-off's words, which are explained under Netlists.", ""]
-    rows = [summary_row(main, row) for row in main.spec]
-    rows += [summary_row(drawn, row) for row in drawn.spec]
-    md += table(["Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Netlist", "Status"], rows)
 
-    # read timing
-    timing_rows, timing_text = read_timing_rows(context)
-    md += ["", "## Read timing", "",
-           "A read requested by RD high at CLK rise k runs in the cycle from rise k+1 to rise "
-           "k+2. INIT resets the bit lines after rise k+1, and RP then couples them up. EN is "
-           "high through the low half of the cycle, and the latch decides when EN falls just "
-           "after rise k+2. vicra_ctrl takes Q into DOUT at the following CLK fall. The word "
-           "line must be valid before the earliest RP rise after rise k+1 and held until EN has "
-           "fallen after rise k+2.", ""]
-    md += table(["Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Status", "Source"],
-                timing_rows)
-    md += ["", timing_text, ""]
-    by_corner = context["byte_timing"]
-    md += ["RP's rise and EN's fall in the byte bench, over every read of its schedule:", ""]
+def modes(context):
+    md = ["## Modes", "",
+          "RATE[1:0] gives the controller the clock period, so that the hold test of a "
+          "calibration lasts one 8 us window at every rate. RATE = 3 acts as 0. PD and CAL are "
+          "sampled on the CLK rise and take effect at the first rise at which no read is taken "
+          "into the macro, which is the rise that ends any read in flight. That read's DOUT is "
+          "updated at the following fall.", ""]
+    md += table(["Mode", "Entry", "Behaviour"], MODES)
+    return md + [""]
+
+
+def timing(context):
+    main, budget, found = context["main"], context["budget"], context["calibrations"]
+    late, early = budget
+    flow = main.only_corner("flow")
+    setup_slack = main.row("flow_setup", flow)
+    hold_slack = main.row("flow_hold", flow)
+    dout = [main.figure("flow", flow, "dout_delay_min_ns"), main.figure("flow", flow, "dout_delay_max_ns")]
+    done = [main.figure("flow", flow, "cal_done_delay_min_ns"),
+            main.figure("flow", flow, "cal_done_delay_max_ns")]
+    logic = main.only_corner("logic")
+    # older runs of the logic bench do not print the reset pulse
+    reset = main.figures("logic", logic).get("reset_low_min_ns")
+    crossing = context["crossing"]
+    rp_min = main.corner_figures("timing", "rp_rise_min_ns")
+    earliest = [(value, f"{corner}, timing bench") for corner, value in rp_min.items()]
+    if crossing is not None:
+        earliest.append((crossing[0], f"{crossing[1]}, crossings record"))
+    setup = min(earliest) if earliest else None
+    en_fall = [t["en_max"] * 1e9 for t in context["byte_timing"].values()]
+    init_rise = main.corner_figures("timing", "init_rise_max_ns")
+    routed = "routed, the flow's input budget"
+    rows = [
+        ["RD, RATE, PD and CAL setup to the CLK rise, 1 MHz", f"{(1 - late) * 1000:g}", "", "ns",
+         routed],
+        ["The same, 4 MHz", f"{(1 - late) * 250:g}", "", "ns", routed],
+        ["RD, RATE, PD and CAL hold after the CLK rise", f"{early:g}", "", "ns", routed],
+        ["Word line valid after the CLK rise that starts the read", "",
+         number(setup and setup[0], ".1f"), "ns",
+         f"{context['timing_mark']}, earliest RP rise" + (f", {setup[1]}" if setup else "")],
+        ["Word line held after the CLK rise that ends the read", number(max(en_fall) if en_fall else None, ".2f"),
+         "", "ns", f"{context['byte_mark']}, latest EN fall, byte bench"],
+        ["The same, at no extra charge", number(max(init_rise.values()) if init_rise else None, ".1f"),
+         "", "ns", f"{context['timing_mark']}, latest INIT rise, timing bench"],
+        ["DOUT valid after the CLK fall that follows the read", number(dout[0], ".2f"),
+         number(dout[1], ".2f"), "ns", "routed, the flow's fast and slow Liberty corners"],
+        ["CAL_DONE valid after the CLK rise", number(done[0], ".2f"), number(done[1], ".2f"), "ns",
+         "routed, the flow's fast and slow Liberty corners"],
+        ["RST_N low pulse", number(reset, ".0f"), "", "ns",
+         "model, the shortest pulse that the logic bench applies and checks"],
+    ]
+    for start, label in (("release", "reset release"), ("CAL rise", "the CAL rise"),
+                         ("PD fall", "PD's fall")):
+        for code, rate, period in RATES:
+            entry = found.get((start, code))
+            if entry is None:
+                rows.append([f"Calibration after {label}, {rate}", NOT_IN_RUN, NOT_IN_RUN, "us",
+                             "model, logic bench"])
+                continue
+            low, high, scenarios = entry
+            note = "model, logic bench"
+            highest = f"{high * period:.4g}"
+            if scenarios == ["nominal"]:
+                note += ", run only where code 0 passes"
+                highest = "-"
+            rows.append([f"Calibration after {label}, {rate}", f"{low * period:.4g}", highest,
+                         "us", note])
+    md = ["## Timing", "",
+          "A read requested by RD high at CLK rise k runs in the cycle from rise k+1 to rise "
+          "k+2, and DOUT takes the word at the fall after rise k+2, so the microcontroller reads "
+          "it at rise k+3. The word line must be valid before the earliest RP rise after rise k+1 "
+          "and held until EN has fallen after rise k+2. A word line held until INIT has risen "
+          "costs no extra charge. RST_N clears the controller at once, and its release passes "
+          "two synchroniser stages, so it has no setup or hold to CLK.", ""]
+    md += table(["Parameter", "Min", "Max", "Unit", "Source"], rows)
+    md += ["", f"RD, RATE, PD and CAL come from registers of the microcontroller on the same "
+           f"clock. The flow times the controller with these inputs arriving up to "
+           f"{late:.0%} of the period after the rise and at least {early:g} ns after it, at "
+           "periods of 1 us and 250 ns, and meets that budget with a worst setup slack of "
+           f"{number(setup_slack, '.1f')} ns and a worst hold slack of "
+           f"{number(hold_slack, '.3f')} ns over every path. It does not time the 8 us period. A calibration runs "
+           "from the first code when code 0 passes, the lower figure, and through every code "
+           "when none passes, the higher one. Its count from PD's fall takes in the wake-up "
+           "wait of twelve hold windows. On the transistors a calibration after the release "
+           f"takes {words(sorted({number(v, 'int') for v in main.row_values('cal_cycles').values()}))} "
+           "cycles at 1 MHz at every corner (cal bench).", ""]
+    return md
+
+
+def electrical(context):
+    main, drawn = context["main"], context["drawn"]
+    corners = main.corners
+    rows = []
+    for run in [main] + [run for run in drawn.values() if run is not None]:
+        for row, spec in run.spec.items():
+            if run.bench_of(row) in ("logic", "flow"):
+                continue
+            rows.append(corner_status_row(run, row, corners))
+    md = ["## Electrical characteristics", "",
+          "Every row of the sign-off at each corner. A limit is the specification's unless it is "
+          "marked as the project's budget. A row taken at its own supply or period shows it in "
+          "its name and its value under tt, and the '1' margin shows the worst of its mismatch "
+          "samples under ss_cold. 'not run' marks a corner at which the row is not asked for. The "
+          "status words are the sign-off's, explained under Sign-off.", ""]
+    md += table(["Parameter", "Limit", "Unit", "Netlist"] + corners + ["Status"], rows)
+    missing = [config for config, run in drawn.items() if run is None]
+    if missing:
+        md += ["", "The rows of the drawn " + words([DRAWN_NAMES[c] for c in missing])
+               + f" alone (signoff/{'.toml, signoff/'.join(missing)}.toml) were not run in this run."]
+    return md + [""]
+
+
+def corner_status_row(run, row, corners):
+    spec = run.spec[row]
+    found = run.row_values(row)
+    by_corner = {}
+    for where, value in found.items():
+        corner = where.split()[0]
+        by_corner.setdefault(corner, []).append(value)
+    worst = max if "max" in spec else min
+    style = ".3g"
+    cells = []
+    for corner in corners:
+        values = by_corner.get(corner)
+        if values:
+            cells.append(number(worst(values), style))
+        else:
+            cells.append(NOT_RUN if corner not in run.row_corners(row) else NOT_IN_RUN)
+    label = ROW_LABELS.get(row) or spec.get("about", row)
+    label = label[0].upper() + label[1:]
+    if row in SOLVER_NAMED:
+        label += f", {run.solver(run.bench_of(row)) or NOT_IN_RUN}"
+    limit = limit_text(spec)
+    if run.limit_owner(row) == "project":
+        limit += ", the project's budget"
+    return ([f"{label} ({row})", limit, spec.get("unit", ""),
+             ROW_MARKS.get(row) or run.mark(row) or NOT_IN_RUN] + cells
+            + [status(list(found.values()), spec.get("min"), spec.get("max"),
+                      run.signoff_word(row) == "schematic", spec.get("stretch", False))])
+
+
+def power_down(context):
+    main, header = context["main"], context["header"]
+    pd_mark = main.bench_mark("pd")
+    idle = main.corner_figures("model", "i_static_na")
+    pd = main.corner_figures("pd", "i_pd_na")
+    pd_rows = {"tt": "pd_current_typ", "ff_hot": "pd_current_hot"}
+    pd_status = [status([main.row(row, corner)], high=main.spec[row]["max"],
+                        schematic=main.signoff_word(row) == "schematic")
+                 for corner, row in pd_rows.items()]
+    rows = [
+        log_row(main, "Standby, idle between reads with IREF on", NO_LIMIT, "nA",
+                model_mark(main), "model", "i_static_na", ".3g") + ["-"],
+        log_row(main, "Power-down, clock stopped, IREF off",
+                f"{limit_text(main.spec['pd_current_typ'])} at tt, "
+                f"{limit_text(main.spec['pd_current_hot'])} at ff_hot", "nA", pd_mark, "pd",
+                "i_pd_na", ".3g") + [" and ".join(sorted(set(pd_status)))],
+        log_row(main, "PBIAS settled after PD falls, a DAC unit within 1%", NO_LIMIT, "us",
+                pd_mark, "pd", "pbias_settle_us", ".3g") + ["-"],
+    ]
+    md = ["## Standby and power-down current", "",
+          "The whole macro's supply current, IREF's 20 nA included while it flows. The standby "
+          "figure is the model bench's idle run of the whole macro between read edges. In "
+          "power-down the clock stops low after its last two rises and IREF stops, and the "
+          "current is taken once the DAC drains that the pull-up lifts above VDD have relaxed.",
+          ""]
+    md += table(header + ["Status"], rows)
+    if idle and pd:
+        md += ["", f"At tt the macro draws {number(idle.get('tt'), '.3g')} nA idle, most of it "
+               f"IREF's, and {number(pd.get('tt'), '.3g')} nA in power-down, most of it the "
+               "slices' own leakage, which PBIAS does not set."]
+    return md + [""]
+
+
+def area(context):
+    drawn, footprint = context["drawn"], context["footprint"]
+    rows = []
+    for config, name in (("vicra_sa", "data slice vicra_sa"), ("vicra_core", "core vicra_core"),
+                         ("vicra_timing", "timing block vicra_timing")):
+        run = drawn.get(config)
+        if run is None:
+            rows.append([name.capitalize(), "not run in this run", "not run in this run",
+                         f"signoff/{config}.toml"])
+            continue
+        figures = run.report.get("figures", {})
+        size = figures.get(f"{config}.area_um2")
+        wire = figures.get(f"{config}.wiring_fF")
+        if size is None or wire is None:
+            run.missing("layout", f"{run.folder}/report.json has no figure {config}.area_um2 "
+                        f"or {config}.wiring_fF")
+        rows.append([name.capitalize(), number(size, ".2f"), number(wire, ".1f"),
+                     f"signoff/{config}.toml"])
+    if footprint is None:
+        macro = ["Macro vicra_macro", "not drawn in this tree", "-",
+                 "build/layout/vicra_macro.gds is not there"]
+        sentence = ("The macro vicra_macro is not drawn in the tree that this datasheet was made "
+                    "from, so its footprint is not given.")
+    else:
+        width, height, source = footprint
+        macro = ["Macro vicra_macro", f"{width * height:.1f}", "-", source]
+        sentence = (f"The macro vicra_macro is {width:.2f} x {height:.2f} um, from {source} that "
+                    "`make layout` drew in the tree this datasheet was made from. The timing "
+                    "block is placed west of the core, and its pins are labelled on metal.")
+    md = ["## Area and footprint", "",
+          "Areas and wiring capacitance come from the report of each block's own sign-off run, "
+          f"which Magic's extraction gives. {sentence}", ""]
+    md += table(["Block", "Area (um2)", "Wiring capacitance (fF)", "Source"], rows + [macro])
+    md += ["", f"![vicra_sa layout]({os.path.relpath(LAYOUT_PICTURE, context['out'])})", ""]
+    if not LAYOUT_PICTURE.is_file():
+        raise DatasheetError(f"{LAYOUT_PICTURE} is missing")
+    return md
+
+
+def read_current(context):
+    main, found, plots = context["main"], context["corner_currents"], context["plots"]
+    md = ["## Read current", "",
+          "The specification limits the current per bit to 2 uA reading '0' at 1.8 V and 1 MHz, "
+          "and asks for at most 1 uA at 1.5 V and 640 kHz as a stretch row. The project's charge "
+          "budget holds the same two points to 0.28 uA and 0.15 uA at tt. The model bench reads "
+          "00 and FF at 4 MHz, 1 MHz and the slow period, on the transistors and on the "
+          "real-number model with the same schedule, and sets the specification's equation "
+          "I_R = I_ref + VDD·C_R/T beside them.", ""]
+    if "corners" in context["drawn_plots"]:
+        md += [f"![Current per bit against read period, every corner]({plots['corners']})", "",
+               f"*Current per bit against the read period at the corners of this run, "
+               f"transistors ({model_mark(main)}), model and equation (model bench). The marker "
+               "is the value at tt and the bar spans the corners.*", ""]
+    else:
+        md += [f"The model bench's currents are {NOT_IN_RUN}.", ""]
+    return md
+
+
+def deliverables(context):
+    drawn, footprint = context["drawn"], context["footprint"]
+    layout = Path(context["args"].layout)
+
+    def present(path, made):
+        return made if path.is_file() else f"{made}, not in this tree"
+
+    rows = [
+        ["SPICE top", "vicra_macro with the datasheet's pins", "cells/vicra_macro.spice",
+         "hand-written, in the tree"],
+        ["SPICE blocks", "every block, the replica slice and the byte", "cells/", "hand-written, in the tree"],
+        ["SystemVerilog top", "vicra: vicra_ctrl and the macro's model", "rtl/vicra.sv",
+         "in the tree, linted by Verilator and Icarus in `make build`"],
+        ["Controller RTL", "vicra_ctrl", "rtl/vicra_ctrl.sv", "in the tree"],
+        ["Controller, placed and routed", "vicra_ctrl", "build/flow", "`make flow`"],
+        ["Real-number model", "vicra_macro", "model/vicra_macro.sv", "in the tree"],
+    ]
+    for cell in ("vicra_sa", "vicra_core", "vicra_timing", "vicra_macro"):
+        path = layout / f"{cell}.gds"
+        rows.append(["GDS", cell, f"build/layout/{cell}.gds", present(path, "`make layout`")])
+    rows.append(["LEF abstract", "vicra_macro", "build/layout/vicra_macro.lef",
+                 present(layout / "vicra_macro.lef", "`make layout`, written by Magic")])
+    for config in ("vicra_sa", "vicra_core", "vicra_timing"):
+        state = ("`signoff extract` in `signoff run`" if drawn.get(config) is not None
+                 else "`signoff extract` in `signoff run`, not run in this run")
+        rows.append(["Extracted netlist, capacitance only", config,
+                     f"build/extracted/{config}.spice", state])
+    md = ["## Deliverables", "",
+          "No GDS, LEF or extracted netlist is kept in the repository. Each is made from the "
+          "sources by the command in the last column.", ""]
+    md += table(["View", "Contents", "File", "Made by"], rows)
+    return md + [""]
+
+
+def sign_off(context):
+    main, drawn = context["main"], context["drawn"]
+    cells = {bench: main.cells(bench) for bench in ("byte", "current", "margin", "model", "cal", "pd")}
+    schematic = sorted({cell for found in cells.values() if found for cell in found[1]})
+    extracted = sorted({cell for found in cells.values() if found for cell in found[0]})
+    text = ("The sign-off marks a row 'met on the schematic' while any block of its bench is "
+            "still simulated from its schematic, and 'met' once every block of the bench is "
+            "drawn and simulated from its extraction. In this run "
+            + (f"{words(extracted)} {'is' if len(extracted) == 1 else 'are'} extracted and "
+               if extracted else "no block is extracted and ")
+            + (f"{words(schematic)} {'stays' if len(schematic) == 1 else 'stay'} schematic in the "
+               "benches of the macro, so the rows of those benches carry that label. " if schematic
+               else "no block of the macro stays schematic. ")
+            + "The data columns and the replica column's cells belong to the memory array, so "
+            "they are bench models with their junctions and wire loads in every run and are not "
+            "blocks of the IP.")
+    md = ["## Sign-off", "", text, "", "The Netlist column says how each figure was simulated:", "",
+          NETLIST_TABLE, ""]
+    for config, run in [("vicra", main)] + list(drawn.items()):
+        if run is None:
+            md += [f"`signoff run signoff/{config}.toml` was not run in this run."]
+        elif run.verdict is None:
+            md += [f"`signoff run signoff/{config}.toml`: no report in this run."]
+        else:
+            md += [f"`signoff run signoff/{config}.toml` ended with SIGNOFF {run.verdict}."]
+    items = [(f"{run.config}:{name}", reason)
+             for run in [main] + [r for r in drawn.values() if r is not None]
+             for name, reason in run.open_items()]
+    if items:
+        md += ["", "Open items of the run:", ""]
+        md += table(["Item", "Reason"], [[name, reason] for name, reason in items])
+    return md + [""]
+
+
+def read_cycle(context):
+    main, plots, read = context["main"], context["plots"], context["read"]
+    corners, by_corner = main.corners, context["byte_timing"]
+    timing_rows = read_timing_rows(context)
+    md = ["## Read cycle", "",
+          "The read cycle's own timing, from which the word line's setup and hold under Timing "
+          "are taken. INIT resets the bit lines after the CLK rise that starts the read, and RP "
+          "then couples them up. A word line that changes after EN's fall but before INIT rises "
+          "lets an erased cell of the new row empty a '1' while RP is still high, and the RP "
+          "driver refills C_R from VDD. Q holds from EN's fall until EN rises again after the "
+          "capture fall, when a read strobed in the next cycle opens the latch. Min and max are "
+          "taken over the corners of this run, and the timing bench's figures over both "
+          "channels. 'met on the schematic' for a design target is this datasheet's reading of "
+          "the timing bench against it, which the sign-off does not judge.", ""]
+    md += table(["Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Status", "Source"], timing_rows)
+    md += ["", "RP's rise and EN's fall in the byte bench, over every read of its schedule:", ""]
     md += table(["Figure", "Unit"] + corners, [
         ["RP rise after CLK rise k+1, earliest", "ns"]
         + [number(scaled(by_corner.get(c, {}).get("rp_min"), 1e9), ".1f") for c in corners],
@@ -1025,24 +1517,28 @@ def compose(context):
         + [number(scaled(by_corner.get(c, {}).get("en_max"), 1e9), ".2f") for c in corners],
     ])
     md += ["", f"![Bit lines, EN and Q of the first A5 read]({plots['read']})", "",
-           f"*First A5 read at 1 MHz at tt (byte bench, {byte_mark}). Bit {read['one']} reads "
-           f"'1' and bit {read['zero']} reads '0'. RP rises {read['rp'] * 1e9:.1f} ns after the "
-           f"CLK rise, and EN falls {read['decision'] * 1e9:.2f} ns after the rise that ends the "
-           f"read. At that decision BL{read['one']} is at {share(read['one_level'])} VDD and "
+           f"*First A5 read at 1 MHz at tt (byte bench, {context['byte_mark']}). Bit {read['one']} "
+           f"reads '1' and bit {read['zero']} reads '0'. RP rises {read['rp'] * 1e9:.1f} ns after "
+           f"the CLK rise, and EN falls {read['decision'] * 1e9:.2f} ns after the rise that ends "
+           f"the read. At that decision BL{read['one']} is at {share(read['one_level'])} VDD and "
            f"BL{read['zero']} at {share(read['zero_level'])} VDD.*", ""]
+    return md
 
-    # electrical
-    md += [
-        "## Electrical characteristics", "",
-        "Figures by corner from `signoff run signoff/vicra.toml` and, for the drawn slice "
-        "alone, `signoff run signoff/vicra_sa.toml`. 'none' marks a figure without a limit, "
-        "and 'not run' a corner at which the row is not asked for.", "",
-    ]
+
+def bit_line_figures(context):
+    main, header, plots = context["main"], context["header"], context["plots"]
+    byte_mark, cal_mark, timing_mark = (context["byte_mark"], context["cal_mark"],
+                                        context["timing_mark"])
+    margins = context["margins"]
+    worst_margin = min(margins.values()) if margins else None
+    margin_solver = main.solver("margin") or NOT_IN_RUN
+    slow_period = main.figure("model", "tt", "slow_period_us")
+    slow_label = (f"the slow period ({slow_period:g} us)" if slow_period is not None
+                  else "the slow period")
 
     def errors(corner):
         if corner not in main.row_corners("read_errors"):
             return NOT_RUN
-        main.row("read_errors", corner)
         fast = main.figure("byte", corner, "read_errors_1mhz")
         quick = main.figure("byte", corner, "read_errors_4mhz")
         slow = main.figure("byte", corner, "read_errors_125khz")
@@ -1050,65 +1546,15 @@ def compose(context):
             return NOT_IN_RUN
         return f"{number(fast, 'int')} / {number(quick, 'int')} / {number(slow, 'int')}"
 
-    worst_margin = min(margins.values()) if margins else None
-    margin_solver = main.solver("margin") or NOT_IN_RUN
-    electrical = [
+    levels = [
         ["Read errors, A5 5A FF 00 at 1 MHz / 4 MHz / 125 kHz", limit_text(main.spec["read_errors"]),
-         "bits", main.mark("read_errors") or NOT_IN_RUN] + [errors(corner) for corner in corners],
-        spec_row(main, "Sensing time, worst '0' of the byte", "sensing_time", "ns", ".3g"),
-        spec_row(drawn, "Sensing time, drawn slice alone", "slice_sensing_time", "ns", ".3g"),
+         "bits", main.mark("read_errors") or NOT_IN_RUN] + [errors(corner) for corner in main.corners],
         log_row(main, "Lowest '1' at the decision", NO_LIMIT, "VDD", byte_mark, "byte",
                 "one_decision_min_share", ".3f"),
         log_row(main, "Highest '0' after RP rises", NO_LIMIT, "VDD", byte_mark, "byte",
                 "zero_peak_share", ".2f"),
         log_row(main, "Lowest bit line over the byte run", NO_LIMIT, "mV", byte_mark, "byte",
                 "bl_min_v", ".0f", 1000),
-        ["'1' margin above the trip, worst of "
-         f"{len(margins)} mismatch samples, {margin_solver}", limit_text(main.spec["one_margin"]), "mV",
-         main.mark("one_margin") or NOT_IN_RUN]
-        + corner_row(main, main.row_corners("one_margin"),
-                     lambda corner: number(worst_margin, ".0f")),
-        spec_row(main, "Calibration cycles after reset release", "cal_cycles", "cycles", "int"),
-        spec_row(main, "Model current against the transistors, worst of six windows",
-                 "model_current", "%", ".2g", mark="model"),
-    ]
-    md += table(header, electrical)
-    md += ["", "The specification's read_errors rows count the 1 MHz and 125 kHz reads, and the "
-           "project's read_errors_4mhz row the 4 MHz reads, which must also be 0 at every "
-           "corner."]
-    md += ["",
-           "A '0' that its erased cell discharges while RP is still rising never reaches the "
-           "sensing level of 0.35 VDD, and is counted as sensed at once (0 ns). The lowest '1' is "
-           "the level of a '1' line when EN falls. The '1' margin is taken from each slice's own "
-           "sensing inverter, read after the '1' has been taken while a probe ramps the bit line "
-           "up through the trip, so it errs low.", ""]
-    if "margin" in context["drawn_plots"]:
-        md += [f"![Margin of the mismatch samples]({plots['margin']})", "",
-               f"*'1' margin above the trip of each of the {len(margins)} mismatch samples at "
-               f"ss_cold (margin bench, {main.mark('one_margin')}, {margin_solver}), against the specification's "
-               f"limit of {main.spec['one_margin']['min']:g} mV. The worst is "
-               f"{worst_margin:.0f} mV.*", ""]
-    else:
-        md += [f"The margin bench's samples are {NOT_IN_RUN}.", ""]
-
-    # read current and charge
-    md += ["### Read current and charge", "",
-           "The specification limits the current per bit to 2 uA reading '0' at 1.8 V and "
-           "1 MHz, and to 1 uA at 1.5 V and 640 kHz as a stretch row. The project's charge "
-           "budget holds the same two points to 0.28 uA and 0.15 uA, at tt. C_R is the smallest "
-           "square cap_mim_m3_1 with C_R at least 2.2 C_S at the low MIM corner. The replica "
-           "slice keeps a larger C_R of its own, so that BLR starts well above its trip.", ""]
-    charge = [
-        spec_row(main, "Current per bit, 00 at 1.8 V and 1 MHz", "read_current", "uA", ".3f"),
-        spec_row(main, "The same, charge budget", "read_current_budget", "uA", ".3f"),
-    ]
-    for row, label in (("low_power", "Current per bit, 00 at 1.5 V and 640 kHz (stretch)"),
-                       ("low_power_budget", "The same, charge budget")):
-        found = main.row_values(row)
-        charge.append([label, limit_text(main.spec[row]), "uA", main.mark(row) or NOT_IN_RUN]
-                      + corner_row(main, main.row_corners(row),
-                                   lambda corner: number(typical(found), ".3f")))
-    charge += [
         log_row(main, "Timing block charge a bit, one read cycle", NO_LIMIT, "fC", timing_mark,
                 "timing", "q_bit_fc", ".3g"),
         log_row(main, "C_P, shared lines and timing block per bit", NO_LIMIT, "fF",
@@ -1123,7 +1569,21 @@ def compose(context):
         log_row(main, "V_start on a data line", NO_LIMIT, "VDD", cal_mark, "cal",
                 "v_start_data_share", ".3f"),
     ]
-    md += table(header, charge)
+    md = ["## Bit line and charge", "",
+          "Figures of the bit lines and of a read's charge by corner, with no limit of their own "
+          "unless one is given. A '0' that its erased cell discharges while RP is still rising "
+          "never reaches the sensing level of 0.35 VDD, and is counted as sensed at once (0 ns). "
+          "The lowest '1' is the level of a '1' line when EN falls. C_R is the smallest square "
+          "cap_mim_m3_1 with C_R at least 2.2 C_S at the low MIM corner, and the replica slice "
+          "keeps a larger C_R of its own, so that BLR starts well above its trip.", ""]
+    md += table(header, levels)
+    if "margin" in context["drawn_plots"]:
+        md += ["", f"![Margin of the mismatch samples]({plots['margin']})", "",
+               f"*'1' margin above the trip of each of the {len(margins)} mismatch samples at "
+               f"ss_cold (margin bench, {main.mark('one_margin')}, {margin_solver}), against the "
+               f"specification's limit of {main.spec['one_margin']['min']:g} mV. The worst is "
+               f"{worst_margin:.0f} mV. The margin is taken from each slice's own sensing "
+               "inverter while a probe ramps the bit line up through the trip, so it errs low.*"]
     labels = (("00_1mhz", "00 at 1 MHz"), ("ff_1mhz", "FF at 1 MHz"),
               ("00_4mhz", "00 at 4 MHz"), ("ff_4mhz", "FF at 4 MHz"),
               ("00_slow", f"00 at {slow_label}"), ("ff_slow", f"FF at {slow_label}"))
@@ -1133,20 +1593,19 @@ def compose(context):
                                     model_mark(main), "model", f"i_{key}_tr_ua", ".3f"))
         current_rows.append(log_row(main, f"Current per bit, {label}, model", NO_LIMIT, "uA",
                                     "model", "model", f"i_{key}_model_ua", ".3f"))
-    current_rows.append(log_row(main, "I_ref + VDD C_R / T at 1 MHz", NO_LIMIT, "uA", "equation",
-                                "model", "i_eq_1mhz_ua", ".3f"))
-    current_rows.append(log_row(main, "I_ref + VDD C_R / T at 4 MHz", NO_LIMIT, "uA", "equation",
-                                "model", "i_eq_4mhz_ua", ".3f"))
-    current_rows.append(log_row(main, f"I_ref + VDD C_R / T at {slow_label}", NO_LIMIT, "uA",
-                                "equation", "model", "i_eq_slow_ua", ".3f"))
-    md += ["", "The model bench reads 00 and FF at 1 MHz, at 4 MHz and at the slow period on the "
-           "transistors and on the real-number model, with the same schedule, and compares the "
-           "current per bit. The equation is the specification's I_R = I_ref + VDD·C_R/T.", ""]
+    for key, label in (("1mhz", "1 MHz"), ("4mhz", "4 MHz"), ("slow", slow_label)):
+        current_rows.append(log_row(main, f"I_ref + VDD C_R / T at {label}", NO_LIMIT, "uA",
+                                    "equation", "model", f"i_eq_{key}_ua", ".3f"))
+    md += ["", "The model bench's currents per bit, plotted under Read current:", ""]
     md += table(header, current_rows)
+    return md + [""]
 
-    # calibration
-    md += ["", "## Calibration", "",
-           f"![BLR and TRIM during calibration]({plots['calibration']})", ""]
+
+def calibration(context):
+    main, header, plots, known = (context["main"], context["header"], context["plots"],
+                                  context["known"])
+    cal_mark = context["cal_mark"]
+    md = ["## Calibration", "", f"![BLR and TRIM during calibration]({plots['calibration']})", ""]
     if known is not None:
         md += ["*Left: the replica line and the trim code from reset release to CAL_DONE at tt "
                f"(cal bench, {cal_mark}). Right: the known-answer case, where the replica column "
@@ -1154,8 +1613,7 @@ def compose(context):
     else:
         md += ["*The replica line and the trim code from reset release to CAL_DONE at tt "
                f"(cal bench, {cal_mark}). The known-answer case is {NOT_IN_RUN}.*", ""]
-    calibration = [
-        spec_row(main, "Calibration cycles after reset release", "cal_cycles", "cycles", "int"),
+    rows = [
         log_row(main, "Calibrated code", NO_LIMIT, "code", cal_mark, "cal", "code", "int"),
         log_row(main, "I_ref at the calibrated code", NO_LIMIT, "nA", "schematic", "cal",
                 "iref_na", ".3g"),
@@ -1168,9 +1626,6 @@ def compose(context):
                 "schematic", "cal", "leak_r_na", ".3g", 1000),
         log_row(main, "Replica leakage over a data column's", NO_LIMIT, "ratio", "schematic",
                 "cal", "leak_r_over_leak", ".3g"),
-        spec_row(main, "I_ref over the leakage", "iref_low", "ratio", ".3g", mark="schematic"),
-        spec_row(main, "I_ref over max(6 x leakage, 3 LSB)", "iref_high", "ratio", ".2f",
-                 mark="schematic"),
         log_row(main, "BL to RP coupling of the replica slice", NO_LIMIT, "fF", "schematic", "cal",
                 "c_r_replica_ff", ".4g"),
         log_row(main, "C_SR, from V_start on BLR", NO_LIMIT, "fF", cal_mark, "cal", "c_sr_ff",
@@ -1180,7 +1635,7 @@ def compose(context):
         log_row(main, "V_start on BLR above the replica slice's trip", NO_LIMIT, "mV", cal_mark,
                 "cal", "blr_start_over_trip_mv", ".0f"),
     ]
-    md += table(header, calibration)
+    md += table(header, rows)
     if known is not None:
         md += ["",
                "The known-answer case (tests/run_cases.py) raises the replica column's leakage to "
@@ -1193,76 +1648,31 @@ def compose(context):
                "the tree the datasheet was made in, not by the sign-off."]
     else:
         md += ["", f"The known-answer case is {NOT_IN_RUN}."]
+    return md + [""]
 
-    # modes
-    md += ["", "## Modes", "",
-           "RATE[1:0] gives the controller the clock period, so that the hold test of a "
-           "calibration lasts one 8 us window at every rate. RATE = 3 acts as 0. PD and CAL are "
-           "sampled on the CLK rise and take effect at the first rise at which no read is taken "
-           "into the macro, which is the rise that ends any read in flight. That read's DOUT is "
-           "updated at the following fall.", ""]
-    md += table(["Mode", "Entry", "Behaviour"], MODES)
-    pd_mark = main.bench_mark("pd")
-    modes = [
-        spec_row(main, "Read errors, A5 5A FF 00 at 4 MHz", "read_errors_4mhz", "bits", "int"),
-        log_row(main, "Current per bit, 00 at 4 MHz, transistors",
-                f"{limit_text(main.spec['read_current_4mhz_typ'])} at tt, "
-                f"{limit_text(main.spec['read_current_4mhz'])}", "uA", model_mark(main), "model",
-                "i_00_4mhz_tr_ua", ".3f"),
-        log_row(main, "Current per bit, 00 at 4 MHz, model", NO_LIMIT, "uA", "model", "model",
-                "i_00_4mhz_model_ua", ".3f"),
-        log_row(main, "Current per bit, FF at 4 MHz, transistors", NO_LIMIT, "uA",
-                model_mark(main), "model", "i_ff_4mhz_tr_ua", ".3f"),
-        log_row(main, "Macro current in power-down, IREF off",
-                f"{limit_text(main.spec['pd_current_typ'])} at tt, "
-                f"{limit_text(main.spec['pd_current_hot'])} at ff_hot", "nA",
-                pd_mark, "pd", "i_pd_na", ".3g"),
-        spec_row(main, "Read errors of the first reads after power-down, 125 kHz",
-                 "pd_read_errors", "bits", "int"),
-        log_row(main, "PBIAS settled after PD falls, a DAC unit within 1%", NO_LIMIT, "us",
-                pd_mark, "pd", "pbias_settle_us", ".3g"),
-    ]
-    md += ["", "Figures of the modes by corner. The 4 MHz reads are part of the byte bench's "
-           "schedule and the 4 MHz currents of the model bench's, after calibration at 1 MHz. The "
-           "power-down bench calibrates at 1 MHz, enters power-down with IREF stopped, measures "
-           "the supply current once it has settled, and reads A5, 5A, FF and 00 at 125 kHz from "
-           "the first rise after PD falls, while PBIAS is still settling.", ""]
-    md += table(header, modes)
-    recal = []
-    logic_at = main.only_corner("logic")
-    for code, label, period in RATES:
-        found = [main.figure("logic", logic_at, f"recal_{kind}rises_rate{code}_{end}")
-                 for kind in ("", "pd_") for end in ("min", "max")]
-        cells = []
-        for value in found:
-            cells.append(NOT_IN_RUN if value is None
-                         else f"{value:.0f} ({number(value * period, '.4g')} us)")
-        recal.append([f"{code} ({label})"] + cells)
-    md += ["", "Rises from the CAL rise, and from the fall of PD, to CAL_DONE in the logic bench, "
-           "when code 0 passes and when every code fails. The count from PD's fall takes in the "
-           "wake-up wait.", ""]
-    md += table(["RATE", "From CAL, code 0 passes", "From CAL, every code fails",
-                 "From PD's fall, code 0 passes", "From PD's fall, every code fails"], recal)
 
-    # logic and flow
-    md += ["", "## Logic and flow", "",
-           "The logic bench runs the controller's RTL around the real-number model in Icarus "
-           "Verilog, and the flow places and routes the controller and times it at its slow "
-           "and fast corners.", ""]
+def logic_and_flow(context):
+    main = context["main"]
     logic_corner = main.only_corner("logic")
     flow_corner = main.only_corner("flow")
-    logic = [
-        ["Logic bench failures", "logic_bench", logic_corner, "checks", "int"],
-        ["Unknown outputs after reset", "logic_reset", logic_corner, "outputs", "int"],
-        ["Flow violations", "flow_violations", flow_corner, "violations", "int"],
-        ["Worst setup slack", "flow_setup", flow_corner, "ns", ".3f"],
-        ["Worst hold slack", "flow_hold", flow_corner, "ns", ".3f"],
-    ]
-    logic = [[label, limit_text(main.spec[row]), unit,
-              main.mark(row) or {"logic": "model", "flow": "routed"}[main.bench_of(row)],
-              number(main.row(row, corner), style)]
-             for label, row, corner, unit, style in logic]
-    md += table(["Figure", "Limit", "Unit", "Netlist", "Value"], logic)
+    rows = []
+    for label, row, corner, unit, style in (
+            ["Logic bench failures", "logic_bench", logic_corner, "checks", "int"],
+            ["Unknown outputs after reset", "logic_reset", logic_corner, "outputs", "int"],
+            ["Flow violations", "flow_violations", flow_corner, "violations", "int"],
+            ["Worst setup slack", "flow_setup", flow_corner, "ns", ".3f"],
+            ["Worst hold slack", "flow_hold", flow_corner, "ns", ".3f"]):
+        value = main.row(row, corner)
+        spec = main.spec[row]
+        rows.append([label, limit_text(spec), unit,
+                     main.mark(row) or {"logic": "model", "flow": "routed"}[main.bench_of(row)],
+                     number(value, style),
+                     status([value] if value is not None else [], spec.get("min"), spec.get("max"))])
+    md = ["## Logic and flow", "",
+          "The logic bench runs the top vicra, the controller's RTL around the real-number "
+          "model, in Icarus Verilog. The flow places and routes the controller alone and times it "
+          "at its slow and fast corners.", ""]
+    md += table(["Figure", "Limit", "Unit", "Netlist", "Value", "Status"], rows)
     periods = []
     for name, label in (("setup_slack", "Setup slack"), ("hold_slack", "Hold slack"),
                         ("q_setup_slack", "Q's setup slack to the CLK fall"),
@@ -1286,49 +1696,21 @@ def compose(context):
         main.missing("logic", "no scenario line in "
                      f"{main.bench_folder('logic', logic_corner)}/command.log")
         md += ["", f"Logic bench scenarios: {NOT_IN_RUN}."]
+    return md + [""]
 
-    # layout and views
-    drawn_figures = drawn.report.get("figures", {})
-    found = {}
-    for name in ("vicra_sa.area_um2", "vicra_sa.wiring_fF"):
-        if name in drawn_figures:
-            found[name] = drawn_figures[name]
-        else:
-            drawn.missing("layout", f"{drawn.folder}/report.json has no figure {name}")
-    if len(found) == 2:
-        size = (f"Its area is {found['vicra_sa.area_um2']:.2f} um2, and its extraction carries "
-                f"{found['vicra_sa.wiring_fF']:.1f} fF of wiring capacitance (vicra_sa.toml run).")
-    else:
-        size = f"Its area and wiring capacitance are {NOT_IN_RUN}."
-    md += ["", "## Layout", "",
-           f"The data slice vicra_sa is drawn in Magic. {size} Every bench of signoff/vicra.toml "
-           "simulates the eight data slices from that extraction.", "",
-           f"![vicra_sa layout]({layout})", ""]
-    md += table(["View", "Cells", "Where", "State"], [
-        ["SPICE schematics", "every block, the replica slice vicra_sa_replica and the byte",
-         "cells/", "in the tree"],
-        ["Layout (GDS)", "vicra_sa", "build/layout/vicra_sa.gds", "made by `make layout`"],
-        ["Extracted netlist, capacitance only", "vicra_sa", "build/extracted/vicra_sa.spice",
-         "made by `make pex`"],
-        ["Controller RTL", "vicra_ctrl", "rtl/", "in the tree"],
-        ["Controller, placed and routed", "vicra_ctrl", "build/flow", "made by `make flow`"],
-        ["Real-number model", "the analog macro", "model/", "in the tree"],
-        ["Layout of the core, the timing block and the macro, LEF", "vicra_core, vicra_timing",
-         "", "not drawn in this release"],
-    ])
 
-    # sweeps
-    commits = context["commits"]
+def sweeps(context):
+    plots, supply, commits = context["plots"], context["supply"], context["commits"]
     ok_supply = [point for point in supply if point[3] == "ok" and point[1] == 0 and point[2] == 0]
     failing = [point for point in supply if point not in ok_supply]
-    md += ["", "## Supply and read period", "",
-           "The supply sweep of the byte and the two current plots below come from "
-           "doc/sweep_vdd.csv, which `make sweep-vdd` writes with its record doc/sweep_vdd.rst "
-           f"(the file names its generator as '{context['generator']}'). They were run on "
-           f"release 1's circuit, at commit{'s' if len(commits) > 1 else ''} {words(commits)}, "
-           "and are not rerun in this release. Release 1 had the 125 fF C_R in every slice and "
-           "its own timing block, so these figures do not describe the present circuit. They are "
-           "not part of the sign-off run.", ""]
+    md = ["## Supply and read period, release 1", "",
+          "The supply sweep of the byte and the two current plots below come from "
+          "doc/sweep_vdd.csv, which `make sweep-vdd` writes with its record doc/sweep_vdd.rst "
+          f"(the file names its generator as '{context['generator']}'). They were run on "
+          f"release 1's circuit, at commit{'s' if len(commits) > 1 else ''} {words(commits)}, "
+          "and are not rerun in this release. Release 1 had the 125 fF C_R in every slice and "
+          "its own timing block, so these figures do not describe the present circuit. They are "
+          "not part of the sign-off run.", ""]
     md += table(["VDD (V)", "Read errors, 1 MHz", "Read errors, 125 kHz", "Status"],
                 [[f"{v:g}", number(fast, "int"), number(slow, "int"), state]
                  for v, fast, slow, state in supply])
@@ -1342,58 +1724,12 @@ def compose(context):
            "*Release 1: current per bit against the read period at 1.8 V, tt, transistors and "
            "model for 00 and FF, and the specification's equation.*", "",
            f"![Current per bit against VDD]({plots['vdd']})", "",
-           "*Release 1: the same against VDD at read periods of 1 us and 8 us.*", ""]
-
-    # provenance
-    marks = {row[3] for row in electrical + charge + current_rows + calibration + logic}
-    marks |= {row[-1].split(",")[0] for row in timing_rows}
-    marks -= {NOT_IN_RUN}
-    md += ["## Netlists", "",
-           "The Netlist column says how each figure was simulated:", ""]
-    md += table(["Netlist", "Meaning"], [[mark, MARK_WORDS.get(mark, mark)]
-                                         for mark in sorted(marks)])
-    cells = {bench: main.cells(bench) for bench in ("byte", "current", "margin", "model")}
-    groups = {}
-    for bench, found in cells.items():
-        if found and found[1]:
-            groups.setdefault(words(found[1]), []).append(bench)
-    sentences = [f"The {words(benches)} {'bench takes' if len(benches) == 1 else 'benches take'} "
-                 f"{blocks} from their schematics." for blocks, benches in groups.items()]
-    md += ["",
-           "The sign-off's status 'met on the schematic' marks a row whose bench still holds "
-           "at least one block as a schematic. In this release the timing block, the bias, the "
-           "replica slice and the columns are schematics, and the eight data slices are "
-           "simulated from the extraction of the drawn slice (capacitance only). Every row that "
-           "simulates the byte therefore carries that label, although its data slices are "
-           "extracted. 'met' alone marks a row whose netlist holds no schematic block, such as "
-           "the drawn slice's own row.", "",
-           " ".join(sentences) + " The columns carry estimated wire loads. The cal bench "
-           "calibrates on the same netlists, so the cycles, the code, C_S and V_start are marked "
-           f"'{cal_mark}'. It measures I_LSB, I_ref and C_R of the MIM on vicra_dac and vicra_rp "
-           "alone, the replica slice's coupling on vicra_sa_replica, and the leakage on columns "
-           "of the bench's cell model, so those figures and the two ratios of I_ref are marked "
-           "'schematic' (the ratios take the code of the extracted calibration). The timing "
-           "bench loads the timing block with the slices' devices and their extracted wire. The "
-           "known-answer case simulates the slice's schematic with an estimate of the shared "
-           "lines' wire."]
-
-    # status
-    md += ["", "## Sign-off status", ""]
-    for run in (main, drawn):
-        if run.verdict is None:
-            md += [f"`signoff run signoff/{run.config}.toml`: no report in this run."]
-        else:
-            md += [f"`signoff run signoff/{run.config}.toml` ended with SIGNOFF {run.verdict}."]
-    items = [(f"{run.config}:{name}", reason)
-             for run in (main, drawn) for name, reason in run.open_items()]
-    if items:
-        md += ["", "Open items of the run:", ""]
-        md += table(["Item", "Reason"], [[name, reason] for name, reason in items])
+           "*Release 1: the same against VDD at read periods of 1 us and 8 us.*"]
     return md
 
 
 def read_timing_rows(context):
-    main, by_corner, crossing = context["main"], context["byte_timing"], context["crossing"]
+    main, by_corner = context["main"], context["byte_timing"]
     timing_mark, byte_mark = context["timing_mark"], context["byte_mark"]
 
     def over(name):
@@ -1409,34 +1745,14 @@ def read_timing_rows(context):
     en_fall = {corner: t["en_max"] * 1e9 for corner, t in by_corner.items()}
     en_fall_min = {corner: t["en_min"] * 1e9 for corner, t in by_corner.items()}
 
-    earliest = [(value, f"{corner} in the timing bench") for corner, value in rp_min.items()]
-    if crossing is not None:
-        earliest.append((crossing[0], f"{crossing[1]} in the crossings record"))
-    setup = min(earliest) if earliest else None
-    hold = max(en_fall.values()) if en_fall else None
-    init_rise = over("init_rise_max_ns")
     en_rise = over("en_rise_min_ns")
-
     flow = main.only_corner("flow")
-    dout = [main.figure("flow", flow, "dout_delay_min_ns"), main.figure("flow", flow,
-                                                                        "dout_delay_max_ns")]
-    done = [main.figure("flow", flow, "cal_done_delay_min_ns"),
-            main.figure("flow", flow, "cal_done_delay_max_ns")]
     q_hold = main.figure("flow", flow, "q_hold_slack_ns")
 
     def low_status(found, low):
         return status(list(found.values()), low=low, schematic=True) if found else NOT_IN_RUN
 
     rows = [
-        ["Word line valid after CLK rise k+1", "", "", number(setup and setup[0], ".1f"), "ns",
-         "before the earliest RP rise", "-",
-         f"{timing_mark}, the earliest RP rise"
-         + (f", at {setup[1]}" if setup else "")],
-        ["Word line held after CLK rise k+2", number(hold, ".2f"), "", "", "ns",
-         "until EN has fallen", "-", f"{byte_mark}, byte bench, latest EN fall over its corners"],
-        ["Word line held after CLK rise k+2 at no extra charge",
-         number(max(init_rise.values()) if init_rise else None, ".1f"), "", "", "ns",
-         "until INIT has risen", "-", f"{timing_mark}, timing bench, latest INIT rise over its corners"],
         ["Extra charge a bit of a 1-to-0 row change before INIT rises",
          *spread(main.corner_figures("model", "row_change_fc"), ".1f"), "fC", NO_LIMIT, "-",
          f"{model_mark(main)}, the model's charge for the bench's word-line change 5 to 6 ns after CLK rise k+2"],
@@ -1464,30 +1780,8 @@ def read_timing_rows(context):
          status([q_hold], low=0) if q_hold is not None else NOT_IN_RUN,
          f"{timing_mark}, timing bench, EN rise after a strobed CLK fall, both channels; "
          f"Q's hold slack {number(q_hold, '.2f')} ns in the routed netlist at the fast corner"],
-        ["DOUT valid after the CLK fall that follows rise k+2", number(dout[0], ".2f"), "",
-         number(dout[1], ".2f"), "ns", NO_LIMIT, "-",
-         "routed, the flow's fast and slow Liberty corners"],
-        ["CAL_DONE valid after a CLK rise", number(done[0], ".2f"), "", number(done[1], ".2f"),
-         "ns", NO_LIMIT, "-", "routed, the flow's fast and slow Liberty corners"],
     ]
-    setup_words = (f"The word line's setup is the earliest RP rise of {setup[0]:.1f} ns, at "
-                   f"{setup[1]}" if setup else f"The word line's setup is {NOT_IN_RUN}")
-    text = (f"{setup_words}. Its hold runs to EN's fall after the CLK rise that ends the read. "
-            "A word line that changes after that fall but before INIT rises lets an erased cell "
-            "of the new row empty a '1' while RP is still high, which the RP driver refills "
-            "from VDD, so a hold until INIT has risen costs no extra charge. "
-            "vicra_ctrl takes Q into DOUT at the CLK fall after rise k+2, when the latch has "
-            "closed, and the microcontroller reads DOUT at the next rise, half a period later. "
-            "Q holds until EN rises again after that fall, when a read strobed in the next "
-            "cycle opens the latch. "
-            "Min and max are taken over the corners of this run, and the timing bench's figures "
-            "over both channels. DOUT and CAL_DONE come from the controller's routed netlist, "
-            "DOUT after the CLK fall and CAL_DONE after the rise, "
-            "the latest at the slow Liberty corner and the earliest at the fast one, and not "
-            "from the co-simulation bridges of the byte bench. 'met on the schematic' for a "
-            "design target is this datasheet's reading of the timing bench against it, which "
-            "the sign-off does not judge.")
-    return rows, text
+    return rows
 
 
 def main():
@@ -1495,9 +1789,13 @@ def main():
     parser.add_argument("--run", required=True,
                         help="the run the datasheet is made from, e.g. 'CI run of commit abc1234'")
     parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"),
-                        help="folder holding the vicra and vicra_sa sign-off runs")
+                        help="folder holding the sign-off runs of every configuration")
     parser.add_argument("--sweep", default=str(ROOT / "doc" / "sweep_vdd.csv"))
     parser.add_argument("--crossings", default=str(CROSSINGS))
+    parser.add_argument("--constraints", default=str(CONSTRAINTS),
+                        help="the flow's constraints, for the microcontroller's input budget")
+    parser.add_argument("--layout", default=str(ROOT / "build" / "layout"),
+                        help="folder of the GDS and LEF that make layout writes")
     parser.add_argument("--cases", default=str(ROOT / "build" / "datasheet" / "cases"))
     parser.add_argument("--out", default=str(ROOT / "doc"))
     parser.add_argument("--allow-missing", action="store_true",

@@ -563,3 +563,14 @@ lowest priority, so they take only cores that the sign-off leaves idle. The CI r
 of commit 220efed then summed 8,272 s and took 1,273 s, and that of commit
 220e3fe 6,030 s and 933 s.
 
+
+Model waived in the lint of the top
+-----------------------------------
+The first Verilator lint of ``vicra`` with ``-Wall --timing`` stopped on 63
+warnings, every one in the real-number model: blocking assignments in edge
+processes (BLKSEQ), initialised variables (PROCASSINIT) and delays read from
+plusargs (ZERODLY). The model is event-driven simulation code and is meant that
+way, so the three rules are waived for model/vicra_macro.sv alone in
+model/vicra_macro.vlt. The controller and the top are still linted with every
+warning on, and a width slip in the top stops ``make build`` (a TRIM bus cut to
+three bits in a copy gave two warnings).

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Logic bench: the controller with the real-number model of the macro in
-Icarus, one run for each replica column."""
+"""Logic bench: the SystemVerilog top vicra, the controller with the real-number
+model of the macro, in Icarus, one run for each replica column."""
 
 import os
 import re
@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["rtl/vicra_ctrl.sv", "model/vicra_macro.sv", "tests/cases/logic_tb.sv"]
+SOURCES = ["rtl/vicra_ctrl.sv", "model/vicra_macro.sv", "rtl/vicra.sv", "tests/cases/logic_tb.sv"]
 PLUSARGS = ROOT / "tests" / "cases" / "logic.args"
 COMPILE_TIMEOUT = 60
 RUN_TIMEOUT = 30
@@ -26,6 +26,7 @@ SCENARIOS = {
 
 SUMMARY = re.compile(r"^logic_tb: scenario (\S+) checks (\d+) failures (\d+) unknown_outputs (\d+)$",
                      re.MULTILINE)
+RESET = re.compile(r"^logic_tb: scenario (\S+) shortest reset ([\d.]+) ns$", re.MULTILINE)
 CALIBRATION = re.compile(r"^(\S+): RATE (\d) cal_done at rise (\d+) after the (CAL rise|PD fall),", re.MULTILINE)
 
 
@@ -88,7 +89,10 @@ def run_scenario(image, folder, name, values):
     summary = f"logic_tb: scenario {name} checks {checks} failures {failures} unknown_outputs {unknown}"
     recalibrations = [(start, int(rate), int(rises))
                       for scenario, rate, rises, start in CALIBRATION.findall(result.stdout) if scenario == name]
-    return summary, failed, failures, unknown, recalibrations
+    resets = [float(low) for scenario, low in RESET.findall(result.stdout) if scenario == name]
+    if len(resets) != 1 or resets[0] <= 0.0:
+        raise BenchError(f"{name}: no shortest reset pulse reported, see {log}")
+    return summary, failed, failures, unknown, recalibrations, resets[0]
 
 
 def main():
@@ -105,12 +109,13 @@ def main():
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
-    for summary, failed, _, _, _ in results:
+    for summary, failed, *_ in results:
         for line in failed:
             print(line, file=sys.stderr)
         print(summary)
     print(f"failures = {sum(result[2] for result in results)}")
     print(f"unknown_outputs = {sum(result[3] for result in results)}")
+    print(f"reset_low_min_ns = {min(result[5] for result in results):.1f}")
 
     # rises to cal_done, first and last code, at each RATE: from the one that
     # samples CAL, and from the one that samples PD low, wake-up wait included

@@ -5,20 +5,25 @@ module logic_tb;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       rd = 1'b0;
-    logic [7:0] q;
-    logic       qr;
-    logic       act_d, stb_d, act_r, hold_r, stb_r, wle, wlp;
-    logic [3:0] trim;
-    logic       cal_done, cal_fail;
     logic [1:0] rate;
     logic       pd;
     logic       cal;
-    logic       pdm;
-    logic [7:0] dout;
     logic [7:0] erased;
+    logic [7:0] dout;
+    logic       cal_done, cal_fail;
 
-    vicra_ctrl dut (.*);
-    vicra_macro macro (.*);
+    vicra dut (.*);
+
+    // controls between the controller and the macro, inside the top
+    wire        act_d = dut.act_d;
+    wire        stb_d = dut.stb_d;
+    wire        act_r = dut.act_r;
+    wire        hold_r = dut.hold_r;
+    wire        stb_r = dut.stb_r;
+    wire        wle = dut.wle;
+    wire        wlp = dut.wlp;
+    wire        pdm = dut.pdm;
+    wire  [3:0] trim = dut.trim;
 
     // clock
     // A stopped clock stays low, as a clock gate leaves it.
@@ -90,8 +95,9 @@ module logic_tb;
     wire [21:0] outputs = {act_d, stb_d, act_r, hold_r, stb_r, wle, wlp, pdm, trim,
                            cal_done, cal_fail, dout};
     wire [6:0]  controls = {act_d, stb_d, act_r, hold_r, stb_r, wle, wlp};
-    wire [6:0]  macro_controls = {macro.act_d_l, macro.stb_d_l, macro.act_r_l, macro.hold_r_l,
-                                  macro.stb_r_l, macro.wle_l, macro.wlp_l};
+    wire [6:0]  macro_controls = {dut.macro.act_d_l, dut.macro.stb_d_l, dut.macro.act_r_l,
+                                  dut.macro.hold_r_l, dut.macro.stb_r_l, dut.macro.wle_l,
+                                  dut.macro.wlp_l};
 
     // unknown outputs on every edge after the first release
     bit released = 1'b0;
@@ -161,12 +167,12 @@ module logic_tb;
                 if (pdm_errors <= 5)
                     $display("%s: at %t pdm %b, expected %b", scenario, $realtime, pdm, pdm_expected);
             end
-            if ((pdm === 1'b1 && (controls !== '0 || macro.i_ref() != 0.0))
+            if ((pdm === 1'b1 && (controls !== '0 || dut.macro.i_ref() != 0.0))
                 || (pdm_before === 1'b1 && macro_controls !== '0)) begin
                 idle_errors++;
                 if (idle_errors <= 5)
                     $display("%s: at %t in power-down, controls %b, the macro's %b, keeper %.3g A",
-                             scenario, $realtime, controls, macro_controls, macro.i_ref());
+                             scenario, $realtime, controls, macro_controls, dut.macro.i_ref());
             end
         end
     end
@@ -201,8 +207,8 @@ module logic_tb;
     // stopped by PD and its result dropped, so only reads with PDM low count.
     int unsettled_reads = 0;
 
-    always @(macro.since_r)
-        if (!macro.bias_settled && pdm !== 1'b1) begin
+    always @(dut.macro.since_r)
+        if (!dut.macro.bias_settled && pdm !== 1'b1) begin
             unsettled_reads++;
             if (unsettled_reads <= 5)
                 $display("%s: at %t a replica read while PBIAS settles", scenario, $realtime);
@@ -218,15 +224,15 @@ module logic_tb;
     realtime hold_start;
     realtime hold_window;
 
-    always @(posedge macro.en_r) begin
-        hold_strobe = macro.wle_l === 1'b0;
-        hold_start  = macro.since_r - macro.t_rp - 0.001;
+    always @(posedge dut.macro.en_r) begin
+        hold_strobe = dut.macro.wle_l === 1'b0;
+        hold_start  = dut.macro.since_r - dut.macro.t_rp - 0.001;
     end
 
-    always @(negedge macro.en_r)
+    always @(negedge dut.macro.en_r)
         if (hold_strobe) begin
             hold_windows++;
-            hold_window = $realtime - macro.t_en_fall - hold_start;
+            hold_window = $realtime - dut.macro.t_en_fall - hold_start;
             if (hold_window < 7999.99 || hold_window > 8000.01) begin
                 hold_window_errors++;
                 $display("%s: at %t a hold test of %.3f ns", scenario, $realtime, hold_window);
@@ -234,6 +240,15 @@ module logic_tb;
         end
 
     // resets
+    realtime reset_fall;
+    realtime shortest_reset = 0.0;
+
+    always @(rst_n)
+        if (rst_n === 1'b0)
+            reset_fall = $realtime;
+        else if (rst_n === 1'b1 && (shortest_reset == 0.0 || $realtime - reset_fall < shortest_reset))
+            shortest_reset = $realtime - reset_fall;
+
     task automatic release_reset();
         repeat (2) @(negedge clk);
         #200 rst_n = 1'b1;
@@ -443,13 +458,14 @@ module logic_tb;
 
         check(pdm === 1'b1 && controls === '0 && macro_controls === '0,
               {what, ": pdm high and every control of the macro low"});
-        check(macro.i_ref() == 0.0, {what, ": no keeper current"});
-        charge_before = macro.supply_charge();
+        check(dut.macro.i_ref() == 0.0, {what, ": no keeper current"});
+        charge_before = dut.macro.supply_charge();
         time_before = $realtime;
         #10us;
-        current = (macro.supply_charge() - charge_before) / ($realtime - time_before) * 1e9;
-        check(current > 0.999 * macro.i_pd && current < 1.001 * macro.i_pd,
-              $sformatf("%s: supply current %.4g A in power-down, expected %.4g A", what, current, macro.i_pd));
+        current = (dut.macro.supply_charge() - charge_before) / ($realtime - time_before) * 1e9;
+        check(current > 0.999 * dut.macro.i_pd && current < 1.001 * dut.macro.i_pd,
+              $sformatf("%s: supply current %.4g A in power-down, expected %.4g A", what, current,
+                        dut.macro.i_pd));
     endtask
 
     // CAL during a read: the read in flight updates DOUT, and the calibration
@@ -503,7 +519,7 @@ module logic_tb;
         #2;
         check(act_d === 1'b1 && pdm === 1'b0, "PD low: a read from the first rise");
         check(trim === kept && cal_done === 1'b1, "PD low: the code kept, no recalibration");
-        check(macro.i_ref() == 0.0, "PD low: no keeper current while PBIAS settles");
+        check(dut.macro.i_ref() == 0.0, "PD low: no keeper current while PBIAS settles");
         @(negedge clk);
         row = 4'd0;
         @(negedge clk);
@@ -511,9 +527,10 @@ module logic_tb;
         stop_rd();
         read_all();
         check(rise < settle_end, "PD low: reads taken through the wake-up wait");
-        if ($realtime < woke + macro.t_settle + 1.0)
-            #(woke + macro.t_settle + 1.0 - $realtime);
-        check(macro.i_ref() == trim * macro.i_lsb, "PD low: the keeper current back once PBIAS has settled");
+        if ($realtime < woke + dut.macro.t_settle + 1.0)
+            #(woke + dut.macro.t_settle + 1.0 - $realtime);
+        check(dut.macro.i_ref() == trim * dut.macro.i_lsb,
+              "PD low: the keeper current back once PBIAS has settled");
         read_all();
     endtask
 
@@ -556,7 +573,7 @@ module logic_tb;
         repeat (3) @(negedge clk);
         check(rise < settle_end, "reset in the wake-up wait");
         reset_mid_run();
-        #(macro.t_settle);
+        #(dut.macro.t_settle);
         calibrate_after_reset();
     endtask
 
@@ -778,6 +795,7 @@ module logic_tb;
         check(unsettled_reads == 0, $sformatf("every replica read on a settled bias, %0d not", unsettled_reads));
 
         $display("logic_tb: scenario %s reads %0d hold_tests %0d", scenario, reads, hold_windows);
+        $display("logic_tb: scenario %s shortest reset %.1f ns", scenario, shortest_reset);
         $display("logic_tb: scenario %s checks %0d failures %0d unknown_outputs %0d",
                  scenario, checks, failures, unknown_outputs);
         $finish;

@@ -10,56 +10,33 @@ Each data slice resets its bit line BL with the INIT pulse and then couples it u
 
 The DAC is fed from the IREF input (20 nA, one LSB), with an LSB of 19.9 nA at tt in this run. After reset release the controller steps the trim code from 0. At each code the replica slice holds a '1' for 8 us on the replica column (one erased cell and 24 programmed cells) and then reads its '0'. The search stops at the lowest code that passes, adds one and raises CAL_DONE. If no code passes, CAL_FAIL rises with CAL_DONE at code 15, and reads go on at that code. RD is ignored until CAL_DONE.
 
+The IP is delivered as two parts. The analog macro vicra_macro contains the timing block vicra_timing and the core vicra_core (nine slices and the bias). The controller vicra_ctrl is synthesised logic on sky130_fd_sc_hd. The SystemVerilog top vicra joins the controller to the macro's real-number model for logic simulation.
+
 ## Block diagram
 
 ```
-        CLK  RST_N  RD  RATE[1:0]  PD  CAL           DOUT[7:0] CAL_DONE CAL_FAIL
-         |     |     |      |       |   |                      ^
-        +v-----v-----v------v-------v---v----------------------+--------+
-        | vicra_ctrl: reset synchroniser, calibration FSM, modes,       |
-        | read sequencer (CLK rise), output register (CLK fall)         |
-        +--+-------------+----------------+-----------------------^-----+
-  ACT/STB/HOLD, WLE/WLP  PDM          TRIM[3:0]              Q[7:0], QR
-           |             |                |                       |
-        +--v-------------v-+      +-------v------+                |
-  CLK ->| vicra_timing     |      | input        |--TB[3:0]---+   |
-        | registers, INIT  |      | inverters    |            |   |
-        | pulse, RP, EN    |      +--------------+            |   |
-        | PDB inverter     |--PDB--> vicra_bias: IREF diode,  |   |
-        +--+-----------+---+         PBIAS pull-up --PBIAS----+   |
-           |           |                                      |   |
-   INIT/RP/EN (data)  INIT/RP/EN (replica)                    |   |
-           |           |                                      |   |
-   +-------v---+  +----v-------------+                        |   |
-   | vicra_sa  |  | vicra_sa_replica |  each slice: vicra_rp (MN, RP driver, C_R),
-   |  x 8      |  | (125 fF C_R)     |  vicra_dac (15 units, 2 dummies),
-   +-----+-----+  +-----+------------+  vicra_keeper (M2, INV1), vicra_out (EN
-         |              |               inverter, M3-M6, latch, INV2) ------> Q
-      BL[7:0]          BLR
-   16-cell columns   vicra_replica: 1 erased cell (WLE), 24 programmed cells (WLP)
+      CLK RST_N RD RATE[1:0] PD CAL              DOUT[7:0] CAL_DONE CAL_FAIL
+       |    |    |     |      |   |                        ^
+  +----v----v----v-----v------v---v------------------------+-------------+
+  | vicra_ctrl: reset synchroniser, calibration FSM, modes,              |
+  | read sequencer (CLK rise), output register (CLK fall)                |
+  +----+------------------------+-------------+--------------------^-----+
+       | ACTD STBD ACTR HOLDR   | PDM         | TRIM[3:0]          | Q[7:0], QR
+       | STBR WLEI WLPI         |             |                    |
+  +----v------------------------v-------------v--------------------+-----+
+  | vicra_macro                                                          |
+  |  +--------------------------+          +--------------------------+  |
+  |  | vicra_timing             | INIT RP  | vicra_core               |  |
+  |  | CLK latches, INIT pulse, | EN, PDB, | vicra_sa x 8             |  |
+  |  | RP and EN drivers, PDB,  |--------->| vicra_sa_replica (125 fF)|  |
+  |  | trim inverters           | TB[3:0]  | vicra_bias: IREF diode,  |  |
+  |  +--------------------------+          | PBIAS pull-up            |  |
+  |                                        +--------------------------+  |
+  +-------+----------------------------------+--------------+------+-----+
+          | WLE, WLP                         | BL[7:0]      | BLR  | IREF
+   replica column: 1 erased cell (WLE),  16-cell data columns      20 nA sunk
+   24 programmed cells (WLP)             of the memory array
 ```
-
-## Pins
-
-| Port | Direction | Level | Description |
-| --- | --- | --- | --- |
-| VDD, VSS | supply | 1.5 to 1.98 V | Core supply and ground |
-| CLK | input | VSS to VDD | Read clock at 1 MHz, 4 MHz or 125 kHz, as RATE gives it. Calibration runs at the same clock |
-| RST_N | input | VSS to VDD | Asynchronous reset, active low. Calibration starts at its release |
-| RD | input | VSS to VDD | Read request, one read a CLK cycle while high, after CAL_DONE and outside power-down |
-| RATE[1:0] | input | VSS to VDD | Clock period: 0 for 1 MHz, 1 for 4 MHz, 2 for 125 kHz (3 acts as 0). Changed between reads |
-| PD | input | VSS to VDD | Power-down, sampled on the CLK rise. CLK must run two more rises after PD rises |
-| CAL | input | VSS to VDD | Recalibration request, taken at a sampled rise of CAL |
-| IREF | input | 20 nA sunk | Reference current drawn from vicra_bias, one I_LSB through a single diode-connected DAC unit. The pin sits at PBIAS, about VDD - 0.9 V at tt. It may stop while PDM is high |
-| V_CG | input | 1.2 V | Control gate of the erased cells, including the replica's erased cell |
-| V_CGP | input | V_CG - dV_T, 0 V in the benches | Control gate of the programmed cells of the replica column |
-| BL[7:0] | inout | 0 to VDD | Data bit lines, one column of 16 cells each |
-| BLR | inout | 0 to VDD | Replica bit line |
-| WLE, WLP | output | VSS to VDD | Select lines of the replica's erased cell and of its 24 programmed cells |
-| DOUT[7:0] | output | VSS to VDD | Read data, updated on the CLK fall after the rise that ends a read |
-| CAL_DONE | output | VSS to VDD | Calibration finished |
-| CAL_FAIL | output | VSS to VDD | Calibration finished at full scale without a pass |
-| TRIM[3:0] | output | VSS to VDD | Calibrated code |
 
 ## Operating conditions
 
@@ -70,17 +47,55 @@ The DAC is fed from the IREF input (20 nA, one LSB), with an LSB of 19.9 nA at t
 | CLK, read (RATE = 0) |  | 1 |  | MHz | calibration runs at the RATE set |
 | CLK, fast read (RATE = 1) |  | 4 |  | MHz | VDD of 1.5 V and more |
 | CLK, low-power read (RATE = 2) |  | 0.125 |  | MHz |  |
-| IREF, sunk from the IREF pin |  | 20 |  | nA | PBIAS sits about 0.9 V below VDD at tt, and IREF must sink its current from that level. No bench of this run measures PBIAS |
+| IREF, sunk from the IREF pin |  | 20 |  | nA | the pin sits at PBIAS, about 0.9 V below VDD at tt, and is pulled to VDD in power-down, so the sink must work from that level up to VDD. No bench of this run measures PBIAS |
 | V_CG, control gate of the erased cells |  | 1.2 |  | V | as in the benches |
 | V_CGP, control gate of the programmed cells |  | 0 |  | V | V_CG - dV_T, with dV_T = 1.2 V in the benches |
 
 ### Power-up order
 
-VDD comes up first, then IREF and V_CG. RST_N must be released at least 60 us after IREF, because calibration starts at its release and measures the keeper current that PBIAS sets. PBIAS drives the gates of 135 DAC units and the reference unit from 20 nA, and a unit's current comes within 1% of its final value 47 to 55 us after a 0.5 us supply ramp at the five corners (the bias power-up deck of the block tests, on the schematic, not a bench of this run). The benches of this run do not simulate this wait. They start from the DC operating point with VDD, V_CG and IREF at their final values and the timing block's registers as a CLK rise in reset leaves them, which is the state the power-up order gives when RST_N is released.
+VDD comes up first, then IREF and V_CG. RST_N must be released at least 60 us after IREF, because calibration starts at its release and measures the keeper current that PBIAS sets. PBIAS drives the gates of 135 DAC units and the reference unit from 20 nA, and a unit's current comes within 1% of its final value 47 to 55 us after a 0.5 us supply ramp at the five corners (the bias power-up deck of the block tests, on the schematic, not a bench of this run). CLK must run during the wait, because the timing block's registers come up in no fixed state. The benches of this run do not simulate the wait. They start from the DC operating point with VDD, V_CG and IREF at their final values and the timing block's registers as a CLK rise in reset leaves them, which is the state the power-up order gives when RST_N is released.
+
+## Pins
+
+vicra_macro is the drawn analog macro, whose SPICE top is cells/vicra_macro.spice. Its logic pins connect to vicra_ctrl by name, and every logic input drives an input inverter of the macro. VDD in the level columns is the macro's supply. The word lines of the data columns, V_CG and V_CGP belong to the memory array and are not pins of the macro.
+
+| Pin | Direction | Min (V) | Max (V) | Description |
+| --- | --- | --- | --- | --- |
+| VDD | supply | 1.5 | 1.98 | Core supply |
+| VSS | supply | 0 | 0 | Ground |
+| CLK | input | 0 | VDD | Read clock, the same clock as vicra_ctrl's |
+| ACTD, STBD | input | 0 | VDD | Data channel active, and strobed in this cycle, from vicra_ctrl |
+| ACTR, HOLDR, STBR | input | 0 | VDD | Replica channel active, its reset skipped, and strobed in this cycle, from vicra_ctrl |
+| WLEI, WLPI | input | 0 | VDD | Replica select lines from vicra_ctrl, registered onto WLE and WLP |
+| PDM | input | 0 | VDD | Power-down from vicra_ctrl. Every channel idles and PBIAS is pulled to VDD |
+| TRIM0 to TRIM3 | input | 0 | VDD | Keeper code from vicra_ctrl |
+| IREF | input | PBIAS | VDD | Reference current, 20 nA sunk through one diode-connected DAC unit. It may stop while PDM is high |
+| BL0 to BL7 | inout | -0.051 | VDD | Data bit lines, one column of 16 cells each |
+| BLR | inout | 0 | VDD | Replica bit line |
+| WLE, WLP | output | 0 | VDD | Select lines of the replica's erased cell and of its 24 programmed cells |
+| Q0 to Q7 | output | 0 | VDD | Data latches, to vicra_ctrl |
+| QR | output | 0 | VDD | Replica latch, to vicra_ctrl |
+
+The least of BL0 to BL7 is the lowest bit line over the byte run at the corners of this run (ff_hot, fs_hot, sf_cold, ss_cold and tt, byte bench, extracted slices). The limit is -0.3 V.
+
+vicra is the SystemVerilog top, rtl/vicra.sv. It contains vicra_ctrl and vicra_macro, whose behavioural view is the real-number model, so its pins are the controller's and the model's stand-in for the bit lines.
+
+| Pin | Direction | Min (V) | Max (V) | Description |
+| --- | --- | --- | --- | --- |
+| clk | input | 0 | VDD | Read clock at 1 MHz, 4 MHz or 125 kHz, as rate gives it |
+| rst_n | input | 0 | VDD | Asynchronous reset, active low. Calibration starts at its release |
+| rd | input | 0 | VDD | Read request, one read a cycle while high, after cal_done and outside power-down |
+| rate[1:0] | input | 0 | VDD | Clock period: 0 for 1 MHz, 1 for 4 MHz, 2 for 125 kHz (3 acts as 0) |
+| pd | input | 0 | VDD | Power-down, sampled on the clock rise |
+| cal | input | 0 | VDD | Recalibration, taken at a sampled rise |
+| erased[7:0] | input | - | - | Behavioural view only. A bit is high while the selected cell of its column is erased, standing in for the bit lines |
+| dout[7:0] | output | 0 | VDD | Read data, updated on the clock fall after the rise that ends a read |
+| cal_done | output | 0 | VDD | Calibration finished |
+| cal_fail | output | 0 | VDD | Calibration finished at full scale without a pass |
 
 ## Corners
 
-Every bench runs at the corners of the specification, as set in signoff/vicra.limits.toml. R and C are the kit's resistor and MIM capacitor corners.
+Every bench runs at the five corners of the specification. R and C are the kit's resistor and MIM capacitor corners.
 
 | Corner | Process | VDD (V) | Temperature (C) | R and C | Used for |
 | --- | --- | --- | --- | --- | --- |
@@ -90,48 +105,156 @@ Every bench runs at the corners of the specification, as set in signoff/vicra.li
 | fs_hot | fs | 1.5 | 70 | low | lowest '1' above the trip (fs trips the inverters highest, with the low MIM) |
 | sf_cold | sf | 1.98 | 0 | high | fastest nfet edges at the CLK rise and highest V_start of a '0' |
 
-## Summary
+## Modes
 
-Each row of the sign-off with its smallest value, its value at tt and its largest over the corners, samples and settings at which it was run. A limit is the specification's unless it is marked as the project's budget. The status follows the sign-off's words, which are explained under Netlists.
+RATE[1:0] gives the controller the clock period, so that the hold test of a calibration lasts one 8 us window at every rate. RATE = 3 acts as 0. PD and CAL are sampled on the CLK rise and take effect at the first rise at which no read is taken into the macro, which is the rise that ends any read in flight. That read's DOUT is updated at the following fall.
 
-| Parameter | Limit | Min | Typ | Max | Unit | Netlist | Status |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| Read errors, A5 5A FF 00 at 1 MHz and 125 kHz, tt (read_errors_typ) | <= 0 | 0 | 0 | 0 |  | extracted slices | met on the schematic |
-| Read errors, the same at every corner (read_errors) | <= 0 | 0 | 0 | 0 |  | extracted slices | met on the schematic |
-| Current per bit, 00 at 1.8 V and 1 MHz (read_current) | <= 2 | 0.275 | 0.275 | 0.275 | uA | extracted slices | met on the schematic |
-| Sensing time, worst '0' of the byte (sensing_time) | <= 200 | 0 | 1.61 | 2.43 | ns | extracted slices | met on the schematic |
-| '1' margin above the trip, worst over mismatch at ss_cold, gear at trtol 1 (one_margin) | >= 200 | 478 | - | 533 | mV | extracted slices | met on the schematic |
-| Calibration cycles after reset release (cal_cycles) | <= 160 | 13 | 13 | 13 | cycles | extracted slices | met on the schematic |
-| Calibrated I_ref over a column's leakage (iref_low) | >= 1.5 | 149 | 619 | 764 |  | schematic | met on the schematic |
-| Calibrated I_ref over max(6 x leakage, 3 LSB) (iref_high) | <= 1 | 0.333 | 0.333 | 0.333 |  | schematic | met on the schematic |
-| Model current against the transistors, worst of six windows (model_current) | <= 10 | 3.19 | 3.34 | 4.76 | % | model | met on the schematic |
-| Logic bench failures (logic_bench) | <= 0 | 0 | 0 | 0 |  | model | met |
-| Unknown controller outputs after reset (logic_reset) | <= 0 | 0 | 0 | 0 |  | model | met |
-| Routing violations of the controller (flow_violations) | <= 0 | 0 | 0 | 0 |  | routed | met |
-| Worst setup slack, slow and fast corners, 5% derate (flow_setup) | >= 0 | 21.9 | 21.9 | 21.9 | ns | routed | met |
-| Worst hold slack, slow and fast corners, 5% derate (flow_hold) | >= 0 | 0.105 | 0.105 | 0.105 | ns | routed | met |
-| Read errors at 1.2 V, tt (low_supply) | <= 0 | 0 | 0 | 0 |  | extracted slices | met on the schematic (stretch) |
-| Current per bit, 00 at 1.5 V and 640 kHz (low_power) | <= 1 | 0.144 | 0.144 | 0.144 | uA | extracted slices | met on the schematic (stretch) |
-| Read errors, A5 5A FF 00 at 4 MHz (read_errors_4mhz) | <= 0, the project's budget | 0 | 0 | 0 |  | extracted slices | met on the schematic |
-| Current per bit, 00 at 1.8 V and 4 MHz, tt (read_current_4mhz_typ) | <= 1.2, the project's budget | 1.09 | 1.09 | 1.09 | uA | extracted slices | met on the schematic |
-| Current per bit, 00 at 4 MHz, every corner (read_current_4mhz) | <= 2, the project's budget | 0.837 | 1.09 | 1.3 | uA | extracted slices | met on the schematic |
-| EN fall to INIT rise, data and replica channels (en_init_gap) | >= 3, the project's budget | 3.92 | 5.41 | 11.5 | ns | schematic | met on the schematic |
-| Macro current in power-down, IREF off, tt (pd_current_typ) | <= 1, the project's budget | 0.592 | 0.592 | 0.592 | nA | extracted slices | met on the schematic |
-| Macro current in power-down, IREF off, ff_hot (pd_current_hot) | <= 10, the project's budget | 5.17 | - | 5.17 | nA | extracted slices | met on the schematic |
-| Read errors of the first reads after power-down, 125 kHz (pd_read_errors) | <= 0, the project's budget | 0 | 0 | 0 |  | extracted slices | met on the schematic |
-| Current per bit, 00 at 1.8 V and 1 MHz, charge budget (read_current_budget) | <= 0.28, the project's budget | 0.275 | 0.275 | 0.275 | uA | extracted slices | met on the schematic |
-| Current per bit, 00 at 1.5 V and 640 kHz, charge budget (low_power_budget) | <= 0.15, the project's budget | 0.144 | 0.144 | 0.144 | uA | extracted slices | met on the schematic |
-| Sensing time, drawn slice alone (slice_sensing_time) | <= 200 | 0 | 1.27 | 1.91 | ns | extracted | met |
+| Mode | Entry | Behaviour |
+| --- | --- | --- |
+| Read, 1 MHz | RATE = 0 | One read a cycle while RD is high. The hold test lasts 8 cycles. |
+| Fast read, 4 MHz | RATE = 1 | The same read cycle at 250 ns, from a VDD of 1.5 V. The hold test lasts 32 cycles. |
+| Low power, 125 kHz | RATE = 2 | The same read cycle at 8 us. The hold test lasts one cycle. |
+| Power-down | PD high | Every channel idle (INIT high, RP low, EN low) and PBIAS pulled to VDD, so that no DAC unit conducts and IREF may stop. TRIM and DOUT are kept and RD is ignored. CLK must run two more rises after PD rises and may then stop low. |
+| Wake-up | PD low | Reads run from the rise that samples PD low at the kept code, with no wait, while the keeper current returns as PBIAS settles. A calibration waits twelve hold windows (96 us) from PDM's fall before its first replica step. |
+| Recalibration | CAL rise, or RST_N | The calibration of a reset without the reset. CAL_DONE falls at its start and rises at its end, TRIM starts again at 0, DOUT holds and RD is ignored meanwhile. A CAL in power-down runs when PD falls. |
 
-## Read timing
+## Timing
 
-A read requested by RD high at CLK rise k runs in the cycle from rise k+1 to rise k+2. INIT resets the bit lines after rise k+1, and RP then couples them up. EN is high through the low half of the cycle, and the latch decides when EN falls just after rise k+2. vicra_ctrl takes Q into DOUT at the following CLK fall. The word line must be valid before the earliest RP rise after rise k+1 and held until EN has fallen after rise k+2.
+A read requested by RD high at CLK rise k runs in the cycle from rise k+1 to rise k+2, and DOUT takes the word at the fall after rise k+2, so the microcontroller reads it at rise k+3. The word line must be valid before the earliest RP rise after rise k+1 and held until EN has fallen after rise k+2. A word line held until INIT has risen costs no extra charge. RST_N clears the controller at once, and its release passes two synchroniser stages, so it has no setup or hold to CLK.
+
+| Parameter | Min | Max | Unit | Source |
+| --- | --- | --- | --- | --- |
+| RD, RATE, PD and CAL setup to the CLK rise, 1 MHz | 700 |  | ns | routed, the flow's input budget |
+| The same, 4 MHz | 175 |  | ns | routed, the flow's input budget |
+| RD, RATE, PD and CAL hold after the CLK rise | 1 |  | ns | routed, the flow's input budget |
+| Word line valid after the CLK rise that starts the read |  | 27.6 | ns | schematic, earliest RP rise, ff, 1.98 V, 0 C, R and C typical, crossings record |
+| Word line held after the CLK rise that ends the read | 1.10 |  | ns | extracted slices, latest EN fall, byte bench |
+| The same, at no extra charge | 13.0 |  | ns | schematic, latest INIT rise, timing bench |
+| DOUT valid after the CLK fall that follows the read | 0.64 | 3.26 | ns | routed, the flow's fast and slow Liberty corners |
+| CAL_DONE valid after the CLK rise | 0.77 | 3.46 | ns | routed, the flow's fast and slow Liberty corners |
+| RST_N low pulse | not in this run |  | ns | model, the shortest pulse that the logic bench applies and checks |
+| Calibration after reset release, 1 MHz | 13 | 148 | us | model, logic bench |
+| Calibration after reset release, 4 MHz | 9.25 | - | us | model, logic bench, run only where code 0 passes |
+| Calibration after reset release, 125 kHz | 48 | - | us | model, logic bench, run only where code 0 passes |
+| Calibration after the CAL rise, 1 MHz | 10 | 145 | us | model, logic bench |
+| Calibration after the CAL rise, 4 MHz | 8.5 | 132.2 | us | model, logic bench |
+| Calibration after the CAL rise, 125 kHz | 24 | 264 | us | model, logic bench |
+| Calibration after PD's fall, 1 MHz | 106 | 241 | us | model, logic bench |
+| Calibration after PD's fall, 4 MHz | 104.5 | 228.2 | us | model, logic bench |
+| Calibration after PD's fall, 125 kHz | 120 | 360 | us | model, logic bench |
+
+RD, RATE, PD and CAL come from registers of the microcontroller on the same clock. The flow times the controller with these inputs arriving up to 30% of the period after the rise and at least 1 ns after it, at periods of 1 us and 250 ns, and meets that budget with a worst setup slack of 21.9 ns and a worst hold slack of 0.105 ns over every path. It does not time the 8 us period. A calibration runs from the first code when code 0 passes, the lower figure, and through every code when none passes, the higher one. Its count from PD's fall takes in the wake-up wait of twelve hold windows. On the transistors a calibration after the release takes 13 cycles at 1 MHz at every corner (cal bench).
+
+## Electrical characteristics
+
+Every row of the sign-off at each corner. A limit is the specification's unless it is marked as the project's budget. A row taken at its own supply or period shows it in its name and its value under tt, and the '1' margin shows the worst of its mismatch samples under ss_cold. 'not run' marks a corner at which the row is not asked for. The status words are the sign-off's, explained under Sign-off.
+
+| Parameter | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Read errors, A5 5A FF 00 at 1 MHz and 125 kHz, tt (read_errors_typ) | <= 0 |  | extracted slices | 0 | not run | not run | not run | not run | met on the schematic |
+| Read errors, the same at every corner (read_errors) | <= 0 |  | extracted slices | 0 | 0 | 0 | 0 | 0 | met on the schematic |
+| Current per bit, 00 at 1.8 V and 1 MHz (read_current) | <= 2 | uA | extracted slices | 0.275 | not run | not run | not run | not run | met on the schematic |
+| Sensing time, worst '0' of the byte (sensing_time) | <= 200 | ns | extracted slices | 1.61 | 0 | 1 | 2.43 | 0 | met on the schematic |
+| '1' margin above the trip, worst over mismatch at ss_cold, gear at trtol 1 (one_margin) | >= 200 | mV | extracted slices | not run | 478 | not run | not run | not run | met on the schematic |
+| Calibration cycles after reset release (cal_cycles) | <= 160 | cycles | extracted slices | 13 | 13 | 13 | 13 | 13 | met on the schematic |
+| Calibrated I_ref over a column's leakage (iref_low) | >= 1.5 |  | schematic | 619 | 764 | 149 | 723 | 540 | met on the schematic |
+| Calibrated I_ref over max(6 x leakage, 3 LSB) (iref_high) | <= 1 |  | schematic | 0.333 | 0.333 | 0.333 | 0.333 | 0.333 | met on the schematic |
+| Model current against the transistors, worst of six windows (model_current) | <= 10 | % | model | 3.34 | 3.84 | 4.76 | 3.19 | 4.12 | met on the schematic |
+| Read errors at 1.2 V, tt (low_supply) | <= 0 |  | extracted slices | 0 | not run | not run | not run | not run | met on the schematic (stretch) |
+| Current per bit, 00 at 1.5 V and 640 kHz (low_power) | <= 1 | uA | extracted slices | 0.144 | not run | not run | not run | not run | met on the schematic (stretch) |
+| Read errors, A5 5A FF 00 at 4 MHz (read_errors_4mhz) | <= 0, the project's budget |  | extracted slices | 0 | 0 | 0 | 0 | 0 | met on the schematic |
+| Current per bit, 00 at 1.8 V and 4 MHz, tt (read_current_4mhz_typ) | <= 1.2, the project's budget | uA | extracted slices | 1.09 | not run | not run | not run | not run | met on the schematic |
+| Current per bit, 00 at 4 MHz, every corner (read_current_4mhz) | <= 2, the project's budget | uA | extracted slices | 1.09 | 0.952 | 1.19 | 0.837 | 1.3 | met on the schematic |
+| EN fall to INIT rise, data and replica channels (en_init_gap) | >= 3, the project's budget | ns | schematic | 5.41 | 11.5 | 3.92 | 9.13 | 4.05 | met on the schematic |
+| Macro current in power-down, IREF off, tt (pd_current_typ) | <= 1, the project's budget | nA | extracted slices | 0.592 | not run | not run | not run | not run | met on the schematic |
+| Macro current in power-down, IREF off, ff_hot (pd_current_hot) | <= 10, the project's budget | nA | extracted slices | not run | not run | 5.17 | not run | not run | met on the schematic |
+| Read errors of the first reads after power-down, 125 kHz (pd_read_errors) | <= 0, the project's budget |  | extracted slices | 0 | 0 | 0 | 0 | 0 | met on the schematic |
+| Current per bit, 00 at 1.8 V and 1 MHz, charge budget (read_current_budget) | <= 0.28, the project's budget | uA | extracted slices | 0.275 | not run | not run | not run | not run | met on the schematic |
+| Current per bit, 00 at 1.5 V and 640 kHz, charge budget (low_power_budget) | <= 0.15, the project's budget | uA | extracted slices | 0.144 | not run | not run | not run | not run | met on the schematic |
+| Sensing time, drawn slice alone (slice_sensing_time) | <= 200 | ns | extracted | 1.27 | 0 | 0.793 | 1.91 | 0 | met |
+
+The rows of the drawn core and timing block alone (signoff/vicra_core.toml, signoff/vicra_timing.toml) were not run in this run.
+
+## Standby and power-down current
+
+The whole macro's supply current, IREF's 20 nA included while it flows. The standby figure is the model bench's idle run of the whole macro between read edges. In power-down the clock stops low after its last two rises and IREF stops, and the current is taken once the DAC drains that the pull-up lifts above VDD have relaxed.
+
+| Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Standby, idle between reads with IREF on | none | nA | extracted slices | 20.6 | 20.4 | 26 | 32 | 20.8 | - |
+| Power-down, clock stopped, IREF off | <= 1 at tt, <= 10 at ff_hot | nA | extracted slices | 0.592 | 0.372 | 5.17 | 7.05 | 0.869 | met on the schematic |
+| PBIAS settled after PD falls, a DAC unit within 1% | none | us | extracted slices | 64.3 | 66.3 | 60.8 | 59.4 | 68.2 | - |
+
+At tt the macro draws 20.6 nA idle, most of it IREF's, and 0.592 nA in power-down, most of it the slices' own leakage, which PBIAS does not set.
+
+## Area and footprint
+
+Areas and wiring capacitance come from the report of each block's own sign-off run, which Magic's extraction gives. The macro vicra_macro is not drawn in the tree that this datasheet was made from, so its footprint is not given.
+
+| Block | Area (um2) | Wiring capacitance (fF) | Source |
+| --- | --- | --- | --- |
+| Data slice vicra_sa | 436.73 | 113.0 | signoff/vicra_sa.toml |
+| Core vicra_core | not run in this run | not run in this run | signoff/vicra_core.toml |
+| Timing block vicra_timing | not run in this run | not run in this run | signoff/vicra_timing.toml |
+| Macro vicra_macro | not drawn in this tree | - | build/layout/vicra_macro.gds is not there |
+
+![vicra_sa layout](vicra_sa_layout.png)
+
+## Read current
+
+The specification limits the current per bit to 2 uA reading '0' at 1.8 V and 1 MHz, and asks for at most 1 uA at 1.5 V and 640 kHz as a stretch row. The project's charge budget holds the same two points to 0.28 uA and 0.15 uA at tt. The model bench reads 00 and FF at 4 MHz, 1 MHz and the slow period, on the transistors and on the real-number model with the same schedule, and sets the specification's equation I_R = I_ref + VDD·C_R/T beside them.
+
+![Current per bit against read period, every corner](datasheet_current_corners.png)
+
+*Current per bit against the read period at the corners of this run, transistors (extracted slices), model and equation (model bench). The marker is the value at tt and the bar spans the corners.*
+
+## Deliverables
+
+No GDS, LEF or extracted netlist is kept in the repository. Each is made from the sources by the command in the last column.
+
+| View | Contents | File | Made by |
+| --- | --- | --- | --- |
+| SPICE top | vicra_macro with the datasheet's pins | cells/vicra_macro.spice | hand-written, in the tree |
+| SPICE blocks | every block, the replica slice and the byte | cells/ | hand-written, in the tree |
+| SystemVerilog top | vicra: vicra_ctrl and the macro's model | rtl/vicra.sv | in the tree, linted by Verilator and Icarus in `make build` |
+| Controller RTL | vicra_ctrl | rtl/vicra_ctrl.sv | in the tree |
+| Controller, placed and routed | vicra_ctrl | build/flow | `make flow` |
+| Real-number model | vicra_macro | model/vicra_macro.sv | in the tree |
+| GDS | vicra_sa | build/layout/vicra_sa.gds | `make layout` |
+| GDS | vicra_core | build/layout/vicra_core.gds | `make layout`, not in this tree |
+| GDS | vicra_timing | build/layout/vicra_timing.gds | `make layout`, not in this tree |
+| GDS | vicra_macro | build/layout/vicra_macro.gds | `make layout`, not in this tree |
+| LEF abstract | vicra_macro | build/layout/vicra_macro.lef | `make layout`, written by Magic, not in this tree |
+| Extracted netlist, capacitance only | vicra_sa | build/extracted/vicra_sa.spice | `signoff extract` in `signoff run` |
+| Extracted netlist, capacitance only | vicra_core | build/extracted/vicra_core.spice | `signoff extract` in `signoff run`, not run in this run |
+| Extracted netlist, capacitance only | vicra_timing | build/extracted/vicra_timing.spice | `signoff extract` in `signoff run`, not run in this run |
+
+## Sign-off
+
+The sign-off marks a row 'met on the schematic' while any block of its bench is still simulated from its schematic, and 'met' once every block of the bench is drawn and simulated from its extraction. In this run vicra_sa is extracted and vicra_bias, vicra_dac, vicra_keeper, vicra_out, vicra_replica, vicra_rp, vicra_rp_replica and vicra_timing stay schematic in the benches of the macro, so the rows of those benches carry that label. The data columns and the replica column's cells belong to the memory array, so they are bench models with their junctions and wire loads in every run and are not blocks of the IP.
+
+The Netlist column says how each figure was simulated:
+
+| Netlist | Meaning |
+| --- | --- |
+| equation | I_ref + VDD·C_R/T, with I_ref and C_R from the model bench's block runs |
+| extracted | a drawn block alone, from its extraction |
+| extracted slices | eight data slices from the extraction of the drawn slice, the other blocks from their schematics |
+| model | the real-number model (model/vicra_macro.sv) with the controller's RTL |
+| routed | the controller's routed netlist, timed by the stock flow |
+| schematic | block schematics and the bench's cell model, without the drawn slice |
+
+`signoff run signoff/vicra.toml` ended with SIGNOFF PASS.
+`signoff run signoff/vicra_sa.toml` ended with SIGNOFF PASS.
+`signoff run signoff/vicra_core.toml` was not run in this run.
+`signoff run signoff/vicra_timing.toml` was not run in this run.
+
+## Read cycle
+
+The read cycle's own timing, from which the word line's setup and hold under Timing are taken. INIT resets the bit lines after the CLK rise that starts the read, and RP then couples them up. A word line that changes after EN's fall but before INIT rises lets an erased cell of the new row empty a '1' while RP is still high, and the RP driver refills C_R from VDD. Q holds from EN's fall until EN rises again after the capture fall, when a read strobed in the next cycle opens the latch. Min and max are taken over the corners of this run, and the timing bench's figures over both channels. 'met on the schematic' for a design target is this datasheet's reading of the timing bench against it, which the sign-off does not judge.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Word line valid after CLK rise k+1 |  |  | 27.6 | ns | before the earliest RP rise | - | schematic, the earliest RP rise, at ff, 1.98 V, 0 C, R and C typical in the crossings record |
-| Word line held after CLK rise k+2 | 1.10 |  |  | ns | until EN has fallen | - | extracted slices, byte bench, latest EN fall over its corners |
-| Word line held after CLK rise k+2 at no extra charge | 13.0 |  |  | ns | until INIT has risen | - | schematic, timing bench, latest INIT rise over its corners |
 | Extra charge a bit of a 1-to-0 row change before INIT rises | 0.0 | 16.8 | 116.4 | fC | none | - | extracted slices, the model's charge for the bench's word-line change 5 to 6 ns after CLK rise k+2 |
 | RP rise after CLK rise k+1 | 31.7 | 40.9 | 78.9 | ns | none | - | schematic, timing bench, both channels |
 | EN fall after CLK rise k+2 | 0.42 | 0.61 | 1.10 | ns | none | - | extracted slices, byte bench, every read |
@@ -140,10 +263,6 @@ A read requested by RD high at CLK rise k runs in the cycle from rise k+1 to ris
 | INIT pulse, replica channel | 24.2 | 31.7 | 56.3 | ns | 20 to 60 ns, design target | met on the schematic | schematic, timing bench |
 | RP rise after INIT falls | 2.40 | 3.58 | 8.44 | ns | >= 2 ns, design target | met on the schematic | schematic, timing bench, both channels |
 | Q held after the CLK fall that follows rise k+2 | 0.52 | 0.72 | 1.35 | ns | until EN rises again, timed by the flow | met | schematic, timing bench, EN rise after a strobed CLK fall, both channels; Q's hold slack 0.68 ns in the routed netlist at the fast corner |
-| DOUT valid after the CLK fall that follows rise k+2 | 0.64 |  | 3.26 | ns | none | - | routed, the flow's fast and slow Liberty corners |
-| CAL_DONE valid after a CLK rise | 0.77 |  | 3.46 | ns | none | - | routed, the flow's fast and slow Liberty corners |
-
-The word line's setup is the earliest RP rise of 27.6 ns, at ff, 1.98 V, 0 C, R and C typical in the crossings record. Its hold runs to EN's fall after the CLK rise that ends the read. A word line that changes after that fall but before INIT rises lets an erased cell of the new row empty a '1' while RP is still high, which the RP driver refills from VDD, so a hold until INIT has risen costs no extra charge. vicra_ctrl takes Q into DOUT at the CLK fall after rise k+2, when the latch has closed, and the microcontroller reads DOUT at the next rise, half a period later. Q holds until EN rises again after that fall, when a read strobed in the next cycle opens the latch. Min and max are taken over the corners of this run, and the timing bench's figures over both channels. DOUT and CAL_DONE come from the controller's routed netlist, DOUT after the CLK fall and CAL_DONE after the rise, the latest at the slow Liberty corner and the earliest at the fast one, and not from the co-simulation bridges of the byte bench. 'met on the schematic' for a design target is this datasheet's reading of the timing bench against it, which the sign-off does not judge.
 
 RP's rise and EN's fall in the byte bench, over every read of its schedule:
 
@@ -157,40 +276,16 @@ RP's rise and EN's fall in the byte bench, over every read of its schedule:
 
 *First A5 read at 1 MHz at tt (byte bench, extracted slices). Bit 0 reads '1' and bit 1 reads '0'. RP rises 42.1 ns after the CLK rise, and EN falls 0.60 ns after the rise that ends the read. At that decision BL0 is at 0.83 VDD and BL1 at -0.01 VDD.*
 
-## Electrical characteristics
+## Bit line and charge
 
-Figures by corner from `signoff run signoff/vicra.toml` and, for the drawn slice alone, `signoff run signoff/vicra_sa.toml`. 'none' marks a figure without a limit, and 'not run' a corner at which the row is not asked for.
+Figures of the bit lines and of a read's charge by corner, with no limit of their own unless one is given. A '0' that its erased cell discharges while RP is still rising never reaches the sensing level of 0.35 VDD, and is counted as sensed at once (0 ns). The lowest '1' is the level of a '1' line when EN falls. C_R is the smallest square cap_mim_m3_1 with C_R at least 2.2 C_S at the low MIM corner, and the replica slice keeps a larger C_R of its own, so that BLR starts well above its trip.
 
 | Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Read errors, A5 5A FF 00 at 1 MHz / 4 MHz / 125 kHz | <= 0 | bits | extracted slices | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
-| Sensing time, worst '0' of the byte | <= 200 | ns | extracted slices | 1.61 | 0 | 1 | 2.43 | 0 |
-| Sensing time, drawn slice alone | <= 200 | ns | extracted | 1.27 | 0 | 0.793 | 1.91 | 0 |
 | Lowest '1' at the decision | none | VDD | extracted slices | 0.732 | 0.762 | 0.703 | 0.702 | 0.762 |
 | Highest '0' after RP rises | none | VDD | extracted slices | 0.42 | 0.35 | 0.41 | 0.46 | 0.35 |
 | Lowest bit line over the byte run | none | mV | extracted slices | -43 | -44 | -49 | -32 | -51 |
-| '1' margin above the trip, worst of 30 mismatch samples, gear at trtol 1 | >= 200 | mV | extracted slices | not run | 478 | not run | not run | not run |
-| Calibration cycles after reset release | <= 160 | cycles | extracted slices | 13 | 13 | 13 | 13 | 13 |
-| Model current against the transistors, worst of six windows | <= 10 | % | model | 3.3 | 3.8 | 4.8 | 3.2 | 4.1 |
-
-The specification's read_errors rows count the 1 MHz and 125 kHz reads, and the project's read_errors_4mhz row the 4 MHz reads, which must also be 0 at every corner.
-
-A '0' that its erased cell discharges while RP is still rising never reaches the sensing level of 0.35 VDD, and is counted as sensed at once (0 ns). The lowest '1' is the level of a '1' line when EN falls. The '1' margin is taken from each slice's own sensing inverter, read after the '1' has been taken while a probe ramps the bit line up through the trip, so it errs low.
-
-![Margin of the mismatch samples](datasheet_margin.png)
-
-*'1' margin above the trip of each of the 30 mismatch samples at ss_cold (margin bench, extracted slices, gear at trtol 1), against the specification's limit of 200 mV. The worst is 478 mV.*
-
-### Read current and charge
-
-The specification limits the current per bit to 2 uA reading '0' at 1.8 V and 1 MHz, and to 1 uA at 1.5 V and 640 kHz as a stretch row. The project's charge budget holds the same two points to 0.28 uA and 0.15 uA, at tt. C_R is the smallest square cap_mim_m3_1 with C_R at least 2.2 C_S at the low MIM corner. The replica slice keeps a larger C_R of its own, so that BLR starts well above its trip.
-
-| Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Current per bit, 00 at 1.8 V and 1 MHz | <= 2 | uA | extracted slices | 0.275 | not run | not run | not run | not run |
-| The same, charge budget | <= 0.28 | uA | extracted slices | 0.275 | not run | not run | not run | not run |
-| Current per bit, 00 at 1.5 V and 640 kHz (stretch) | <= 1 | uA | extracted slices | 0.144 | not run | not run | not run | not run |
-| The same, charge budget | <= 0.15 | uA | extracted slices | 0.144 | not run | not run | not run | not run |
 | Timing block charge a bit, one read cycle | none | fC | schematic | 85.9 | 67.9 | 103 | 73.5 | 97.5 |
 | C_P, shared lines and timing block per bit | none | fF | extracted slices | 70.7 | 67.5 | 77.9 | 69.6 | 71.5 |
 | C_R of a data slice, the MIM alone | none | fF | schematic | 75.64 | 86.97 | 65.26 | 65.26 | 86.97 |
@@ -199,7 +294,11 @@ The specification limits the current per bit to 2 uA reading '0' at 1.8 V and 1 
 | Coupling over C_S | >= 2.2 at the low MIM corner, design target | ratio | extracted slices | 2.8 | 3.25 | 2.46 | 2.38 | 3.31 |
 | V_start on a data line | none | VDD | extracted slices | 0.737 | 0.765 | 0.711 | 0.704 | 0.768 |
 
-The model bench reads 00 and FF at 1 MHz, at 4 MHz and at the slow period on the transistors and on the real-number model, with the same schedule, and compares the current per bit. The equation is the specification's I_R = I_ref + VDD·C_R/T.
+![Margin of the mismatch samples](datasheet_margin.png)
+
+*'1' margin above the trip of each of the 30 mismatch samples at ss_cold (margin bench, extracted slices, gear at trtol 1), against the specification's limit of 200 mV. The worst is 478 mV. The margin is taken from each slice's own sensing inverter while a probe ramps the bit line up through the trip, so it errs low.*
+
+The model bench's currents per bit, plotted under Read current:
 
 | Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -227,7 +326,6 @@ The model bench reads 00 and FF at 1 MHz, at 4 MHz and at the slow period on the
 
 | Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Calibration cycles after reset release | <= 160 | cycles | extracted slices | 13 | 13 | 13 | 13 | 13 |
 | Calibrated code | none | code | extracted slices | 1 | 1 | 1 | 1 | 1 |
 | I_ref at the calibrated code | none | nA | schematic | 19.9 | 19.8 | 20 | 20.2 | 19.9 |
 | DAC LSB | none | nA | schematic | 19.9 | 19.8 | 20 | 20.2 | 19.9 |
@@ -235,8 +333,6 @@ The model bench reads 00 and FF at 1 MHz, at 4 MHz and at the slow period on the
 | Programmed leakage of a data column at BL = VDD | none | pA | schematic | 32.1 | 25.9 | 134 | 27.9 | 36.8 |
 | Leakage of the replica column, 24 cells selected | none | pA | schematic | 112 | 84.2 | 254 | 94.8 | 128 |
 | Replica leakage over a data column's | none | ratio | schematic | 3.47 | 3.25 | 1.89 | 3.4 | 3.48 |
-| I_ref over the leakage | >= 1.5 | ratio | schematic | 619 | 764 | 149 | 723 | 540 |
-| I_ref over max(6 x leakage, 3 LSB) | <= 1 | ratio | schematic | 0.33 | 0.33 | 0.33 | 0.33 | 0.33 |
 | BL to RP coupling of the replica slice | none | fF | schematic | 128.7 | 146.4 | 112.3 | 112.4 | 146.4 |
 | C_SR, from V_start on BLR | none | fF | extracted slices | 60.3 | 56.5 | 63 | 62.5 | 57.4 |
 | V_start on the replica line | none | VDD | extracted slices | 0.68 | 0.72 | 0.64 | 0.64 | 0.72 |
@@ -244,50 +340,17 @@ The model bench reads 00 and FF at 1 MHz, at 4 MHz and at the slow period on the
 
 The known-answer case (tests/run_cases.py) raises the replica column's leakage to 100.0 nA and a data column's to 66.7 nA. With a hold-test resolution of 12.1 nA and an LSB of 19.9 nA the predicted code is 6, and the calibration ended at code 5. The leaking data '1' read as 1 at 125 kHz, and as 0 with its TRIM forced to 0. The case printed 'pass'. It was run by `make datasheet` from the tree the datasheet was made in, not by the sign-off.
 
-## Modes
-
-RATE[1:0] gives the controller the clock period, so that the hold test of a calibration lasts one 8 us window at every rate. RATE = 3 acts as 0. PD and CAL are sampled on the CLK rise and take effect at the first rise at which no read is taken into the macro, which is the rise that ends any read in flight. That read's DOUT is updated at the following fall.
-
-| Mode | Entry | Behaviour |
-| --- | --- | --- |
-| Read, 1 MHz | RATE = 0 | One read a cycle while RD is high. The hold test lasts 8 cycles. |
-| Fast read, 4 MHz | RATE = 1 | The same read cycle at 250 ns, from a VDD of 1.5 V. The hold test lasts 32 cycles. |
-| Low power, 125 kHz | RATE = 2 | The same read cycle at 8 us. The hold test lasts one cycle. |
-| Power-down | PD high | Every channel idle (INIT high, RP low, EN low) and PBIAS pulled to VDD, so that no DAC unit conducts and IREF may stop. TRIM and DOUT are kept and RD is ignored. CLK must run two more rises after PD rises and may then stop low. |
-| Wake-up | PD low | Reads run from the rise that samples PD low at the kept code, with no wait, while the keeper current returns as PBIAS settles. A calibration waits twelve hold windows (96 us) from PDM's fall before its first replica step. |
-| Recalibration | CAL rise, or RST_N | The calibration of a reset without the reset. CAL_DONE falls at its start and rises at its end, TRIM starts again at 0, DOUT holds and RD is ignored meanwhile. A CAL in power-down runs when PD falls. |
-
-Figures of the modes by corner. The 4 MHz reads are part of the byte bench's schedule and the 4 MHz currents of the model bench's, after calibration at 1 MHz. The power-down bench calibrates at 1 MHz, enters power-down with IREF stopped, measures the supply current once it has settled, and reads A5, 5A, FF and 00 at 125 kHz from the first rise after PD falls, while PBIAS is still settling.
-
-| Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Read errors, A5 5A FF 00 at 4 MHz | <= 0 | bits | extracted slices | 0 | 0 | 0 | 0 | 0 |
-| Current per bit, 00 at 4 MHz, transistors | <= 1.2 at tt, <= 2 | uA | extracted slices | 1.093 | 0.952 | 1.189 | 0.837 | 1.296 |
-| Current per bit, 00 at 4 MHz, model | none | uA | model | 1.087 | 0.954 | 1.177 | 0.838 | 1.293 |
-| Current per bit, FF at 4 MHz, transistors | none | uA | extracted slices | 1.012 | 0.991 | 1.107 | 0.873 | 1.063 |
-| Macro current in power-down, IREF off | <= 1 at tt, <= 10 at ff_hot | nA | extracted slices | 0.592 | 0.372 | 5.17 | 7.05 | 0.869 |
-| Read errors of the first reads after power-down, 125 kHz | <= 0 | bits | extracted slices | 0 | 0 | 0 | 0 | 0 |
-| PBIAS settled after PD falls, a DAC unit within 1% | none | us | extracted slices | 64.3 | 66.3 | 60.8 | 59.4 | 68.2 |
-
-Rises from the CAL rise, and from the fall of PD, to CAL_DONE in the logic bench, when code 0 passes and when every code fails. The count from PD's fall takes in the wake-up wait.
-
-| RATE | From CAL, code 0 passes | From CAL, every code fails | From PD's fall, code 0 passes | From PD's fall, every code fails |
-| --- | --- | --- | --- | --- |
-| 0 (1 MHz) | 10 (10 us) | 145 (145 us) | 106 (106 us) | 241 (241 us) |
-| 1 (4 MHz) | 34 (8.5 us) | 529 (132.2 us) | 418 (104.5 us) | 913 (228.2 us) |
-| 2 (125 kHz) | 3 (24 us) | 33 (264 us) | 15 (120 us) | 45 (360 us) |
-
 ## Logic and flow
 
-The logic bench runs the controller's RTL around the real-number model in Icarus Verilog, and the flow places and routes the controller and times it at its slow and fast corners.
+The logic bench runs the top vicra, the controller's RTL around the real-number model, in Icarus Verilog. The flow places and routes the controller alone and times it at its slow and fast corners.
 
-| Figure | Limit | Unit | Netlist | Value |
-| --- | --- | --- | --- | --- |
-| Logic bench failures | <= 0 | checks | model | 0 |
-| Unknown outputs after reset | <= 0 | outputs | model | 0 |
-| Flow violations | <= 0 | violations | routed | 0 |
-| Worst setup slack | >= 0 | ns | routed | 21.946 |
-| Worst hold slack | >= 0 | ns | routed | 0.105 |
+| Figure | Limit | Unit | Netlist | Value | Status |
+| --- | --- | --- | --- | --- | --- |
+| Logic bench failures | <= 0 | checks | model | 0 | met |
+| Unknown outputs after reset | <= 0 | outputs | model | 0 | met |
+| Flow violations | <= 0 | violations | routed | 0 | met |
+| Worst setup slack | >= 0 | ns | routed | 21.946 | met |
+| Worst hold slack | >= 0 | ns | routed | 0.105 | met |
 
 The routed controller is timed at a 1 us and a 250 ns clock period, with the microcontroller's and the macro's budgets scaled to the period. Worst over the slow and fast corners, in ns:
 
@@ -307,23 +370,7 @@ Logic bench scenarios:
 | weak_keeper | 405 | 0 | 0 |
 | open_replica | 405 | 0 | 0 |
 
-## Layout
-
-The data slice vicra_sa is drawn in Magic. Its area is 436.73 um2, and its extraction carries 113.0 fF of wiring capacitance (vicra_sa.toml run). Every bench of signoff/vicra.toml simulates the eight data slices from that extraction.
-
-![vicra_sa layout](vicra_sa_layout.png)
-
-| View | Cells | Where | State |
-| --- | --- | --- | --- |
-| SPICE schematics | every block, the replica slice vicra_sa_replica and the byte | cells/ | in the tree |
-| Layout (GDS) | vicra_sa | build/layout/vicra_sa.gds | made by `make layout` |
-| Extracted netlist, capacitance only | vicra_sa | build/extracted/vicra_sa.spice | made by `make pex` |
-| Controller RTL | vicra_ctrl | rtl/ | in the tree |
-| Controller, placed and routed | vicra_ctrl | build/flow | made by `make flow` |
-| Real-number model | the analog macro | model/ | in the tree |
-| Layout of the core, the timing block and the macro, LEF | vicra_core, vicra_timing |  | not drawn in this release |
-
-## Supply and read period
+## Supply and read period, release 1
 
 The supply sweep of the byte and the two current plots below come from doc/sweep_vdd.csv, which `make sweep-vdd` writes with its record doc/sweep_vdd.rst (the file names its generator as 'generated by benches/sweep_vdd.py (make sweep-vdd); do not edit'). They were run on release 1's circuit, at commits d1bb39b, f615f66, 537ed7e and 6902ea1, and are not rerun in this release. Release 1 had the 125 fF C_R in every slice and its own timing block, so these figures do not describe the present circuit. They are not part of the sign-off run.
 
@@ -355,25 +402,3 @@ Release 1's byte read without error down to 1 V at tt, and its first failing poi
 ![Current per bit against VDD](datasheet_current_vdd.png)
 
 *Release 1: the same against VDD at read periods of 1 us and 8 us.*
-
-## Netlists
-
-The Netlist column says how each figure was simulated:
-
-| Netlist | Meaning |
-| --- | --- |
-| equation | I_ref + VDD·C_R/T, with I_ref and C_R from the model bench's block runs |
-| extracted | the drawn slice alone, from its extraction |
-| extracted slices | eight data slices from the extraction of the drawn slice, the other blocks from their schematics |
-| model | the real-number model (model/vicra_macro.sv) with the controller's RTL |
-| routed | the controller's routed netlist, timed by the stock flow |
-| schematic | block schematics and the bench's cell model, without the drawn slice |
-
-The sign-off's status 'met on the schematic' marks a row whose bench still holds at least one block as a schematic. In this release the timing block, the bias, the replica slice and the columns are schematics, and the eight data slices are simulated from the extraction of the drawn slice (capacitance only). Every row that simulates the byte therefore carries that label, although its data slices are extracted. 'met' alone marks a row whose netlist holds no schematic block, such as the drawn slice's own row.
-
-The byte, current and margin benches take vicra_timing, vicra_bias, vicra_replica, vicra_rp_replica, vicra_dac, vicra_keeper and vicra_out from their schematics. The model bench takes vicra_rp, vicra_rp_replica, vicra_dac, vicra_bias, vicra_keeper, vicra_out, vicra_replica and vicra_timing from their schematics. The columns carry estimated wire loads. The cal bench calibrates on the same netlists, so the cycles, the code, C_S and V_start are marked 'extracted slices'. It measures I_LSB, I_ref and C_R of the MIM on vicra_dac and vicra_rp alone, the replica slice's coupling on vicra_sa_replica, and the leakage on columns of the bench's cell model, so those figures and the two ratios of I_ref are marked 'schematic' (the ratios take the code of the extracted calibration). The timing bench loads the timing block with the slices' devices and their extracted wire. The known-answer case simulates the slice's schematic with an estimate of the shared lines' wire.
-
-## Sign-off status
-
-`signoff run signoff/vicra.toml` ended with SIGNOFF PASS.
-`signoff run signoff/vicra_sa.toml` ended with SIGNOFF PASS.
