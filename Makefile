@@ -76,6 +76,7 @@ test: tools build unit-test ctrl-test
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/vicra_sa.toml
+	$(SIGNOFF) run signoff/vicra_core.toml
 
 clean:
 	rm -rf build spec

@@ -18,8 +18,4 @@ XN2 RP RPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 * 125 fF typical, so that blr starts well above its trip with 24 cells selected
 XCR BL RP sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 
-* estimated wire, from the extracted data slice
-CWRP RP VSS 5.8f
-CWCR BL RP 3.9f
-
 .ends vicra_rp_replica

@@ -563,3 +563,13 @@ lowest priority, so they take only cores that the sign-off leaves idle. The CI r
 of commit 220efed then summed 8,272 s and took 1,273 s, and that of commit
 220e3fe 6,030 s and 933 s.
 
+
+Bias strip dummies unknown to LVS
+---------------------------------
+The first extraction of the drawn core (signoff extract, before the first commit of
+layout/vicra_core.tcl) failed LVS with a pfet of W = 20 um in the layout against
+18 um in the schematic. The two dummies drawn either side of the reference unit
+(drain on source at VDD, gate on PBIAS) merged in parallel with the eighteen DAC
+dummies of the slices, and vicra_bias had no dummies. They stay drawn on the
+reference's poly, so that the reference sees the same edges as a DAC unit, and
+vicra_bias now carries them as XD1 and XD2.

@@ -1,86 +1,20 @@
-set width 25.54
+# the replica variant has the larger C_R, and its channel lines end short of the east
+# edge, so that they are cut from the data lines of the slice that abuts it
+if {![info exists slice]} {
+    set slice vicra_sa
+}
+set variants {
+    vicra_sa {cap_size 6 cut 0}
+    vicra_sa_replica {cap_size 7.75 cut 0.3}
+}
+dict with variants $slice {}
+
 set height 17.1
 set well_bottom 4.6
 set output build/layout
 file mkdir $output
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc hwire {layer y half x1 x2} {
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x half y1 y2} {
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc stub {x y1 y2} {
-    vwire m1 $x 0.13 [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]
-}
-
-# vias
-# the lower metal runs along y and the upper along x, to suit vertical stubs under horizontal lines
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.19}] [expr {$x + 0.165}] [expr {$y + 0.19}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.21}] [expr {$y - 0.19}] [expr {$x + 0.21}] [expr {$y + 0.19}]
-    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc polycontact {x y} {
-    rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    via1 $x $y
-}
-
-proc taprow {diffusion contact y x1 x2} {
-    rect $diffusion $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
-    rect li [expr {$x1 + 0.07}] [expr {$y - 0.085}] [expr {$x2 - 0.07}] [expr {$y + 0.085}]
-    rect $contact [expr {$x1 + 0.15}] [expr {$y - 0.085}] [expr {$x2 - 0.15}] [expr {$y + 0.085}]
-    rect mcon [expr {$x1 + 0.15}] [expr {$y - 0.085}] [expr {$x2 - 0.15}] [expr {$y + 0.085}]
-}
-
-# device cells from the kit's generators
-# every transistor is placed turned by 90 degrees, so its source and drain contacts face
-# the rails and its gate contact sits on a side lane: botc puts it on the west, topc on the east
-proc device {name type parameters} {
-    global centre
-    load $name
-    box values 0 0 0 0
-    set defaults [sky130::sky130_fd_pr__${type}_defaults]
-    sky130::sky130_fd_pr__${type}_draw [dict merge $defaults {guard 0} $parameters]
-    set centre($name) {0 0}
-
-    # a device with one gate contact comes out off centre, so its gate is found and placed instead
-    set gate [string range $type 0 3]
-    if {$gate in {pfet nfet}} {
-        box values -20um -20um 20um 20um
-        select area $gate
-        lassign [select bbox] x1 y1 x2 y2
-        select clear
-        set centre($name) [list [magic::i2u [expr {($x1 + $x2) / 2}]] [magic::i2u [expr {($y1 + $y2) / 2}]]]
-    }
-}
+source layout/draw.tcl
 
 set west {topc 0 botc 1}
 set east {topc 1 botc 0}
@@ -96,56 +30,11 @@ device sa_nfet_042_050_east nfet_01v8 [dict merge {w 0.42 l 0.5} $east]
 device sa_nfet_100_015_west nfet_01v8 [dict merge {w 1 l 0.15} $west]
 device sa_nfet_042_100_west nfet_01v8 [dict merge {w 0.42 l 1} $west]
 device sa_unit pfet_01v8 {w 1 l 2 topc 0 botc 0}
-set cap_size 6
 device sa_capacitor cap_mim_m3_1 [list w $cap_size l $cap_size]
 
-load vicra_sa_draft
+load ${slice}_draft
 
-proc place {cell x y {orientation 90}} {
-    global centre
-    lassign $centre($cell) dx dy
-    if {$orientation == 90} {
-        set x [expr {$x - $dy}]
-        set y [expr {$y + $dx}]
-    }
-    box values 0 0 0 0
-    getcell $cell $orientation child 0 0 parent [um $x] [um $y]
-}
-
-# wells, taps and rails
-rect nwell 0 $well_bottom $width $height
-set vss_top 0.48
-set vdd_bottom 8.96
-set vdd_top 9.44
-taprow ptap psc 0.29 0.3 [expr {$width - 0.3}]
-taprow ntap nsc 9.2 0.3 [expr {$width - 0.3}]
-hwire m1 [expr {$vss_top / 2}] 0.24 0 $width
-hwire m1 [expr {($vdd_bottom + $vdd_top) / 2}] 0.24 0 $width
-
-# shared lines
-array set line {
-    EN 6.0 INIT 4.2 RPI 3.75 PBIAS 10.95
-    TB0 15.6 TB1 16.0 TB2 16.4 TB3 16.8
-}
-foreach name [array names line] {
-    hwire m2 $line($name) 0.13 0 $width
-}
-
-# logic columns
-# each column holds a pfet over an nfet, drains facing each other across the well edge
-set prow 6.79
-set nrow 2.475
-set pdrain 6.545
-set ndrain 2.695
-set ptop 7.035
-set nbottom 2.255
-set track_high 5.55
-set track_bl 5.1
-set track_low 3.3
-set jog 4.2
-set jog_kg 6.0
-set enb_y 4.65
-
+# column places, and the width that the capacitor sets
 set x_q 1.2
 set x_y 2.9
 set x_z 4.6
@@ -163,6 +52,45 @@ set cap_half [expr {$cap_size / 2 + 0.93}]
 set x_cap [expr {$x_bl + 1.5 + $cap_half}]
 set x_drive [expr {$x_cap + $cap_half + 1.1}]
 set x_rp [expr {$x_drive + 1.7}]
+set width [expr {$x_rp + 1.18}]
+
+# wells, taps and rails
+rect nwell 0 $well_bottom $width $height
+set vss_top 0.48
+set vdd_bottom 8.96
+set vdd_top 9.44
+taprow ptap psc 0.29 0.3 [expr {$width - 0.3}]
+taprow ntap nsc 9.2 0.3 [expr {$width - 0.3}]
+hwire m1 [expr {$vss_top / 2}] 0.24 0 $width
+hwire m1 [expr {($vdd_bottom + $vdd_top) / 2}] 0.24 0 $width
+
+# shared lines
+array set line {
+    EN 6.0 INIT 4.2 RPI 3.75 PBIAS 10.95
+    TB0 15.6 TB1 16.0 TB2 16.4 TB3 16.8
+}
+foreach name [array names line] {
+    set end $width
+    if {$name in {RPI INIT EN}} {
+        set end [expr {$width - $cut}]
+    }
+    hwire m2 $line($name) 0.13 0 $end
+}
+
+# logic columns
+# each column holds a pfet over an nfet, drains facing each other across the well edge
+set prow 6.79
+set nrow 2.475
+set pdrain 6.545
+set ndrain 2.695
+set ptop 7.035
+set nbottom 2.255
+set track_high 5.55
+set track_bl 5.1
+set track_low 3.3
+set jog 4.2
+set jog_kg 6.0
+set enb_y 4.65
 
 # inv2, output q
 place sa_pfet_042_020_west $x_q $prow
@@ -309,9 +237,9 @@ set order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
 set unit_y 10.95
 set unit_pitch 1.45
 set dummy_left 1.17
-set dummy_right [expr {$width - $dummy_left}]
 set first_unit [expr {$dummy_left + $unit_pitch}]
 set last_unit [expr {$first_unit + 14 * $unit_pitch}]
+set dummy_right [expr {$last_unit + $unit_pitch}]
 set drain_y 12.095
 set source_y 9.805
 set group_y {12.55 12.95 13.35 13.75}
@@ -375,15 +303,8 @@ via2 $x_keep $lim_turn
 vwire m2 $x_keep 0.13 $ptop $lim_turn
 
 # flatten and label
-flatten vicra_sa
-load vicra_sa
-
-proc pin {name index layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $index
-    port $name class inout
-}
+flatten $slice
+load $slice
 
 pin BL 1 m4 [expr {$x_bl - 0.3}] 0 [expr {$x_bl + 0.3}] 0.5
 pin RPI 2 m2 0 [expr {$line(RPI) - 0.13}] 0.5 [expr {$line(RPI) + 0.13}]
@@ -397,6 +318,6 @@ pin Q 10 m3 [expr {$x_q - 0.165}] [expr {$height - 0.5}] [expr {$x_q + 0.165}] $
 pin VDD 11 m1 0 $vdd_bottom 0.5 $vdd_top
 pin VSS 12 m1 0 0 0.5 $vss_top
 
-gds write $output/vicra_sa.gds
-save $output/vicra_sa.mag
+gds write $output/$slice.gds
+save $output/$slice.mag
 quit -noprompt

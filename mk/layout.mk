@@ -11,11 +11,33 @@ layout: $(LAYOUT_GDS)
 
 # Magic exits with 0 after a failed script, so the old GDS goes first and the new one
 # is checked for. Its stdin is closed so that an error can't leave it waiting at a prompt.
-$(LAYOUT_GDS): layout/vicra_sa.tcl mk/layout.mk
+$(LAYOUT_GDS): layout/vicra_sa.tcl layout/draw.tcl mk/layout.mk
 	rm -f $@
 	mkdir -p $(LAYOUT_BUILD)
 	magic -dnull -noconsole -rcfile $(LAYOUT_RC) layout/vicra_sa.tcl < /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1
 	test -s $@ || { cat $(LAYOUT_BUILD)/magic.log; false; }
+
+# replica slice, the slice's script with the replica's variant
+REPLICA_GDS := $(LAYOUT_BUILD)/vicra_sa_replica.gds
+
+layout: $(REPLICA_GDS)
+
+$(REPLICA_GDS): layout/vicra_sa_replica.tcl layout/vicra_sa.tcl layout/draw.tcl mk/layout.mk
+	rm -f $@
+	mkdir -p $(LAYOUT_BUILD)
+	magic -dnull -noconsole -rcfile $(LAYOUT_RC) layout/vicra_sa_replica.tcl < /dev/null > $(LAYOUT_BUILD)/magic_replica.log 2>&1
+	test -s $@ || { cat $(LAYOUT_BUILD)/magic_replica.log; false; }
+
+# core, placed from the slices' .mag views written beside their GDS
+CORE_GDS := $(LAYOUT_BUILD)/vicra_core.gds
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/vicra_core.tcl layout/draw.tcl mk/layout.mk $(LAYOUT_GDS) $(REPLICA_GDS)
+	rm -f $@
+	mkdir -p $(LAYOUT_BUILD)
+	magic -dnull -noconsole -rcfile $(LAYOUT_RC) layout/vicra_core.tcl < /dev/null > $(LAYOUT_BUILD)/magic_core.log 2>&1
+	test -s $@ || { cat $(LAYOUT_BUILD)/magic_core.log; false; }
 
 lvs: layout
 	$(SIGNOFF) extract signoff/vicra_sa.toml vicra_sa
