@@ -194,12 +194,61 @@ side by side share them. BL leaves at the bottom edge and Q at the top.
 | PBIAS | met2 | 10.95 |
 | TB0 to TB3 | met2 | 15.6, 16.0, 16.4, 16.8 |
 
-`make layout` writes build/layout/vicra_sa.gds, `make lvs` extracts it and matches it
-against cells/vicra_sa.spice (signoff extract, which runs Magic and netgen), and `make
-pex` checks the capacitance-only netlist that every bench simulates. `make layout-png`
-redraws the picture from the GDS with KLayout. The replica slice
-cells/vicra_sa_replica.spice is a schematic variant of the slice with its larger
-C_R, and is not drawn.
+`make layout` writes build/layout/vicra_sa.gds, vicra_sa_replica.gds and
+vicra_core.gds, `make lvs` extracts the slice and matches it against
+cells/vicra_sa.spice (signoff extract, which runs Magic and netgen), and `make pex`
+checks the capacitance-only netlist that every bench simulates. `make layout-png`
+redraws the slice's picture from the GDS with KLayout.
+
+The replica slice vicra_sa_replica is drawn by the same script
+(layout/vicra_sa_replica.tcl selects the variant). Its C_R is 7.75 um square, which
+widens it to 27.29 um, and its RPI, INIT and EN lines end 0.3 um short of its east
+edge, so they are cut from the data lines. Its extraction carries its own wire, so
+its schematic has no estimated wire loads.
+
+### Core
+
+The core vicra_core is drawn by layout/vicra_core.tcl. It places, west to east, the
+replica slice, a feed strip 2.6 um wide, data slices 0 to 3, a bias strip 5.24 um
+wide and data slices 4 to 7. Every strip is 17.10 um high and continues the rails,
+the nwell, the tap rows and the shared lines, so VDD, VSS, PBIAS and TB0 to TB3 are
+joined by abutment. INITD, RPD and END come down the feed strip on metal3 onto the
+data lines, which run on through the bias strip. The bias strip holds the reference
+unit XB1 at the DAC rows' height and 1.45 um pitch between two dummies on its poly,
+and the power-down pull-up XPU below it. The slices' labels are dropped when the
+core is flattened, so the GDS carries only the core's pins. The core is 239.45 x
+17.10 um (4094.6 um2) and carries 1044.7 fF of wiring capacitance (signoff run of
+signoff/vicra_core.toml on commit 4015a5e).
+
+| Pin | Edge | Metal | Centre (um) |
+| --- | --- | --- | --- |
+| INITR, RPR, ENR | west | met2 | y = 4.2, 3.75, 6.0 |
+| TB0 to TB3 | west | met2 | y = 15.6, 16.0, 16.4, 16.8 |
+| VSS, VDD | west | met1 | rails from y = 0 to 0.48 and 8.96 to 9.44 |
+| END, INITD, RPD | top | met3 | x = 27.89, 28.59, 29.29 |
+| PDB, PBIAS | top | met3 | x = 134.14, 135.65 |
+| QR | top | met3 | x = 1.2 |
+| Q0 to Q3 | top | met3 | x = 31.09, 56.63, 82.17, 107.71 |
+| Q4 to Q7 | top | met3 | x = 138.49, 164.03, 189.57, 215.11 |
+| BLR | bottom | met4 | x = 12.2 |
+| BL0 to BL3 | bottom | met4 | x = 42.09, 67.63, 93.17, 118.71 |
+| BL4 to BL7 | bottom | met4 | x = 149.49, 175.03, 200.57, 226.11 |
+
+The core bench (benches/core.sp) reads the extracted core alone at trim code 8 with
+IREF at 20 nA and PDB high. The data and replica channels are driven by ideal
+sources in the timing block's order, and every slice reads its own 16-cell column.
+A first read ramps every data line up through its sensing inverter's trip, as the
+margin bench's probe does, and the next two read 01010101 and 10101010, so each
+'1' is taken at EN's fall with both neighbours reading '0'. In the same signoff run
+every read was right:
+
+| Corner | Sensing time (ns) | Lowest '1' above the trip (mV) |
+| --- | --- | --- |
+| tt | 1.41 | 1040 |
+| ss_cold | 0 | 751 |
+| ff_hot | 0.89 | 1161 |
+| fs_hot | 1.43 | 739 |
+| sf_cold | 0 | 1227 |
 
 ## Real-number model
 
@@ -406,8 +455,8 @@ build/solver_check.
 `make cal` runs the cal bench at every corner and the calibration cases,
 `make corners` runs the byte at every corner, `make blocks` runs the slice, timing
 and controller decks of tests/cases at tt and the PBIAS pull-up's deck at ff_hot, and `make signoff` runs the whole
-sign-off of both configurations. `make layout`, `make lvs`, `make pex` and `make
-layout-png` draw, check, extract and picture the slice. `make model` runs the model
+sign-off of the three configurations. `make layout` draws the slices and the core, and `make lvs`, `make pex` and `make
+layout-png` check, extract and picture the slice. `make model` runs the model
 bench at tt, `make logic` the logic testbench, and `make flow` takes the
 controller through the stock OpenROAD flow. Four targets run outside CI and write
 their records: `make mc` reads the byte over ten fixed-seed mismatch samples at tt
@@ -444,19 +493,24 @@ Besides the specification's rows, vicra.toml holds rows of the project's own:
 | read_current_4mhz | the same | at most 2 uA | every corner |
 | pd_current_typ | macro current in power-down, IREF off | at most 1 nA | tt |
 | pd_current_hot | the same | at most 10 nA | ff_hot |
-| pd_read_errors | read errors of the first reads after power-down, 125 kHz | 0 | every corner | The drawn core and the
-drawn timing block have locked limits of their own, which stand in
-`signoff/pending` until they are drawn.
+| pd_read_errors | read errors of the first reads after power-down, 125 kHz | 0 | every corner |
+
+`signoff run signoff/vicra_core.toml` checks the drawn core alone in the same way:
+DRC, LVS against cells/vicra_core.spice, the locked sensing-time row and a row of
+the project's own, core_one_margin (the lowest '1' at the decision above the
+sensing inverter's trip, at least 200 mV at every corner). The drawn timing block
+has locked limits of its own, which stand in `signoff/pending` until it is drawn.
 
 signoff marks a row "met on the schematic" while any block of its bench is still a
 schematic. In this release the timing block, the bias, the replica slice and the
 columns are schematics, so every row that simulates the byte carries that label,
-although its data slices are extracted. Six faults are planted, each as a patch
+although its data slices are extracted. Seven faults are planted, each as a patch
 to a copy of the tree:
 
 | Fault | Slip | Caught by |
 | --- | --- | --- |
 | dac_unit_drain_open (vicra_sa.toml) | a DAC unit's drain left off its group line in the layout | LVS |
+| replica_init_joined (vicra_core.toml) | the feed strip's INIT line drawn across the cut, so INITR and INITD are joined | LVS |
 | keeper_gate_on_vdd | the keeper's M2 with its gate on VDD | the known-answer calibration case |
 | rp_gate_onto_init | the data read-pulse gate's output written as INITD, so it fights the INIT driver and RPD floats | the read-current row at tt |
 | trim_step_on_pass_dropped | the controller keeps the passing code instead of the next one | the logic bench |
