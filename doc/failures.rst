@@ -574,3 +574,13 @@ way, so the three rules are waived for model/vicra_macro.sv alone in
 model/vicra_macro.vlt. The controller and the top are still linted with every
 warning on, and a width slip in the top stops ``make build`` (a TRIM bus cut to
 three bits in a copy gave two warnings).
+
+Bias strip dummies unknown to LVS
+---------------------------------
+The first extraction of the drawn core (signoff extract, before the first commit of
+layout/vicra_core.tcl) failed LVS with a pfet of W = 20 um in the layout against
+18 um in the schematic. The two dummies drawn either side of the reference unit
+(drain on source at VDD, gate on PBIAS) merged in parallel with the eighteen DAC
+dummies of the slices, and vicra_bias had no dummies. They stay drawn on the
+reference's poly, so that the reference sees the same edges as a DAC unit, and
+vicra_bias now carries them as XD1 and XD2.
