@@ -1,6 +1,7 @@
 vicra timing: the timing block alone, loaded with eight data slices and the replica slice
 
 .include benches/timing_load.spice
+.include cells/vicra_replica.spice
 
 * supplies, the block on its own metered source
 vddt VDDT 0 {vdd}

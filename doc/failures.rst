@@ -563,3 +563,26 @@ lowest priority, so they take only cores that the sign-off leaves idle. The CI r
 of commit 220efed then summed 8,272 s and took 1,273 s, and that of commit
 220e3fe 6,030 s and 933 s.
 
+
+Timing block devices shifted by half their length
+-------------------------------------------------
+The first extraction of the drawn timing block held a nfet with no length whose
+gate, source and drain were one net, and signoff refused it. Tcl divides whole
+numbers as integers, so the layout script placed every flat device of a length
+such as 3 um or 1 um by ``$l / 2`` and set it 0.5 um east of its wiring. The
+read-delay nfet then ran under the poly of the next gate. Every such division in
+the script is now by 2.0, and the extraction matches the schematic device for
+device.
+
+Notch under the transmission gates
+----------------------------------
+The first DRC run of the timing block found 16 metal1 spacings of 0.035 um, one
+in every transmission gate of the registers and latches. The jog that takes the
+nfet's outer contact round to the west ran 0.035 um below the contact and was
+narrower than it, which left a notch. The jog now covers the contact's full width
+up to the contact.
+
+Metal3 column beside the VDD strap
+----------------------------------
+The first metal3 column of the timing block lay 0.235 um from the VDD strap on the
+west side, under the 0.3 um spacing. The columns now start at x = 2.0 um.

@@ -27,3 +27,14 @@ pex: lvs
 
 layout-png: layout
 	$(PYTHON_EXE) doc/plot_layout.py $(LAYOUT_GDS) doc/vicra_sa_layout.png
+
+# the timing block, drawn and checked the same way as the slice
+TIMING_GDS := $(LAYOUT_BUILD)/vicra_timing.gds
+
+layout: $(TIMING_GDS)
+
+$(TIMING_GDS): layout/vicra_timing.tcl mk/layout.mk
+	rm -f $@
+	mkdir -p $(LAYOUT_BUILD)
+	magic -dnull -noconsole -rcfile $(LAYOUT_RC) layout/vicra_timing.tcl < /dev/null > $(LAYOUT_BUILD)/magic_timing.log 2>&1
+	test -s $@ || { cat $(LAYOUT_BUILD)/magic_timing.log; false; }
