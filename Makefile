@@ -78,6 +78,7 @@ signoff: build
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/vicra_sa.toml
 	$(SIGNOFF) run signoff/vicra_core.toml
+	$(SIGNOFF) run signoff/vicra_timing.toml
 
 clean:
 	rm -rf build spec

@@ -53,7 +53,7 @@ def reset_state(timing):
     """Nodesets that start a timing block's registers and latches as a clock rise
     in reset leaves them, where the operating point could hold either state."""
     registers = ["xrad", "xrsd", "xrar", "xrhr", "xrsr", "xrwe", "xrwp"]
-    nodes = [f"v({timing}.{register}.slave)=0" for register in registers]
+    nodes = [f"v({timing}.{register}_slave)=0" for register in registers]
     nodes += [f"v({timing}.act_data_late)=0", f"v({timing}.act_replica_late)=0"]
     return ".nodeset " + " ".join(nodes)
 
