@@ -607,3 +607,18 @@ Metal3 column beside the VDD strap
 ----------------------------------
 The first metal3 column of the timing block lay 0.235 um from the VDD strap on the
 west side, under the 0.3 um spacing. The columns now start at x = 2.0 um.
+
+Wiring of the first drawn timing block
+--------------------------------------
+The first cut of the drawn timing block placed its gates in four rows in the
+schematic's order, with the seven registers and the clock's three other loads
+spread over every row. Its extraction carries 450 fF of signal wire, of which the
+clock takes 74.3 fF and its complement 52.7 fF, both driven by minimum inverters.
+With that block in the models configuration (commit 2190667, signoff sim at one
+corner each), the read current a bit at tt, 1.8 V, 1 MHz rose from 0.278 to
+0.347 uA against the 0.28 uA budget, and at 1.5 V, 640 kHz from 0.148 to
+0.182 uA against 0.15 uA. The timing bench's block charge a bit rose from 85.9 fC
+on the schematic to 155.7 fC. The slow clock also moved RP's rise from 77 to 79 ns
+after the CLK rise to 122 to 127 ns at ss_cold, so the byte read 48 bits wrong at
+4 MHz there. The fix is a placement that keeps every net that switches in a read
+short, with the registers beside the clock buffer.
