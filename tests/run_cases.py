@@ -54,6 +54,9 @@ def leaf_netlist(folder, replica_text=None):
             text = replica_text
         parts.append(text.replace(".include ../benches/", f".include {ROOT}/benches/"))
     parts.append(schematic_slice())
+    # the core's own includes name the cells already in this file
+    core = (ROOT / "cells" / "vicra_core.spice").read_text()
+    parts.append("\n".join(line for line in core.splitlines() if not line.lower().startswith(".include")))
     path = Path(folder) / "cells.spice"
     path.write_text("\n".join(parts))
     return path
