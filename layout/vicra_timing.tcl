@@ -43,7 +43,8 @@ proc taprow {diffusion contact y x1 x2} {
 
 # row geometry
 # Every row has its nfets at the bottom and its pfets at the top, and between them a band
-# of metal2 tracks over the gates. Every pin of a gate is a metal1 strip across the whole band.
+# of metal2 tracks over the gates. Every pin of a gate is a metal1 strip across the whole band,
+# except the gates of a transmission gate, whose strips reach only as far as their track.
 set y_n 1.3
 set y_nh 0.95
 set y_pb 7.6
@@ -126,6 +127,14 @@ proc begin_cell {name} {
     box values 0 0 0 0
 }
 
+proc reach {kind pin index} {
+    global cell_reach
+    if {[info exists cell_reach($kind,$pin)]} {
+        return [lindex $cell_reach($kind,$pin) $index]
+    }
+    return full
+}
+
 proc end_cell {name width pins {wires {}}} {
     global cell_width cell_pins cell_wires
     set cell_width($name) $width
@@ -198,14 +207,17 @@ proc cell_pass {name} {
     set top [expr {$y_pb + 0.49}]
     nturned 0.42 0.15 b $x
     pturned 0.42 0.2 t $x
-    vwire m1 $lane_n 0.13 [expr {$y_n - 0.145}] $band_high
-    vwire m1 $lane_p 0.13 $band_low [expr {$y_pb + 0.39}]
+    vwire m1 $lane_n 0.13 [expr {$y_n - 0.145}] $band_low
+    vwire m1 $lane_p 0.13 $band_high [expr {$y_pb + 0.39}]
     stub $x [expr {$y_n + 0.22}] $y_pb
     rect m1 [expr {$x - 0.21}] [expr {$jog - 0.13}] [expr {$x + 0.21}] [expr {$y_n - 0.22}]
     hwire m1 $jog 0.13 [expr {$wrap - 0.13}] [expr {$x + 0.21}]
     vwire m1 $wrap 0.13 [expr {$jog - 0.13}] [expr {$top + 0.13}]
     hwire m1 $top 0.13 [expr {$wrap - 0.13}] [expr {$x + 0.13}]
     end_cell $name 2.02 [list b $wrap gn $lane_n a $x gp $lane_p]
+    global cell_reach
+    set cell_reach($name,gn) up
+    set cell_reach($name,gp) down
 }
 
 # nfets in series on mid, which steps between the columns
@@ -316,12 +328,13 @@ proc track_y {track} {
 
 # gates placed side by side in a composite cell, with its inner nets on the lowest tracks
 proc cell_group {name parts inner outer} {
-    global cell_width cell_pins
+    global cell_width cell_pins cell_reach
     begin_cell $name
     set x 0
     foreach {part kind} $parts {
         box values 0 0 0 0
         getcell $kind 0 child 0 0 parent [um $x] 0
+        set kind_of($part) $kind
         foreach {pin position} $cell_pins($kind) {
             set at($part.$pin) [expr {$x + $position}]
         }
@@ -343,10 +356,14 @@ proc cell_group {name parts inner outer} {
     set pins {}
     foreach {pin points} $outer {
         set xs {}
+        set reaches {}
         foreach point $points {
             lappend xs $at($point)
+            lassign [split $point .] part part_pin
+            lappend reaches [reach $kind_of($part) $part_pin 0]
         }
         lappend pins $pin $xs
+        set cell_reach($name,$pin) $reaches
     }
     end_cell $name $x $pins $wires
 }
@@ -370,15 +387,38 @@ cell_starved_fall timing_starved_fall 4.5
 cell_starved_fall timing_chain_start 18
 cell_starved_rise timing_starved_rise 6
 
+# registers with their transmission gates in the middle, so that the clock pins of a
+# register, or of a pair, sit within a few microns
 cell_group timing_dff {
-    master timing_pass master_inv timing_inv master_keeper timing_keeper
-    slave timing_pass slave_inv timing_inv slave_keeper timing_keeper
+    slave_keeper timing_keeper slave_inv timing_inv master_keeper timing_keeper
+    master_inv timing_inv master timing_pass slave timing_pass
 } {
-    0 {master.a master_inv.in master_keeper.out}
-    1 {master_inv.out master_keeper.in slave.b}
     0 {slave.a slave_inv.in slave_keeper.out}
+    1 {master.a master_inv.in master_keeper.out}
+    2 {master_inv.out master_keeper.in slave.b}
 } {
     d {master.b} ck {master.gp slave.gn} ckb {master.gn slave.gp} q {slave_inv.out slave_keeper.in}
+}
+
+cell_group timing_dff_pair {
+    west_slave_keeper timing_keeper west_slave_inv timing_inv
+    west_master_keeper timing_keeper west_master_inv timing_inv
+    west_master timing_pass west_slave timing_pass
+    east_slave timing_pass east_master timing_pass
+    east_master_inv timing_inv east_master_keeper timing_keeper
+    east_slave_inv timing_inv east_slave_keeper timing_keeper
+} {
+    0 {west_slave.a west_slave_inv.in west_slave_keeper.out}
+    1 {west_master.a west_master_inv.in west_master_keeper.out}
+    2 {west_master_inv.out west_master_keeper.in west_slave.b}
+    0 {east_slave.b east_slave_inv.in east_slave_keeper.out}
+    1 {east_master.a east_master_inv.in east_master_keeper.out}
+    2 {east_master_inv.out east_master_keeper.in east_slave.a}
+} {
+    d_west {west_master.b} q_west {west_slave_inv.out west_slave_keeper.in}
+    d_east {east_master.b} q_east {east_slave_inv.out east_slave_keeper.in}
+    ck {west_master.gp west_slave.gn east_slave.gn east_master.gp}
+    ckb {west_master.gn west_slave.gp east_slave.gp east_master.gn}
 }
 
 cell_group timing_latch {
@@ -390,13 +430,20 @@ cell_group timing_latch {
 }
 
 # rows, west to east, with the nets on each gate's pins
+# The registers' transmission gates are stacked in one column, so the clock runs up a single
+# metal3 column with a few microns of metal2 in each row. Its other loads, the start delay and
+# the strobe gates, follow the clock buffer in row 3. The start delay and the chain run east
+# in row 3 and turn down at XC, and the pulse, INIT and RP gates of the data channel run east
+# in row 2 from under XCD2. The latches and the replica channel sit under the pulse gate.
 set rows {
     {
-        XA timing_chain_start {in start out chain_a}
-        XB timing_chain {in chain_a out chain_b}
-        XC timing_inv {in chain_b out chain_c}
-        XD timing_inv {in chain_c out chain_d}
-        XLAR timing_latch {d act_replica_b q act_replica_late en pulse enb pulse_b}
+        XRWE_RWP timing_dff_pair {d_west wle_in q_west wle_b d_east wlp_in q_east wlp_b ck clock ckb clock_b}
+        XINWE timing_inv {in WLEI out wle_in}
+        XINWP timing_inv {in WLPI out wlp_in}
+        XWE timing_inv {in wle_b out WLE}
+        XWP timing_inv_wide {in wlp_b out WLP}
+        XENR0 timing_inv {in strobe_replica out strobe_replica_b}
+        XENR1 timing_inv {in strobe_replica_b out ENR}
         XPH timing_nand {a pulse b hold_b out pulse_replica_b}
         XINR timing_nand {a act_replica_late b pulse_replica_b out init_replica_n}
         XINR1 timing_inv {in init_replica_n out init_replica_b}
@@ -404,54 +451,49 @@ set rows {
         XRDR0 timing_starved_rise {in INITR out init_replica_d0}
         XRDR1 timing_read_delay {in init_replica_d0 out init_replica_late}
         XRPR timing_nor_084 {a INITR b init_replica_late out RPR}
-        XENR timing_nor_042 {a stb_replica_b b clock out strobe_replica}
-        XENR0 timing_inv {in strobe_replica out strobe_replica_b}
-        XENR1 timing_inv {in strobe_replica_b out ENR}
     }
     {
-        XCD0 timing_starved_fall {in clock out clock_d0}
-        XCD1 timing_delay_45 {in clock_d0 out clock_d1}
-        XCD2 timing_delay_20 {in clock_d1 out start_b}
-        XCD3 timing_delay_10 {in start_b out start}
-        XP timing_nor_168 {a start_b b chain_d out pulse}
-        XPB timing_inv {in pulse out pulse_b}
+        XRAR_RHR timing_dff_pair {d_west act_replica_in q_west act_replica_b d_east hold_in q_east hold_b ck clock ckb clock_b}
+        XLAR timing_latch {d act_replica_b q act_replica_late en pulse enb pulse_b}
         XLAD timing_latch {d act_data_b q act_data_late en pulse enb pulse_b}
-        XIND timing_nand {a act_data_late b pulse_b out init_data_n}
-        XIND1 timing_inv {in init_data_n out init_data_b}
-        XIND2 timing_inv_wide {in init_data_b out INITD}
-        XRDD0 timing_starved_rise {in INITD out init_data_d0}
-        XRDD1 timing_read_delay {in init_data_d0 out init_data_late}
-        XRPD timing_nor_168 {a INITD b init_data_late out RPD}
-        XEND timing_nor_042 {a stb_data_b b clock out strobe_data}
-        XEN0 timing_inv {in strobe_data out strobe_data_b}
-        XEN1 timing_inv_strobe {in strobe_data_b out END}
+        XINAR timing_inv {in ACTR out act_replica_in}
+        XINHR timing_inv {in HOLDR out hold_in}
+        XINAD timing_inv {in ACTD out act_data_in}
+        XINSD timing_inv {in STBD out stb_data_in}
+        XINSR timing_inv {in STBR out stb_replica_in}
         XINT0 timing_inv {in TRIM0 out TB0}
         XINT1 timing_inv {in TRIM1 out TB1}
         XINT2 timing_inv {in TRIM2 out TB2}
         XINT3 timing_inv {in TRIM3 out TB3}
     }
     {
-        XRHR timing_dff {d hold_in q hold_b ck clock ckb clock_b}
-        XRSR timing_dff {d stb_replica_in q stb_replica_b ck clock ckb clock_b}
-        XRWE timing_dff {d wle_in q wle_b ck clock ckb clock_b}
-        XWE timing_inv {in wle_b out WLE}
-        XRWP timing_dff {d wlp_in q wlp_b ck clock ckb clock_b}
-        XWP timing_inv_wide {in wlp_b out WLP}
+        XRSD_RSR timing_dff_pair {d_west stb_data_in q_west stb_data_b d_east stb_replica_in q_east stb_replica_b ck clock ckb clock_b}
+        XEN0 timing_inv {in strobe_data out strobe_data_b}
+        XEN1 timing_inv_strobe {in strobe_data_b out END}
+        XP timing_nor_168 {a start_b b chain_d out pulse}
+        XPB timing_inv {in pulse out pulse_b}
+        XIND timing_nand {a act_data_late b pulse_b out init_data_n}
+        XIND1 timing_inv {in init_data_n out init_data_b}
+        XIND2 timing_inv_wide {in init_data_b out INITD}
+        XD timing_inv {in chain_c out chain_d}
+        XRDD0 timing_starved_rise {in INITD out init_data_d0}
+        XRDD1 timing_read_delay {in init_data_d0 out init_data_late}
+        XRPD timing_nor_168 {a INITD b init_data_late out RPD}
+        XINPD timing_inv {in PDM out PDB}
     }
     {
+        XRAD timing_dff {d act_data_in q act_data_b ck clock ckb clock_b}
         XCLK0 timing_inv {in CLK out clock_b}
         XCLK1 timing_inv {in clock_b out clock}
-        XINAD timing_inv {in ACTD out act_data_in}
-        XRAD timing_dff {d act_data_in q act_data_b ck clock ckb clock_b}
-        XINSD timing_inv {in STBD out stb_data_in}
-        XRSD timing_dff {d stb_data_in q stb_data_b ck clock ckb clock_b}
-        XINAR timing_inv {in ACTR out act_replica_in}
-        XRAR timing_dff {d act_replica_in q act_replica_b ck clock ckb clock_b}
-        XINHR timing_inv {in HOLDR out hold_in}
-        XINSR timing_inv {in STBR out stb_replica_in}
-        XINWE timing_inv {in WLEI out wle_in}
-        XINWP timing_inv {in WLPI out wlp_in}
-        XINPD timing_inv {in PDM out PDB}
+        XEND timing_nor_042 {a stb_data_b b clock out strobe_data}
+        XENR timing_nor_042 {a stb_replica_b b clock out strobe_replica}
+        XCD0 timing_starved_fall {in clock out clock_d0}
+        XCD1 timing_delay_45 {in clock_d0 out clock_d1}
+        XCD2 timing_delay_20 {in clock_d1 out start_b}
+        XCD3 timing_delay_10 {in start_b out start}
+        XB timing_chain {in chain_a out chain_b}
+        XC timing_inv {in chain_b out chain_c}
+        XA timing_chain_start {in start out chain_a}
     }
 }
 
@@ -478,8 +520,10 @@ foreach gates $rows {
         box values 0 0 0 0
         getcell $kind 0 child 0 0 parent [um $x] [um $base]
         foreach {pin net} $nets {
+            set index 0
             foreach position [dict get $cell_pins($kind) $pin] {
-                lappend pins($net) [list $row [expr {$x + $position}]]
+                lappend pins($net) [list $row [expr {$x + $position}] [reach $kind $pin $index]]
+                incr index
             }
         }
         foreach wire $cell_wires($kind) {
@@ -534,18 +578,36 @@ foreach net [lsort [array names pins]] {
 for {set column 0} {$column < $column_count} {incr column} {
     set column_use($column) {}
 }
+
+# nets that switch in every read keep the columns beside them empty, and most of them the
+# tracks too; the latches' row has no tracks to spare for the pulse lines
+set spaced_tracks {
+    clock clock_b clock_d0 clock_d1 start_b start chain_a chain_b chain_c chain_d
+    init_data_n init_data_b INITD init_data_d0 init_data_late RPD strobe_data strobe_data_b END
+}
+set spaced [concat $spaced_tracks {pulse pulse_b pulse_replica_b}]
+
+proc column_free {column low high quiet} {
+    global column_use column_count
+    foreach neighbour [list [expr {$column - 1}] $column [expr {$column + 1}]] {
+        if {$neighbour < 0 || $neighbour >= $column_count} {
+            continue
+        }
+        foreach span $column_use($neighbour) {
+            lassign $span other_low other_high other_quiet
+            if {$low <= $other_high && $other_low <= $high
+                    && ($neighbour == $column || $quiet || $other_quiet)} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
 foreach entry [lsort -integer -decreasing -index 4 [lmap entry $vertical_nets {linsert $entry end [expr {[lindex $entry 2] - [lindex $entry 1]}]}]] {
     lassign $entry net low high middle
     set best -1
     for {set column 0} {$column < $column_count} {incr column} {
-        set free 1
-        foreach span $column_use($column) {
-            lassign $span other_low other_high
-            if {$low <= $other_high && $other_low <= $high} {
-                set free 0
-                break
-            }
-        }
+        set free [column_free $column $low $high [expr {$net in $spaced}]]
         set x [expr {$column_first + $column * $column_pitch}]
         if {$free && ($best < 0 || abs($x - $middle) < abs($best_x - $middle))} {
             set best $column
@@ -555,16 +617,18 @@ foreach entry [lsort -integer -decreasing -index 4 [lmap entry $vertical_nets {l
     if {$best < 0} {
         error "no metal3 column for $net"
     }
-    lappend column_use($best) [list $low $high]
+    lappend column_use($best) [list $low $high [expr {$net in $spaced}]]
     set vertical($net) $best_x
 }
 
 # tracks
 # each net takes the lowest free track of its row, from the west
-proc clash {y x1 x2 placed} {
+proc clash {net y x1 x2 placed} {
+    global spaced_tracks
     foreach other $placed {
-        lassign $other net other_y other_x1 other_x2
-        if {abs($y - $other_y) < 0.449 && $x1 < $other_x2 + 0.15 && $other_x1 < $x2 + 0.15} {
+        lassign $other other_net other_y other_x1 other_x2
+        set gap [expr {$net in $spaced_tracks || $other_net in $spaced_tracks ? 0.899 : 0.449}]
+        if {abs($y - $other_y) < $gap && $x1 < $other_x2 + 0.15 && $other_x1 < $x2 + 0.15} {
             return 1
         }
     }
@@ -604,7 +668,7 @@ for {set row 0} {$row < $row_count} {incr row} {
     foreach wire [lsort -real -index 1 $free] {
         lassign $wire net x1 x2
         for {set track 0} {$track < $tracks} {incr track} {
-            if {![clash [track_y $track] $x1 $x2 $placed]} {
+            if {![clash $net [track_y $track] $x1 $x2 $placed]} {
                 break
             }
         }
@@ -621,8 +685,14 @@ for {set row 0} {$row < $row_count} {incr row} {
         set y [expr {$base + $y}]
         hwire m2 $y 0.13 $x1 $x2
         foreach pin $pins($net) {
-            if {[lindex $pin 0] == $row} {
-                via1 [lindex $pin 1] $y
+            lassign $pin pin_row pin_x pin_reach
+            if {$pin_row == $row} {
+                via1 $pin_x $y
+                if {$pin_reach eq "up"} {
+                    vwire m1 $pin_x 0.13 [expr {$base + $band_low}] $y
+                } elseif {$pin_reach eq "down"} {
+                    vwire m1 $pin_x 0.13 $y [expr {$base + $band_high}]
+                }
             }
         }
         if {[info exists vertical($net)]} {
