@@ -607,3 +607,45 @@ Metal3 column beside the VDD strap
 ----------------------------------
 The first metal3 column of the timing block lay 0.235 um from the VDD strap on the
 west side, under the 0.3 um spacing. The columns now start at x = 2.0 um.
+
+Timing block wiring charge
+--------------------------
+The first drawn timing block (77.26 x 38.49 um) drew 155.7 fC a bit at tt in the
+timing bench on its extraction, against 85.9 fC on the schematic, and its INIT pulse
+was 43 ns wide instead of 32 ns. Its gates were placed row by row in the
+schematic's order, so the seven registers lay in two rows 70 um long and the clock
+reached them, the start delay and both strobe gates over every row (clock 74.3 fF,
+clock_b 52.7 fF). The chain's driver and load faced away from each other, so
+chain_a crossed both long cells. Every transmission gate's gate strip also ran
+across the whole track band beside its own source and drain strips.
+
+The block was re-placed in three steps, each measured with signoff sim at tt on the
+extraction:
+
+====================================================================  ========  ==========
+Placement                                                             q_bit_fc  INIT width
+====================================================================  ========  ==========
+first cut                                                             155.7 fC  43.3 ns
+registers in pairs with their transmission gates stacked in one       139.5 fC  44.6 ns
+column, start delay and chain in signal order, XC in the row below XB
+XC beside XB, so that chain_b, the chain's weakest node, is not       139.7 fC  41.8 ns
+carried between rows past the input columns
+strips of the transmission gates' gates cut at their track, and       132.4 fC  41.6 ns
+empty columns and tracks beside the nets that switch in every read
+====================================================================  ========  ==========
+
+The last row is the signoff run of commit 0be1f6c (SIGNOFF PASS). Its clock and
+clock_b wiring is 29.1 and 25.3 fF. The block is still above the 105 fC aim. Most
+of the rest lies inside the gate cells, in the metal1 strips that every pin runs
+across the band and in the gate contacts along the long devices (chain_a keeps
+9.9 fF with 2 um of route).
+
+Timing block out of tracks
+--------------------------
+Two placements of the timing block failed in the layout script with no free track.
+With the trim inverters west of the input inverters, the TB lines blocked four
+tracks of row 1 over the latches, and hold_in found none; the trim inverters now
+end the row. Spacing the pulse lines' tracks left act_replica_late none in the same
+row, and wlp_in ran out in row 0 while its inverter sat at the east end. The pulse
+lines keep only their empty columns, and the word-line inverters sit beside their
+registers.
