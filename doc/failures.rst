@@ -622,3 +622,18 @@ on the schematic to 155.7 fC. The slow clock also moved RP's rise from 77 to 79 
 after the CLK rise to 122 to 127 ns at ss_cold, so the byte read 48 bits wrong at
 4 MHz there. The fix is a placement that keeps every net that switches in a read
 short, with the registers beside the clock buffer.
+
+Macro drawn over its previous view
+----------------------------------
+The second build of the drawn macro, with a wider track pitch in the channel above
+the core, failed LVS (signoff extract) with INITD, RPD, END and PDB on one net. The
+layout script's ``load vicra_macro`` found the view that the first build had saved
+in build/layout, which is on Magic's search path, and the new tracks were painted
+over the old ones at other heights. The script now deletes the saved view before it
+loads the cell.
+
+Macro LEF named after its file
+------------------------------
+The first LEF abstract of the macro named the macro and its FOREIGN cell
+``build/layout/vicra_macro``, because Magic's ``save`` to a path renames the cell
+and the LEF was written after it. The LEF is now written before the view is saved.

@@ -114,24 +114,37 @@ vwire m3 $x_pbias 0.165 $unit_y $height
 flatten -nolabels vicra_core
 load vicra_core
 
+# the pin list for the macro script, with each pin's centre, as the timing block writes it
+set report [open $output/vicra_core_pins.txt w]
+puts $report [format "vicra_core %.3f x %.3f um" [expr {$x_slice(7) + $slice_width}] $height]
+
+proc report {name layer edge x y} {
+    global report
+    puts $report [format "%-6s %s %-6s %8.3f %8.3f" $name $layer $edge $x $y]
+}
+
 set x_bl 12.2
 set x_q 1.2
 set index 1
 for {set k 0} {$k < 8} {incr k} {
     set x [expr {$x_slice($k) + $x_bl}]
     pin BL$k $index m4 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.5
+    report BL$k metal4 bottom $x 0
     incr index
 }
 pin BLR $index m4 [expr {$x_bl - 0.3}] 0 [expr {$x_bl + 0.3}] 0.5
+report BLR metal4 bottom $x_bl 0
 incr index
 
 proc top_pin {name index x} {
     global height
     pin $name $index m3 [expr {$x - 0.165}] [expr {$height - 0.5}] [expr {$x + 0.165}] $height
+    report $name metal3 top $x $height
 }
 
 proc west_pin {name index y} {
     pin $name $index m2 0 [expr {$y - 0.13}] 0.5 [expr {$y + 0.13}]
+    report $name metal2 west 0 $y
 }
 
 top_pin INITD $index $x_feed_line(INITD)
@@ -150,7 +163,10 @@ for {set k 0} {$k < 8} {incr k} {
 }
 top_pin QR [incr index] $x_q
 pin VDD [incr index] m1 0 $vdd_bottom 0.5 $vdd_top
+report VDD metal1 west 0 [expr {($vdd_bottom + $vdd_top) / 2}]
 pin VSS [incr index] m1 0 0 0.5 $vss_top
+report VSS metal1 west 0 [expr {$vss_top / 2}]
+close $report
 
 gds write $output/vicra_core.gds
 save $output/vicra_core.mag

@@ -60,3 +60,19 @@ $(TIMING_GDS): layout/vicra_timing.tcl mk/layout.mk
 	mkdir -p $(LAYOUT_BUILD)
 	magic -dnull -noconsole -rcfile $(LAYOUT_RC) layout/vicra_timing.tcl < /dev/null > $(LAYOUT_BUILD)/magic_timing.log 2>&1
 	test -s $@ || { cat $(LAYOUT_BUILD)/magic_timing.log; false; }
+
+# macro, the timing block and the core placed from their .mag views and pin lists
+MACRO_GDS := $(LAYOUT_BUILD)/vicra_macro.gds
+
+layout: $(MACRO_GDS)
+
+$(MACRO_GDS): layout/vicra_macro.tcl layout/draw.tcl mk/layout.mk $(CORE_GDS) $(TIMING_GDS)
+	rm -f $@ $(LAYOUT_BUILD)/vicra_macro.lef
+	mkdir -p $(LAYOUT_BUILD)
+	magic -dnull -noconsole -rcfile $(LAYOUT_RC) layout/vicra_macro.tcl < /dev/null > $(LAYOUT_BUILD)/magic_macro.log 2>&1
+	test -s $@ -a -s $(LAYOUT_BUILD)/vicra_macro.lef || { cat $(LAYOUT_BUILD)/magic_macro.log; false; }
+
+.PHONY: macro-png
+
+macro-png: $(MACRO_GDS)
+	$(PYTHON_EXE) doc/plot_layout.py $(MACRO_GDS) doc/vicra_macro_layout.png

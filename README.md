@@ -102,6 +102,7 @@ The drawn core and timing block have locked limits of their own, which stand in
 | `make corners`, `make cal` | the byte, or calibration, at every corner |
 | `make logic`, `make model`, `make flow` | the logic testbench through `vicra`, the model against the transistors at tt, the controller through the stock flow |
 | `make layout`, `make lvs`, `make pex`, `make layout-png` | draw, check, extract and picture the layout |
+| `make macro-png` | pictures the drawn macro in doc/vicra_macro_layout.png |
 | `make signoff` | the whole sign-off of every configuration |
 | `make mc`, `make crossings`, `make sweep-vdd` | records outside CI (doc/mc.rst, doc/crossings.rst, doc/sweep_vdd.rst) |
 | `make datasheet RUN='...'` | writes [doc/datasheet.md](doc/datasheet.md) from a sign-off run |
