@@ -663,3 +663,19 @@ end the row. Spacing the pulse lines' tracks left act_replica_late none in the s
 row, and wlp_in ran out in row 0 while its inverter sat at the east end. The pulse
 lines keep only their empty columns, and the word-line inverters sit beside their
 registers.
+
+
+Macro drawn over its previous view
+----------------------------------
+The second build of the drawn macro, with a wider track pitch in the channel above
+the core, failed LVS (signoff extract) with INITD, RPD, END and PDB on one net. The
+layout script's ``load vicra_macro`` found the view that the first build had saved
+in build/layout, which is on Magic's search path, and the new tracks were painted
+over the old ones at other heights. The script now deletes the saved view before it
+loads the cell.
+
+Macro LEF named after its file
+------------------------------
+The first LEF abstract of the macro named the macro and its FOREIGN cell
+``build/layout/vicra_macro``, because Magic's ``save`` to a path renames the cell
+and the LEF was written after it. The LEF is now written before the view is saved.
