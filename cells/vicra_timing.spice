@@ -117,8 +117,8 @@ XA2 chain_a start chain_tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 * rather than a stack, because the inner channels of a stack discharge chain_a at once. 18 um is
 * the longest length that the ss model accepts at this width.
 XA3 chain_tail VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail current about 3 ua at tt
-XB1 chain_b chain_a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=8.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate area sets the pulse width
-XB2 chain_b chain_a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel: little crowbar on the slow edge
+XB1 chain_b chain_a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=5.9 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate area and chain_a's drawn wire set the pulse width, 27 ns at tt and 51 ns at ss_cold extracted
+XB2 chain_b chain_a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel: little crowbar on the slow edge
 XC chain_b chain_c VDD VSS vicra_timing_inv
 XD chain_c chain_d VDD VSS vicra_timing_inv
 

@@ -679,3 +679,15 @@ Macro LEF named after its file
 The first LEF abstract of the macro named the macro and its FOREIGN cell
 ``build/layout/vicra_macro``, because Magic's ``save`` to a path renames the cell
 and the LEF was written after it. The LEF is now written before the view is saved.
+
+INIT widened by the chain's wire
+--------------------------------
+On the re-placed timing block's extraction (commit 0be1f6c) INIT was 41.6 ns wide
+at tt against 31.7 ns on the schematic, and RP rose 116 to 119 ns after the CLK
+rise at ss_cold, because chain_a's 9.9 fF of wire adds to the chain's gate charge
+that the tail current empties. XB1 and XB2 now have 5.9 um channels instead of
+8.5 um. signoff sim of the timing bench gave INIT 26.9 ns at tt, 51.1 ns at
+ss_cold, 21.0 ns at ff_hot, 46.0 ns at fs_hot and 20.5 ns at sf_cold, with RP at
+46.7 ns after the rise at tt, 93.6 ns at ss_cold and 35.4 ns at ff_hot (the
+schematic's earliest was 31.7 ns, so the word line's setup is not shortened). The
+byte then read no bit wrong at ss_cold at 4 MHz, where the longer INIT had read 48.

@@ -373,7 +373,7 @@ cell_inv timing_inv 0.42 0.84
 cell_inv timing_inv_wide 0.84 1.68
 cell_inv timing_inv_strobe 0.84 0.84
 cell_flat_inv timing_keeper 0.42 4 0.42 4
-cell_flat_inv timing_chain 0.42 8.5 0.84 8.5
+cell_flat_inv timing_chain 0.42 5.9 0.84 5.9
 cell_flat_inv timing_read_delay 0.42 3 0.42 1
 cell_delay_inv timing_delay_45 4.5
 cell_delay_inv timing_delay_20 2
