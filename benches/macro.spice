@@ -14,9 +14,11 @@ iref IREF 0 20n
 * The timing block's registers and latches hold either state at the operating
 * point, so they are set as a clock rise in reset leaves them. Their flip at the
 * first rise would move PBIAS by about 1.3 mV, which takes tens of us to recover.
-.nodeset v(xbyte.xmacro.xtiming.xrad_slave)=0 v(xbyte.xmacro.xtiming.xrsd_slave)=0 v(xbyte.xmacro.xtiming.xrar_slave)=0
-+ v(xbyte.xmacro.xtiming.xrhr_slave)=0 v(xbyte.xmacro.xtiming.xrsr_slave)=0 v(xbyte.xmacro.xtiming.xrwe_slave)=0
-+ v(xbyte.xmacro.xtiming.xrwp_slave)=0 v(xbyte.xmacro.xtiming.act_data_late)=0 v(xbyte.xmacro.xtiming.act_replica_late)=0
+* The names are those of the extracted macro, where xtiming/xrad/slave becomes
+* xtiming_xrad_slave.
+.nodeset v(xbyte.xmacro.xtiming_xrad_slave)=0 v(xbyte.xmacro.xtiming_xrsd_slave)=0 v(xbyte.xmacro.xtiming_xrar_slave)=0
++ v(xbyte.xmacro.xtiming_xrhr_slave)=0 v(xbyte.xmacro.xtiming_xrsr_slave)=0 v(xbyte.xmacro.xtiming_xrwe_slave)=0
++ v(xbyte.xmacro.xtiming_xrwp_slave)=0 v(xbyte.xmacro.xtiming_act_data_late)=0 v(xbyte.xmacro.xtiming_act_replica_late)=0
 
 xbyte CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI PDM TRIM0 TRIM1 TRIM2 TRIM3 IREF
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BLR WLE WLP VCG VCGP
