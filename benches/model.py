@@ -374,6 +374,109 @@ def lines_result(path, vdd):
             "t_en_rise": en_rise - strobe, "t_en_fall": en_fall - clock[2]}
 
 
+# The whole drawn macro, with the wires between core and timing block and each
+# slice's own line and Q wire, which the slices and the timing block alone lack.
+# Bits 0 to 3 stay on a held line at ground. Bits 4 to 7 are driven from a source
+# that sets what they read: '0' in the first two reads, '1' in the next two and
+# '0' in the fifth, so Q4 to Q7 rise at the third strobe and fall at the fifth.
+MACRO_RISES = 6
+MACRO_VECTORS = ["v(clk)", "v(xmacro.rpd)", "v(xmacro.initd)", "v(xmacro.end)", "v(q0)", "v(q4)",
+                 "v(qmacro)", "v(qbl)"]
+MACRO_NODESET = ("xrad_slave", "xrsd_slave", "xrar_slave", "xrhr_slave", "xrsr_slave", "xrwe_slave",
+                 "xrwp_slave", "act_data_late", "act_replica_late")
+STROBE_STRETCH = (-20e-9, 300e-9)
+
+
+def macro_deck(header, netlist, code):
+    held = " ".join("BLD" for _ in HELD)
+    driven = " ".join("BLT" for _ in ONES)
+    nodeset = " ".join(f"v(xmacro.xtiming_{name})=0" for name in MACRO_NODESET)
+    # the driven lines change 250 ns into the high half, away from RP's rise and the strobe
+    levels = [0, 0, 1, 1, 0]
+    points = ["0 0"]
+    level = {0: "0", 1: "{vdd}"}
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            at = 0.2e-6 + k * 1e-6 + 250e-9
+            points.append(f"{at:.4g} {level[levels[k - 1]]} {at + 1e-9:.4g} {level[levels[k]]}")
+    stop = 0.2e-6 + (MACRO_RISES - 1) * 1e-6 + 100e-9
+    vectors = " ".join(MACRO_VECTORS)
+    return f"""model macro: the drawn macro on one metered supply, reading back to back
+{cal.includes(header, netlist)}
+
+vsupply VDD 0 {{vdd}}
+{integrator("macro", "vsupply")}
+iref IREF 0 20n
+* half the data lines held at ground, so C_R's charge on RP's rise is read from the source
+vbl BLD 0 0
+{integrator("bl", "vbl")}
+vblt BLT 0 pwl({" ".join(points)})
+vblr BLR 0 0
+.ic v(QMACRO)=0 v(QBL)=0
+.nodeset {nodeset}
+
+vclk clks 0 pulse(0 {{vdd}} 0.2u 1n 1n 499n 1u)
+rclk clks CLK 100
+{static_controls(True, code)}
+
+xmacro CLK ACTD STBD ACTR HOLDR STBR WLEI WLPI PDM TRIM0 TRIM1 TRIM2 TRIM3 IREF
++ {held} {driven} BLR WLE WLP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QR VDD 0 vicra_macro
+
+.options trtol=1
+{transient('50n', f'{stop:.4g}', 'macro.txt', vectors)}"""
+
+
+def macro_result(path, vdd):
+    columns, time_name = read_table(path, MACRO_VECTORS)
+    time = columns[time_name]
+    half = vdd / 2
+    clock = crossings(time, columns["v(clk)"], half, True)
+    falls = crossings(time, columns["v(clk)"], half, False)
+    if len(clock) != MACRO_RISES or len(falls) < MACRO_RISES - 1:
+        raise BenchError(f"macro.sp: {len(clock)} clock rises and {len(falls)} falls, "
+                         f"expected {MACRO_RISES} and {MACRO_RISES - 1}")
+    rp = [first_crossing(time, columns["v(xmacro.rpd)"], half, True, rise, rise + 500e-9) for rise in clock]
+    if None in rp:
+        raise BenchError("macro.sp: RP does not rise in every read")
+    init = first_crossing(time, columns["v(xmacro.initd)"], half, True, clock[1], rp[1])
+    en_rise = first_crossing(time, columns["v(xmacro.end)"], half, True, falls[1], clock[2])
+    en_fall = first_crossing(time, columns["v(xmacro.end)"], half, False, clock[2], rp[2])
+    if init is None or en_rise is None or en_fall is None:
+        raise BenchError("macro.sp: INIT or EN does not move in the second read")
+    q4 = columns["v(q4)"]
+    seen = [value_at(time, q4, clock[k + 1] - 10e-9) > half for k in range(MACRO_RISES - 1)]
+    q0 = [value_at(time, columns["v(q0)"], clock[k + 1] - 10e-9) > half for k in range(MACRO_RISES - 1)]
+    if seen != [False, False, True, True, False] or any(q0):
+        raise BenchError(f"macro.sp: Q4 reads {seen} and Q0 {q0} in the five reads, "
+                         "expected 0 0 1 1 0 and 0 throughout")
+
+    def drawn(name, start, stop):
+        return value_at(time, columns[name], start) - value_at(time, columns[name], stop)
+
+    c_r = -drawn("v(qbl)", rp[1] - WINDOW_LEAD, rp[1] + START_SETTLE) / len(HELD) / vdd
+
+    # the second read, all lines at ground, between quiet points, less the quiet current
+    start, stop = clock[1] - 50e-9, clock[2] - 50e-9
+    quiet = (clock[2] - 300e-9, clock[2] - 60e-9)
+    current = drawn("v(qmacro)", *quiet) / (quiet[1] - quiet[0])
+    switched = drawn("v(qmacro)", start, stop) - current * (stop - start)
+    c_p = switched / BITS / vdd - c_r
+
+    def strobe(k):
+        return drawn("v(qmacro)", falls[k] + STROBE_STRETCH[0], falls[k] + STROBE_STRETCH[1])
+
+    # Q4 to Q7 rise at the third strobe and fall at the fifth; the fourth and the
+    # second, with the same levels and no change of Q, are the references
+    driven = len(ONES)
+    c_q_rise = (strobe(2) - strobe(3)) / driven / vdd
+    c_q_fall = (strobe(4) - strobe(1)) / driven / vdd
+    if not (c_r > 0 and c_p > 0 and c_q_rise > 0 and c_q_fall > 0):
+        raise BenchError(f"macro.sp: C_R {c_r}, C_P {c_p}, Q's rise {c_q_rise} and fall {c_q_fall}")
+    return {"c_r": c_r, "c_p": c_p, "c_q_rise": c_q_rise, "c_q_fall": c_q_fall,
+            "t_rp": rp[1] - clock[1], "t_init": init - clock[1],
+            "t_en_rise": en_rise - falls[1], "t_en_fall": en_fall - clock[2]}
+
+
 BLOCK_VECTORS = ["v(rpis)", "v(bld)", "v(blr)", "v(colcell)", "v(blrcell)", "v(qrcr)",
                  "i(vlim)", "i(vcolleak)", "i(vblrleak)", "i(vcolcell)", "i(vblrcell)"]
 SWEEP = (0.2e-6, 2.2e-6)
@@ -759,12 +862,16 @@ def main():
         rest = rest_result(Path(folder) / "rest.txt", vdd)
         byte_done()
         byte = byte_result(Path(folder) / "byte.txt", plan)
+        macro_done = in_background(run_deck, macro_deck(header, netlist, byte["code"]), folder, "macro")
         run_deck(lines_deck(header, netlist, byte["code"]), folder, "lines")
         lines = lines_result(Path(folder) / "lines.txt", vdd)
         run_deck(idle_deck(header, netlist, byte["code"]), folder, "idle")
         i_static = idle_result(Path(folder) / "idle.txt")
+        macro_done()
+        macro = macro_result(Path(folder) / "macro.txt", vdd)
 
-        # the lines' own loads from their start levels and the slice's C_R
+        # the lines' own loads from their start levels and the slice's C_R; the
+        # switched load, Q's and the timings from the drawn macro, wires included
         c_r = lines["c_r"]
         parameters = {
             "vdd": vdd,
@@ -772,7 +879,9 @@ def main():
             "c_s": c_r * (vdd - blocks["v_start"]) / blocks["v_start"],
             "c_sr": blocks["c_r_r"] * (vdd - blocks["v_start_r"]) / blocks["v_start_r"],
             "c_r_r": blocks["c_r_r"],
-            "c_p": lines["c_p_slice"] + lines["c_p_timing"],
+            "c_p": macro["c_p"],
+            "c_q_rise": macro["c_q_rise"],
+            "c_q_fall": macro["c_q_fall"],
             "c_init": lines["c_init"],
             "i_lsb": blocks["i_lsb"],
             "i_static": i_static,
@@ -781,10 +890,10 @@ def main():
             "i_cell": blocks["i_cell"],
             "i_cell_r": blocks["i_cell_r"],
             "v_trip": v_trip,
-            "t_rp": lines["t_rp"] * 1e9,
-            "t_init": lines["t_init"] * 1e9,
-            "t_en_rise": lines["t_en_rise"] * 1e9,
-            "t_en_fall": lines["t_en_fall"] * 1e9,
+            "t_rp": macro["t_rp"] * 1e9,
+            "t_init": macro["t_init"] * 1e9,
+            "t_en_rise": macro["t_en_rise"] * 1e9,
+            "t_en_fall": macro["t_en_fall"] * 1e9,
         }
         model = run_model(folder, plan, parameters, rest_table(rest))
     except (CalError, WaveError, BenchError, OSError, subprocess.SubprocessError,
@@ -803,6 +912,11 @@ def main():
         "c_p_ff": parameters["c_p"] * 1e15,
         "c_p_slice_ff": lines["c_p_slice"] * 1e15,
         "c_p_timing_ff": lines["c_p_timing"] * 1e15,
+        "c_p_wire_ff": (macro["c_p"] - lines["c_p_slice"] - lines["c_p_timing"]) * 1e15,
+        "c_r_macro_ff": macro["c_r"] * 1e15,
+        "c_q_rise_ff": macro["c_q_rise"] * 1e15,
+        "c_q_fall_ff": macro["c_q_fall"] * 1e15,
+        "t_rp_blocks_ns": lines["t_rp"] * 1e9,
         "c_init_ff": parameters["c_init"] * 1e15,
         "v_end_1mhz_v": lines["v_end"],
         "i_lsb_na": parameters["i_lsb"] * 1e9,

@@ -29,6 +29,8 @@ module vicra_macro (
     real c_r_r;       // the replica slice's own reading capacitor
     real c_p;         // RP driver and shared lines, switched each read, per bit
     real c_init;      // recharged from VDD, per volt of a '1', while INIT empties it
+    real c_q_rise;    // Q's wire and the latch's nodes charged when Q rises, per bit
+    real c_q_fall;    // the latch's other nodes charged when Q falls, per bit
     real i_lsb;       // DAC unit
     real i_static;    // whole macro between edges, IREF included
     real i_leak;      // a data column, selected cell programmed
@@ -63,6 +65,8 @@ module vicra_macro (
         c_r_r    = parameter_value("c_r_r");
         c_p      = parameter_value("c_p");
         c_init   = parameter_value("c_init");
+        c_q_rise = parameter_value("c_q_rise");
+        c_q_fall = parameter_value("c_q_fall");
         i_lsb    = parameter_value("i_lsb");
         i_static = parameter_value("i_static");
         i_leak   = parameter_value("i_leak");
@@ -411,6 +415,21 @@ module vicra_macro (
                 join_any
                 disable fork;
             end
+        end
+    end
+
+    // A rise of Q charges its wire to the macro's pin and the latch's inner node Y
+    // from VDD, a fall the nodes X and Z. The latches power up unknown, and their
+    // first decision is charged as neither.
+    for (genvar b = 0; b < 8; b++) begin : output_charge
+        logic last = 1'bx;
+
+        always @(q[b]) begin
+            if (last === 1'b0 && q[b] === 1'b1)
+                q_events += c_q_rise * vdd;
+            else if (last === 1'b1 && q[b] === 1'b0)
+                q_events += c_q_fall * vdd;
+            last = q[b];
         end
     end
 

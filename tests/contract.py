@@ -186,7 +186,8 @@ def run_model(folder, figures, i_leak, read):
     # the replica's, the supply's and the erased cells' figures play no part in a data '1'
     parameters = {"vdd": vdd, "c_r": figures["c_r"], "c_s": figures["c_s"], "c_sr": figures["c_s"],
                   "c_r_r": figures["c_r"],
-                  "c_p": 0.0, "c_init": 0.0, "i_lsb": 20e-9, "i_static": 0.0, "i_leak": i_leak,
+                  "c_p": 0.0, "c_init": 0.0, "c_q_rise": 0.0, "c_q_fall": 0.0,
+                  "i_lsb": 20e-9, "i_static": 0.0, "i_leak": i_leak,
                   "i_leak_r": 0.0, "i_cell": 10e-6, "i_cell_r": 10e-6, "v_trip": figures["v_trip"],
                   "t_rp": read["t_rp"] * 1e9, "t_init": read["t_init"] * 1e9,
                   "t_en_rise": read["t_en_rise"] * 1e9, "t_en_fall": read["t_en_fall"] * 1e9}
