@@ -506,3 +506,91 @@ landing. Neither is a row, and neither is mended in that landing.
        power-down fault is the pull-up's source on VSS, which the current row
        catches.
 
+
+Review of the drawn macro
+-------------------------
+
+Read from the layout scripts of the core, the timing block and the macro, from
+signoff extract and signoff sim runs of each drawn block at one corner while it was
+drawn, and from the model bench at tt on the whole extracted macro (commits
+2190667 to a4b07c4). The figures of every corner are those of the CI run that the
+README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The first drawn timing block, placed row by row in the schematic's order,
+       carried 450 fF of signal wire. Its block charge rose from 85.9 to 155.7 fC
+       a bit at tt, and RP rose 122 to 127 ns after the CLK rise at ss_cold, so
+       the byte read 48 bits wrong at 4 MHz there.
+     - serious
+     - Re-placed in three steps (registers in pairs, chain in signal order,
+       tracks cut to their nets) to 132.4 fC, and the pulse chain's XB1 and XB2
+       at 5.9 um so that INIT's width and RP's rise return near the schematic's
+       (Design failures, timing block wiring charge; INIT widened by the chain's
+       wire).
+     - read_errors at every corner in the byte bench; the timing bench's INIT
+       width, RP rise and EN-to-INIT gap rows.
+   * - D2
+     - With the whole macro extracted the model read FF at 125 kHz 11.0% low at
+       tt: the channel's wire between core and timing block, the core's own line
+       wire and the charge of Q's wire at a change of the word were in no block
+       run.
+     - serious
+     - The model bench measures the switched load, Q's charge on a rise and on a
+       fall and the timings on the drawn macro itself, and the model charges C_Q
+       at each change of Q (Design failures, model low by the macro's wire and
+       Q's charge).
+     - model_current at every corner.
+   * - D3
+     - The plan places four bias units among the DAC units; the schematic has
+       carried one diode unit at an IREF of 20 nA since the charge cut.
+     - minor
+     - The core draws the one reference unit in a strip of its own between
+       slices 3 and 4, between two dummies at the DAC units' pitch, on poly of its
+       own, so that it sees the edges of a DAC unit; LVS knows the dummies as XD1
+       and XD2 of vicra_bias (Design failures, bias strip dummies unknown to LVS).
+     - LVS of the core and the macro; calibration at every corner.
+   * - D4
+     - The replica slice's INIT, RP, EN and ENB must be cut from the data lines'
+       at the core's end, and a slip that leaves one joined reads the replica with
+       the data channel's pulses.
+     - serious
+     - The core's script cuts the four lines and brings the replica's out on pins
+       of their own. A patch that the test applies to a copy joins the replica's
+       INIT to the data INIT at the cut.
+     - The fault replica_init_joined, caught by LVS in the core's configuration.
+   * - D5
+     - In the timing block's own configuration, which lists only the drawn
+       block, the timing deck loads the word-line drivers with the replica
+       column, a cell that the models configuration's schematic list had given
+       and that no include now gave.
+     - minor
+     - The timing deck includes the replica column's netlist itself, as a bench
+       model beside the slices' loads.
+     - The timing bench at every corner in the timing block's configuration.
+   * - D6
+     - A '1' of the core's outermost or middle slice could be read low where its
+       neighbours' lines fall to '0' and couple into it through the drawn wire.
+     - serious
+     - The core bench reads the lowest '1' at the decision with both neighbours
+       reading '0', a row of the project's own at 200 mV over the sensing
+       inverter's trip.
+     - core_one_margin and core_sensing_time at every corner in the core's
+       configuration.
+   * - D7
+     - The charge budgets at 1.8 V, 1 MHz and 1.5 V, 640 kHz and the 4 MHz row
+       at tt are missed with the drawn timing block (0.3274, 0.1723 and
+       1.305 uA a bit with the whole macro extracted).
+     - serious
+     - Three attempts are recorded (Design failures, read charge over its
+       budget with the drawn macro); the budget would need the timing block below
+       its schematic's charge, a redesign left to a later release.
+     - The three rows stay in signoff/pending with their best figures.

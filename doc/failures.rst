@@ -691,3 +691,70 @@ ss_cold, 21.0 ns at ff_hot, 46.0 ns at fs_hot and 20.5 ns at sf_cold, with RP at
 46.7 ns after the rise at tt, 93.6 ns at ss_cold and 35.4 ns at ff_hot (the
 schematic's earliest was 31.7 ns, so the word line's setup is not shortened). The
 byte then read no bit wrong at ss_cold at 4 MHz, where the longer INIT had read 48.
+
+Model low by the macro's wire and Q's charge
+--------------------------------------------
+With the whole macro simulated from its extraction (commit 0c54c40), ``signoff sim
+signoff/vicra.toml model --corner tt`` gave a worst error of -11.02% against the
+10% limit: the model read every window low, 00 by 3.5 to 3.9% and FF by 4.9 to
+5.0% at 1 MHz and 4 MHz, and FF at 125 kHz by 11.0% (43.45 against 48.83 nA a
+bit). The model's switched load came from the timing block and the slices each on
+its own supply, so the wires that join them in the macro (INITD 13.0 fF, END
+12.0 fF, RPD 12.7 fF of channel) and the core's own line wire were missing. The
+supply charge of the byte's FF window at 125 kHz, taken in 0.5 us steps, showed
+the rest of the error at the strobe: 24 fC a bit more than the 00 window's, where
+Q rose for the first time after the 00 read and charged its wire to the macro's
+pin. No 1 MHz or 4 MHz window holds a change of Q, because each measured read
+follows one of the same word.
+
+The model bench now runs the drawn macro on one metered supply (macro.sp), reading
+back to back with half the lines held at ground and half driven to read 0, 0, 1,
+1, 0. Its second read gives the switched load with every wire, its third and
+fifth strobes against the fourth and second give Q's charge on a rise and on a
+fall, and its edges give the timings. The model charges C_Q times VDD at each
+change of Q. On commit a4b07c4 the same run gave C_P 99.73 fF (slices 21.77,
+timing block 72.15, wires 5.81), C_Q 13.44 fF on a rise and 13.36 fF on a fall,
+and a worst error of -2.15% (FF at 125 kHz), with every other window within
+1.93%.
+
+Pulse chain's clock delay shortened
+-----------------------------------
+XCD0 and XCD1, the long devices of the clock delay that sets the EN-to-INIT gap,
+were tried at 2.7 um instead of 4.5 um on the drawn timing block, to start INIT
+earlier and cut the time for which the '1' of the last read waits. ``signoff sim
+signoff/vicra_timing.toml timing`` gave a gap of 5.40 ns at tt and 3.50 ns at
+ff_hot against the 3 ns row, INIT's rise at 7.16 ns after the CLK rise at tt, and
+a block charge of 126.2 fC a bit at tt and 152.0 fC at ff_hot, against a gap of
+9.04 ns, INIT's rise at 11.06 ns and 130.2 fC a bit at tt with 4.5 um (the same
+run at tt on commit a4b07c4). The 4.0 fC a bit saved is 0.004 uA at 1 MHz, the
+gap at ff_hot kept 0.5 ns over its row, too thin for the timing block's spread,
+and the model's error did not come from this wait (the note above), so the change
+was reverted.
+
+Read charge over its budget with the drawn macro
+------------------------------------------------
+On the schematic timing block both charge budgets were met (0.2753 uA a bit at
+1.8 V, 1 MHz and 0.1444 uA at 1.5 V, 640 kHz, commit 5054703). The drawn timing
+block's wire put them out of reach again, and the 4 MHz row of the project's own
+with them. Three attempts are recorded, each with ``signoff sim signoff/vicra.toml
+current --corner tt``:
+
+1. The first drawn timing block (commit 2190667): 0.347 uA and 0.182 uA (Read
+   current and 4 MHz reads with the first drawn timing block).
+2. The timing block re-placed in three steps and its pulse chain's gates sized to
+   their wire, with the core and the timing block simulated as two extractions
+   (commit 091ef1d): 0.3186 uA and 0.1674 uA (Timing block wiring charge; INIT
+   widened by the chain's wire).
+3. The clock delay shortened (the note above), which saves 4.0 fC a bit and was
+   not kept.
+
+With the whole macro extracted, its channel included (commit 0c54c40), the rows
+read 0.3274 uA and 0.1723 uA, and the model bench's 00 read at 4 MHz 1.305 uA
+against the 1.2 uA row. The model bench's runs on commit a4b07c4 split the '0'
+read at tt: C_R 143.5 fC, the slices' devices 39.2 fC, the timing block 129.9 fC,
+the macro's wires 10.5 fC and the static current 2.6 fC a microsecond. Within
+0.28 uA the read has 277 fC, so the timing block would have to fall to about
+84 fC a bit, below its schematic's 85.9 fC: the drawn block would have to carry no
+wire at all. A timing block with fewer switched nodes (the pulse chain's gate
+area, whose cuts the third attempt of the charge cut measured) is a redesign left
+to a later release. The three rows stay pending with their best figures.
