@@ -400,36 +400,32 @@ module vicra_macro (
     // before a strobe.
     initial {q, qr} = 'x;
 
+    // A rise of Q charges its wire to the macro's pin and the latch's inner node Y
+    // from VDD, a fall the nodes X and Z. The latches power up unknown, and their
+    // first decision is charged as neither.
+    function automatic void set_q(input logic [2:0] b, input logic value);
+        if (q[b] === 1'b0 && value === 1'b1)
+            q_events += c_q_rise * vdd;
+        else if (q[b] === 1'b1 && value === 1'b0)
+            q_events += c_q_fall * vdd;
+        q[b] = value;
+    endfunction
+
     for (genvar b = 0; b < 8; b++) begin : data_latch
         real wait_ns;
         bit  rising;
 
         always @(posedge en_d) begin
-            q[b] = level(start_d[b], slope_d[b], since_d) > v_trip;
+            set_q(b, level(start_d[b], slope_d[b], since_d) > v_trip);
             wait_ns = crossing_delay(start_d[b], slope_d[b], since_d);
             rising = slope_d[b] > 0.0;
             if (wait_ns >= 0.0) begin
                 fork
-                    #(wait_ns) q[b] = rising;
+                    #(wait_ns) set_q(b, rising);
                     @(negedge en_d);
                 join_any
                 disable fork;
             end
-        end
-    end
-
-    // A rise of Q charges its wire to the macro's pin and the latch's inner node Y
-    // from VDD, a fall the nodes X and Z. The latches power up unknown, and their
-    // first decision is charged as neither.
-    for (genvar b = 0; b < 8; b++) begin : output_charge
-        logic last = 1'bx;
-
-        always @(q[b]) begin
-            if (last === 1'b0 && q[b] === 1'b1)
-                q_events += c_q_rise * vdd;
-            else if (last === 1'b1 && q[b] === 1'b0)
-                q_events += c_q_fall * vdd;
-            last = q[b];
         end
     end
 
