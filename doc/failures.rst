@@ -758,3 +758,12 @@ the macro's wires 10.5 fC and the static current 2.6 fC a microsecond. Within
 wire at all. A timing block with fewer switched nodes (the pulse chain's gate
 area, whose cuts the third attempt of the charge cut measured) is a redesign left
 to a later release. The three rows stay pending with their best figures.
+
+Q's charge seen as an unclocked use of Q
+----------------------------------------
+The first form of Q's charge in the model, a process woken by every change of a
+bit of Q, stopped ``make build``: Verilator's lint of the top ``vicra`` saw Q used
+both in that process and in the controller's register (SYNCASYNCNET) and exits on
+any warning. The model now charges C_Q where the latch sets Q, in one function
+that both of the latch's assignments call. The model bench's Icarus run on the
+parameters of the tt run above gave the same six currents to seven digits.
