@@ -767,3 +767,50 @@ both in that process and in the controller's register (SYNCASYNCNET) and exits o
 any warning. The model now charges C_Q where the latch sets Q, in one function
 that both of the latch's assignments call. The model bench's Icarus run on the
 parameters of the tt run above gave the same six currents to seven digits.
+
+Run time over budget on a slower host
+-------------------------------------
+The first whole CI run with the drawn macro (commit 4ceaea6) summed 17,285 s of
+ngspice analysis time in the models configuration alone and took 47 minutes
+before it stopped at that configuration's faults, against the budgets of
+10,000 s and 30 minutes. The margin bench took 6,167 s (167 to 248 s a sample),
+the byte bench 467 to 581 s a corner and the model bench about 500 s a corner.
+
+Three runs of one margin sample's deck (ss_cold, sample 1, alone on the idle
+host) looked for the cause:
+
+1. The same deck with the macro as it is drawn took 150.3 s; with the core and
+   the timing block as two extractions and no channel, 158.7 s; with the timing
+   block as its schematic, 145.9 s; and with the slices alone extracted, the core,
+   bias and timing block as schematics, as the CI run of commit 220e3fe simulated
+   them, 146.5 s. The drawn layout costs about 3%. Of the 150.3 s, 114.3 s is the
+   devices' evaluation.
+2. A step cap of 250 ns or 1 us in place of 50 ns gave 169.2 and 165.5 s and the
+   same margin within 0.12 mV: the steps are set by the edges of every cycle, not
+   by the quiet stretches.
+3. The timing bench of commit 220e3fe, checked out and run at tt alone on this
+   host, took 89.5 s, where the note on run time with the tests beside the
+   sign-off gives 23 s for the timing deck alone at commit 0fede41, and a margin
+   sample 58 s alone, against 146.5 s for the nearest deck here. This host runs
+   those decks 2.5 to 3.9 times as long as the host that measured the budget's
+   6,030 s, so the budget cannot be met here by the circuit that met it there, and
+   the drawn macro adds little to it.
+
+The run-time rows stay pending with the figures of the last CI run; the analysis
+time of each bench is printed by CI.
+
+Circuit faults that no longer reached the benches
+-------------------------------------------------
+In the CI run of commit 4ceaea6 two planted faults were not caught. Their patches
+changed only the schematics of the timing block and the bias, but every bench of
+the models configuration now simulates the macro's extraction, which the patched
+schematics do not touch: rp_gate_onto_init left the read current as it was, and
+pd_pullup_source_on_ground made the macro's LVS fail in the patched copy, so its
+netlist kept Magic's own net names and the power-down bench found no RPD. Each
+patch now changes the layout script as it changes the schematic, and the fault
+builds the layout. A gate whose output is renamed leaves the old net with no pin
+for the timing block's router, so the read-pulse gate's slip is now its INITD
+input and RPD output swapped, which drives INITD against the INIT driver as
+before and leaves RPD undriven; at tt it read 25.4 uA a bit against the 2 uA row
+(signoff sim of the current bench on a patched copy). The bias gains a VSS pin
+in its patch for the pull-up's source.

@@ -115,10 +115,10 @@ Each fault is a patch applied to a copy of the tree by the sign-off.
 | --- | --- | --- |
 | dac_unit_drain_open (vicra_sa.toml) | a DAC unit's drain left off its group line in the layout | LVS |
 | keeper_gate_on_vdd | the keeper's M2 with its gate on VDD | the known-answer calibration case |
-| rp_gate_onto_init | the data read-pulse gate's output written as INITD, so it fights the INIT driver | the read-current row at tt, and the model's C_P |
+| rp_gate_onto_init | the data read-pulse gate's input and output swapped, drawn and written alike, so it drives INITD against the INIT driver | the read-current row at tt |
 | trim_step_on_pass_dropped | the controller keeps the passing code instead of the next one | the logic bench |
 | rd_taken_in_power_down | the controller takes RD while PD is high | the logic bench |
-| pd_pullup_source_on_ground | the PBIAS pull-up's source on VSS, so the reference unit conducts in power-down | the power-down current row at tt |
+| pd_pullup_source_on_ground | the PBIAS pull-up's source on VSS, drawn and written alike, so the reference unit conducts in power-down | the power-down current row at tt |
 
 ## Tools and packages
 
