@@ -475,7 +475,7 @@ def clock_rises(path, time, columns, half):
     return rises
 
 
-BYTE_COLUMNS = ["v(vdd)", "v(clk)", "v(xbyte.rpd)", "v(xbyte.end)"]
+BYTE_COLUMNS = ["v(vdd)", "v(clk)", "v(xbyte.xmacro.rpd)", "v(xbyte.xmacro.end)"]
 
 
 def decision_time(time, enable, half, end):
@@ -493,8 +493,8 @@ def read_timing(path):
     rp, decision = [], []
     for index, _, _ in schedule.reads():
         start, end = rises[index + 1], rises[index + 2]
-        rise = first_crossing(time, columns["v(xbyte.rpd)"], half, True, start, end)
-        fall = decision_time(time, columns["v(xbyte.end)"], half, end)
+        rise = first_crossing(time, columns["v(xbyte.xmacro.rpd)"], half, True, start, end)
+        fall = decision_time(time, columns["v(xbyte.xmacro.end)"], half, end)
         if rise is None or fall is None:
             raise DatasheetError(f"{path}: no RP rise, or no EN fall after the rise that ends "
                                  f"the read cycle at {start * 1e6:.3f} us")
@@ -523,8 +523,8 @@ def plot_read(path):
     rises = clock_rises(path, time, columns, half)
     index = first_read()
     start, end = rises[index + 1], rises[index + 2]
-    rp = first_crossing(time, columns["v(xbyte.rpd)"], half, True, start, end)
-    decision = decision_time(time, columns["v(xbyte.end)"], half, end)
+    rp = first_crossing(time, columns["v(xbyte.xmacro.rpd)"], half, True, start, end)
+    decision = decision_time(time, columns["v(xbyte.xmacro.end)"], half, end)
     if rp is None or decision is None:
         raise DatasheetError(f"{path}: no RP rise or no EN fall in the first A5 read")
 
@@ -535,12 +535,12 @@ def plot_read(path):
     figure, (near, whole) = plt.subplots(1, 2, figsize=SIZE, gridspec_kw={"width_ratios": [1, 1.4]})
     spans = ((near, rp - 5e-9, rp + 25e-9), (whole, start - 20e-9, end + 40e-9))
     for axis, low, high in spans:
-        axis.plot(*trace("v(xbyte.rpd)", low, high), color="0.6", lw=1, label="RP")
+        axis.plot(*trace("v(xbyte.xmacro.rpd)", low, high), color="0.6", lw=1, label="RP")
         axis.plot(*trace(f"v(bl{one})", low, high), color="tab:blue", label=f"BL{one} ('1')")
         axis.plot(*trace(f"v(bl{zero})", low, high), color="tab:red", label=f"BL{zero} ('0')")
         axis.set_xlabel("time after the CLK rise (ns)")
         axis.grid(True, alpha=0.3)
-    whole.plot(*trace("v(xbyte.end)", start - 20e-9, end + 40e-9), color="tab:green", lw=0.8,
+    whole.plot(*trace("v(xbyte.xmacro.end)", start - 20e-9, end + 40e-9), color="tab:green", lw=0.8,
                label="EN")
     whole.plot(*trace(f"v(q{one})", start - 20e-9, end + 40e-9), "--", color="tab:blue",
                label=f"Q{one}")
