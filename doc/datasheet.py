@@ -47,6 +47,7 @@ PLOTS = {
 }
 README = ROOT / "README.md"
 LAYOUT_PICTURE = ROOT / "doc" / "vicra_sa_layout.png"
+MACRO_PICTURE = ROOT / "doc" / "vicra_macro_layout.png"
 CROSSINGS = ROOT / "doc" / "crossings.rst"
 CONSTRAINTS = ROOT / "flow" / "constraint.sdc"
 # drawn blocks whose own configurations may not have run yet
@@ -911,7 +912,9 @@ def build(args):
     # nothing is written until every figure is found
     byte_mark = main.bench_mark("byte")
     cal_mark = main.bench_mark("cal")
-    timing_mark = main.bench_mark("timing")
+    # the timing bench runs in the timing block's own configuration once it is drawn
+    timing_run = drawn.get("vicra_timing") or main
+    timing_mark = timing_run.bench_mark("timing")
     byte_timing = {}
     for corner in corners:
         table_path = main.bench_folder("byte", corner) / "byte.txt"
@@ -944,6 +947,7 @@ def build(args):
 
     context = dict(args=args, main=main, drawn=drawn, out=out, header=header,
                    byte_mark=byte_mark, cal_mark=cal_mark, timing_mark=timing_mark,
+                   timing_run=timing_run,
                    byte_timing=byte_timing, generator=generator, supply=supply,
                    commits=commits, known=known, crossing=crossing, margins=margins,
                    read=read, plots=PLOTS, drawn_plots=set(figures),
@@ -1216,13 +1220,13 @@ def timing(context):
     # older runs of the logic bench do not print the reset pulse
     reset = main.figures("logic", logic).get("reset_low_min_ns")
     crossing = context["crossing"]
-    rp_min = main.corner_figures("timing", "rp_rise_min_ns")
+    rp_min = context["timing_run"].corner_figures("timing", "rp_rise_min_ns")
     earliest = [(value, f"{corner}, timing bench") for corner, value in rp_min.items()]
     if crossing is not None:
         earliest.append((crossing[0], f"{crossing[1]}, crossings record"))
     setup = min(earliest) if earliest else None
     en_fall = [t["en_max"] * 1e9 for t in context["byte_timing"].values()]
-    init_rise = main.corner_figures("timing", "init_rise_max_ns")
+    init_rise = context["timing_run"].corner_figures("timing", "init_rise_max_ns")
     routed = "routed, the flow's input budget"
     rows = [
         ["RD, RATE, PD and CAL setup to the CLK rise, 1 MHz", f"{(1 - late) * 1000:g}", "", "ns",
@@ -1391,7 +1395,11 @@ def area(context):
                     "from, so its footprint is not given.")
     else:
         width, height, source = footprint
-        macro = ["Macro vicra_macro", f"{width * height:.1f}", "-", source]
+        # the core's configuration checks the macro and reports its wiring
+        core = drawn.get("vicra_core")
+        wire = core.report.get("figures", {}).get("vicra_macro.wiring_fF") if core else None
+        macro = ["Macro vicra_macro", f"{width * height:.1f}", number(wire, ".1f") if wire else "-",
+                 source + (", wiring from signoff/vicra_core.toml" if wire else "")]
         sentence = (f"The macro vicra_macro is {width:.2f} x {height:.2f} um, from {source} that "
                     "`make layout` drew in the tree this datasheet was made from. The timing "
                     "block is placed west of the core, and its pins are labelled on metal.")
@@ -1402,6 +1410,10 @@ def area(context):
     md += ["", f"![vicra_sa layout]({os.path.relpath(LAYOUT_PICTURE, context['out'])})", ""]
     if not LAYOUT_PICTURE.is_file():
         raise DatasheetError(f"{LAYOUT_PICTURE} is missing")
+    if footprint is not None:
+        if not MACRO_PICTURE.is_file():
+            raise DatasheetError(f"{MACRO_PICTURE} is missing; make macro-png draws it")
+        md += [f"![vicra_macro layout]({os.path.relpath(MACRO_PICTURE, context['out'])})", ""]
     return md
 
 
@@ -1555,7 +1567,7 @@ def bit_line_figures(context):
                 "zero_peak_share", ".2f"),
         log_row(main, "Lowest bit line over the byte run", NO_LIMIT, "mV", byte_mark, "byte",
                 "bl_min_v", ".0f", 1000),
-        log_row(main, "Timing block charge a bit, one read cycle", NO_LIMIT, "fC", timing_mark,
+        log_row(context["timing_run"], "Timing block charge a bit, one read cycle", NO_LIMIT, "fC", timing_mark,
                 "timing", "q_bit_fc", ".3g"),
         log_row(main, "C_P, shared lines and timing block per bit", NO_LIMIT, "fF",
                 model_mark(main), "model", "c_p_ff", ".3g"),
@@ -1733,7 +1745,7 @@ def read_timing_rows(context):
     timing_mark, byte_mark = context["timing_mark"], context["byte_mark"]
 
     def over(name):
-        return main.corner_figures("timing", name)
+        return context["timing_run"].corner_figures("timing", name)
 
     def cells(found, style=".1f"):
         return spread(found, style)
@@ -1741,7 +1753,8 @@ def read_timing_rows(context):
     rp_min, rp_max = over("rp_rise_min_ns"), over("rp_rise_max_ns")
     init, init_replica = over("init_width_ns"), over("init_width_replica_ns")
     after = over("rp_after_init_ns")
-    gap = main.row_values("en_init_gap")
+    timing_run = context["timing_run"]
+    gap = timing_run.row_values("en_init_gap")
     en_fall = {corner: t["en_max"] * 1e9 for corner, t in by_corner.items()}
     en_fall_min = {corner: t["en_min"] * 1e9 for corner, t in by_corner.items()}
 
@@ -1762,10 +1775,10 @@ def read_timing_rows(context):
          spread(en_fall, ".2f")[1], spread(en_fall, ".2f")[2], "ns", NO_LIMIT, "-",
          f"{byte_mark}, byte bench, every read"],
         ["EN fall to INIT rise", *spread(gap, ".2f"), "ns",
-         limit_text(main.spec["en_init_gap"]) + ", the project's row",
-         status(list(gap.values()), low=main.spec["en_init_gap"]["min"],
-                schematic=main.signoff_word("en_init_gap") == "schematic"),
-         f"{main.mark('en_init_gap') or NOT_IN_RUN}, timing bench, both channels"],
+         limit_text(timing_run.spec["en_init_gap"]) + ", the project's row",
+         status(list(gap.values()), low=timing_run.spec["en_init_gap"]["min"],
+                schematic=timing_run.signoff_word("en_init_gap") == "schematic"),
+         f"{timing_run.mark('en_init_gap') or NOT_IN_RUN}, timing bench, both channels"],
         ["INIT pulse, data channel", *cells(init), "ns", "20 to 60 ns, design target",
          status(list(init.values()), 20, 60, True) if init else NOT_IN_RUN,
          f"{timing_mark}, timing bench"],

@@ -594,3 +594,23 @@ README names.
        budget with the drawn macro); the budget would need the timing block below
        its schematic's charge, a redesign left to a later release.
      - The three rows stay in signoff/pending with their best figures.
+   * - D8
+     - Two planted circuit faults, in the timing block and the bias, patched
+       only the schematics, which no bench of the byte simulates once the macro
+       is drawn, so neither was caught.
+     - serious
+     - Each patch changes the layout script as it changes the schematic, and
+       the fault builds the layout (Design failures, circuit faults that no
+       longer reached the benches).
+     - The faults rp_gate_onto_init and pd_pullup_source_on_ground in the
+       models configuration.
+   * - D9
+     - The whole sign-off overruns its 10,000 s of ngspice time and CI its 30
+       minutes on this host.
+     - serious
+     - Not mended: runs of one margin sample show the drawn layout costs about
+       3% and the host runs the same decks 2.5 to 3.9 times as long as the one
+       that set the budget (Design failures, run time over budget on a slower
+       host).
+     - The rows ci-cpu-budget and ci-wall-time in signoff/pending, with CI's
+       ngspice time by bench.

@@ -796,8 +796,9 @@ host) looked for the cause:
    6,030 s, so the budget cannot be met here by the circuit that met it there, and
    the drawn macro adds little to it.
 
-The run-time rows stay pending with the figures of the last CI run; the analysis
-time of each bench is printed by CI.
+The CI run of commit fc88b57, with the faults of the next note mended, summed
+17,687 s over the four configurations and took 2,973 s. The run-time rows stay
+pending with those figures; CI prints the analysis time of each bench.
 
 Circuit faults that no longer reached the benches
 -------------------------------------------------

@@ -2,7 +2,7 @@
 
 # vicra datasheet
 
-Made from: CI run of commit 220e3fe.
+Made from: CI run of commit fc88b57.
 
 vicra is the read path of an embedded nonvolatile memory in SKY130. It reads one byte through eight voltage-type sense amplifiers, one on each bit line, and trims their keepers with a ninth slice on a replica column at power-up. It reads at 1 MHz, at 4 MHz when the microcontroller runs fast, or at 125 kHz in low-power mode, from a 1.5 to 1.98 V supply over 0 to 70 C. It powers down with IREF stopped and recalibrates on request without a reset.
 
@@ -76,7 +76,7 @@ vicra_macro is the drawn analog macro, whose SPICE top is cells/vicra_macro.spic
 | Q0 to Q7 | output | 0 | VDD | Data latches, to vicra_ctrl |
 | QR | output | 0 | VDD | Replica latch, to vicra_ctrl |
 
-The least of BL0 to BL7 is the lowest bit line over the byte run at the corners of this run (ff_hot, fs_hot, sf_cold, ss_cold and tt, byte bench, extracted slices). The limit is -0.3 V.
+The least of BL0 to BL7 is the lowest bit line over the byte run at the corners of this run (ff_hot, fs_hot, sf_cold, ss_cold and tt, byte bench, extracted vicra_macro). The limit is -0.3 V.
 
 vicra is the SystemVerilog top, rtl/vicra.sv. It contains vicra_ctrl and vicra_macro, whose behavioural view is the real-number model, so its pins are the controller's and the model's stand-in for the bit lines.
 
@@ -127,12 +127,12 @@ A read requested by RD high at CLK rise k runs in the cycle from rise k+1 to ris
 | RD, RATE, PD and CAL setup to the CLK rise, 1 MHz | 700 |  | ns | routed, the flow's input budget |
 | The same, 4 MHz | 175 |  | ns | routed, the flow's input budget |
 | RD, RATE, PD and CAL hold after the CLK rise | 1 |  | ns | routed, the flow's input budget |
-| Word line valid after the CLK rise that starts the read |  | 27.6 | ns | schematic, earliest RP rise, ff, 1.98 V, 0 C, R and C typical, crossings record |
-| Word line held after the CLK rise that ends the read | 1.10 |  | ns | extracted slices, latest EN fall, byte bench |
-| The same, at no extra charge | 13.0 |  | ns | schematic, latest INIT rise, timing bench |
+| Word line valid after the CLK rise that starts the read |  | 27.6 | ns | extracted vicra_timing, earliest RP rise, ff, 1.98 V, 0 C, R and C typical, crossings record |
+| Word line held after the CLK rise that ends the read | 3.01 |  | ns | extracted vicra_macro, latest EN fall, byte bench |
+| The same, at no extra charge | 22.7 |  | ns | extracted vicra_timing, latest INIT rise, timing bench |
 | DOUT valid after the CLK fall that follows the read | 0.64 | 3.26 | ns | routed, the flow's fast and slow Liberty corners |
 | CAL_DONE valid after the CLK rise | 0.77 | 3.46 | ns | routed, the flow's fast and slow Liberty corners |
-| RST_N low pulse | not in this run |  | ns | model, the shortest pulse that the logic bench applies and checks |
+| RST_N low pulse | 2100 |  | ns | model, the shortest pulse that the logic bench applies and checks |
 | Calibration after reset release, 1 MHz | 13 | 148 | us | model, logic bench |
 | Calibration after reset release, 4 MHz | 9.25 | - | us | model, logic bench, run only where code 0 passes |
 | Calibration after reset release, 125 kHz | 48 | - | us | model, logic bench, run only where code 0 passes |
@@ -151,29 +151,29 @@ Every row of the sign-off at each corner. A limit is the specification's unless 
 
 | Parameter | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Read errors, A5 5A FF 00 at 1 MHz and 125 kHz, tt (read_errors_typ) | <= 0 |  | extracted slices | 0 | not run | not run | not run | not run | met on the schematic |
-| Read errors, the same at every corner (read_errors) | <= 0 |  | extracted slices | 0 | 0 | 0 | 0 | 0 | met on the schematic |
-| Current per bit, 00 at 1.8 V and 1 MHz (read_current) | <= 2 | uA | extracted slices | 0.275 | not run | not run | not run | not run | met on the schematic |
-| Sensing time, worst '0' of the byte (sensing_time) | <= 200 | ns | extracted slices | 1.61 | 0 | 1 | 2.43 | 0 | met on the schematic |
-| '1' margin above the trip, worst over mismatch at ss_cold, gear at trtol 1 (one_margin) | >= 200 | mV | extracted slices | not run | 478 | not run | not run | not run | met on the schematic |
-| Calibration cycles after reset release (cal_cycles) | <= 160 | cycles | extracted slices | 13 | 13 | 13 | 13 | 13 | met on the schematic |
+| Read errors, A5 5A FF 00 at 1 MHz and 125 kHz, tt (read_errors_typ) | <= 0 |  | extracted vicra_macro | 0 | not run | not run | not run | not run | met on the schematic |
+| Read errors, the same at every corner (read_errors) | <= 0 |  | extracted vicra_macro | 0 | 0 | 0 | 0 | 0 | met on the schematic |
+| Current per bit, 00 at 1.8 V and 1 MHz (read_current) | <= 2 | uA | extracted vicra_macro | 0.327 | not run | not run | not run | not run | met on the schematic |
+| Sensing time, worst '0' of the byte (sensing_time) | <= 200 | ns | extracted vicra_macro | 1.64 | 0 | 0.994 | 2.57 | 0 | met on the schematic |
+| '1' margin above the trip, worst over mismatch at ss_cold, gear at trtol 1 (one_margin) | >= 200 | mV | extracted vicra_macro | not run | 478 | not run | not run | not run | met on the schematic |
+| Calibration cycles after reset release (cal_cycles) | <= 160 | cycles | extracted macro | 13 | 13 | 13 | 13 | 13 | met on the schematic |
 | Calibrated I_ref over a column's leakage (iref_low) | >= 1.5 |  | schematic | 619 | 764 | 149 | 723 | 540 | met on the schematic |
 | Calibrated I_ref over max(6 x leakage, 3 LSB) (iref_high) | <= 1 |  | schematic | 0.333 | 0.333 | 0.333 | 0.333 | 0.333 | met on the schematic |
-| Model current against the transistors, worst of six windows (model_current) | <= 10 | % | model | 3.34 | 3.84 | 4.76 | 3.19 | 4.12 | met on the schematic |
-| Read errors at 1.2 V, tt (low_supply) | <= 0 |  | extracted slices | 0 | not run | not run | not run | not run | met on the schematic (stretch) |
-| Current per bit, 00 at 1.5 V and 640 kHz (low_power) | <= 1 | uA | extracted slices | 0.144 | not run | not run | not run | not run | met on the schematic (stretch) |
-| Read errors, A5 5A FF 00 at 4 MHz (read_errors_4mhz) | <= 0, the project's budget |  | extracted slices | 0 | 0 | 0 | 0 | 0 | met on the schematic |
-| Current per bit, 00 at 1.8 V and 4 MHz, tt (read_current_4mhz_typ) | <= 1.2, the project's budget | uA | extracted slices | 1.09 | not run | not run | not run | not run | met on the schematic |
-| Current per bit, 00 at 4 MHz, every corner (read_current_4mhz) | <= 2, the project's budget | uA | extracted slices | 1.09 | 0.952 | 1.19 | 0.837 | 1.3 | met on the schematic |
-| EN fall to INIT rise, data and replica channels (en_init_gap) | >= 3, the project's budget | ns | schematic | 5.41 | 11.5 | 3.92 | 9.13 | 4.05 | met on the schematic |
-| Macro current in power-down, IREF off, tt (pd_current_typ) | <= 1, the project's budget | nA | extracted slices | 0.592 | not run | not run | not run | not run | met on the schematic |
-| Macro current in power-down, IREF off, ff_hot (pd_current_hot) | <= 10, the project's budget | nA | extracted slices | not run | not run | 5.17 | not run | not run | met on the schematic |
-| Read errors of the first reads after power-down, 125 kHz (pd_read_errors) | <= 0, the project's budget |  | extracted slices | 0 | 0 | 0 | 0 | 0 | met on the schematic |
-| Current per bit, 00 at 1.8 V and 1 MHz, charge budget (read_current_budget) | <= 0.28, the project's budget | uA | extracted slices | 0.275 | not run | not run | not run | not run | met on the schematic |
-| Current per bit, 00 at 1.5 V and 640 kHz, charge budget (low_power_budget) | <= 0.15, the project's budget | uA | extracted slices | 0.144 | not run | not run | not run | not run | met on the schematic |
+| Model current against the transistors, worst of six windows (model_current) | <= 10 | % | model | 2.15 | 2.62 | 2.9 | 2.71 | 2.43 | met on the schematic |
+| Read errors at 1.2 V, tt (low_supply) | <= 0 |  | extracted vicra_macro | 0 | not run | not run | not run | not run | met on the schematic (stretch) |
+| Current per bit, 00 at 1.5 V and 640 kHz (low_power) | <= 1 | uA | extracted vicra_macro | 0.172 | not run | not run | not run | not run | met on the schematic (stretch) |
+| Read errors, A5 5A FF 00 at 4 MHz (read_errors_4mhz) | <= 0, the project's budget |  | extracted vicra_macro | 0 | 0 | 0 | 0 | 0 | met on the schematic |
+| Current per bit, 00 at 1.8 V and 4 MHz, tt (read_current_4mhz_typ) | <= 1.2, the project's budget | uA | extracted macro | 1.3 | not run | not run | not run | not run | not met |
+| Current per bit, 00 at 4 MHz, every corner (read_current_4mhz) | <= 2, the project's budget | uA | extracted macro | 1.3 | 1.13 | 1.44 | 1.01 | 1.53 | met on the schematic |
+| Macro current in power-down, IREF off, tt (pd_current_typ) | <= 1, the project's budget | nA | extracted vicra_macro | 0.595 | not run | not run | not run | not run | met on the schematic |
+| Macro current in power-down, IREF off, ff_hot (pd_current_hot) | <= 10, the project's budget | nA | extracted vicra_macro | not run | not run | 5.2 | not run | not run | met on the schematic |
+| Read errors of the first reads after power-down, 125 kHz (pd_read_errors) | <= 0, the project's budget |  | extracted vicra_macro | 0 | 0 | 0 | 0 | 0 | met on the schematic |
+| Current per bit, 00 at 1.8 V and 1 MHz, charge budget (read_current_budget) | <= 0.28, the project's budget | uA | extracted vicra_macro | 0.327 | not run | not run | not run | not run | not met |
+| Current per bit, 00 at 1.5 V and 640 kHz, charge budget (low_power_budget) | <= 0.15, the project's budget | uA | extracted vicra_macro | 0.172 | not run | not run | not run | not run | not met |
 | Sensing time, drawn slice alone (slice_sensing_time) | <= 200 | ns | extracted | 1.27 | 0 | 0.793 | 1.91 | 0 | met |
-
-The rows of the drawn core and timing block alone (signoff/vicra_core.toml, signoff/vicra_timing.toml) were not run in this run.
+| Bit-line sensing time of the drawn core alone, extracted, every corner (core_sensing_time) | <= 200 | ns | extracted | 1.41 | 0 | 0.886 | 1.43 | 0 | met |
+| Lowest '1' at the decision above the sensing inverter's trip, both neighbours reading '0', drawn core alone, extracted, every corner (core_one_margin) | >= 200, the project's budget | mV | extracted | 1.04e+03 | 751 | 1.16e+03 | 739 | 1.23e+03 | met |
+| EN fall to INIT rise, data and replica channels (en_init_gap) | >= 3, the project's budget | ns | extracted | 9.04 | 18.9 | 6.2 | 15.1 | 6.83 | met |
 
 ## Standby and power-down current
 
@@ -181,24 +181,26 @@ The whole macro's supply current, IREF's 20 nA included while it flows. The stan
 
 | Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Standby, idle between reads with IREF on | none | nA | extracted slices | 20.6 | 20.4 | 26 | 32 | 20.8 | - |
-| Power-down, clock stopped, IREF off | <= 1 at tt, <= 10 at ff_hot | nA | extracted slices | 0.592 | 0.372 | 5.17 | 7.05 | 0.869 | met on the schematic |
-| PBIAS settled after PD falls, a DAC unit within 1% | none | us | extracted slices | 64.3 | 66.3 | 60.8 | 59.4 | 68.2 | - |
+| Standby, idle between reads with IREF on | none | nA | extracted macro | 20.6 | 20.4 | 26 | 28.8 | 20.9 | - |
+| Power-down, clock stopped, IREF off | <= 1 at tt, <= 10 at ff_hot | nA | extracted vicra_macro | 0.595 | 0.372 | 5.2 | 7.06 | 0.868 | met on the schematic |
+| PBIAS settled after PD falls, a DAC unit within 1% | none | us | extracted vicra_macro | 65.5 | 67.4 | 61.7 | 60.3 | 69.4 | - |
 
-At tt the macro draws 20.6 nA idle, most of it IREF's, and 0.592 nA in power-down, most of it the slices' own leakage, which PBIAS does not set.
+At tt the macro draws 20.6 nA idle, most of it IREF's, and 0.595 nA in power-down, most of it the slices' own leakage, which PBIAS does not set.
 
 ## Area and footprint
 
-Areas and wiring capacitance come from the report of each block's own sign-off run, which Magic's extraction gives. The macro vicra_macro is not drawn in the tree that this datasheet was made from, so its footprint is not given.
+Areas and wiring capacitance come from the report of each block's own sign-off run, which Magic's extraction gives. The macro vicra_macro is 317.35 x 40.99 um, from the bounding box of vicra_macro.gds that `make layout` drew in the tree this datasheet was made from. The timing block is placed west of the core, and its pins are labelled on metal.
 
 | Block | Area (um2) | Wiring capacitance (fF) | Source |
 | --- | --- | --- | --- |
 | Data slice vicra_sa | 436.73 | 113.0 | signoff/vicra_sa.toml |
-| Core vicra_core | not run in this run | not run in this run | signoff/vicra_core.toml |
-| Timing block vicra_timing | not run in this run | not run in this run | signoff/vicra_timing.toml |
-| Macro vicra_macro | not drawn in this tree | - | build/layout/vicra_macro.gds is not there |
+| Core vicra_core | 4094.59 | 1044.7 | signoff/vicra_core.toml |
+| Timing block vicra_timing | 2932.75 | 579.7 | signoff/vicra_timing.toml |
+| Macro vicra_macro | 13008.0 | 1690.8 | the bounding box of vicra_macro.gds, wiring from signoff/vicra_core.toml |
 
 ![vicra_sa layout](vicra_sa_layout.png)
+
+![vicra_macro layout](vicra_macro_layout.png)
 
 ## Read current
 
@@ -206,7 +208,7 @@ The specification limits the current per bit to 2 uA reading '0' at 1.8 V and 1 
 
 ![Current per bit against read period, every corner](datasheet_current_corners.png)
 
-*Current per bit against the read period at the corners of this run, transistors (extracted slices), model and equation (model bench). The marker is the value at tt and the bar spans the corners.*
+*Current per bit against the read period at the corners of this run, transistors (extracted macro), model and equation (model bench). The marker is the value at tt and the bar spans the corners.*
 
 ## Deliverables
 
@@ -221,17 +223,17 @@ No GDS, LEF or extracted netlist is kept in the repository. Each is made from th
 | Controller, placed and routed | vicra_ctrl | build/flow | `make flow` |
 | Real-number model | vicra_macro | model/vicra_macro.sv | in the tree |
 | GDS | vicra_sa | build/layout/vicra_sa.gds | `make layout` |
-| GDS | vicra_core | build/layout/vicra_core.gds | `make layout`, not in this tree |
-| GDS | vicra_timing | build/layout/vicra_timing.gds | `make layout`, not in this tree |
-| GDS | vicra_macro | build/layout/vicra_macro.gds | `make layout`, not in this tree |
-| LEF abstract | vicra_macro | build/layout/vicra_macro.lef | `make layout`, written by Magic, not in this tree |
+| GDS | vicra_core | build/layout/vicra_core.gds | `make layout` |
+| GDS | vicra_timing | build/layout/vicra_timing.gds | `make layout` |
+| GDS | vicra_macro | build/layout/vicra_macro.gds | `make layout` |
+| LEF abstract | vicra_macro | build/layout/vicra_macro.lef | `make layout`, written by Magic |
 | Extracted netlist, capacitance only | vicra_sa | build/extracted/vicra_sa.spice | `signoff extract` in `signoff run` |
-| Extracted netlist, capacitance only | vicra_core | build/extracted/vicra_core.spice | `signoff extract` in `signoff run`, not run in this run |
-| Extracted netlist, capacitance only | vicra_timing | build/extracted/vicra_timing.spice | `signoff extract` in `signoff run`, not run in this run |
+| Extracted netlist, capacitance only | vicra_core | build/extracted/vicra_core.spice | `signoff extract` in `signoff run` |
+| Extracted netlist, capacitance only | vicra_timing | build/extracted/vicra_timing.spice | `signoff extract` in `signoff run` |
 
 ## Sign-off
 
-The sign-off marks a row 'met on the schematic' while any block of its bench is still simulated from its schematic, and 'met' once every block of the bench is drawn and simulated from its extraction. In this run vicra_sa is extracted and vicra_bias, vicra_dac, vicra_keeper, vicra_out, vicra_replica, vicra_rp, vicra_rp_replica and vicra_timing stay schematic in the benches of the macro, so the rows of those benches carry that label. The data columns and the replica column's cells belong to the memory array, so they are bench models with their junctions and wire loads in every run and are not blocks of the IP.
+The sign-off marks a row 'met on the schematic' while any block of its bench is still simulated from its schematic, and 'met' once every block of the bench is drawn and simulated from its extraction. In this run vicra_core, vicra_macro, vicra_sa, vicra_sa_replica and vicra_timing are extracted and vicra_bias, vicra_dac, vicra_keeper, vicra_out, vicra_replica, vicra_rp and vicra_rp_replica stay schematic in the benches of the macro, so the rows of those benches carry that label. The data columns and the replica column's cells belong to the memory array, so they are bench models with their junctions and wire loads in every run and are not blocks of the IP.
 
 The Netlist column says how each figure was simulated:
 
@@ -239,15 +241,23 @@ The Netlist column says how each figure was simulated:
 | --- | --- |
 | equation | I_ref + VDD·C_R/T, with I_ref and C_R from the model bench's block runs |
 | extracted | a drawn block alone, from its extraction |
-| extracted slices | eight data slices from the extraction of the drawn slice, the other blocks from their schematics |
+| extracted macro | the drawn core and timing block from their extraction |
 | model | the real-number model (model/vicra_macro.sv) with the controller's RTL |
 | routed | the controller's routed netlist, timed by the stock flow |
 | schematic | block schematics and the bench's cell model, without the drawn slice |
 
-`signoff run signoff/vicra.toml` ended with SIGNOFF PASS.
+`signoff run signoff/vicra.toml` ended with SIGNOFF OPEN.
 `signoff run signoff/vicra_sa.toml` ended with SIGNOFF PASS.
-`signoff run signoff/vicra_core.toml` was not run in this run.
-`signoff run signoff/vicra_timing.toml` was not run in this run.
+`signoff run signoff/vicra_core.toml` ended with SIGNOFF PASS.
+`signoff run signoff/vicra_timing.toml` ended with SIGNOFF PASS.
+
+Open items of the run:
+
+| Item | Reason |
+| --- | --- |
+| vicra:spec:read_current_4mhz_typ | out of reach after the same three recorded attempts: 1.305 uA a bit reading 00 at 4 MHz, tt, against 1.2 uA (model bench with the whole macro extracted, commit a4b07c4), for the same cause; every corner stays within the 2 uA of read_current_4mhz |
+| vicra:spec:read_current_budget | out of reach after three recorded attempts (Design failures, read charge over its budget with the drawn macro): best 0.3186 uA a bit at tt, 1.8 V, 1 MHz against 0.28 uA, with the core and timing block as two extractions; 0.3274 uA with the whole macro extracted. The drawn timing block's wire carries 130 fC a bit where the budget leaves about 84 fC, below its schematic's 85.9 fC |
+| vicra:spec:low_power_budget | out of reach after the same three recorded attempts: best 0.1674 uA a bit at tt, 1.5 V, 640 kHz against 0.15 uA; 0.1723 uA with the whole macro extracted, for the same cause, the drawn timing block's wire |
 
 ## Read cycle
 
@@ -255,26 +265,26 @@ The read cycle's own timing, from which the word line's setup and hold under Tim
 
 | Parameter | Min | Typ | Max | Unit | Limit | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Extra charge a bit of a 1-to-0 row change before INIT rises | 0.0 | 16.8 | 116.4 | fC | none | - | extracted slices, the model's charge for the bench's word-line change 5 to 6 ns after CLK rise k+2 |
-| RP rise after CLK rise k+1 | 31.7 | 40.9 | 78.9 | ns | none | - | schematic, timing bench, both channels |
-| EN fall after CLK rise k+2 | 0.42 | 0.61 | 1.10 | ns | none | - | extracted slices, byte bench, every read |
-| EN fall to INIT rise | 3.92 | 5.41 | 11.53 | ns | >= 3, the project's row | met on the schematic | schematic, timing bench, both channels |
-| INIT pulse, data channel | 24.1 | 31.7 | 56.1 | ns | 20 to 60 ns, design target | met on the schematic | schematic, timing bench |
-| INIT pulse, replica channel | 24.2 | 31.7 | 56.3 | ns | 20 to 60 ns, design target | met on the schematic | schematic, timing bench |
-| RP rise after INIT falls | 2.40 | 3.58 | 8.44 | ns | >= 2 ns, design target | met on the schematic | schematic, timing bench, both channels |
-| Q held after the CLK fall that follows rise k+2 | 0.52 | 0.72 | 1.35 | ns | until EN rises again, timed by the flow | met | schematic, timing bench, EN rise after a strobed CLK fall, both channels; Q's hold slack 0.68 ns in the routed netlist at the fast corner |
+| Extra charge a bit of a 1-to-0 row change before INIT rises | 79.3 | 117.3 | 129.8 | fC | none | - | extracted macro, the model's charge for the bench's word-line change 5 to 6 ns after CLK rise k+2 |
+| RP rise after CLK rise k+1 | 34.5 | 45.8 | 93.7 | ns | none | - | extracted vicra_timing, timing bench, both channels |
+| EN fall after CLK rise k+2 | 1.12 | 1.59 | 3.01 | ns | none | - | extracted vicra_macro, byte bench, every read |
+| EN fall to INIT rise | 6.20 | 9.04 | 18.90 | ns | >= 3, the project's row | met | extracted, timing bench, both channels |
+| INIT pulse, data channel | 20.5 | 26.9 | 51.1 | ns | 20 to 60 ns, design target | met on the schematic | extracted vicra_timing, timing bench |
+| INIT pulse, replica channel | 20.6 | 27.3 | 51.4 | ns | 20 to 60 ns, design target | met on the schematic | extracted vicra_timing, timing bench |
+| RP rise after INIT falls | 5.70 | 8.15 | 17.33 | ns | >= 2 ns, design target | met on the schematic | extracted vicra_timing, timing bench, both channels |
+| Q held after the CLK fall that follows rise k+2 | 1.54 | 2.21 | 4.44 | ns | until EN rises again, timed by the flow | met | extracted vicra_timing, timing bench, EN rise after a strobed CLK fall, both channels; Q's hold slack 0.68 ns in the routed netlist at the fast corner |
 
 RP's rise and EN's fall in the byte bench, over every read of its schedule:
 
 | Figure | Unit | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| RP rise after CLK rise k+1, earliest | ns | 42.0 | 77.8 | 32.9 | 69.0 | 32.5 |
-| RP rise after CLK rise k+1, latest | ns | 42.2 | 78.5 | 33.0 | 69.5 | 32.6 |
-| EN fall after CLK rise k+2, latest | ns | 0.61 | 1.10 | 0.43 | 0.97 | 0.45 |
+| RP rise after CLK rise k+1, earliest | ns | 46.8 | 93.7 | 35.3 | 78.0 | 36.1 |
+| RP rise after CLK rise k+1, latest | ns | 46.9 | 93.9 | 35.4 | 78.2 | 36.3 |
+| EN fall after CLK rise k+2, latest | ns | 1.59 | 3.01 | 1.13 | 2.34 | 1.31 |
 
 ![Bit lines, EN and Q of the first A5 read](datasheet_read.png)
 
-*First A5 read at 1 MHz at tt (byte bench, extracted slices). Bit 0 reads '1' and bit 1 reads '0'. RP rises 42.1 ns after the CLK rise, and EN falls 0.60 ns after the rise that ends the read. At that decision BL0 is at 0.83 VDD and BL1 at -0.01 VDD.*
+*First A5 read at 1 MHz at tt (byte bench, extracted vicra_macro). Bit 0 reads '1' and bit 1 reads '0'. RP rises 46.8 ns after the CLK rise, and EN falls 1.57 ns after the rise that ends the read. At that decision BL0 is at 0.83 VDD and BL1 at -0.01 VDD.*
 
 ## Bit line and charge
 
@@ -282,63 +292,63 @@ Figures of the bit lines and of a read's charge by corner, with no limit of thei
 
 | Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Read errors, A5 5A FF 00 at 1 MHz / 4 MHz / 125 kHz | <= 0 | bits | extracted slices | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
-| Lowest '1' at the decision | none | VDD | extracted slices | 0.732 | 0.762 | 0.703 | 0.702 | 0.762 |
-| Highest '0' after RP rises | none | VDD | extracted slices | 0.42 | 0.35 | 0.41 | 0.46 | 0.35 |
-| Lowest bit line over the byte run | none | mV | extracted slices | -43 | -44 | -49 | -32 | -51 |
-| Timing block charge a bit, one read cycle | none | fC | schematic | 85.9 | 67.9 | 103 | 73.5 | 97.5 |
-| C_P, shared lines and timing block per bit | none | fF | extracted slices | 70.7 | 67.5 | 77.9 | 69.6 | 71.5 |
+| Read errors, A5 5A FF 00 at 1 MHz / 4 MHz / 125 kHz | <= 0 | bits | extracted vicra_macro | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| Lowest '1' at the decision | none | VDD | extracted vicra_macro | 0.733 | 0.762 | 0.704 | 0.703 | 0.762 |
+| Highest '0' after RP rises | none | VDD | extracted vicra_macro | 0.42 | 0.35 | 0.41 | 0.46 | 0.34 |
+| Lowest bit line over the byte run | none | mV | extracted vicra_macro | -43 | -42 | -49 | -33 | -51 |
+| Timing block charge a bit, one read cycle | none | fC | extracted vicra_timing | 130 | 104 | 157 | 106 | 145 |
+| C_P, shared lines and timing block per bit | none | fF | extracted macro | 99.7 | 96.6 | 110 | 98.4 | 101 |
 | C_R of a data slice, the MIM alone | none | fF | schematic | 75.64 | 86.97 | 65.26 | 65.26 | 86.97 |
-| BL to RP coupling of the drawn slice | none | fF | extracted slices | 79.54 | 91.05 | 69.17 | 69.14 | 91.05 |
-| C_S of a data line | none | fF | extracted slices | 28.4 | 28 | 28.1 | 29.1 | 27.5 |
-| Coupling over C_S | >= 2.2 at the low MIM corner, design target | ratio | extracted slices | 2.8 | 3.25 | 2.46 | 2.38 | 3.31 |
-| V_start on a data line | none | VDD | extracted slices | 0.737 | 0.765 | 0.711 | 0.704 | 0.768 |
+| BL to RP coupling of the drawn slice | none | fF | extracted macro | 79.54 | 91.05 | 69.17 | 69.14 | 91.05 |
+| C_S of a data line | none | fF | extracted macro | 28.4 | 28 | 28.1 | 29.1 | 27.3 |
+| Coupling over C_S | >= 2.2 at the low MIM corner, design target | ratio | extracted macro | 2.8 | 3.25 | 2.46 | 2.38 | 3.34 |
+| V_start on a data line | none | VDD | extracted macro | 0.737 | 0.765 | 0.711 | 0.704 | 0.769 |
 
 ![Margin of the mismatch samples](datasheet_margin.png)
 
-*'1' margin above the trip of each of the 30 mismatch samples at ss_cold (margin bench, extracted slices, gear at trtol 1), against the specification's limit of 200 mV. The worst is 478 mV. The margin is taken from each slice's own sensing inverter while a probe ramps the bit line up through the trip, so it errs low.*
+*'1' margin above the trip of each of the 30 mismatch samples at ss_cold (margin bench, extracted vicra_macro, gear at trtol 1), against the specification's limit of 200 mV. The worst is 478 mV. The margin is taken from each slice's own sensing inverter while a probe ramps the bit line up through the trip, so it errs low.*
 
 The model bench's currents per bit, plotted under Read current:
 
 | Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Current per bit, 00 at 1 MHz, transistors | none | uA | extracted slices | 0.275 | 0.240 | 0.300 | 0.212 | 0.326 |
-| Current per bit, 00 at 1 MHz, model | none | uA | model | 0.274 | 0.240 | 0.297 | 0.212 | 0.325 |
-| Current per bit, FF at 1 MHz, transistors | none | uA | extracted slices | 0.264 | 0.263 | 0.291 | 0.236 | 0.273 |
-| Current per bit, FF at 1 MHz, model | none | uA | model | 0.263 | 0.259 | 0.294 | 0.231 | 0.276 |
-| Current per bit, 00 at 4 MHz, transistors | none | uA | extracted slices | 1.093 | 0.952 | 1.189 | 0.837 | 1.296 |
-| Current per bit, 00 at 4 MHz, model | none | uA | model | 1.087 | 0.954 | 1.177 | 0.838 | 1.293 |
-| Current per bit, FF at 4 MHz, transistors | none | uA | extracted slices | 1.012 | 0.991 | 1.107 | 0.873 | 1.063 |
-| Current per bit, FF at 4 MHz, model | none | uA | model | 0.998 | 0.968 | 1.112 | 0.853 | 1.056 |
-| Current per bit, 00 at the slow period (8 us), transistors | none | uA | extracted slices | 0.037 | 0.032 | 0.040 | 0.030 | 0.043 |
-| Current per bit, 00 at the slow period (8 us), model | none | uA | model | 0.036 | 0.032 | 0.040 | 0.030 | 0.043 |
-| Current per bit, FF at the slow period (8 us), transistors | none | uA | extracted slices | 0.039 | 0.032 | 0.046 | 0.036 | 0.041 |
-| Current per bit, FF at the slow period (8 us), model | none | uA | model | 0.038 | 0.031 | 0.043 | 0.034 | 0.040 |
-| I_ref + VDD C_R / T at 1 MHz | none | uA | equation | 0.163 | 0.156 | 0.158 | 0.124 | 0.200 |
-| I_ref + VDD C_R / T at 4 MHz | none | uA | equation | 0.594 | 0.566 | 0.570 | 0.436 | 0.741 |
+| Current per bit, 00 at 1 MHz, transistors | none | uA | extracted macro | 0.327 | 0.284 | 0.361 | 0.256 | 0.383 |
+| Current per bit, 00 at 1 MHz, model | none | uA | model | 0.326 | 0.284 | 0.360 | 0.255 | 0.383 |
+| Current per bit, FF at 1 MHz, transistors | none | uA | extracted macro | 0.351 | 0.309 | 0.384 | 0.281 | 0.401 |
+| Current per bit, FF at 1 MHz, model | none | uA | model | 0.344 | 0.302 | 0.373 | 0.274 | 0.391 |
+| Current per bit, 00 at 4 MHz, transistors | none | uA | extracted macro | 1.305 | 1.127 | 1.437 | 1.013 | 1.529 |
+| Current per bit, 00 at 4 MHz, model | none | uA | model | 1.296 | 1.128 | 1.430 | 1.010 | 1.525 |
+| Current per bit, FF at 4 MHz, transistors | none | uA | extracted macro | 1.336 | 1.166 | 1.467 | 1.051 | 1.542 |
+| Current per bit, FF at 4 MHz, model | none | uA | model | 1.311 | 1.140 | 1.430 | 1.025 | 1.518 |
+| Current per bit, 00 at the slow period (8 us), transistors | none | uA | extracted macro | 0.043 | 0.038 | 0.048 | 0.035 | 0.050 |
+| Current per bit, 00 at the slow period (8 us), model | none | uA | model | 0.043 | 0.038 | 0.048 | 0.035 | 0.050 |
+| Current per bit, FF at the slow period (8 us), transistors | none | uA | extracted macro | 0.049 | 0.041 | 0.057 | 0.043 | 0.052 |
+| Current per bit, FF at the slow period (8 us), model | none | uA | model | 0.048 | 0.040 | 0.056 | 0.042 | 0.051 |
+| I_ref + VDD C_R / T at 1 MHz | none | uA | equation | 0.163 | 0.156 | 0.157 | 0.124 | 0.200 |
+| I_ref + VDD C_R / T at 4 MHz | none | uA | equation | 0.594 | 0.566 | 0.569 | 0.436 | 0.741 |
 | I_ref + VDD C_R / T at the slow period (8 us) | none | uA | equation | 0.038 | 0.037 | 0.037 | 0.033 | 0.042 |
 
 ## Calibration
 
 ![BLR and TRIM during calibration](datasheet_calibration.png)
 
-*Left: the replica line and the trim code from reset release to CAL_DONE at tt (cal bench, extracted slices). Right: the known-answer case, where the replica column leaks about 100 nA (schematic slice with estimated wire, tt).*
+*Left: the replica line and the trim code from reset release to CAL_DONE at tt (cal bench, extracted macro). Right: the known-answer case, where the replica column leaks about 100 nA (schematic slice with estimated wire, tt).*
 
 | Figure | Limit | Unit | Netlist | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Calibrated code | none | code | extracted slices | 1 | 1 | 1 | 1 | 1 |
+| Calibrated code | none | code | extracted macro | 1 | 1 | 1 | 1 | 1 |
 | I_ref at the calibrated code | none | nA | schematic | 19.9 | 19.8 | 20 | 20.2 | 19.9 |
 | DAC LSB | none | nA | schematic | 19.9 | 19.8 | 20 | 20.2 | 19.9 |
-| Hold-test resolution | none | nA | extracted slices | 12.1 | 12 | 10.9 | 6.26 | 18.3 |
+| Hold-test resolution | none | nA | extracted macro | 12.3 | 12.2 | 11.4 | 6.49 | 18.6 |
 | Programmed leakage of a data column at BL = VDD | none | pA | schematic | 32.1 | 25.9 | 134 | 27.9 | 36.8 |
 | Leakage of the replica column, 24 cells selected | none | pA | schematic | 112 | 84.2 | 254 | 94.8 | 128 |
 | Replica leakage over a data column's | none | ratio | schematic | 3.47 | 3.25 | 1.89 | 3.4 | 3.48 |
-| BL to RP coupling of the replica slice | none | fF | schematic | 128.7 | 146.4 | 112.3 | 112.4 | 146.4 |
-| C_SR, from V_start on BLR | none | fF | extracted slices | 60.3 | 56.5 | 63 | 62.5 | 57.4 |
-| V_start on the replica line | none | VDD | extracted slices | 0.68 | 0.72 | 0.64 | 0.64 | 0.72 |
-| V_start on BLR above the replica slice's trip | none | mV | extracted slices | 511 | 472 | 496 | 285 | 714 |
+| BL to RP coupling of the replica slice | none | fF | schematic | 131 | 148.9 | 114.6 | 114.6 | 148.9 |
+| C_SR, from V_start on BLR | none | fF | extracted macro | 61.3 | 57.6 | 61.2 | 62.5 | 58.3 |
+| V_start on the replica line | none | VDD | extracted macro | 0.68 | 0.72 | 0.65 | 0.65 | 0.72 |
+| V_start on BLR above the replica slice's trip | none | mV | extracted macro | 511 | 470 | 518 | 292 | 715 |
 
-The known-answer case (tests/run_cases.py) raises the replica column's leakage to 100.0 nA and a data column's to 66.7 nA. With a hold-test resolution of 12.1 nA and an LSB of 19.9 nA the predicted code is 6, and the calibration ended at code 5. The leaking data '1' read as 1 at 125 kHz, and as 0 with its TRIM forced to 0. The case printed 'pass'. It was run by `make datasheet` from the tree the datasheet was made in, not by the sign-off.
+The known-answer case (tests/run_cases.py) raises the replica column's leakage to 100.0 nA and a data column's to 66.7 nA. With a hold-test resolution of 12.0 nA and an LSB of 19.9 nA the predicted code is 6, and the calibration ended at code 5. The leaking data '1' read as 1 at 125 kHz, and as 0 with its TRIM forced to 0. The case printed 'pass'. It was run by `make datasheet` from the tree the datasheet was made in, not by the sign-off.
 
 ## Logic and flow
 
