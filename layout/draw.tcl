@@ -12,11 +12,11 @@ proc hwire {layer y half x1 x2} {
 }
 
 proc vwire {layer x half y1 y2} {
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
 proc stub {x y1 y2} {
-    vwire m1 $x 0.13 [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]
+    vwire m1 $x 0.13 $y1 $y2
 }
 
 # vias

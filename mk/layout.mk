@@ -55,7 +55,7 @@ TIMING_GDS := $(LAYOUT_BUILD)/vicra_timing.gds
 
 layout: $(TIMING_GDS)
 
-$(TIMING_GDS): layout/vicra_timing.tcl mk/layout.mk
+$(TIMING_GDS): layout/vicra_timing.tcl layout/draw.tcl mk/layout.mk
 	rm -f $@
 	mkdir -p $(LAYOUT_BUILD)
 	magic -dnull -noconsole -rcfile $(LAYOUT_RC) layout/vicra_timing.tcl < /dev/null > $(LAYOUT_BUILD)/magic_timing.log 2>&1
