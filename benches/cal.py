@@ -49,11 +49,15 @@ class CalError(Exception):
     pass
 
 
-def reset_state(timing):
+def reset_state(timing, netlist):
     """Nodesets that start a timing block's registers and latches as a clock rise
-    in reset leaves them, where the operating point could hold either state."""
+    in reset leaves them, where the operating point could hold either state. The
+    extraction of the drawn block is flat, so its register xrad's node slave is
+    named xrad_slave; the schematic keeps it as xrad.slave."""
     registers = ["xrad", "xrsd", "xrar", "xrhr", "xrsr", "xrwe", "xrwp"]
-    nodes = [f"v({timing}.{register}_slave)=0" for register in registers]
+    flat = re.search(r"(?im)^X\S*\s.*\bxrad_slave\b", Path(netlist).read_text()) is not None
+    joint = "_" if flat else "."
+    nodes = [f"v({timing}.{register}{joint}slave)=0" for register in registers]
     nodes += [f"v({timing}.act_data_late)=0", f"v({timing}.act_replica_late)=0"]
     return ".nodeset " + " ".join(nodes)
 
@@ -110,7 +114,7 @@ rq5 Q0 Q5 1
 rq6 Q0 Q6 1
 rq7 Q0 Q7 1
 
-{REPLICA_CHANNEL}{reset_state("xtiming")}
+{REPLICA_CHANNEL}{reset_state("xtiming", netlist)}
 
 * bench timer, 1 V a microsecond from cal_done, so the run ends two cycles after it
 bdone 0 DONETIME i=v(CAL_DONE) > {{vdd/2}} ? 1u : 0
@@ -292,6 +296,11 @@ def run_deck(text, folder, name):
     if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
         bad = [line for line in text.splitlines() if "error" in line.lower()]
         raise CalError(f"{name}.sp failed (exit {result.returncode}): {' | '.join(bad[:3])}")
+    # ngspice only warns of a nodeset or initial condition on a missing node, and
+    # the run would then start from another state than the deck asks for
+    missing = [line.strip() for line in text.splitlines() if "non-existent node" in line.lower()]
+    if missing:
+        raise CalError(f"{name}.sp: {' | '.join(missing[:3])}")
     return text
 
 

@@ -815,3 +815,15 @@ input and RPD output swapped, which drives INITD against the INIT driver as
 before and leaves RPD undriven; at tt it read 25.4 uA a bit against the 2 uA row
 (signoff sim of the current bench on a patched copy). The bias gains a VSS pin
 in its patch for the pull-up's source.
+
+Nodesets of the calibration cases on missing nodes
+--------------------------------------------------
+When the timing block was drawn, the calibration deck's nodesets took the flat
+names of its extraction (xtiming.xrad_slave). The calibration cases of ``make
+test`` still build the timing block from its schematic, where the node is
+xtiming.xrad.slave, so ngspice ignored all seven register nodesets with a warning
+(read in the known-answer case's calibration.log after the CI run of commit
+fc88b57), and those cases started from whatever state the operating point chose.
+The deck now takes the names of the netlist it includes, flat where the
+extraction names the node xrad_slave, and a deck run by the calibration scripts
+fails when ngspice reports a nodeset or initial condition on a missing node.

@@ -163,7 +163,7 @@ rq5 Q1 Q5 1
 rq6 Q1 Q6 1
 rq7 Q1 Q7 1
 
-{cal.REPLICA_CHANNEL}{cal.reset_state("xtiming")}
+{cal.REPLICA_CHANNEL}{cal.reset_state("xtiming", netlist)}
 * one data slice whose selected cell leaks
 xsad BLD RPD INITD END IREF TBD0 TBD1 TBD2 TBD3 Q0 VDD 0 vicra_sa
 {tb}
@@ -273,7 +273,7 @@ rq5 Q2 Q5 1
 rq6 Q2 Q6 1
 rq7 Q2 Q7 1
 
-{cal.REPLICA_CHANNEL}{cal.reset_state("xtiming")}
+{cal.REPLICA_CHANNEL}{cal.reset_state("xtiming", netlist)}
 * two data slices on their columns, selected cell as in row A5
 {chr(10).join(columns)}
 
