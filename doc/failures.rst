@@ -797,8 +797,9 @@ host) looked for the cause:
    the drawn macro adds little to it.
 
 The CI run of commit fc88b57, with the faults of the next note mended, summed
-17,687 s over the four configurations and took 2,973 s. The run-time rows stay
-pending with those figures; CI prints the analysis time of each bench.
+17,687 s over the four configurations and took 2,973 s, and that of commit
+c35cb0d 17,871 s and 3,040 s. The run-time rows stay pending with the latter
+figures; CI prints the analysis time of each bench.
 
 Circuit faults that no longer reached the benches
 -------------------------------------------------
@@ -813,7 +814,7 @@ builds the layout. A gate whose output is renamed leaves the old net with no pin
 for the timing block's router, so the read-pulse gate's slip is now its INITD
 input and RPD output swapped, which drives INITD against the INIT driver as
 before and leaves RPD undriven; at tt it read 25.4 uA a bit against the 2 uA row
-(signoff sim of the current bench on a patched copy). The bias gains a VSS pin
+(signoff sim of the current bench on a patched copy, macro extracted). The bias gains a VSS pin
 in its patch for the pull-up's source.
 
 Nodesets of the calibration cases on missing nodes

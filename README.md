@@ -59,7 +59,7 @@ of the core in the drawn macro.
 
 ## Results
 
-Figures from the CI run of commit fc88b57, in which vicra_sa, vicra_core and
+Figures from the CI run of commit c35cb0d, in which vicra_sa, vicra_core and
 vicra_timing ended with SIGNOFF PASS and vicra with SIGNOFF OPEN, its open rows being
 the three charge rows that `signoff/pending` lists. Every bench of the byte simulated the whole macro from
 its extraction: the drawn core (eight data slices, the replica slice and the bias)
@@ -96,8 +96,8 @@ not name.
 | Controller setup and hold slack, slow and fast corners | 0 ns | 21.9 and 0.106 ns | | | | | met |
 | Stretch: read errors at 1.2 V, 1 MHz and 125 kHz | 0 | 0 | | | | | met on the schematic |
 | Stretch: current a bit at 1.5 V, 640 kHz | 1 uA | 0.172 uA | | | | | met on the schematic |
-| ngspice time of the whole sign-off (project's own) | 10,000 s | 17,687 s | | | | | missed, pending |
-| CI wall time on 8 cores (project's own) | 30 minutes | 49.6 minutes | | | | | missed, pending |
+| ngspice time of the whole sign-off (project's own) | 10,000 s | 17,871 s | | | | | missed, pending |
+| CI wall time on 8 cores (project's own) | 30 minutes | 50.7 minutes | | | | | missed, pending |
 
 The three charge rows are missed because the drawn timing block's wire carries
 about 130 fC a bit where the budget leaves about 84 fC; the run-time rows because
@@ -118,7 +118,8 @@ capacitance are those of each block's own sign-off run in the CI run named above
 | Timing block `vicra_timing` | 76.20 x 38.49 um | 2,933 um2 | 579.7 fF |
 | Macro `vicra_macro` | 317.35 x 40.99 um | 13,008 um2 | 1,690.8 fF |
 
-The model bench splits the charge of a '0' read a bit at tt, 1.8 V, 1 MHz into
+The model bench's block runs of the extracted blocks and the extracted macro split
+the charge of a '0' read a bit at tt, 1.8 V, 1 MHz into
 C_R's coupling (79.7 fF, 143.5 fC), the slices' own devices (21.8 fF, 39.2 fC),
 the timing block (72.2 fF, 129.9 fC), the wires between core and timing block
 (5.8 fF, 10.5 fC) and the static current (2.6 fC a microsecond). A change of Q

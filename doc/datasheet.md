@@ -2,7 +2,7 @@
 
 # vicra datasheet
 
-Made from: CI run of commit fc88b57.
+Made from: CI run of commit c35cb0d.
 
 vicra is the read path of an embedded nonvolatile memory in SKY130. It reads one byte through eight voltage-type sense amplifiers, one on each bit line, and trims their keepers with a ninth slice on a replica column at power-up. It reads at 1 MHz, at 4 MHz when the microcontroller runs fast, or at 125 kHz in low-power mode, from a 1.5 to 1.98 V supply over 0 to 70 C. It powers down with IREF stopped and recalibrates on request without a reset.
 
